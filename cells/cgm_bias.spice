@@ -1,0 +1,91 @@
+* Constant-gm bias
+.subckt cgm_bias vdd vss en en_b ib_i0 ib_ls bgood
+
+* mirror the two core branches
+xmp1 vp vp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ long for output resistance, VSG about 1.3 V
+xmp2 vn vp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ matches xmp1
+
+* compare the unit device with K = 4 units
+xmn1 vn vn vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ converter geometry
+xmn2a vp vn nr vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ converter geometry, one of four
+xmn2b vp vn nr vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ converter geometry, one of four
+xmn2c vp vn nr vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ converter geometry, one of four
+xmn2d vp vn nr vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ converter geometry, one of four
+
+* set Ib with the resistor, 16 x 66 um segments, 2112 squares in all
+xr1 nr r1 vss rppd w=0.5u l=66u b=0
+xr2 r1 r2 vss rppd w=0.5u l=66u b=0
+xr3 r2 r3 vss rppd w=0.5u l=66u b=0
+xr4 r3 r4 vss rppd w=0.5u l=66u b=0
+xr5 r4 r5 vss rppd w=0.5u l=66u b=0
+xr6 r5 r6 vss rppd w=0.5u l=66u b=0
+xr7 r6 r7 vss rppd w=0.5u l=66u b=0
+xr8 r7 r8 vss rppd w=0.5u l=66u b=0
+xr9 r8 r9 vss rppd w=0.5u l=66u b=0
+xr10 r9 r10 vss rppd w=0.5u l=66u b=0
+xr11 r10 r11 vss rppd w=0.5u l=66u b=0
+xr12 r11 r12 vss rppd w=0.5u l=66u b=0
+xr13 r12 r13 vss rppd w=0.5u l=66u b=0
+xr14 r13 r14 vss rppd w=0.5u l=66u b=0
+xr15 r14 r15 vss rppd w=0.5u l=66u b=0
+xr16 r15 vss vss rppd w=0.5u l=66u b=0
+
+* source Ib to i0_mirror and ls_bias
+xmp3 ib_i0 vp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ matches xmp1
+xmp4 ib_ls vp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ matches xmp1
+
+* pull the bias gates to the rails while disabled
+xmp5 vp en vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
+xmn3 vn en_b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
+
+* sense the reference
+* Start is pulled up by a weak stack gated by vn and pulled down by a
+* quarter-unit stack, so it falls once Ib passes about half its nominal value.
+xmp6 pullup1 vn vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp7 pullup2 vn pullup1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp8 pullup3 vn pullup2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp9 pullup4 vn pullup3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp10 pullup5 vn pullup4 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp11 pullup6 vn pullup5 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp12 pullup7 vn pullup6 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp13 pullup8 vn pullup7 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp14 pullup9 vn pullup8 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp15 pullup10 vn pullup9 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp16 pullup11 vn pullup10 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp17 pullup12 vn pullup11 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp18 pullup13 vn pullup12 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp19 pullup14 vn pullup13 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp20 pullup15 vn pullup14 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp21 pullup16 vn pullup15 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp22 pullup17 vn pullup16 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp23 pullup18 vn pullup17 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp24 pullup19 vn pullup18 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmp25 start vn pullup19 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+xmn4 start vn sense1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
+xmn5 sense1 vn sense2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
+xmn6 sense2 vn sense3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
+xmn7 sense3 vn vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
+xmp26 start en vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
+
+* kick the mirror while start is high
+xmn8 vp start kick vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ long, limits the kick to a few uA
+xmn9 kick en vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
+
+* flag a starved mirror
+* Hold bgood low while vp is near vss. Below about 2 V of supply the mirror
+* is starved and the weak stack cannot pull start high.
+xmp27 starved1 vp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
+xmp28 starved2 vp starved1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
+xmp29 starved3 vp starved2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
+xmp30 starved vp starved3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
+xmn10 starved vp vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ minimum width, beats the stack once vp clears VT
+
+* drive bgood from en, start and starved
+xmp31 nor1 en_b vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ logic, minimum width
+xmp32 nor2 starved nor1 vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ logic, minimum width
+xmp33 bgood start nor2 vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ logic, minimum width
+xmn11 bgood start vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ logic, minimum width
+xmn12 bgood en_b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ logic, minimum width
+xmn13 bgood starved vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ logic, minimum width
+
+.ends cgm_bias

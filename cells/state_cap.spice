@@ -1,0 +1,19 @@
+* State capacitor
+.subckt state_cap vdd vss top range range_b vp1
+
+* fixed part, 2.90 pF, so that the node holds 3 pF with its parasitics
+xcf top vss cap_cmim w=44u l=44u
+
+* switched part, on in the low range, trimmed so that the bandwidth ratio sits near 4.1
+xcs idle vss cap_cmim w=37.5u l=37.5u
+xsn top range_b idle vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsp top range idle vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+
+* keeper: a follower that holds the idle part at the state level in the high range
+xkt tail range_b tsrc vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ tail switch
+xkb tsrc vp1 vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u        $ tail, bias unit
+xk1 kd top tail tail sg13_hv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u          $ pair, input down to vss for the low V3 node
+xk2 idle idle tail tail sg13_hv_pmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xk3 kd kd vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xk4 idle kd vss vss sg13_hv_nmos w=1u l=4u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+.ends state_cap

@@ -1,0 +1,110 @@
+#!/usr/bin/env python3
+"""Nodesets for the testbenches
+
+Newton's method rarely finds the operating point of the whole filter from zero,
+so every bench seeds it with .nodeset lines. This script powers the filter up
+with a transient run at each corner and range, and at two more input levels at
+the typical corner, then fits each node as a quadratic in vdd (one point per
+corner) for each range, plus a slope in vin. It writes benches/nodeset.inc.
+Run it again (make nodesets) after a change to the netlist.
+"""
+
+import concurrent.futures
+import os
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6)}
+SETTLE, KEEP = "1500u", "1495u"
+
+DECK = """* power-up for nodesets
+.lib {models}/models/cornerMOShv.lib mos_{process}
+.lib {models}/models/cornerMOSlv.lib mos_{process}
+.lib {models}/models/cornerRES.lib res_{passives}
+.lib {models}/models/cornerCAP.lib cap_{passives}
+.temp {temp}
+{cells}
+.include {root}/netlist/orisrd.spice
+vsup vdd 0 pwl 0 0 1u {vdd}
+vrange range 0 pwl 0 0 1u {range_level}
+ven en 0 pwl 0 0 1u {vdd}
+vdrive drive 0 {vin}
+rdrive drive in 10k
+xdut vdd 0 in out range en orisrd
+xload out 0 cap_cmim w=36.5u l=36.5u
+.options method=gear reltol=1e-4 rshunt=1e12
+.control
+set wr_singlescale
+set wr_vecnames
+save all
+tran 0.1u {settle} {keep} 0.5u uic
+wrdata {out} all
+.endc
+.end
+"""
+
+
+def power_up(folder, corner, range_hi, vin):
+    """Power the filter up once and return {node: final voltage}."""
+    process, passives, temp, vdd = CORNERS[corner]
+    tag = f"{corner}_{range_hi}_{vin}"
+    out = folder / f"{tag}.txt"
+    cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice")))
+    (folder / f"{tag}.sp").write_text(DECK.format(
+        models=MODELS, process=process, passives=passives, temp=temp, cells=cells, root=ROOT,
+        vdd=vdd, range_level=vdd * range_hi, vin=vin, settle=SETTLE, keep=KEEP, out=out))
+    done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, capture_output=True, text=True)
+    if done.returncode or not out.exists():
+        raise RuntimeError(f"ngspice failed at {tag}:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
+    lines = [line.split() for line in out.read_text().split("\n") if line.strip()]
+    print(f"  {tag} done, out = {dict(zip(lines[0], lines[-1]))['out']} V", flush=True)
+    return {name: float(value) for name, value in zip(lines[0], lines[-1])}
+
+
+def quadratic(points):
+    """Coefficients (a, b, c) of a + b*x + c*x^2 through three (x, y) points."""
+    (x0, y0), (x1, y1), (x2, y2) = points
+    c = ((y2 - y0) / (x2 - x0) - (y1 - y0) / (x1 - x0)) / (x2 - x1)
+    b = (y1 - y0) / (x1 - x0) - c * (x0 + x1)
+    return y0 - b * x0 - c * x0 * x0, b, c
+
+
+def polynomial(coefficients):
+    a, b, c = coefficients
+    return f"{a:.4f}{b:+.4f}*vdd{c:+.4f}*vdd*vdd"
+
+
+def main():
+    jobs = [(corner, range_hi, 1.3) for corner in CORNERS for range_hi in (1, 0)]
+    jobs += [("tt", range_hi, vin) for range_hi in (1, 0) for vin in (1.2, 1.5)]
+    init = "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted((MODELS / "osdi").glob("*.osdi")))
+    with tempfile.TemporaryDirectory() as name:
+        folder = Path(name)
+        (folder / ".spiceinit").write_text(init)
+        print(f"powering up {len(jobs)} times", flush=True)
+        with concurrent.futures.ThreadPoolExecutor(int(os.environ.get("JOBS", os.cpu_count() or 2))) as pool:
+            runs = dict(zip(jobs, pool.map(lambda job: power_up(folder, *job), jobs)))
+    nodes = [node for node in runs[jobs[0]] if node.startswith("xdut.") and "#" not in node
+             and all(node in run for run in runs.values())]
+    lines = ["* Nodesets for the operating point, written by tools/nodesets.py; do not edit by hand"]
+    for node in nodes:
+        terms = []
+        for range_hi in (1, 0):
+            fit = quadratic([(CORNERS[corner][3], runs[(corner, range_hi, 1.3)][node]) for corner in CORNERS])
+            slope = (runs[("tt", range_hi, 1.5)][node] - runs[("tt", range_hi, 1.2)][node]) / 0.3
+            terms.append(f"{polynomial(fit)}{slope:+.4f}*(vin-1.3)")
+        lines.append(f".nodeset v({node})={{range_hi ? {terms[0]} : {terms[1]}}}")
+    target = ROOT / "benches/nodeset.inc"
+    target.write_text("\n".join(lines) + "\n")
+    print(f"wrote {len(nodes)} nodesets to {target.relative_to(ROOT)}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except RuntimeError as error:
+        sys.exit(str(error))
