@@ -27,3 +27,7 @@ test:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# seed the benches' operating point again after a netlist change
+nodesets:
+	python3 tools/nodesets.py

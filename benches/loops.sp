@@ -110,19 +110,25 @@ meas tran c_peak max cell_out from=2u to=10u
 meas tran c_after find cell_out at=10u
 let overshoot_c = 100*(c_peak-c_after)/(c_after-c_before)
 
-* measure the servo
-* The main loop moves out - in within a few 1/fc, so the undershoot is searched only after 10/fc.
+* measure the servo: out - in moves by the step over gm, then the servo pulls it back
 let difference = v(out)-v(in)
 meas tran e_before find difference at=$&t_main
-meas tran e_peak max difference from=$&t_main to=$&t_stop
-meas tran e_dip min difference from=$&t_late to=$&t_stop
-meas tran e_end find difference at=$&t_stop
-let overshoot_servo = 100*(e_end-e_dip)/(e_peak-e_end)
-let servo_return_pct = 100*(e_end-e_before)/(e_peak-e_before)
-print servo_return_pct
+let deviation = difference-e_before
+meas tran e_max max deviation from=$&t_main to=$&t_stop
+meas tran e_min min deviation from=$&t_main to=$&t_stop
+meas tran e_end find deviation at=$&t_stop
+let servo_seen = abs(e_max) gt 0.5m or abs(e_min) gt 0.5m
+let overshoot_servo = 0
+if servo_seen
+  if abs(e_max) ge abs(e_min)
+    let overshoot_servo = 100*(-e_min)/e_max
+  else
+    let overshoot_servo = 100*e_max/(-e_min)
+  end
+end
 
 let alive = 0
-let alive = alive_iref_ratio gt 0.5 and alive_iref_ratio lt 1.5 and alive_step_ratio gt 0.5 and alive_step_ratio lt 1.5 and alive_mirror_n_ratio gt 0.5 and alive_mirror_n_ratio lt 1.5 and alive_mirror_p_ratio gt 0.5 and alive_mirror_p_ratio lt 1.5
+let alive = servo_seen and alive_iref_ratio gt 0.5 and alive_iref_ratio lt 1.5 and alive_step_ratio gt 0.5 and alive_step_ratio lt 1.5 and alive_mirror_n_ratio gt 0.5 and alive_mirror_n_ratio lt 1.5 and alive_mirror_p_ratio gt 0.5 and alive_mirror_p_ratio lt 1.5
 if alive
   echo "loop ls_mirror_n"
   let overshoot_pct = overshoot_n

@@ -36,7 +36,7 @@ vdrive drive 0 {vin}
 rdrive drive in 10k
 xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u
-.options method=gear reltol=1e-4 rshunt=1e12
+.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e12
 .control
 set wr_singlescale
 set wr_vecnames
