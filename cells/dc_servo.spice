@@ -44,6 +44,7 @@ xmdum vint vdd vdd vdd sg13_hv_pmos w=3.5u l=10u ng=1 as=1.4p ad=1.4p ps=7.8u pd
 xmtx tcx ib4 vdd vdd sg13_hv_pmos w=2u l=10u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ about 5x the tail
 xmtxe tcs en tcx vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ long, to keep its leakage out of the tail at 125 C
 xmtxb tcs bgood tcx vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmtxe
+xmtxl tcs late tcx vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmtxe, through the delayed hold
 
 * Select the pair inputs. During overload and hold the pair compares vint with inf, which
 * drives the integrator towards zero correction instead of freezing it, so it cannot drift to a clamp.
@@ -64,6 +65,15 @@ xmbgp bgood_b bgood vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1
 xmbgn bgood_b bgood vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ inverter
 xmhe vint en_b in vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ NMOS only to keep leakage off vint
 xmhb vint bgood_b in vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmhe
+xmhd vint late_b in vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmhe
+
+* Keep holding for about 3/fc after bgood rises, so that the path has settled from power-up
+* before the integrator starts. The delay scales with the range, since ib4 does.
+xmdl late ib4 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ about ib4/130
+xmdr late bgood_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ reset while bgood is low
+xcdl late vss cap_cmim w=9u l=9u $ 120 fF
+xmlp late_b late vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ weak inverter, trips near one VT
+xmln late_b late vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * Steer Is into V1. The second unit of each side is switched in for the high range,
 * so the stage keeps its overdrive while its current doubles.

@@ -85,3 +85,91 @@ First and second review of the plan
      - minor
      - The expected current comes from the bias formula with beta measured on replicas in the same run. Aliveness never looks at the offset.
      - every bench's alive check; offset
+
+Further cases from a reading of the plan
+----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A pulsed input (1.5 V for 20 %, 1.2 V for 80 % at 250 kHz) is rectified by an overload detector and a weakly biased pair on the raw input, moving out by tens of mV.
+     - major
+     - The servo's pair and overload detector both read the input through a 25 kHz rppd and MIM low-pass.
+     - pulsed_mean_error
+   * - R2
+     - A servo frozen through a long overload at 125 C drifts to its clamp and can stay in overload for ever afterwards.
+     - major
+     - During overload the integrator is driven towards zero correction instead of being frozen. The overload threshold sits above the correction range.
+     - overload_recovery (both rails, both ranges); the runs from both clamp levels with a path offset of each sign were made on the servo alone
+   * - R3
+     - A part with 40 mV of path offset is still 32 mV off 200 us after start-up or a range change, because the servo's time constant is 200 us to 860 us.
+     - major
+     - Not built: a fast servo mode after bgood and after each range change. The path's systematic offset was cut below 1 mV at tt instead, which does not cover random offset.
+     - startup, range_change_settle; the seeded-sample check is still open
+   * - R4
+     - A converter sinking directly from the loop leaves saturation at a 1.5 V input at ss_cold.
+     - major
+     - Each converter feeds the loop through a PMOS level-shift mirror held near vdd.
+     - f3db_hi_input_range, f3db_lo_input_range, thd_input_range, dc_transfer
+
+Review of the built architecture
+--------------------------------
+
+The change of the cell inputs (converter through ls_mirror_p into the follower side of the loop, I0 at the top device) was reviewed by hand calculation and short runs after the first cut had been simulated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - At 3.0 V and 85 C to 125 C the term 2Iy - Ix folds back at large Vx, and the filter powers up into a second stable state with V1 near 2.1 V.
+     - blocker
+     - The PMOS mirrors clamp their outputs below the fold-back point.
+     - startup, startup_slow_ramp, overload_recovery; power-up runs at 125 C and 3.0 V recorded in doc/design_notes.md
+   * - F2
+     - The bias difference in the level-shift mirrors gives a path offset of -11 mV to -54 mV, against the plan's 10 mV.
+     - major
+     - Cascoded bias devices at their references' drain voltages.
+     - startup, offset, dc_transfer
+   * - F3
+     - The MA-MB loop of the square-root cell rings by 20 %.
+     - major
+     - 50 fF at da.
+     - loop_overshoot (sqrt_cell loop), loop_overshoot_lo
+   * - F4
+     - Excess phase lifts f-3dB by 9 % to 16 % and the step overshoot near 15 %.
+     - major
+     - The PMOS mirror runs at 2 Ib with 24 fF of compensation instead of 150 fF. f-3dB is centred by the resistor with the lift included.
+     - f3db_hi, f3db_lo, step_overshoot
+   * - F4b
+     - Output noise near 0.8 mVrms against a 0.7 mVrms target.
+     - minor
+     - Cascoded bias devices. No further change.
+     - noise
+   * - F5
+     - gm is 0.80 to 0.86 of 1/R, so R cannot be set from 1/R.
+     - major
+     - R set from simulated f-3dB.
+     - f3db_hi, f3db_lo
+   * - F6
+     - After R is corrected the low range sits low and fails at the ff, 125 C, wcs crossing.
+     - major
+     - Switched capacitor re-trimmed for a ratio near 4.0.
+     - bw_ratio, f3db_lo; the crossing runs are not yet recorded
+   * - F7
+     - With en low the mirror gates and da float, and the supply current creeps to several uA.
+     - major
+     - en switches on every floating node.
+     - standby_current at tt and ff_hot
