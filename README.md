@@ -18,9 +18,25 @@ range, en --> ctl      cgm_bias --> i0_mirror (I0 to each cell, servo biases)   
 
 ## Results
 
-Every figure is from the transistor-level schematic, simulated by `signoff sim` at the typical corner (tt: tt models, 3.3 V, 27 C, typical passives) with the command given. The whole sign-off run over the three corners is what `make check` prints; rows still unmet are in `signoff/pending`.
+Every figure is from the transistor-level schematic at the typical corner (tt: tt models, 3.3 V, 27 C, typical passives). The whole sign-off run over the three corners is what `make check` prints; rows still unmet are in `signoff/pending`.
 
-RESULTS_TABLE
+| Figure | Limit | 100 kHz range | 25 kHz range | Bench |
+|---|---|---|---|---|
+| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 93.9 kHz | 23.7 kHz | ac |
+| Bandwidth ratio | 3.6 to 4.4 | 3.97 | | ratio |
+| DC gain | -1.5 to +0.5 dB | +0.002 dB | +0.003 dB | ac |
+| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.22 dB | -0.19 dB | ac |
+| THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -60.7 dBc | | thd |
+| Output noise, 1 Hz to 1 MHz | 1 mVrms | 766 uVrms | | noise |
+| Supply current | 55 uA / 30 uA | 33.6 uA | 24.6 uA | supply |
+| Selectivity, 0.1 fc against 10 fc | 40 dB | 68.0 dB | 63.0 dB | function |
+| Step overshoot, 50 mV | 15 % | 11.7 % | 10.0 % | step |
+| Start-up, en rising / 1 us supply ramp | 200 us | 70 us / 34 us | 197 us / 76 us | startup |
+| Supply current with en low (project row) | 100 nA | 4.1 nA | | standby |
+
+Offset was measured on 30 seeded mismatch samples per corner and range: at tt the mean plus or minus three sigma lies between -2.3 mV and +2.6 mV, but the row is not yet judged because some samples at ss_cold have no settled operating point (see `signoff/pending`). Across the three corners the worst f-3dB is 79.7 kHz and 19.9 kHz at ss_cold and 111.0 kHz and 28.2 kHz at ff_hot.
+
+All of these come from one run of `signoff run signoff/orisrd.toml` (its table is left in `build/signoff/orisrd/spec/table.md`); `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 
 ## Set up and run
 
