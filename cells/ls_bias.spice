@@ -25,7 +25,7 @@ xp4 vp2 vp2 pa vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u  
 xn6a vp2 vn1 vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ two bias units, as in the PMOS mirror
 xn6b vp2 vn1 vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
-* current-limit level for the PMOS mirrors: one mirror-device VSG at about 15 Ib, plus an NMOS VGS at Ib
+* current-limit level for the PMOS mirrors: the VSG of a narrow replica at Ib, plus an NMOS VGS at Ib
 xp5 ra ra vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ a 33rd of the mirror device, at Ib
 xn7 ra vn1 vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u    $ bias unit
 xn8 vlim vlim ra vss sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u   $ replica of the clamp device at half its width

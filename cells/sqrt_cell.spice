@@ -1,7 +1,7 @@
 * Square-root cell
 .subckt sqrt_cell vdd vss g da xo yd ya yb yc en
 
-* translinear loop, unit W=0.5u L=3u: overdrive 0.22 V or more at 0.11 uA, and da stays above 0.4 V at 1.5 uA and 3.0 V
+* translinear loop, unit W=0.5u L=3u: the square-root error stays within 5 % for I0/Ix from 0.1 to 6, and da stays above 0.4 V at Ix = 1.5 uA and 3.0 V
 xma da g vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u   $ I0 branch, unit
 xmb xo da g g sg13_hv_pmos w=0.5u l=3u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u      $ Ix follower, unit, well on its source
 xmc1 c c vdd vdd sg13_hv_pmos w=0.5u l=3u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u   $ Iy diode, two units

@@ -4,7 +4,7 @@
 * fixed part, 2.90 pF, so that the node holds 3 pF with its parasitics
 xcf top vss cap_cmim w=44u l=44u
 
-* switched part, on in the low range, trimmed so that the bandwidth ratio sits near 4.1
+* switched part, on in the low range, trimmed so that the bandwidth ratio sits near 4.0
 xcs idle vss cap_cmim w=37.5u l=37.5u
 xsn top range_b idle vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsp top range idle vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u

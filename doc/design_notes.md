@@ -40,7 +40,7 @@ The PMOS switch that adds three bias units in the high range sat at 1.3 V with i
 
 Beyond a certain Ix the node da of a square-root cell reaches the floor of its I0 sink. Iy then stops growing while Ix goes on, so the term 2Iy - Ix falls instead of rising. A power-up run at ss_cold in the low range (ideal bias currents) settled with V1 at 2.36 V and V2 at 2.59 V and the V1 converter at 5.1 uA, and a further run at 125 C and 3.0 V found the same second state. Out stayed close to in in that state, so a check of out against in alone would pass it.
 
-Fix: every ls_mirror_p output is limited to about 12 Ib by a clamp on its gate node (vlim from ls_bias), well below the fold-back point (3.4 uA at ss_cold, high range). The clamp only starts to act near 1.2 uA at ss_cold, so the 1.5 V input sees about 1 % compression there. The common-gate device's well moved from its source to vdd, because its drain-to-well junction forward-biased once the clamp held the gate node.
+Fix: every ls_mirror_p output is limited to about 10 Ib by a clamp on its gate node (vlim from ls_bias), well below the fold-back point (3.4 uA at ss_cold, high range). The limit is 1.9 uA at tt and 1.5 uA at ss_cold (ls_mirror_p alone, bias as in the filter), and it starts to compress near 1 uA at ss_cold, which is where a 1.5 V input puts the converter current. The common-gate device's well moved from its source to vdd, because its drain-to-well junction forward-biased once the clamp held the gate node.
 
 ## Bias current difference in the level-shift mirrors
 
