@@ -116,7 +116,6 @@ meas tran e_before find difference at=$&t_main
 let deviation = difference-e_before
 meas tran e_max max deviation from=$&t_main to=$&t_stop
 meas tran e_min min deviation from=$&t_main to=$&t_stop
-meas tran e_end find deviation at=$&t_stop
 let servo_seen = abs(e_max) gt 0.5m or abs(e_min) gt 0.5m
 let overshoot_servo = 0
 if servo_seen

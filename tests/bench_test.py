@@ -6,7 +6,6 @@ a third-order Butterworth built from controlled sources, whose figures are known
 copy with a dead bias must make every deck hold back its figures.
 """
 
-import math
 import os
 import re
 import subprocess
@@ -45,8 +44,7 @@ def run(bench, params=(), alive_scale=1):
     values = {}
     for match in re.finditer(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", done.stdout):
         values.setdefault(match[1].lower(), []).append(float(match[2]))
-    if done.returncode:
-        values["ngspice_failed"] = [done.returncode]
+    assert done.returncode == 0, f"ngspice failed on {bench} with exit code {done.returncode}"
     return values
 
 

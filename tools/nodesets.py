@@ -14,12 +14,15 @@ import os
 import subprocess
 import sys
 import tempfile
+import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6)}
 SETTLE, KEEP = "1500u", "1495u"
+# take the simulator options of the sign-off runs, so the seeds come from the same solver settings
+OPTIONS = tomllib.loads((ROOT / "signoff/orisrd.toml").read_text())["spice"]["options"]
 
 DECK = """* power-up for nodesets
 .lib {models}/models/cornerMOShv.lib mos_{process}
@@ -36,7 +39,7 @@ vdrive drive 0 {vin}
 rdrive drive in 10k
 xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u
-.options method=gear reltol=1e-4 abstol=1e-13 chgtol=1e-16 rshunt=1e12
+.options {options}
 .control
 set wr_singlescale
 set wr_vecnames
@@ -56,7 +59,7 @@ def power_up(folder, corner, range_hi, vin):
     cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice")))
     (folder / f"{tag}.sp").write_text(DECK.format(
         models=MODELS, process=process, passives=passives, temp=temp, cells=cells, root=ROOT,
-        vdd=vdd, range_level=vdd * range_hi, vin=vin, settle=SETTLE, keep=KEEP, out=out))
+        vdd=vdd, range_level=vdd * range_hi, vin=vin, settle=SETTLE, keep=KEEP, out=out, options=OPTIONS))
     done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, capture_output=True, text=True)
     if done.returncode or not out.exists():
         raise RuntimeError(f"ngspice failed at {tag}:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
