@@ -1,43 +1,19 @@
 orisrd passband and stopband
 
-.param range_hi=1 vdd=3.3 vin=1.3
-.param fc={range_hi ? 100k : 25k}
-.param bias_squares=2112
-.param t_main={7.5/fc}
-.csparam fc={fc}
-.csparam t_main={t_main}
-.csparam r_bias={rsh_rppd*bias_squares}
-
 .include ../netlist/orisrd.spice
 .include nodeset.inc
+.include scaffold.inc
 
-* power and control the filter
-vsup vdd 0 {vdd}
-vrange range 0 {range_hi*vdd}
-ven en 0 {vdd}
+.param t_main={7.5/fc}
+.csparam t_main={t_main}
 
-* drive in through 10 kOhm with a 20 mV pulse, then tones at 0.1 fc and 10 fc
-vdrive drive tone dc {vin} pwl(0 {vin} {0.5/fc} {vin} {0.5/fc+200n} {vin+0.02} {3/fc} {vin+0.02} {3/fc+200n} {vin})
+* add tones at 0.1 fc and 10 fc after the alive step
 vpass tone stop dc 0 sin(0 0.025 {0.1*fc} {t_main})
 vstop stop 0 dc 0 sin(0 0.025 {10*fc} {t_main})
-rdrive drive in 10k
-
-xdut vdd 0 in out range en orisrd
-xload out 0 cap_cmim w=36.5u l=36.5u
-
-* replicate the unit device
-ib1 0 nb1 0.3u
-ib2 0 nb2 1.2u
-xb1 nb1 nb1 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xb2 nb2 nb2 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-
-.options method=gear reltol=1e-4
 
 .control
-save in out drive nb1 nb2 xdut.xbias.nr
+save drive
 setplot const
-let t_step = 0.5/fc
-let t_check = 2.5/fc
 let t_stop = t_main+20/fc
 let t_max = 0.004/fc
 let f_pass = 0.1*fc
@@ -45,22 +21,7 @@ set nfreqs=101
 set fourgridsize=20000
 
 tran $&t_max $&t_stop 0 $&t_max
-
-* check the bias current
-meas tran vb1 find v(nb1) at=$&t_step
-meas tran vb2 find v(nb2) at=$&t_step
-meas tran vnr find v(xdut.xbias.nr) at=$&t_step
-let beta = 2*(sqrt(1.2u)-sqrt(0.3u))^2/(vb2-vb1)^2
-let alive_iref_ratio = 2*beta*r_bias*vnr
-print alive_iref_ratio
-
-* check that out follows in
-meas tran out_before find v(out) at=$&t_step
-meas tran out_after find v(out) at=$&t_check
-meas tran in_before find v(in) at=$&t_step
-meas tran in_after find v(in) at=$&t_check
-let alive_step_ratio = (out_after-out_before)/(in_after-in_before)
-print alive_step_ratio
+source $ROOT/benches/alive.ctl
 
 * compare the tones over the last period
 fourier $&f_pass v(out) v(drive)
@@ -70,7 +31,7 @@ print gain_pass
 print gain_stop
 let selectivity_db = gain_pass-gain_stop
 
-if alive_iref_ratio gt 0.5 and alive_iref_ratio lt 1.5 and alive_step_ratio gt 0.5 and alive_step_ratio lt 1.5
+if alive
   print selectivity_db
 else
   echo "orisrd is not alive, so no figure is printed"

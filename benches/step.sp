@@ -1,64 +1,24 @@
 orisrd step response
 
-.param range_hi=1 vdd=3.3 vin=1.3
-.param fc={range_hi ? 100k : 25k}
-.param bias_squares=2112
-.param t_main={7.5/fc}
-.csparam fc={fc}
-.csparam t_main={t_main}
-.csparam r_bias={rsh_rppd*bias_squares}
-
 .include ../netlist/orisrd.spice
 .include nodeset.inc
+.include scaffold.inc
 
-* power and control the filter
-vsup vdd 0 {vdd}
-vrange range 0 {range_hi*vdd}
-ven en 0 {vdd}
+.param t_main={7.5/fc}
+.csparam t_main={t_main}
 
-* drive in through 10 kOhm with a 20 mV pulse, then step it 50 mV up and back
-vdrive drive 0 dc {vin} pwl(0 {vin} {0.5/fc} {vin} {0.5/fc+200n} {vin+0.02} {3/fc} {vin+0.02} {3/fc+200n} {vin}
-+ {t_main} {vin} {t_main+100n} {vin+0.05} {t_main+10/fc} {vin+0.05} {t_main+10/fc+100n} {vin})
-rdrive drive in 10k
-
-xdut vdd 0 in out range en orisrd
-xload out 0 cap_cmim w=36.5u l=36.5u
-
-* replicate the unit device
-ib1 0 nb1 0.3u
-ib2 0 nb2 1.2u
-xb1 nb1 nb1 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xb2 nb2 nb2 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-
-.options method=gear reltol=1e-4
+* step in 50 mV up and back after the alive step
+vtone tone 0 dc 0 pwl(0 0 {t_main} 0 {t_main+100n} 0.05 {t_main+10/fc} 0.05 {t_main+10/fc+100n} 0)
 
 .control
-save in out nb1 nb2 xdut.xbias.nr
 setplot const
-let t_step = 0.5/fc
-let t_check = 2.5/fc
 let t_base = t_main-1/fc
 let t_down = t_main+10/fc
 let t_stop = t_main+20/fc
 let t_max = 0.02/fc
 
 tran $&t_max $&t_stop 0 $&t_max
-
-* check the bias current
-meas tran vb1 find v(nb1) at=$&t_main
-meas tran vb2 find v(nb2) at=$&t_main
-meas tran vnr find v(xdut.xbias.nr) at=$&t_main
-let beta = 2*(sqrt(1.2u)-sqrt(0.3u))^2/(vb2-vb1)^2
-let alive_iref_ratio = 2*beta*r_bias*vnr
-print alive_iref_ratio
-
-* check that out follows in
-meas tran out_before find v(out) at=$&t_step
-meas tran out_after find v(out) at=$&t_check
-meas tran in_before find v(in) at=$&t_step
-meas tran in_after find v(in) at=$&t_check
-let alive_step_ratio = (out_after-out_before)/(in_after-in_before)
-print alive_step_ratio
+source $ROOT/benches/alive.ctl
 
 * measure the overshoot
 * The final level is taken from in, because the servo makes the DC gain 1 and lifts out only slowly.
@@ -71,7 +31,7 @@ let rise = in_high-in_low
 let overshoot_up = 100*(out_peak-out_low-rise)/rise
 let overshoot_down = 100*(out_low-out_dip)/rise
 
-if alive_iref_ratio gt 0.5 and alive_iref_ratio lt 1.5 and alive_step_ratio gt 0.5 and alive_step_ratio lt 1.5
+if alive
   let overshoot_pct = overshoot_up
   print overshoot_pct
   let overshoot_pct = overshoot_down

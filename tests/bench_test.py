@@ -19,20 +19,22 @@ IDEAL = ROOT / "tests/cases/ideal_orisrd.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 
-def run(bench, params=(), alive_scale=1):
+def run(bench, params=(), alive_scale=1, ideal=IDEAL):
     """Run a bench deck on the ideal filter at tt and return {name: [values]}."""
     lines = (ROOT / "benches" / f"{bench}.sp").read_text().split("\n")
     body = []
     for line in lines[1:]:
         if line.startswith(".include ../netlist/orisrd.spice"):
-            body.append(f".include {IDEAL}")
+            body.append(f".include {ideal}")
         elif line.startswith(".include nodeset.inc"):
             continue
+        elif line.startswith(".include "):
+            body.append(f".include {ROOT / 'benches' / line.split()[1]}")
         else:
-            body.append(line)
+            body.append(line.replace("$ROOT", str(ROOT)))
     header = [lines[0]] + [f".lib {MODELS}/models/corner{part}.lib {section}" for part, section in
                            (("MOShv", "mos_tt"), ("MOSlv", "mos_tt"), ("RES", "res_typ"), ("CAP", "cap_typ"))]
-    header += [".param beta_unit=3.09e-6", f".param alive_scale={alive_scale}"]
+    header += [f".param alive_scale={alive_scale}"]
     tail = [".param vdd=3.3"] + [f".param {name}={value}" for name, value in params]
     with tempfile.TemporaryDirectory() as folder:
         (Path(folder) / ".spiceinit").write_text(
@@ -45,6 +47,7 @@ def run(bench, params=(), alive_scale=1):
     for match in re.finditer(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", done.stdout):
         values.setdefault(match[1].lower(), []).append(float(match[2]))
     assert done.returncode == 0, f"ngspice failed on {bench} with exit code {done.returncode}"
+    assert "transient op" not in done.stdout.lower(), f"{bench} reached its operating point only by the transient fallback"
     return values
 
 
@@ -96,12 +99,74 @@ def offset_sign():
     near(run("offset", [("range_hi", 1)]), "offset_mv", 4.0, 0.3)
 
 
+SCAFFOLD_FIGURES = {"ac": "f3db_hz", "ratio": "bw_ratio", "thd": "thd_dbc", "noise": "noise_uvrms", "supply": "idd_ua",
+                    "function": "selectivity_db", "step": "overshoot_pct", "standby": "idd_na"}
+
+
+def held_back(scale, ideal=IDEAL):
+    printed = []
+    for bench, figure in SCAFFOLD_FIGURES.items():
+        print(f"  {bench} at alive_scale={scale}", flush=True)
+        values = run(bench, [("range_hi", 1)], alive_scale=scale, ideal=ideal)
+        if figure in values:
+            printed.append(f"{bench}.{figure}")
+    assert not printed, f"printed {', '.join(printed)} with the reference current at {scale} of its value"
+
+
+@check
+def alive_ratio_of_closed_loop():
+    # The stand-in bias closes the core's loop on the same devices as the replica, so the ratio is 1.
+    values = run("ac", [("range_hi", 1)])
+    near(values, "alive_iref_ratio", 1.0, 0.02)
+    near(values, "f3db_hz", 100e3, 2e3)
+
+
+@check
+def alive_ratio_follows_current():
+    # The ratio goes at least as fast as the current, in the right direction.
+    low = run("ac", [("range_hi", 1)], alive_scale=0.5)["alive_iref_ratio"][0]
+    high = run("ac", [("range_hi", 1)], alive_scale=2)["alive_iref_ratio"][0]
+    assert 0.25 < low < 0.5, f"alive_iref_ratio = {low} at half current"
+    assert 2.0 < high < 4.0, f"alive_iref_ratio = {high} at double current"
+
+
+@check
+def alive_filter_prints_every_figure():
+    missing = []
+    for bench, figure in SCAFFOLD_FIGURES.items():
+        print(f"  {bench}", flush=True)
+        if figure not in run(bench, [("range_hi", 1)]):
+            missing.append(f"{bench}.{figure}")
+    assert not missing, f"no {', '.join(missing)} from the alive ideal filter"
+
+
 @check
 def dead_bias_prints_nothing():
-    for bench in ("ac", "supply", "function"):
-        values = run(bench, [("range_hi", 1)], alive_scale=0)
-        figures = {"ac": "f3db_hz", "supply": "idd_ua", "function": "selectivity_db"}[bench]
-        assert figures not in values, f"{bench} printed {figures} with a dead bias"
+    held_back(0)
+
+
+@check
+def half_current_prints_nothing():
+    held_back(0.5)
+
+
+@check
+def double_current_prints_nothing():
+    held_back(2)
+
+
+@check
+def missing_bias_node_prints_nothing():
+    with tempfile.TemporaryDirectory() as folder:
+        ideal = Path(folder) / "ideal.spice"
+        ideal.write_text(IDEAL.read_text().replace("bnr nr vss", "bnr nr_moved vss").replace("rnr nr vss", "rnr nr_moved vss"))
+        for bench, figure in SCAFFOLD_FIGURES.items():
+            print(f"  {bench} with no node nr", flush=True)
+            try:
+                values = run(bench, [("range_hi", 1)], ideal=ideal)
+            except AssertionError:
+                continue
+            assert figure not in values, f"{bench} printed {figure} with no bias node to read"
 
 
 def main():
