@@ -1,0 +1,132 @@
+#!/usr/bin/env python3
+"""Tests of make sim and its reader"""
+
+import re
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+HEADER = "row,where,value,unit,netlist\n"
+
+# rows of the configuration at tt in the high range, as signoff sim leaves them
+HIGH = """f3db_hi,tt range_hi=1.0 vin=1.3,93866.39,Hz,schematic
+f3db_lo,tt range_hi=1.0 vin=1.3,93866.39,Hz,schematic
+dc_gain,tt range_hi=1.0 vin=1.3,0.002000093,dB,schematic
+thd,tt range_hi=1.0 vin=1.3,-60.73197,dBc,schematic
+supply_hi,tt range_hi=1.0 vin=1.3,33.57391,uA,schematic
+"""
+LOW = """f3db_lo,tt range_hi=0.0 vin=1.3,23668.13,Hz,schematic
+dc_gain,tt range_hi=0.0 vin=1.3,-0.5,dB,schematic
+thd,tt range_hi=0.0 vin=1.3,-50.87446,dBc,schematic
+supply_lo,tt range_hi=0.0 vin=1.3,24.57609,uA,schematic
+"""
+
+
+def read(text, range_name="hi"):
+    """Run the reader alone on a values.csv and return (exit code, output)."""
+    with tempfile.TemporaryDirectory() as folder:
+        if text is not None:
+            (Path(folder) / "spec").mkdir()
+            (Path(folder) / "spec/values.csv").write_text(text)
+        done = subprocess.run([sys.executable, "tools/sim.py", "--read-only", "--out", folder, "--range", range_name,
+                               "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
+    return done.returncode, done.stdout + done.stderr
+
+
+def figure(output, label):
+    match = re.search(rf"(?m)^{re.escape(label)}\s+([-+]?\d+\.\d+)\s+(\S+)\s+(\S+)\s+(.+?)\s+(\S+)$", output)
+    assert match, f"no line for {label} in:\n{output}"
+    return float(match[1]), match[2], match[3], match[4], match[5]
+
+
+CHECKS = []
+
+
+def check(function):
+    CHECKS.append(function)
+    return function
+
+
+@check
+def reads_high_range():
+    code, output = read(HEADER + HIGH + LOW)
+    assert code == 0, output
+    assert figure(output, "f-3dB") == (93.87, "kHz", "tt", "100 kHz", "schematic")
+    assert figure(output, "DC gain")[0] == 0.002
+    assert figure(output, "THD, 100 mVpp at 10 kHz")[0] == -60.7
+    assert figure(output, "Supply current")[0] == 33.6
+
+
+@check
+def reads_low_range_in_either_order():
+    for text in (HEADER + HIGH + LOW, HEADER + LOW + HIGH):
+        code, output = read(text, "lo")
+        assert code == 0, output
+        assert figure(output, "f-3dB")[:4] == (23.67, "kHz", "tt", "25 kHz")
+        assert figure(output, "DC gain")[0] == -0.5
+        assert figure(output, "Supply current")[0] == 24.6
+
+
+@check
+def missing_figure_fails():
+    code, output = read(HEADER + HIGH.replace("thd,", "other,"))
+    assert code != 0 and "thd.thd_dbc" in output, output
+
+
+@check
+def other_range_alone_fails():
+    code, output = read(HEADER + LOW)
+    assert code != 0, output
+
+
+@check
+def garbled_value_fails():
+    code, output = read(HEADER + HIGH.replace("33.57391", "33.5 uA"))
+    assert code != 0, output
+    code, output = read(HEADER + HIGH.replace("33.57391", "nan"))
+    assert code != 0, output
+
+
+@check
+def garbled_table_fails():
+    code, output = read("figure;value\nf3db_hi;93866\n")
+    assert code != 0, output
+    code, output = read(None)
+    assert code != 0, output
+
+
+@check
+def disagreeing_rows_fail():
+    code, output = read(HEADER + HIGH.replace("f3db_lo,tt range_hi=1.0 vin=1.3,93866.39", "f3db_lo,tt range_hi=1.0 vin=1.3,46933.2"))
+    assert code != 0, output
+
+
+@check
+def make_sim_high_range_at_tt():
+    done = subprocess.run(["make", "--no-print-directory", "sim", "RANGE=hi", "CORNER=tt"], cwd=ROOT, capture_output=True, text=True)
+    output = done.stdout + done.stderr
+    assert done.returncode == 0, f"make sim exited with {done.returncode}:\n{output}"
+    for label, unit in (("f-3dB", "kHz"), ("DC gain", "dB"), ("THD, 100 mVpp at 10 kHz", "dBc"), ("Supply current", "uA")):
+        assert figure(output, label)[1:] == (unit, "tt", "100 kHz", "schematic"), output
+
+
+def main():
+    passed = failed = 0
+    for function in CHECKS:
+        print(f"running {function.__name__}", flush=True)
+        try:
+            function()
+        except AssertionError as error:
+            failed += 1
+            print(f"FAIL {function.__name__}: {error}", flush=True)
+        else:
+            passed += 1
+            print(f"ok   {function.__name__}", flush=True)
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+#!/usr/bin/env python3
+"""Main figures of orisrd at one corner and range"""
+
+import argparse
+import csv
+import math
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CONFIG = "signoff/orisrd.toml"
+RANGES = {"hi": (1, "100 kHz"), "lo": (0, "25 kHz")}
+
+# figure of the configuration, its label, and the unit it is shown in with its scale
+FIGURES = [
+    ("ac.f3db_hz", "f-3dB", "kHz", 1e-3, "{:.2f}"),
+    ("ac.gain_db", "DC gain", "dB", 1, "{:+.3f}"),
+    ("thd.thd_dbc", "THD, 100 mVpp at 10 kHz", "dBc", 1, "{:.1f}"),
+    ("supply.idd_ua", "Supply current", "uA", 1, "{:.1f}"),
+]
+
+
+class Missing(Exception):
+    pass
+
+
+def rows_of(config):
+    """Map each spec row of a configuration and its includes to its figure."""
+    figures = {}
+    pending = [config]
+    while pending:
+        data = tomllib.loads((ROOT / pending.pop()).read_text())
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else include
+        for spec in data.get("spec", []):
+            figures[spec["name"]] = spec["figure"]
+    return figures
+
+
+def place(where):
+    """Split a values.csv place such as 'tt range_hi=1.0 vin=1.3' into its corner and parameters."""
+    corner, *settings = where.split()
+    params = {}
+    for setting in settings:
+        name, _, value = setting.partition("=")
+        params[name] = float(value)
+    return corner, params
+
+
+def read(values_csv, figures, corner, params):
+    """Return {figure: (value, source)} for the wanted figures at one corner and set of parameters."""
+    if not values_csv.exists():
+        raise Missing(f"{values_csv} was not written")
+    found = {}
+    with values_csv.open(newline="") as handle:
+        table = csv.DictReader(handle)
+        if not {"row", "where", "value", "netlist"} <= set(table.fieldnames or ()):
+            raise Missing(f"{values_csv} has no row, where, value and netlist columns")
+        for line in table:
+            figure = figures.get(line["row"])
+            if figure not in {name for name, *_ in FIGURES}:
+                continue
+            if place(line["where"]) != (corner, params):
+                continue
+            try:
+                value = float(line["value"])
+            except ValueError:
+                raise Missing(f"{line['row']} at {line['where']} reads {line['value']!r}") from None
+            if not math.isfinite(value):
+                raise Missing(f"{line['row']} at {line['where']} reads {value}")
+            if figure in found and found[figure] != (value, line["netlist"]):
+                raise Missing(f"rows of {figure} disagree at {line['where']}")
+            found[figure] = (value, line["netlist"])
+    missing = [name for name, *_ in FIGURES if name not in found]
+    if missing:
+        raise Missing(f"no {', '.join(missing)} at {corner} {params}")
+    return found
+
+
+def table(found, corner, range_name):
+    lines = [f"{'Figure':<26}{'Value':>10}  {'Unit':<5} Corner   Range    Source"]
+    for name, label, unit, scale, style in FIGURES:
+        value, source = found[name]
+        lines.append(f"{label:<26}{style.format(value * scale):>10}  {unit:<5} {corner:<8} {RANGES[range_name][1]:<8} {source}")
+    return "\n".join(lines)
+
+
+def fallbacks(out):
+    """Runs whose operating point came from ngspice's transient fallback."""
+    return [log for log in sorted((out / "spec").glob("*/*/run.log")) if "transient op" in log.read_text().lower()]
+
+
+def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--range", choices=RANGES, default="hi")
+    parser.add_argument("--corner", default="tt")
+    parser.add_argument("--jobs", type=int, default=2)
+    parser.add_argument("--out", type=Path)
+    parser.add_argument("--read-only", action="store_true", help="read the runs already in --out")
+    args = parser.parse_args()
+    out = args.out or ROOT / "build/sim" / f"{args.range}-{args.corner}"
+    range_hi = RANGES[args.range][0]
+    params = {"range_hi": float(range_hi), "vin": 1.3}
+
+    # run the three benches
+    if not args.read_only:
+        shutil.rmtree(out, ignore_errors=True)
+        out.mkdir(parents=True)
+        command = ["signoff", "sim", CONFIG, "ac", "thd", "supply", "--corner", args.corner,
+                   "--at", f"range_hi={range_hi}", "--at", "vin=1.3", "-j", str(args.jobs), "--out", str(out)]
+        print(f"running ac, thd and supply at {args.corner} in the {RANGES[args.range][1]} range", flush=True)
+        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+        (out / "signoff.txt").write_text(done.stdout + done.stderr)
+        for line in (done.stdout + done.stderr).splitlines():
+            if "ngspice:" in line or "error" in line.lower():
+                print(line, flush=True)
+
+    # read what the runs left
+    try:
+        found = read(out / "spec/values.csv", rows_of(CONFIG), args.corner, params)
+    except Missing as error:
+        print(f"FAIL {error}; runs in {out}")
+        return 1
+    stale = fallbacks(out)
+    if stale:
+        print(f"FAIL the operating point came from ngspice's transient fallback in {', '.join(map(str, stale))}")
+        return 1
+    print(table(found, args.corner, args.range))
+    print(f"runs in {out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
