@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Tests of make sim and its reader"""
+"""Tests of make sim, make crossings and their readers"""
 
 import re
 import subprocess
@@ -8,6 +8,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from crossings import figures_of  # noqa: E402
 HEADER = "row,where,value,unit,netlist\n"
 
 # rows of the configuration at tt in the high range, as signoff sim leaves them
@@ -101,6 +103,30 @@ def garbled_table_fails():
 def disagreeing_rows_fail():
     code, output = read(HEADER + HIGH.replace("f3db_lo,tt range_hi=1.0 vin=1.3,93866.39", "f3db_lo,tt range_hi=1.0 vin=1.3,46933.2"))
     assert code != 0, output
+
+
+def crossing_log(text, names=("f3db_hz", "start_us")):
+    with tempfile.TemporaryDirectory() as folder:
+        log = Path(folder) / "run.log"
+        if text is not None:
+            log.write_text(text)
+        return figures_of(log, list(names))
+
+
+@check
+def crossing_reader_reads_figures():
+    values, problem = crossing_log("alive_step_ratio = 9.75e-01\nf3db_hz = -9.3866e+04\nstart_us = 7.0e+01\nf3db_hz = 4.7e+04\n")
+    assert problem == "", problem
+    assert values == {"f3db_hz": ["-9.3866e+04", "4.7e+04"], "start_us": ["7.0e+01"]}, values
+
+
+@check
+def crossing_reader_flags_bad_runs():
+    assert crossing_log("start_us = nan\n")[0]["start_us"] == ["nan"]
+    assert crossing_log(None)[1] == "no log"
+    assert crossing_log("Transient op started\nf3db_hz = 1e5\n")[1] == "operating point from the transient fallback"
+    assert crossing_log("orisrd is not alive, so no figure is printed\n")[1] == "not alive"
+    assert crossing_log("Error: no such vector\nf3db_hz = 1e5\n")[1] == "ngspice error"
 
 
 @check

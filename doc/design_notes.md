@@ -73,3 +73,38 @@ With en low, the gate nodes of the level-shift mirrors and the da nodes of the c
 With the hold released as soon as bgood rose, the servo integrated the filter's own power-up transient, and its weakly biased pair was still settling once the tail boost went off. After en rose at tt in the high range out drifted to 18 mV below in and took 346 us to stay within 15 mV. With the input present before a 1 us supply ramp the integrating capacitor, which returns to in, started 1.3 V from its hold level, and out was still 110 mV to 140 mV off after 400 us.
 
 Fix: the hold and the tail boost now last for a delay after bgood rises, made by about ib4/130 charging 120 fF, so about 25 us in the high range and four times that in the low range. Start-up is then 34 us to 197 us at the three corners (startup bench, signoff sim at tt, ss_cold and ff_hot), the slowest being tt in the low range with en rising.
+
+## Alive check off centre
+
+The alive check compared the bias core's reference current with the value that the ideal beta-multiplier formula gives, 1/(2 beta R) for V(nr). The formula leaves out the body effect of the K devices, whose source sits at node nr, so the ratio read 0.73 at tt and 0.80 at ss_cold, and the window of 0.5 to 1.5 sat off centre. A current at 0.6 of its value would still have passed at tt.
+
+Fix: the expected current now comes from the core's own relation. A replica in `benches/scaffold.inc` carries the core's current (V(nr) across a copy of the 2112-square rppd) through a unit device and, at a quarter of it, through a K device whose source is held at V(nr) with its bulk at ground. The ratio (V(nr) / (VGS(unit) - VGS(K)))^2 is 1 where the core's loop closes. It reads 1.028 at tt, 1.025 at ss_cold and 1.026 at ff_hot, the same in both ranges (`signoff sim signoff/orisrd.toml ac --corner tt --at range_hi=1`, and the same with `--corner ss_cold` and `--corner ff_hot` and `--at range_hi=0,1`). On the ideal filter of the bench tests (`tests/run`), whose stand-in bias closes the same loop on the same devices, it reads 1.000, and 0.374 and 2.82 at half and double the current.
+
+## Scaffold of the testbenches
+
+The benches ac, ratio, thd, noise, supply, function, step and standby now include `benches/scaffold.inc` and run the alive check from `benches/alive.ctl`. Each gave the same figure at tt in the high range as before (`signoff sim signoff/orisrd.toml BENCH --corner tt --at range_hi=1 -j 2`):
+
+| Bench | Figure | Before | After |
+|---|---|---|---|
+| ac | f3db_hz | 93866 | 93866 |
+| ac | gain_db | 0.0020001 | 0.0020001 |
+| ac | passband_db | -0.2227 | -0.2227 |
+| ratio | bw_ratio | 3.9659 | 3.9659 |
+| thd | thd_dbc | -60.732 | -60.731 |
+| noise | noise_uvrms | 765.56 | 765.56 |
+| supply | idd_ua | 33.574 | 33.574 |
+| function | selectivity_db | 68.034 | 68.034 |
+| step | overshoot_pct | 9.3662, 11.708 | 9.3542, 11.704 |
+| standby | idd_na | 4.1339 | 4.1339 |
+
+The step figures moved by 0.1 % of their value because the alive step now returns 2.5/fc after it rises from a PWL source of its own. Three failures were met on the way:
+
+- ngspice's `source` loads the file as a new, empty circuit and makes it current. The alive check therefore ends with `remcirc`, which makes the bench's circuit current again.
+- `source` also replaces the deck that `reset` and `alterparam` reload. The ratio bench, which resets between ranges, ran its second range on the empty deck and lost v(out). It now keeps the transient plot of each range and checks both after its last reset.
+- The noise bench stopped with "no data saved for Noise analysis", because the scaffold saves the alive check's nodes and ngspice keeps no noise data while any node is saved. The bench runs its transient and alive check first and deletes the saves before `.noise`.
+
+The ideal stand-in of the bias core settled near zero current at the operating point, because with the K devices' drains on their gates it has a second, subthreshold solution. It is seeded with a nodeset away from it.
+
+## make sim exit status
+
+`make sim RANGE=lo CORNER=ss_cold` ended with a make error although the filter worked, because `signoff sim` judges every row at every run it makes and the low-range run missed the high-range rows (f3db_hi). The target now runs `tools/sim.py`, which keeps signoff's output in the run folder, reads `spec/values.csv` and prints only the four figures. It fails when a figure is missing, when a value is not a finite number, when two rows of one figure disagree, or when a run reached its operating point by ngspice's transient fallback. It runs ac and thd at vin = 1.3 V alone, where the configuration would add 1.2 V and 1.5 V.
