@@ -56,7 +56,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | Command | What it does |
 |---|---|
 | `make sim RANGE=hi CORNER=tt` | ac, thd and supply benches at one corner and range (`RANGE=lo`, `CORNER=ss_cold` or `ff_hot` too) |
-| `make crossings` | ac, thd, step, startup and loops in both ranges at the four crossings of `crossings/orisrd.toml`, outside CI |
+| `make crossings` | ac, thd, step, startup and loops in both ranges at the four crossings of `crossings/orisrd.toml`, outside CI, with a table of every figure (exit 1 while one is missing) |
 | `make check` | the project's own tests, `signoff run signoff/orisrd.toml`, then `signoff/pending` |
 | `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, and `make sim` with its reader |
 | `make nodesets` | powers the filter up at each corner and range and rewrites `benches/nodeset.inc` |

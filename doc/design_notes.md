@@ -108,3 +108,37 @@ The ideal stand-in of the bias core settled near zero current at the operating p
 ## make sim exit status
 
 `make sim RANGE=lo CORNER=ss_cold` ended with a make error although the filter worked, because `signoff sim` judges every row at every run it makes and the low-range run missed the high-range rows (f3db_hi). The target now runs `tools/sim.py`, which keeps signoff's output in the run folder, reads `spec/values.csv` and prints only the four figures. It fails when a figure is missing, when a value is not a finite number, when two rows of one figure disagree, or when a run reached its operating point by ngspice's transient fallback. It runs ac and thd at vin = 1.3 V alone, where the configuration would add 1.2 V and 1.5 V.
+
+## Crossings
+
+The specification's ranges allow process, temperature, supply and passives to fall together in ways that the three sign-off corners do not cover. `make crossings` runs the shortest bench of each block once in both ranges at four crossings, which `crossings/orisrd.toml` adds to the sign-off configuration. That file lies outside `signoff/`, so CI never runs it.
+
+| Corner | Process | Temperature | Supply | Passives |
+|---|---|---|---|---|
+| ss_cold_bcs | ss | -40 C | 3.0 V | bcs |
+| ss_cold_wcs | ss | -40 C | 3.0 V | wcs (the sign-off corner ss_cold) |
+| ff_hot_3v0_wcs | ff | 125 C | 3.0 V | wcs |
+| ff_hot_3v0_bcs | ff | 125 C | 3.0 V | bcs |
+
+The figures below come from one run of `make crossings JOBS=2`, which calls `signoff sim crossings/orisrd.toml BENCH --corner CORNER --at range_hi=0,1 --at vin=1.3 -j 2` for ac, thd, step, startup (with `--at supply_ramp=0`, en rising) and loops, and reads each run's log. They are from the schematic. The step overshoot is given for the rising and the falling step, and the loop overshoot for ls_mirror_n, ls_mirror_p, sqrt_cell and dc_servo in that order.
+
+| Corner | Range | f-3dB | DC gain | THD | Step overshoot | Start-up | Loop overshoot |
+|---|---|---|---|---|---|---|---|
+| ss_cold_bcs | 100 kHz | 116.95 kHz | +0.002 dB | -59.8 dBc | 9.9 %, 11.6 % | 183.6 us | 0.16 %, 0.17 %, 0.26 %, 0.99 % |
+| ss_cold_bcs | 25 kHz | 30.14 kHz | +0.003 dB | -47.6 dBc | 9.6 %, 10.0 % | none (nan) | 0.16 %, 0.17 %, 0.26 %, 0.00 % |
+| ss_cold_wcs | 100 kHz | 79.66 kHz | +0.002 dB | -58.0 dBc | 9.6 %, 11.5 % | 157.6 us | 0.15 %, 0.17 %, 0.23 %, -0.01 % |
+| ss_cold_wcs | 25 kHz | 19.93 kHz | +0.003 dB | -47.2 dBc | 9.4 %, 10.1 % | 125.8 us | 0.15 %, 0.17 %, 0.23 %, -0.00 % |
+| ff_hot_3v0_wcs | 100 kHz | 71.34 kHz | +0.012 dB | -52.8 dBc | 7.6 %, 11.5 % | 41.9 us | 0.18 %, 0.15 %, 0.27 %, 0.01 % |
+| ff_hot_3v0_wcs | 25 kHz | 17.44 kHz | +0.036 dB | -39.0 dBc | 5.0 %, 9.3 % | 238.6 us | 0.18 %, 0.15 %, 0.27 %, 0.01 % |
+| ff_hot_3v0_bcs | 100 kHz | 107.8 kHz | +0.009 dB | -60.1 dBc | 8.3 %, 11.6 % | 28.8 us | 0.16 %, 0.18 %, 0.32 %, -0.00 % |
+| ff_hot_3v0_bcs | 25 kHz | 27.36 kHz | +0.027 dB | -49.9 dBc | 5.9 %, 8.9 % | 148.7 us | 0.16 %, 0.18 %, 0.32 %, 0.37 % |
+
+Every run reached its operating point by Newton's method, and the filter was alive in each. Measured against the specification's limits, three cases miss:
+
+- f-3dB at ff_hot_3v0_wcs is 71.3 kHz and 17.4 kHz, below 75 kHz and 18.75 kHz. This repeats the first cut's 71.5 kHz and 17.7 kHz, and with 117.0 kHz and 30.1 kHz at ss_cold_bcs the spread is still 1.64. f-3dB is being re-centred in the geometric middle of the window, so these figures are a first record.
+- Start-up in the 25 kHz range at ss_cold_bcs gives no figure. Out is 15.2 mV from in at the end of the 400 us window, just outside the 15 mV band, so the bench prints nan.
+- Start-up in the 25 kHz range at ff_hot_3v0_wcs takes 238.6 us, beyond 200 us.
+
+THD in the 25 kHz range (-39.0 dBc at ff_hot_3v0_wcs) is outside the specification's row, which is for the 100 kHz range. The servo's loop overshoot reads a few hundredths of a per cent below zero at some crossings, because the servo loop shows no overshoot and its figure is the noise of the measurement. These misses stand as the `crossings` item of `signoff/pending`.
+
+Two failures were met in building the runs. `signoff sim` refuses a parameter that a deck never uses, so startup, the only bench with `supply_ramp`, runs in a call of its own. A row of which one run gives no value (start-up at ss_cold_bcs in the 25 kHz range) leaves no line at all in `spec/values.csv`, not even for the runs that gave one, so `tools/crossings.py` reads each run's log for its figures instead.
