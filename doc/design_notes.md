@@ -97,7 +97,7 @@ The benches ac, ratio, thd, noise, supply, function, step and standby now includ
 | step | overshoot_pct | 9.3662, 11.708 | 9.3542, 11.704 |
 | standby | idd_na | 4.1339 | 4.1339 |
 
-The step figures moved by 0.1 % of their value because the alive step now returns 2.5/fc after it rises from a PWL source of its own. Three failures were met on the way:
+The step figures moved by about 0.1 % of their value, which is time-step noise, because the 50 mV step now comes from a source of its own in series with the drive. Three failures were met on the way:
 
 - ngspice's `source` loads the file as a new, empty circuit and makes it current. The alive check therefore ends with `remcirc`, which makes the bench's circuit current again.
 - `source` also replaces the deck that `reset` and `alterparam` reload. The ratio bench, which resets between ranges, ran its second range on the empty deck and lost v(out). It now keeps the transient plot of each range and checks both after its last reset.
