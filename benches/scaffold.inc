@@ -8,9 +8,13 @@
 * which prints alive_iref_ratio and alive_step_ratio, and sets the vector
 * alive to 1 or 0 in the const plot. The deck prints its figures only where
 * alive is 1. The alive check leaves the current plot as it found it.
+* signoff replaces $ROOT with the project's root, and so do the bench tests.
+*
 * Note that source replaces the deck that reset and alterparam reload, so a
 * deck that changes a parameter and resets runs its alive checks afterwards on
-* the transient plots that it kept.
+* the transient plots that it kept. The .save line below keeps the nodes of
+* the alive check, and ngspice keeps no .noise data while any node is saved,
+* so a noise deck runs its alive check first and then deletes the saves.
 *
 * Any parameter below can be set again after the .include line, and the last
 * value is the one used. The supply (with range following it), en and range
