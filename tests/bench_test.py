@@ -2,8 +2,9 @@
 """Tests of the testbenches' own measurements
 
 Each bench deck is run in plain ngspice on an ideal orisrd (tests/cases/ideal_orisrd.spice):
-a third-order Butterworth built from controlled sources, whose figures are known. A second
-copy with a dead bias must make every deck hold back its figures.
+a third-order Butterworth built from controlled sources, whose figures are known. Its stand-in
+bias closes the bias core's loop on kit devices, and alive_scale scales its reference current:
+at 0, 0.5 and 2 every deck must hold back its figures.
 """
 
 import os
