@@ -14,8 +14,9 @@ xls vdd vss en en_b ib_ls vn1 vn2 vp1 vp2 vlim ls_bias
 xbq vdd vss in v1 v2 en en_b range range_b vn1 vn2 vp1 vp2 vlim i0u i0v1 i0v2 n3 v3 srd_biquad
 xpole vdd vss v3 out en en_b range range_b vn1 vn2 vp1 vp2 vlim i0vo n3 srd_pole
 
-* DC servo into node V1
-xservo vdd vss in out v1 en en_b bgood range range_b isrv4 isrv2 dc_servo
+* DC servo into node V1, released once the supply clears the path's headroom
+xvdet vdd vss isrv2 vok vdd_detect
+xservo vdd vss in out v1 en bgood range range_b isrv4 isrv2 vok dc_servo
 
 * estimated wire loads of the control and bias nets
 xw1 range_b vss cparasitic c=10f
@@ -30,4 +31,5 @@ xw9 vp2 vss cparasitic c=20f
 xw10 vlim vss cparasitic c=10f
 xw11 isrv4 vss cparasitic c=5f
 xw12 isrv2 vss cparasitic c=5f
+xw13 vok vss cparasitic c=5f
 .ends orisrd
