@@ -61,17 +61,16 @@ xmfn frz_b frz vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u p
 * Time the fast mode
 * tf is cleared while frozen and then ramps up, so the fast tail fades out as tf nears vdd - VT.
 xmtc tf ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
+xmtcl tfl ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ as xmtc, added in the low range
+xmtcs tf range_b tfl vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ switch, so the fast mode lasts as long in both ranges
 xmtr tf frz vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xctf tf vss cap_cmim w=26u l=26u $ 1 pF, about 250 us of fast mode in the high range
+xctf tf vss cap_cmim w=26u l=26u $ 1 pF, about 250 us of fast mode at tt
 
 * Compare out with in
 xmtt1 mtt_1 ib4 vdd vdd sg13_hv_pmos w=1.26u l=10u ng=1 as=0.504p ad=0.504p ps=3.32u pd=3.32u $ ib4/64, slow tail
 xmtt2 tct ib4 mtt_1 vdd sg13_hv_pmos w=1.26u l=10u ng=1 as=0.504p ad=0.504p ps=3.32u pd=3.32u $ second half of xmtt1
 xmtf1 tcf ib2 vdd vdd sg13_hv_pmos w=3u l=10u ng=1 as=1.2p ad=1.2p ps=6.6u pd=6.6u $ 0.3 ib2, fast tail
 xmtf2 tct tf tcf vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ fast-mode switch
-* Cancel the charge that the load's gate node tcd gives up as the fast current fades. tcf rises
-* towards vdd at the same moment, and this capacitor returns about that charge to tout.
-xcfc tcf tout cap_cmim w=7.3u l=7.3u $ 80 fF
 xmtov tcs ovl tct vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ opens through overload
 xmra sa vss tcs tcs sg13_hv_pmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ degeneration, a few Mohm in triode
 xmrb sb vss tcs tcs sg13_hv_pmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmra
