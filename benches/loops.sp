@@ -3,29 +3,37 @@ orisrd local loops
 .param range_hi=1 vdd=3.3 vin=1.3
 .param fc={range_hi ? 100k : 25k}
 .param bias_squares=2112
-.param servo_step={range_hi ? 6n : 3n}
-.param t_main={7.5/fc}
+.param servo_step={range_hi ? 40n : 20n}
+.param t_mirror=40u
+.param t_fast={range_hi ? 110u : 150u} t_fast_end={t_fast+150u}
+.param t_slow={range_hi ? 500u : 800u} t_slow_end={t_slow+110/fc}
+.param t_alive={t_slow_end}
 .csparam fc={fc}
-.csparam t_main={t_main}
+.csparam t_mirror={t_mirror}
+.csparam t_fast={t_fast}
+.csparam t_fast_end={t_fast_end}
+.csparam t_slow={t_slow}
+.csparam t_slow_end={t_slow_end}
+.csparam t_alive={t_alive}
 .csparam r_bias={rsh_rppd*bias_squares}
 
 .include ../netlist/orisrd.spice
-.include nodeset.inc
 
-* power and control the filter
-vsup vdd 0 {vdd}
-vrange range 0 {range_hi*vdd}
-ven en 0 {vdd}
+* power the filter up from zero with en tied high
+* The run uses uic, so it needs no operating point of the whole filter.
+vsup vdd 0 pwl(0 0 1u {vdd})
+vrange range 0 pwl(0 0 1u {range_hi*vdd})
+ven en 0 pwl(0 0 1u {vdd})
 
-* drive in through 10 kOhm with a 20 mV pulse
-vdrive drive 0 dc {vin} pwl(0 {vin} {0.5/fc} {vin} {0.5/fc+200n} {vin+0.02} {3/fc} {vin+0.02} {3/fc+200n} {vin})
+* drive in through 10 kOhm, stepping 20 mV at the end
+vdrive drive 0 dc {vin} pwl(0 {vin} {t_alive} {vin} {t_alive+200n} {vin+0.02})
 rdrive drive in 10k
 
 xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u
 
-* step the offset as a current into V1
-iservo 0 xdut.v1 pwl(0 0 {t_main} 0 {t_main+1u} {servo_step})
+* step the offset as a current into V1, once in the servo's fast mode and once in its slow mode
+iservo 0 xdut.v1 pwl(0 0 {t_fast} 0 {t_fast+1u} {servo_step} {t_slow} {servo_step} {t_slow+1u} {2*servo_step})
 
 * bias the mirrors from the bench
 venb en_b 0 0
@@ -33,17 +41,17 @@ iref vdd iref 0.57u
 xlsb vdd 0 en en_b iref vn1 vn2 vp1 vp2 vlim ls_bias
 
 * step the NMOS mirror into a state level
-imirn vdd mirn pwl(0 2.5u 2u 2.5u 2.1u 3.0u)
+imirn vdd mirn pwl(0 2.5u {t_mirror} 2.5u {t_mirror+100n} 3.0u)
 xmirn vdd 0 mirn casn outn vn1 vn2 vp1 en_b ls_mirror_n
 voutn outn 0 1.3
 
 * step the PMOS mirror into a cell gate
-imirp mirp 0 pwl(0 1.0u 2u 1.0u 2.1u 1.2u)
+imirp mirp 0 pwl(0 1.0u {t_mirror} 1.0u {t_mirror+100n} 1.2u)
 xmirp vdd 0 mirp outp vdd vdd vp1 vp2 vn1 vn2 vlim en ls_mirror_p
 voutp outp 0 {vdd-1.2}
 
 * step the Ix input of a square-root cell, whose MA-MB follower loop is local
-icellx vdd cellg pwl(0 0.6u 2u 0.6u 2.1u 0.72u)
+icellx vdd cellg pwl(0 0.6u {t_mirror} 0.6u {t_mirror+100n} 0.72u)
 icell0 cellda 0 0.4u
 xcell vdd 0 cellg cellda cellx celly vdd celly2 vdd en sqrt_cell
 vcellx cellx 0 0.6
@@ -61,69 +69,84 @@ xb2 nb2 nb2 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
 .control
 save in out nb1 nb2 xdut.xbias.nr voutn#branch voutp#branch vcelly2#branch
 setplot const
-let t_step = 0.5/fc
-let t_check = 2.5/fc
-let t_late = t_main+10/fc
-let t_stop = t_main+110/fc
+let t_mirror_end = t_mirror+8u
+let t_check = t_alive+2/fc
+let t_stop = t_alive+2.1/fc
 let t_max = 0.1/fc
 
-tran 10n $&t_stop 0 $&t_max
+tran 10n $&t_stop 0 $&t_max uic
 
 * check the bias current
-meas tran vb1 find v(nb1) at=$&t_main
-meas tran vb2 find v(nb2) at=$&t_main
-meas tran vnr find v(xdut.xbias.nr) at=$&t_main
+meas tran vb1 find v(nb1) at=$&t_alive
+meas tran vb2 find v(nb2) at=$&t_alive
+meas tran vnr find v(xdut.xbias.nr) at=$&t_alive
 let beta = 2*(sqrt(1.2u)-sqrt(0.3u))^2/(vb2-vb1)^2
 let alive_iref_ratio = 2*beta*r_bias*vnr
 print alive_iref_ratio
 
 * check that out follows in
-meas tran out_before find v(out) at=$&t_step
+meas tran out_before find v(out) at=$&t_alive
 meas tran out_after find v(out) at=$&t_check
-meas tran in_before find v(in) at=$&t_step
+meas tran in_before find v(in) at=$&t_alive
 meas tran in_after find v(in) at=$&t_check
 let alive_step_ratio = (out_after-out_before)/(in_after-in_before)
 print alive_step_ratio
 
 * measure the NMOS mirror
 let sink = -i(voutn)
-meas tran n_before find sink at=2u
-meas tran n_peak max sink from=2u to=10u
-meas tran n_after find sink at=10u
+meas tran n_before find sink at=$&t_mirror
+meas tran n_peak max sink from=$&t_mirror to=$&t_mirror_end
+meas tran n_after find sink at=$&t_mirror_end
 let alive_mirror_n_ratio = n_before/2.5u
 print alive_mirror_n_ratio
 let overshoot_n = 100*(n_peak-n_after)/(n_after-n_before)
 
 * measure the PMOS mirror
 let source = i(voutp)
-meas tran p_before find source at=2u
-meas tran p_peak max source from=2u to=10u
-meas tran p_after find source at=10u
+meas tran p_before find source at=$&t_mirror
+meas tran p_peak max source from=$&t_mirror to=$&t_mirror_end
+meas tran p_after find source at=$&t_mirror_end
 let alive_mirror_p_ratio = p_before/1.0u
 print alive_mirror_p_ratio
 let overshoot_p = 100*(p_peak-p_after)/(p_after-p_before)
 
 * measure the square-root cell's loop on its 2 Iy output
 let cell_out = i(vcelly2)
-meas tran c_before find cell_out at=2u
-meas tran c_peak max cell_out from=2u to=10u
-meas tran c_after find cell_out at=10u
+meas tran c_before find cell_out at=$&t_mirror
+meas tran c_peak max cell_out from=$&t_mirror to=$&t_mirror_end
+meas tran c_after find cell_out at=$&t_mirror_end
 let overshoot_c = 100*(c_peak-c_after)/(c_after-c_before)
 
-* measure the servo: out - in moves by the step over gm, then the servo pulls it back
+* measure the servo in each mode
+* The step lifts out - in by the step over gm, and the servo pulls it back. Overshoot is the
+* swing below the level at the end of the window, as a share of the peak above that level.
 let difference = v(out)-v(in)
-meas tran e_before find difference at=$&t_main
-let deviation = difference-e_before
-meas tran e_max max deviation from=$&t_main to=$&t_stop
-meas tran e_min min deviation from=$&t_main to=$&t_stop
-let servo_seen = abs(e_max) gt 0.5m or abs(e_min) gt 0.5m
-let overshoot_servo = 0
-if servo_seen
-  if abs(e_max) ge abs(e_min)
-    let overshoot_servo = 100*(-e_min)/e_max
-  else
-    let overshoot_servo = 100*e_max/(-e_min)
+let starts = vector(2)
+let starts[0] = t_fast
+let starts[1] = t_slow
+let ends = vector(2)
+let ends[0] = t_fast_end
+let ends[1] = t_slow_end
+let overshoot_servo = vector(2)
+let servo_seen = 1
+let index = 0
+repeat 2
+  let t_begin = starts[index]
+  let t_end = ends[index]
+  let e_before = 1
+  let e_end = 1
+  let e_peak = -1
+  let e_low = 1
+  meas tran e_before find difference at=$&t_begin
+  meas tran e_end find difference at=$&t_end
+  meas tran e_peak max difference from=$&t_begin to=$&t_end
+  meas tran t_peak when difference=e_peak from=$&t_begin to=$&t_end
+  meas tran e_low min difference from=$&t_peak to=$&t_end
+  if e_peak-e_before lt 5m or e_end ge e_peak or e_low gt e_peak
+    let servo_seen = 0
   end
+  let overshoot_servo[index] = 100*(e_end-e_low)/(e_peak-e_end)
+  let index = index+1
 end
 
 let alive = 0
@@ -138,8 +161,11 @@ if alive
   echo "loop sqrt_cell"
   let overshoot_pct = overshoot_c
   print overshoot_pct
-  echo "loop dc_servo"
-  let overshoot_pct = overshoot_servo
+  echo "loop dc_servo, fast mode"
+  let overshoot_pct = overshoot_servo[0]
+  print overshoot_pct
+  echo "loop dc_servo, slow mode"
+  let overshoot_pct = overshoot_servo[1]
   print overshoot_pct
 else
   echo "orisrd or a mirror is not alive, so no figure is printed"

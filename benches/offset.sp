@@ -1,6 +1,6 @@
 orisrd DC offset
 
-.param range_hi=1 vdd=3.3 vin=1.3
+.param range_hi=1 vdd=3.3 vin=1.3 inject=0
 .param fc={range_hi ? 100k : 25k}
 .param bias_squares=2112
 .param t_en=20u t_window={range_hi ? 100u : 200u}
@@ -27,6 +27,9 @@ rdrive drive in 10k
 
 xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u
+
+* add a path offset of inject volts as a current into V1, for checks of the servo's range
+iinject 0 xdut.v1 {inject*(range_hi ? 1.88u : 0.94u)}
 
 * replicate the unit device
 ib1 0 nb1 0.3u

@@ -38,9 +38,9 @@ save in out nb1 nb2 xdut.xbias.nr
 setplot const
 let t_step = 0.5/fc
 let t_check = 2.5/fc
-let t_window = t_main+2.6m
-let t_stop = t_main+3m
-let t_max = 0.2u
+let t_window = t_main+0.8m
+let t_stop = t_main+1.2m
+let t_max = 0.4u
 
 tran 10n $&t_stop 0 $&t_max
 

@@ -5,7 +5,7 @@ orisrd start-up from a slow supply ramp
 .param bias_squares=2112
 .param t_start=10u t_ramp=10m t_alive={t_start+t_ramp+400u}
 .csparam fc={fc}
-.csparam t_ready={t_start+t_ramp}
+.csparam t_ready={t_start+t_ramp*min(3.0/vdd, 1)}
 .csparam t_alive={t_alive}
 .csparam r_bias={rsh_rppd*bias_squares}
 
@@ -57,7 +57,7 @@ let alive_step_ratio = (out_after-out_before)/(in_after-in_before)
 print alive_step_ratio
 
 * find when out last leaves the band
-* The time counts from the end of the ramp, and is 0 where out settled before it.
+* The time counts from the supply passing 3.0 V, and is 0 where out settled before that.
 let distance = abs(v(out)-v(in))
 meas tran distance_end find distance at=$&t_alive
 

@@ -19,7 +19,7 @@ ven en 0 {vdd}
 * drive in through 10 kOhm with a 20 mV pulse, then hold it at vss and at vdd
 vdrive drive 0 dc {vin} pwl(0 {vin} {0.5/fc} {vin} {0.5/fc+200n} {vin+0.02} {3/fc} {vin+0.02} {3/fc+200n} {vin}
 + {t_main} {vin} {t_main+1u} 0 {t_main+1m} 0 {t_main+1m+1u} {vin}
-+ {t_main+1.4m} {vin} {t_main+1.4m+1u} {vdd} {t_main+2.4m} {vdd} {t_main+2.4m+1u} {vin})
++ {t_main+1.3m} {vin} {t_main+1.3m+1u} {vdd} {t_main+2.3m} {vdd} {t_main+2.3m+1u} {vin})
 rdrive drive in 10k
 
 xdut vdd 0 in out range en orisrd
@@ -38,11 +38,11 @@ save in out nb1 nb2 xdut.xbias.nr
 setplot const
 let t_step = 0.5/fc
 let t_check = 2.5/fc
-let t_stop = t_main+2.8m
-let t_max = 0.1/fc
+let t_stop = t_main+2.6m
+let t_max = 0.25/fc
 let returns = vector(2)
 let returns[0] = t_main+1m+1u
-let returns[1] = t_main+2.4m+1u
+let returns[1] = t_main+2.3m+1u
 
 tran 10n $&t_stop 0 $&t_max
 
@@ -67,7 +67,7 @@ if alive_iref_ratio gt 0.5 and alive_iref_ratio lt 1.5 and alive_step_ratio gt 0
   let index = 0
   repeat 2
     let t_return = returns[index]
-    let t_end = returns[index]+390u
+    let t_end = returns[index]+290u
 
     * find when out last leaves the band
     meas tran distance_end find distance at=$&t_end
@@ -76,7 +76,7 @@ if alive_iref_ratio gt 0.5 and alive_iref_ratio lt 1.5 and alive_step_ratio gt 0
       let recover_us = 1e6*(t_settled-t_return)
       print recover_us
     else
-      echo "out is still outside the band 390 us after the input returned"
+      echo "out is still outside the band 290 us after the input returned"
       echo "recover_us = nan"
     end
     let index = index+1

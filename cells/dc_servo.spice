@@ -46,13 +46,27 @@ xmrn1 hold en hold_1 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u
 xmrn2 hold_1 bgood hold_2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmrn3 hold_2 vok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
-* Freeze for a delay after hold or overload ends
+* Freeze for a delay after hold, overload or a range edge
 * The delay lets the path settle from power-up or from the rail before the integrator runs.
 * ib2/33 into 120 fF gives about 10 us in the high range and twice that in the low range.
 xmdc late ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
 xmdh late hold vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmdo late ovl vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xcdl late vss cap_cmim w=9u l=9u $ 120 fF
+
+* Restart the delay on each range edge
+* rdl follows range through a starved inverter, so range and rdl differ for a few us after each edge.
+xmep1 edge_1 ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
+xmep2 rdl_b range edge_1 vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmen2 rdl_b range edge_2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmen1 edge_2 nref vss vss sg13_hv_nmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ matches xmnd
+xcedge rdl_b vss cap_cmim w=6u l=6u $ 55 fF, a few us at these currents
+xmeip rdl rdl_b vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmein rdl rdl_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmer1 late range edge_3 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmer2 edge_3 rdl_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmef1 late range_b edge_4 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmef2 edge_4 rdl vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmlp1 frz late vdd vdd sg13_hv_pmos w=0.3u l=4u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ weak, trips near one VT
 xmln1 frz late vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmfp frz_b frz vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
