@@ -140,7 +140,8 @@ repeat 2
   meas tran e_before find difference at=$&t_begin
   meas tran e_end find difference at=$&t_end
   meas tran e_peak max difference from=$&t_begin to=$&t_end
-  meas tran t_peak when difference=e_peak from=$&t_begin to=$&t_end
+  let e_near = e_before+0.98*(e_peak-e_before)
+  meas tran t_peak when difference=$&e_near rise=1 from=$&t_begin to=$&t_end
   meas tran e_low min difference from=$&t_peak to=$&t_end
   if e_peak-e_before lt 5m or e_end ge e_peak or e_low gt e_peak
     let servo_seen = 0

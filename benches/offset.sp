@@ -29,7 +29,8 @@ xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u
 
 * add a path offset of inject volts as a current into V1, for checks of the servo's range
-iinject 0 xdut.v1 {inject*(range_hi ? 1.88u : 0.94u)}
+.param gm_typical={range_hi ? 1.88u : 0.94u} path_offset={inject}
+iinject 0 xdut.v1 {path_offset*gm_typical}
 
 * replicate the unit device
 ib1 0 nb1 0.3u

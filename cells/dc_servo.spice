@@ -125,11 +125,11 @@ xmhh vint hold inh vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=
 
 * Steer Is into V1. The second unit of each side is switched in for the high range,
 * so the stage keeps its overdrive while its current doubles.
-xmst sts ib2 vdd vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ low overdrive for headroom at 3.0 V
-xmsi1 is vint sts sts sg13_hv_pmos w=0.33u l=10u ng=1 as=0.132p ad=0.132p ps=1.46u pd=1.46u $ full steer near 0.5 V
-xmsr1 std inh sts sts sg13_hv_pmos w=0.33u l=10u ng=1 as=0.132p ad=0.132p ps=1.46u pd=1.46u $ as xmsi1
-xmsi2 stdi vint sts sts sg13_hv_pmos w=0.47u l=10u ng=1 as=0.188p ad=0.188p ps=1.74u pd=1.74u $ wider than xmsi1 to even the crossing of the ranges
-xmsr2 stdr inh sts sts sg13_hv_pmos w=0.47u l=10u ng=1 as=0.188p ad=0.188p ps=1.74u pd=1.74u $ as xmsi2
+xmst sts ib2 vdd vdd sg13_hv_pmos w=16u l=10u ng=1 as=6.4p ad=6.4p ps=32.8u pd=32.8u $ 1.6 ib2, so Is reaches 120 mV times gm with margin
+xmsi1 is vint sts sts sg13_hv_pmos w=0.33u l=16u ng=1 as=0.132p ad=0.132p ps=1.46u pd=1.46u $ long, so the wider current keeps the old gm and steers fully near 0.8 V
+xmsr1 std inh sts sts sg13_hv_pmos w=0.33u l=16u ng=1 as=0.132p ad=0.132p ps=1.46u pd=1.46u $ as xmsi1
+xmsi2 stdi vint sts sts sg13_hv_pmos w=0.47u l=16u ng=1 as=0.188p ad=0.188p ps=1.74u pd=1.74u $ wider than xmsi1 to even the crossing of the ranges
+xmsr2 stdr inh sts sts sg13_hv_pmos w=0.47u l=16u ng=1 as=0.188p ad=0.188p ps=1.74u pd=1.74u $ as xmsi2
 xmswi is range stdi vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u $ range switch
 xmswr std range stdr vss sg13_hv_nmos w=4u l=1u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u $ range switch
 xmswip is range_b stdi vdd sg13_hv_pmos w=2u l=1u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ range switch
