@@ -97,6 +97,14 @@ def offset_sign():
 
 
 @check
+def offset_start_time():
+    # The ideal filter turns on 0.5 us after en starts to rise, with out at vsg and the states at zero.
+    # Its step response then last leaves 15 mV of in 11.1 us (fc = 100 kHz) or 44.3 us (25 kHz) later.
+    near(run("offset", [("range_hi", 1)]), "start_us", 11.6, 1.0)
+    near(run("offset", [("range_hi", 0)]), "start_us", 44.8, 2.0)
+
+
+@check
 def dead_bias_prints_nothing():
     for bench in ("ac", "supply", "function"):
         values = run(bench, [("range_hi", 1)], alive_scale=0)

@@ -73,3 +73,27 @@ With en low, the gate nodes of the level-shift mirrors and the da nodes of the c
 With the hold released as soon as bgood rose, the servo integrated the filter's own power-up transient, and its weakly biased pair was still settling once the tail boost went off. After en rose at tt in the high range out drifted to 18 mV below in and took 346 us to stay within 15 mV. With the input present before a 1 us supply ramp the integrating capacitor, which returns to in, started 1.3 V from its hold level, and out was still 110 mV to 140 mV off after 400 us.
 
 Fix: the hold and the tail boost now last for a delay after bgood rises, made by about ib4/130 charging 120 fF, so about 25 us in the high range and four times that in the low range. Start-up is then 34 us to 197 us at the three corners (startup bench, signoff sim at tt, ss_cold and ff_hot), the slowest being tt in the low range with en rising.
+
+## Servo rework
+
+The servo now judges overload from the filtered input alone, holds its correction through an overload on a held copy of the input (inh), runs a degenerated fast mode for a fixed time after each release, range edge and overload, and waits for a supply detector (vdd_detect) as well as bgood. The entries below are the failures met on the way. Every run named was made with `signoff sim signoff/orisrd.toml BENCH --corner CORNER --at range_hi=R`, with the options given.
+
+### Timestep too small at node in
+
+The 10 ms ramp stopped at 4.79 ms (vdd near 1.58 V) with "timestep too small ... trouble with node in" (ramp, tt, high range). At that point bgood was low, so the three NMOS hold switches between vint and in had their gates at the rising supply and conducted weakly, with vint near 1.06 V and in at 1.30 V. Rerunning the same deck with the integrating capacitor returned to vss still failed (at 4.75 ms), and so did each run with only one or two of the switches taken off in. With all three switches tied to vint instead of in, the run went past 5 ms. The hold switches therefore no longer touch in. They tie vint to inh, which follows inf through a transmission gate, and node in carries only the drive, the U converter gate and the input low-pass of the servo.
+
+### Offset bench on an operating point
+
+With Newton seeded by nodesets, a seeded part whose servo has not settled in the pseudo-transient gives a wrong figure or none. The offset bench now starts from zero with uic, ramps the supply in 1 us with en low, raises en at 20 us and averages out - in over 100 us (high range) or 200 us (low range) once the servo has settled. No run solves an operating point, so none can fall back to a transient one. At tt in the high range all 30 samples gave a figure, between -1.2 mV and +7.4 mV, and mean +-3 sigma is -3.2 mV to +6.9 mV (offset, `--samples 30 -j 2`). start_us was 28 us to 180 us.
+
+### Release during the path's own power-up
+
+bgood rises about 10 us after en, and the path is not settled then: at tt in the high range out - in was -162 mV when the servo was released 20 us after en, and the fast mode integrated that transient into a -20 mV error which it then took about 150 us to remove (offset, tt, high range, nominal). The freeze after release is kept short so that a 3 sigma part still settles in 200 us, and the fast mode clears this error with the path offset.
+
+### Step at the end of the fast mode
+
+As the fast tail current fades, the gate node tcd of the load mirror falls by about two nUT per e-fold of current, and the charge that it gives up is pulled out of vint by the mirror. With a fast to slow current ratio of 19 this moved out by +5 mV at the end of the fast mode, which then decayed at the slow rate (offset, tt, high range, nominal, from -0.9 mV to +4.1 mV). Doubling the slow tail (ratio 9) cut the step to +4.2 mV and brought the slow crossing near fc/135 at tt. A capacitor from the fast tail's switch node tcf to tout, meant to return that charge, did not help, because tcf follows the timer ramp through the whole fast mode and its current only moved the fast-mode level by -1.6 mV. It was removed. The step is left at about +4 mV at tt in both ranges, and it decays with the slow time constant (about 255 us high, 925 us low).
+
+### Correction range
+
+With the steering tail at ib2 the servo reached only 105 mV of a 120 mV path offset injected into V1 (offset, tt, high range, `--at inject=0.12`), because the steering pair was near full steer at 0.42 V. The steering tail is now 1.6 ib2 with its pair lengthened to keep the same gm. The residual at 120 mV is then +5.1 mV and at -120 mV it is -1.6 mV (start_us 189 us and 217 us).
