@@ -46,7 +46,7 @@ setplot const
 let t_start = t_en+t_read
 let t_check = t_step+2/fc
 let t_stop = t_step+2.1/fc
-let t_max = 0.1/fc
+let t_max = 0.05/fc
 
 tran 10n $&t_stop 0 $&t_max uic
 

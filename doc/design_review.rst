@@ -173,3 +173,48 @@ The change of the cell inputs (converter through ls_mirror_p into the follower s
      - major
      - en switches on every floating node.
      - standby_current at tt and ff_hot
+
+Review of the first transistor-level cut (servo findings)
+--------------------------------------------------------
+
+The servo findings of the review of the first transistor-level cut, and of the review of the revised servo plan, were taken into the reworked dc_servo.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - Overload judged from out - in holds a part with a large path offset at zero correction for ever.
+     - blocker
+     - Overload is judged from the filtered input alone, below about one NMOS VT or within about one PMOS VT of vdd. The steering tail is 1.6 ib2, for a correction range of at least 120 mV.
+     - offset; overload_recovery; injected path offsets of +-120 mV on the offset bench (``inject``)
+   * - L2
+     - The offset bench prints figures from ngspice's transient fallback.
+     - major
+     - The offset bench starts from zero with uic and en low, and averages out - in once the servo has settled. No operating point is solved.
+     - offset, dc_transfer, startup_seeded
+   * - L3, S2
+     - Start-up waits for the slow servo, and a weak-inversion pair slews.
+     - major
+     - A fast mode with a degenerated pair (triode PMOS in each source) and a fast tail from ib2 runs for about 250 us after each release, range edge and overload, and fades out with the timer ramp.
+     - startup; startup_seeded; loop_overshoot and loop_overshoot_lo in both modes
+   * - L6
+     - Timestep too small at node in in the slow ramp and in seeded start-ups.
+     - major
+     - The hold switches no longer touch in, and the seeded start-ups no longer solve an operating point. The slow ramp still stops in some runs.
+     - startup_slow_ramp (open); offset
+   * - S3
+     - A frozen integrator whose capacitor returns to in is driven beyond the supply when in sits at a rail.
+     - major
+     - The integrating capacitor and the steering reference return to inh, a copy of inf that is held through overload. The transconductor's tail is cut during overload and its output is parked on inh until the delay after it ends.
+     - overload_recovery
+   * - S4
+     - The servo is released while the path cannot work yet in a slow ramp.
+     - major
+     - Release needs en, bgood and vok from vdd_detect (a stack of two PMOS and one NMOS drop, about 2.3 V at tt and 2.6 V at ss_cold). Either one dropping holds the servo again.
+     - startup_slow_ramp (open)

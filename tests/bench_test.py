@@ -99,9 +99,10 @@ def offset_sign():
 @check
 def offset_start_time():
     # The ideal filter turns on 0.5 us after en starts to rise, with out at vsg and the states at zero.
-    # Its step response then last leaves 15 mV of in 11.1 us (fc = 100 kHz) or 44.3 us (25 kHz) later.
-    near(run("offset", [("range_hi", 1)]), "start_us", 11.6, 1.0)
-    near(run("offset", [("range_hi", 0)]), "start_us", 44.8, 2.0)
+    # With in at 1.5 V its response last leaves 15 mV of in 14.4 us (fc = 100 kHz) or 57.5 us
+    # (25 kHz) later, on its undershoot of about 21 mV. At 1.3 V the undershoot sits at 15 mV.
+    near(run("offset", [("range_hi", 1), ("vin", 1.5)]), "start_us", 14.9, 1.0)
+    near(run("offset", [("range_hi", 0), ("vin", 1.5)]), "start_us", 58.0, 3.0)
 
 
 @check

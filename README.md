@@ -2,7 +2,7 @@
 
 orisrd is a third-order Butterworth low-pass filter built in the square-root domain on the sg13_hv MOS devices of IHP SG13G2. It is the anti-alias stage of a power-management chip's telemetry channel, between a current-sense amplifier and the ADC. The `range` pin selects a bandwidth of 100 kHz or 25 kHz, and the filter draws tens of microamps from one 3.0 V to 3.6 V supply over -40 C to 125 C.
 
-A Q = 1 second-order section (`srd_biquad`, the core that will be drawn) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor, and each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A slow DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair.
+A Q = 1 second-order section (`srd_biquad`, the core that will be drawn) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor, and each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast for about 250 us after each release, range edge and input overload, and slowly otherwise.
 
 ## Block diagram
 
@@ -31,10 +31,10 @@ Every figure is from the transistor-level schematic at the typical corner (tt: t
 | Supply current | 55 uA / 30 uA | 33.6 uA | 24.6 uA | supply |
 | Selectivity, 0.1 fc against 10 fc | 40 dB | 68.0 dB | 63.0 dB | function |
 | Step overshoot, 50 mV | 15 % | 11.7 % | 10.0 % | step |
-| Start-up, en rising / 1 us supply ramp | 200 us | 70 us / 34 us | 197 us / 76 us | startup |
+| Start-up, en rising / 1 us supply ramp | 200 us | 37 us / 73 us | 126 us / 127 us | startup |
 | Supply current with en low (project row) | 100 nA | 4.1 nA | | standby |
 
-Offset was measured on 30 seeded mismatch samples per corner and range: at tt the mean plus or minus three sigma lies between -2.3 mV and +2.6 mV, but the row is not yet judged because some samples at ss_cold have no settled operating point (see `signoff/pending`). Across the three corners the worst f-3dB is 79.7 kHz and 19.9 kHz at ss_cold and 111.0 kHz and 28.2 kHz at ff_hot.
+Offset is measured on 30 seeded mismatch samples per corner and range, each a transient start-up from en: at tt in the high range the mean plus or minus three sigma lies between -3.2 mV and +6.9 mV, and every part settles within 15 mV of in between 28 us and 180 us after en. The other corners and the low range are not yet run with the reworked servo (see `signoff/pending`). Across the three corners the worst f-3dB is 79.7 kHz and 19.9 kHz at ss_cold and 111.0 kHz and 28.2 kHz at ff_hot.
 
 All of these come from one run of `signoff run signoff/orisrd.toml` (its table is left in `build/signoff/orisrd/spec/table.md`); `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 

@@ -80,7 +80,7 @@ The servo now judges overload from the filtered input alone, holds its correctio
 
 ### Timestep too small at node in
 
-The 10 ms ramp stopped at 4.79 ms (vdd near 1.58 V) with "timestep too small ... trouble with node in" (ramp, tt, high range). At that point bgood was low, so the three NMOS hold switches between vint and in had their gates at the rising supply and conducted weakly, with vint near 1.06 V and in at 1.30 V. Rerunning the same deck with the integrating capacitor returned to vss still failed (at 4.75 ms), and so did each run with only one or two of the switches taken off in. With all three switches tied to vint instead of in, the run went past 5 ms. The hold switches therefore no longer touch in. They tie vint to inh, which follows inf through a transmission gate, and node in carries only the drive, the U converter gate and the input low-pass of the servo.
+The 10 ms ramp stopped at 4.79 ms (vdd near 1.58 V) with "timestep too small ... trouble with node in" (ramp, tt, high range). At that point bgood was low, so the three NMOS hold switches between vint and in had their gates at the rising supply and conducted weakly, with vint near 1.06 V and in at 1.30 V. With all three switches tied to vint instead of in the run went past 5 ms, and the hold switches of the reworked servo tie vint to inh, which follows inf through a transmission gate. The ramp still stops with the same message at a later point, near an edge of the servo's own control (6.84 ms at tt in the high range, where vok rises, and 4.2 ms to 6.7 ms in three of six runs at the three corners). Single runs then completed with the first rppd segment of the servo's input low-pass replaced by an ideal resistor, and with a 1 pF MIM at in, but the capacitor did not carry over to the other corners and ranges (three of six runs failed), and neither did swapping the segment's terminals or tying its substrate terminal to in. The failure moves with small changes to the step sequence, so a run that completes once is no proof of a fix. The row stays open.
 
 ### Offset bench on an operating point
 
