@@ -24,18 +24,4 @@ xn2 vdd vss n2 c2 v2 vn1 vn2 vp1 en_b ls_mirror_n
 xk1 vdd vss v1 range range_b vp1 state_cap
 xk2 vdd vss v2 range range_b vp1 state_cap
 
-* estimated wire loads
-xw1 v1 vss cparasitic c=40f
-xw2 v2 vss cparasitic c=40f
-xw3 n1 vss cparasitic c=20f
-xw4 n2 vss cparasitic c=20f
-xw5 gu vss cparasitic c=5f
-xw6 g1 vss cparasitic c=5f
-xw7 g2 vss cparasitic c=10f
-xw8 i0u vss cparasitic c=5f
-xw9 i0v1 vss cparasitic c=5f
-xw10 i0v2 vss cparasitic c=5f
-xw11 du vss cparasitic c=5f
-xw12 d1 vss cparasitic c=5f
-xw13 d2 vss cparasitic c=5f
 .ends srd_biquad
