@@ -93,40 +93,6 @@
 .nodeset v(xdut.xbq.gu)={range_hi ? -3.5732+2.5386*vdd-0.2332*vdd*vdd+0.0028*(vin-1.3) : -1.3898+1.0969*vdd+0.0226*vdd*vdd+0.0014*(vin-1.3)}
 .nodeset v(xdut.xbq.n1)={range_hi ? -0.1499+0.8013*vdd-0.1756*vdd*vdd+0.0053*(vin-1.3) : -0.2310+0.8537*vdd-0.1842*vdd*vdd+0.0127*(vin-1.3)}
 .nodeset v(xdut.xbq.n2)={range_hi ? -0.1488+0.8006*vdd-0.1755*vdd*vdd+0.0054*(vin-1.3) : -0.2239+0.8490*vdd-0.1834*vdd*vdd+0.0128*(vin-1.3)}
-.nodeset v(xdut.xbq.xc1.s)={range_hi ? -0.3665+0.4283*vdd+0.1100*vdd*vdd-0.1304*(vin-1.3) : -0.3835+0.4412*vdd+0.1076*vdd*vdd-0.1306*(vin-1.3)}
-.nodeset v(xdut.xbq.xc2.s)={range_hi ? -0.3538+0.4202*vdd+0.1112*vdd*vdd-0.1314*(vin-1.3) : -0.3561+0.4239*vdd+0.1103*vdd*vdd-0.1328*(vin-1.3)}
-.nodeset v(xdut.xbq.xcu.s)={range_hi ? -0.3266+0.3992*vdd+0.1151*vdd*vdd-0.1268*(vin-1.3) : -0.3266+0.3992*vdd+0.1151*vdd*vdd-0.1268*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1.idle)={range_hi ? 1.4768-0.1426*vdd+0.0267*vdd*vdd+1.0259*(vin-1.3) : 1.5763-0.2237*vdd+0.0425*vdd*vdd+1.0316*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1.kd)={range_hi ? 0.3080+0.5184*vdd-0.1263*vdd*vdd-0.0014*(vin-1.3) : 2.0215-1.2616*vdd+0.2013*vdd*vdd+0.0403*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1.tail)={range_hi ? 2.4305+0.0650*vdd-0.0504*vdd*vdd+1.0274*(vin-1.3) : 20.7168-13.3653*vdd+2.2262*vdd*vdd+0.9838*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1.tsrc)={range_hi ? 2.5002+0.0189*vdd-0.0426*vdd*vdd+1.0248*(vin-1.3) : -0.0027+1.0017*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1.xcf.1)={range_hi ? 1.5002-0.1577*vdd+0.0294*vdd*vdd+1.0297*(vin-1.3) : 1.5763-0.2237*vdd+0.0425*vdd*vdd+1.0316*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1.xcs.1)={range_hi ? 1.4768-0.1426*vdd+0.0267*vdd*vdd+1.0259*(vin-1.3) : 1.5763-0.2237*vdd+0.0425*vdd*vdd+1.0316*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2.idle)={range_hi ? 1.3863-0.0854*vdd+0.0177*vdd*vdd+1.0337*(vin-1.3) : 1.3789-0.0994*vdd+0.0229*vdd*vdd+1.0496*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2.kd)={range_hi ? 0.3081+0.5183*vdd-0.1263*vdd*vdd-0.0014*(vin-1.3) : 1.9950-1.2447*vdd+0.1987*vdd*vdd+0.0433*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2.tail)={range_hi ? 2.3399+0.1223*vdd-0.0595*vdd*vdd+1.0352*(vin-1.3) : 20.6718-13.3295*vdd+2.2194*vdd*vdd+1.0009*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2.tsrc)={range_hi ? 2.4101+0.0758*vdd-0.0516*vdd*vdd+1.0326*(vin-1.3) : -0.0027+1.0017*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2.xcf.1)={range_hi ? 1.4093-0.1003*vdd+0.0203*vdd*vdd+1.0375*(vin-1.3) : 1.3789-0.0994*vdd+0.0229*vdd*vdd+1.0496*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2.xcs.1)={range_hi ? 1.3863-0.0854*vdd+0.0177*vdd*vdd+1.0337*(vin-1.3) : 1.3789-0.0994*vdd+0.0229*vdd*vdd+1.0496*(vin-1.3)}
-.nodeset v(xdut.xbq.xn1.g)={range_hi ? 0.1848+0.6089*vdd-0.1338*vdd*vdd+0.2112*(vin-1.3) : -0.2366+0.8768*vdd-0.1795*vdd*vdd+0.2257*(vin-1.3)}
-.nodeset v(xdut.xbq.xn1.xcc.1)={range_hi ? 0.1848+0.6089*vdd-0.1338*vdd*vdd+0.2112*(vin-1.3) : -0.2366+0.8768*vdd-0.1795*vdd*vdd+0.2257*(vin-1.3)}
-.nodeset v(xdut.xbq.xn2.g)={range_hi ? 0.1920+0.6019*vdd-0.1323*vdd*vdd+0.2134*(vin-1.3) : -0.2227+0.8631*vdd-0.1766*vdd*vdd+0.2286*(vin-1.3)}
-.nodeset v(xdut.xbq.xn2.xcc.1)={range_hi ? 0.1920+0.6019*vdd-0.1323*vdd*vdd+0.2134*(vin-1.3) : -0.2227+0.8631*vdd-0.1766*vdd*vdd+0.2286*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1.g)={range_hi ? 0.2135+0.0470*vdd+0.1826*vdd*vdd-0.4859*(vin-1.3) : 0.1731+0.0809*vdd+0.1760*vdd*vdd-0.4867*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1.s6)={range_hi ? -0.1069+0.7748*vdd-0.1707*vdd*vdd-0.0015*(vin-1.3) : -0.1069+0.7748*vdd-0.1707*vdd*vdd-0.0015*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1.xcc.1)={range_hi ? 0.2135+0.0470*vdd+0.1826*vdd*vdd-0.4859*(vin-1.3) : 0.1731+0.0809*vdd+0.1760*vdd*vdd-0.4867*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2.g)={range_hi ? 0.2568+0.0196*vdd+0.1870*vdd*vdd-0.4896*(vin-1.3) : 0.2672+0.0216*vdd+0.1854*vdd*vdd-0.4950*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2.s6)={range_hi ? -0.1068+0.7747*vdd-0.1707*vdd*vdd-0.0015*(vin-1.3) : -0.1067+0.7746*vdd-0.1707*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2.xcc.1)={range_hi ? 0.2568+0.0196*vdd+0.1870*vdd*vdd-0.4896*(vin-1.3) : 0.2672+0.0216*vdd+0.1854*vdd*vdd-0.4950*(vin-1.3)}
-.nodeset v(xdut.xbq.xpu.g)={range_hi ? 0.3167-0.0329*vdd+0.1974*vdd*vdd-0.4724*(vin-1.3) : 0.3167-0.0329*vdd+0.1974*vdd*vdd-0.4724*(vin-1.3)}
-.nodeset v(xdut.xbq.xpu.s6)={range_hi ? -0.1069+0.7747*vdd-0.1707*vdd*vdd-0.0015*(vin-1.3) : -0.1069+0.7747*vdd-0.1707*vdd*vdd-0.0015*(vin-1.3)}
-.nodeset v(xdut.xbq.xpu.xcc.1)={range_hi ? 0.3167-0.0329*vdd+0.1974*vdd*vdd-0.4724*(vin-1.3) : 0.3167-0.0329*vdd+0.1974*vdd*vdd-0.4724*(vin-1.3)}
-.nodeset v(xdut.xbq.xs1.c)={range_hi ? -2.0450+1.5507*vdd-0.0799*vdd*vdd-0.4000*(vin-1.3) : -0.9830+0.8553*vdd+0.0430*vdd*vdd-0.4012*(vin-1.3)}
-.nodeset v(xdut.xbq.xs1.xcc.1)={range_hi ? -4.0833+2.0966*vdd-0.1588*vdd*vdd-0.8001*(vin-1.3) : -1.9591+0.7057*vdd+0.0870*vdd*vdd-0.8022*(vin-1.3)}
-.nodeset v(xdut.xbq.xs2.c)={range_hi ? -2.0074+1.5269*vdd-0.0761*vdd*vdd-0.4025*(vin-1.3) : -0.9044+0.8057*vdd+0.0509*vdd*vdd-0.4076*(vin-1.3)}
-.nodeset v(xdut.xbq.xs2.xcc.1)={range_hi ? -4.0121+2.0515*vdd-0.1517*vdd*vdd-0.8060*(vin-1.3) : -1.8042+0.6081*vdd+0.1024*vdd*vdd-0.8159*(vin-1.3)}
-.nodeset v(xdut.xbq.xsu.c)={range_hi ? -1.9566+1.4830*vdd-0.0675*vdd*vdd-0.3888*(vin-1.3) : -0.8596+0.7586*vdd+0.0610*vdd*vdd-0.3892*(vin-1.3)}
-.nodeset v(xdut.xbq.xsu.xcc.1)={range_hi ? -3.9067+1.9612*vdd-0.1340*vdd*vdd-0.7776*(vin-1.3) : -1.7123+0.5122*vdd+0.1230*vdd*vdd-0.7783*(vin-1.3)}
 .nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.3573-0.1348*vdd-0.0140*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.c3)={range_hi ? 1.4744-0.2229*vdd+0.0029*vdd*vdd-0.0000*(vin-1.3) : 1.4744-0.2229*vdd+0.0029*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.na)={range_hi ? -0.1060+0.7790*vdd-0.1724*vdd*vdd+0.0000*(vin-1.3) : -0.1060+0.7790*vdd-0.1724*vdd*vdd+0.0000*(vin-1.3)}

@@ -125,22 +125,22 @@ def floorplan():
     mirror_p = [dummy("xpu.xm1"), *centroid(MIRRORS_P, ["xm1", "xo1", "xo2", "xo3"]), dummy("xpu.xm1"),
                 *each(MIRRORS_P, "xm4")]
     mirror_p_bias = [*centroid(MIRRORS_P, ["xm5a", "xm5b"]), *each(STATES, "xkb")]
-    switches = [*centroid(SINKS, ["xm6a", "xm6b"]), *each(CELLS, "xoff"), *each(MIRRORS_P, "xoff"),
-                *each(STATES, "xsp"), *each(STATES, "xkt")]
+    switches = [*centroid(SINKS, ["xm6a", "xm6b"]), *each(STATES, "xsp"), *each(STATES, "xkt"),
+                *each(MIRRORS_P, "xoff"), *each(CELLS, "xoff")]
     loop = [dummy("xsu.xmc1"), *centroid(CELLS, ["xmc1", "xmc2", "xya1", "xya2"]), *each(CELLS, "xma"),
             dummy("xsu.xmc1")]
     copies = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyb1", "xyb2", "xyb3", "xyb4"]), dummy("xsu.xmc1")]
     copies_c = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyc1", "xyc2", "xyc3", "xyc4"]), dummy("xsu.xmc1")]
-    followers = [*each(CELLS, "xmd1"), *each(CELLS, "xmb"), *each(CELLS[::-1], "xmd2"),
-                 *centroid(STATES, ["xk1", "xk2"])[:2], *centroid(STATES, ["xk1", "xk2"])[2:]]
-    return [converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, switches,
-            loop, copies, copies_c, followers]
+    followers = [*centroid(STATES, ["xk1", "xk2"]),
+                 *each(CELLS, "xmd1"), *each(CELLS, "xmb"), *each(CELLS[::-1], "xmd2")]
+    return [converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, copies, copies_c,
+            switches, loop, followers]
 
 
 def capacitor_rows():
     """Rows of MIM capacitors above the devices (bottom first)."""
-    return [["xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs"],
-            [*each(SINKS, "xcc"), *each(CELLS, "xcc"), *each(MIRRORS_P, "xcc")]]
+    return [[*each(SINKS, "xcc"), *each(MIRRORS_P, "xcc"), *each(CELLS, "xcc")],
+            ["xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs"]]
 
 
 # Drawing

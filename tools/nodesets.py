@@ -5,8 +5,9 @@ Newton's method rarely finds the operating point of the whole filter from zero,
 so every bench seeds it with .nodeset lines. This script powers the filter up
 with a transient run at each corner and range, and at two more input levels at
 the typical corner, then fits each node as a quadratic in vdd (one point per
-corner) for each range, plus a slope in vin. It writes benches/nodeset.inc.
-Run it again (make nodesets) after a change to the netlist.
+corner) for each range, plus a slope in vin. It writes benches/nodeset.inc,
+and benches/nodeset_biquad.inc for the section bench, which holds only the
+section and its bias. Run it again (make nodesets) after a change to the netlist.
 """
 
 import concurrent.futures
@@ -21,6 +22,10 @@ ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6)}
 SETTLE, KEEP = "1500u", "1495u"
+# nodes that the section bench shares with orisrd: the section, its bias and the nets between them
+SECTION_BLOCKS = ("xdut.xbq.", "xdut.xctl.", "xdut.xbias.", "xdut.xi0.", "xdut.xls.")
+SECTION_NETS = {f"xdut.{net}" for net in ("bgood", "en_b", "range_b", "ib_i0", "ib_ls", "i0u", "i0v1", "i0v2",
+                                          "vn1", "vn2", "vp1", "vp2", "vlim", "v1", "v2", "n3")}
 # take the simulator options of the sign-off runs, so the seeds come from the same solver settings
 OPTIONS = tomllib.loads((ROOT / "signoff/orisrd.toml").read_text())["spice"]["options"]
 
@@ -91,8 +96,15 @@ def main():
         print(f"powering up {len(jobs)} times", flush=True)
         with concurrent.futures.ThreadPoolExecutor(int(os.environ.get("JOBS", os.cpu_count() or 2))) as pool:
             runs = dict(zip(jobs, pool.map(lambda job: power_up(folder, *job), jobs)))
+    # Leave out the core's inner nodes, which extraction renames (xbq.xsu.c becomes xbq.xsu_c), because
+    # ngspice stops on a .nodeset expression whose node does not exist.
     nodes = [node for node in runs[jobs[0]] if node.startswith("xdut.") and "#" not in node
-             and all(node in run for run in runs.values())]
+             and all(node in run for run in runs.values()) and not (node.startswith("xdut.xbq.") and "." in node.removeprefix("xdut.xbq."))]
+    write(runs, nodes, "nodeset.inc")
+    write(runs, [node for node in nodes if node.startswith(SECTION_BLOCKS) or node in SECTION_NETS], "nodeset_biquad.inc")
+
+
+def write(runs, nodes, name):
     lines = ["* Nodesets for the operating point, written by tools/nodesets.py; do not edit by hand"]
     for node in nodes:
         terms = []
@@ -101,7 +113,7 @@ def main():
             slope = (runs[("tt", range_hi, 1.5)][node] - runs[("tt", range_hi, 1.2)][node]) / 0.3
             terms.append(f"{polynomial(fit)}{slope:+.4f}*(vin-1.3)")
         lines.append(f".nodeset v({node})={{range_hi ? {terms[0]} : {terms[1]}}}")
-    target = ROOT / "benches/nodeset.inc"
+    target = ROOT / "benches" / name
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {len(nodes)} nodesets to {target.relative_to(ROOT)}")
 
