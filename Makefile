@@ -4,22 +4,40 @@ CONFIG := signoff/orisrd.toml
 RANGE  ?= hi
 CORNER ?= tt
 JOBS   ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
 range_hi = $(if $(filter lo,$(RANGE)),0,1)
 
-.PHONY: all sim check signoff test pending nodesets
+.PHONY: all sim check signoff test pending nodesets gds layout picture
 
 all: check
 
 # one corner, one range: f-3dB, DC gain, THD and supply current
-sim:
+sim: gds
 	signoff sim $(CONFIG) ac thd supply --corner $(CORNER) --at range_hi=$(range_hi) -j $(JOBS) --out build/sim/$(RANGE)-$(CORNER)
 
 # whole sign-off, the project's own tests, then what is still open
-check: test signoff pending
+check: test gds signoff pending
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+# the core's own configuration first, then the filter with the core extracted
+signoff: gds
+	status=0; \
+	signoff run signoff/srd_biquad.toml -j $(JOBS) || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	exit $$status
+
+# draw the core
+gds:
+	$(PYTHON_EXE) layout/srd_biquad.py
+
+# draw the core, then its DRC, LVS and extraction (build/extracted/srd_biquad.spice)
+layout: gds
+	signoff run signoff/srd_biquad.toml --only drc,lvs -j 1
+	signoff extract signoff/srd_biquad.toml
+
+# redraw the picture of the core in doc/
+picture: gds
+	$(PYTHON_EXE) layout/picture.py
 
 test:
 	tests/run

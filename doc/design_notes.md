@@ -73,3 +73,16 @@ With en low, the gate nodes of the level-shift mirrors and the da nodes of the c
 With the hold released as soon as bgood rose, the servo integrated the filter's own power-up transient, and its weakly biased pair was still settling once the tail boost went off. After en rose at tt in the high range out drifted to 18 mV below in and took 346 us to stay within 15 mV. With the input present before a 1 us supply ramp the integrating capacitor, which returns to in, started 1.3 V from its hold level, and out was still 110 mV to 140 mV off after 400 us.
 
 Fix: the hold and the tail boost now last for a delay after bgood rises, made by about ib4/130 charging 120 fF, so about 25 us in the high range and four times that in the low range. Start-up is then 34 us to 197 us at the three corners (startup bench, signoff sim at tt, ss_cold and ff_hot), the slowest being tt in the low range with en rising.
+
+## Layout of srd_biquad
+
+The core is drawn by `layout/srd_biquad.py` from the kit's PCells (`make gds`, picture in `doc/srd_biquad.png` by `make picture`). Every device is placed in rows, each row with a channel of Metal2 tracks above it, one track per net, and a Metal1 stub from each terminal up to its net's track. Tracks of nets that several channels share run right to a Metal3 column of that net, and the ports are labelled on those columns. The MIM capacitors sit in two rows above the devices, with Metal5 stubs to Metal4 tracks in the same way. Matched units of the three square-root cells and level-shift mirrors are interleaved in mirrored runs (ABCCBA), with dummies at the ends of the matched rows. The script reads every device's w, l and count from `cells/*.spice` and `netlist/srd_biquad.spice`, and takes its pitches from the PCells' outlines, so a resize redraws without an edit.
+
+The following failures were met while it was drawn.
+
+- The pmosHV and nmosHV PCells draw no gate contact. The script extends the poly above the channel and places the contact 0.14 um clear of Activ (Cnt.e).
+- ntap1 draws nBuLay around its Activ. Wells of different nets (the followers' wells on their own sources) are therefore kept 3.0 um apart, which covers NW.b1, NBL.c and NBL.d.
+- A Metal3 column with a single via failed M3.d (minimum area). Every column is now at least 0.6 um long.
+- A TopMetal1 strip placed at a fixed 0.11 um inside the MIM failed TM1.a, because the cmim PCell's TopMetal1 plate lies 0.11 um inside the MIM at 4 um, 0.48 um inside at 37.5 um and 0.05 um outside at 44 um. The strip is now aligned with the plate that the placed PCell drew.
+- With the core extracted, every bench stopped with ".nodeset syntax error". ngspice stops on a `.nodeset` whose value is an expression and whose node does not exist, and extraction renames the core's inner nodes (`xbq.xsu.c` becomes `xbq.xsu_c`). The nodeset generator now leaves those nodes out, and writes `benches/nodeset_biquad.inc` for the section bench.
+- The first floorplan raised Q of the section from about 1.07 (schematic, in the filter) to 1.58 at tt in the low range, with f0 down from 22.1 kHz to 19.6 kHz. Removing the wiring capacitance of single node groups from the extracted netlist showed the cause: about 230 fF of wiring on each cell's da node (i0u, i0v1, i0v2) against its own 50 fF compensation capacitor, which slows the MA-MB loop. Moving the square-root cells' rows and their capacitors next to each other cut it to 130 fF to 190 fF. The long Metal2 tracks to the spine still carry most of it.
