@@ -4,24 +4,42 @@ CONFIG := signoff/orisrd.toml
 RANGE  ?= hi
 CORNER ?= tt
 JOBS   ?= $(shell nproc)
+PYTHON_EXE ?= python3
 
-.PHONY: all sim crossings check signoff test pending nodesets
+.PHONY: all sim crossings check signoff test pending nodesets gds layout picture
 
 all: check
 
 # one corner, one range: f-3dB, DC gain, THD and supply current
-sim:
+sim: gds
 	python3 tools/sim.py --range $(RANGE) --corner $(CORNER) --jobs $(JOBS)
 
 # shortest benches at the crossings of the specification's ranges, never in CI
-crossings:
+crossings: gds
 	python3 tools/crossings.py --jobs $(JOBS)
 
 # whole sign-off, the project's own tests, then what is still open
-check: test signoff pending
+check: test gds signoff pending
 
-signoff:
-	signoff run $(CONFIG) -j $(JOBS)
+# the core's own configuration first, then the filter with the core extracted
+signoff: gds
+	status=0; \
+	signoff run signoff/srd_biquad.toml -j $(JOBS) || status=1; \
+	signoff run $(CONFIG) -j $(JOBS) || status=1; \
+	exit $$status
+
+# draw the core
+gds:
+	$(PYTHON_EXE) layout/srd_biquad.py
+
+# draw the core, then its DRC, LVS and extraction (build/extracted/srd_biquad.spice)
+layout: gds
+	signoff run signoff/srd_biquad.toml --only drc,lvs -j 1
+	signoff extract signoff/srd_biquad.toml
+
+# redraw the picture of the core in doc/
+picture: gds
+	$(PYTHON_EXE) layout/picture.py
 
 test:
 	tests/run
