@@ -1,18 +1,18 @@
 * Level-shift mirror, PMOS
 .subckt ls_mirror_p vdd vss in o1 o2 o3 vp1 vp2 vn1 vn2 vlim en
 
-* mirror, overdrive 0.3 V at 0.7 uA; an unused output is tied to vdd and carries nothing
-xm1 in g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xo1 o1 g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xo2 o2 g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xo3 o3 g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* mirror, overdrive 0.3 V at 0.7 uA, 8 um2 each, since a larger mirror lifts f-3dB at ff_hot more than at ss_cold; an unused output is tied to vdd and carries nothing
+xm1 in g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xo1 o1 g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xo2 o2 g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+xo3 o3 g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
 
 * shunt feedback holding in one diode drop above vp2
 xm4 g vp2 in vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u     $ common gate at 2 Ib, well at vdd so that g never forward-biases it in overload
-xm5a in vp1 vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ 2 Ib source, two bias units
-xm5b in vp1 vdd vdd sg13_hv_pmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xm6a s6 vn1 vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u   $ 2 Ib sink, two bias units
-xm6b s6 vn1 vss vss sg13_hv_nmos w=1u l=8u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xm5a in vp1 vdd vdd sg13_hv_pmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u  $ 2 Ib source, two bias units
+xm5b in vp1 vdd vdd sg13_hv_pmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xm6a s6 vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u   $ 2 Ib sink, two bias units
+xm6b s6 vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xm7 g vn2 s6 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u      $ cascode, so the sink sees the drain voltage of its reference and matches the source
 
 * current limit: hold the gate node up so that no output exceeds about 10 Ib (1.5 uA at ss_cold, below the fold-back near 3.4 uA); a larger Ix would fold the square-root loop back and latch the filter

@@ -96,12 +96,21 @@ def main():
         print(f"powering up {len(jobs)} times", flush=True)
         with concurrent.futures.ThreadPoolExecutor(int(os.environ.get("JOBS", os.cpu_count() or 2))) as pool:
             runs = dict(zip(jobs, pool.map(lambda job: power_up(folder, *job), jobs)))
-    # Leave out the core's inner nodes, which extraction renames (xbq.xsu.c becomes xbq.xsu_c), because
-    # ngspice stops on a .nodeset expression whose node does not exist.
     nodes = [node for node in runs[jobs[0]] if node.startswith("xdut.") and "#" not in node
-             and all(node in run for run in runs.values()) and not (node.startswith("xdut.xbq.") and "." in node.removeprefix("xdut.xbq."))]
+             and all(node in run for run in runs.values())]
     write(runs, nodes, "nodeset.inc")
     write(runs, [node for node in nodes if node.startswith(SECTION_BLOCKS) or node in SECTION_NETS], "nodeset_biquad.inc")
+
+
+def drawn(node):
+    """Name a node of the drawn core as the extracted netlist does (xbq.xsu.c becomes xbq.xsu_c).
+
+    The sign-off simulates the core extracted, and ngspice stops on a .nodeset expression whose
+    node does not exist. NODESET_VIEW=schematic keeps the schematic's names for --schematic runs.
+    """
+    if os.environ.get("NODESET_VIEW") == "schematic" or not node.startswith("xdut.xbq."):
+        return node
+    return "xdut.xbq." + node.removeprefix("xdut.xbq.").replace(".", "_")
 
 
 def write(runs, nodes, name):
@@ -112,7 +121,7 @@ def write(runs, nodes, name):
             fit = quadratic([(CORNERS[corner][3], runs[(corner, range_hi, 1.3)][node]) for corner in CORNERS])
             slope = (runs[("tt", range_hi, 1.5)][node] - runs[("tt", range_hi, 1.2)][node]) / 0.3
             terms.append(f"{polynomial(fit)}{slope:+.4f}*(vin-1.3)")
-        lines.append(f".nodeset v({node})={{range_hi ? {terms[0]} : {terms[1]}}}")
+        lines.append(f".nodeset v({drawn(node)})={{range_hi ? {terms[0]} : {terms[1]}}}")
     target = ROOT / "benches" / name
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {len(nodes)} nodesets to {target.relative_to(ROOT)}")

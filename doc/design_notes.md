@@ -58,7 +58,7 @@ With en low, the gate nodes of the level-shift mirrors and the da nodes of the c
 
 ## Bias and servo
 
-- The beta-multiplier gave 0.40 uA instead of 0.57 uA at the planned 540 kOhm, because the K devices see body effect and run at a low overdrive. The resistor was set from simulated f-3dB instead, 2112 squares.
+- The beta-multiplier gave 0.40 uA instead of 0.57 uA at the planned 540 kOhm, because the K devices see body effect and run at a low overdrive. The resistor was set from simulated f-3dB instead, 2112 squares, and later 2000 squares for the resized core.
 - bgood first went high the moment en rose, and later followed vdd while the mirror was starved in a slow ramp. The start node is now held high while disabled and a starved flag keeps bgood low.
 - In the servo, long series stacks in the tail mirrors made the DC solve fail, a source-side range switch left a node floating at -40 C, diode clamps leaked at 125 C, and drain leakage of the large input pair at 125 C gave 1.2 mV of offset. Each was replaced: single narrow tail devices, drain-side switches, the transconductor's own output range as the clamp, and a longer lifted load with a dummy junction.
 - Referencing the steering pair to the filtered input with the integrating capacitor to vss put about 27 % of the input signal into Is. The capacitor now returns to in.
@@ -78,7 +78,7 @@ Fix: the hold and the tail boost now last for a delay after bgood rises, made by
 
 The alive check compared the bias core's reference current with the value that the ideal beta-multiplier formula gives, 1/(2 beta R) for V(nr). The formula leaves out the body effect of the K devices, whose source sits at node nr, so the ratio read 0.73 at tt and 0.80 at ss_cold, and the window of 0.5 to 1.5 sat off centre. A current at 0.6 of its value would still have passed at tt.
 
-Fix: the expected current now comes from the core's own relation. A replica in `benches/scaffold.inc` carries the core's current (V(nr) across a copy of the 2112-square rppd) through a unit device and, at a quarter of it, through a K device whose source is held at V(nr) with its bulk at ground. The ratio (V(nr) / (VGS(unit) - VGS(K)))^2 is 1 where the core's loop closes. It reads 1.028 at tt, 1.025 at ss_cold and 1.026 at ff_hot, the same in both ranges (`signoff sim signoff/orisrd.toml ac --corner tt --at range_hi=1`, and the same with `--corner ss_cold` and `--corner ff_hot` and `--at range_hi=0,1`). On the ideal filter of the bench tests (`tests/run`), whose stand-in bias closes the same loop on the same devices, it reads 1.000, and 0.374 and 2.82 at half and double the current.
+Fix: the expected current now comes from the core's own relation. A replica in `benches/scaffold.inc` carries the core's current (V(nr) across a copy of the 2000-square rppd, 2112 squares when this was written) through a unit device and, at a quarter of it, through a K device whose source is held at V(nr) with its bulk at ground. The ratio (V(nr) / (VGS(unit) - VGS(K)))^2 is 1 where the core's loop closes. It reads 1.028 at tt, 1.025 at ss_cold and 1.026 at ff_hot, the same in both ranges (`signoff sim signoff/orisrd.toml ac --corner tt --at range_hi=1`, and the same with `--corner ss_cold` and `--corner ff_hot` and `--at range_hi=0,1`). On the ideal filter of the bench tests (`tests/run`), whose stand-in bias closes the same loop on the same devices, it reads 1.000, and 0.374 and 2.82 at half and double the current.
 
 ## Scaffold of the testbenches
 
