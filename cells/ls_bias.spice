@@ -28,8 +28,9 @@ xn6a vp2 vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8
 xn6b vp2 vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * current-limit level for the PMOS mirrors: the VSG of a narrow replica at Ib, plus an NMOS VGS at Ib
-xp5 ra ra vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ a 33rd of the mirror device, at Ib
-xn7 ra vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    $ bias unit
+xp5 ra ra vdd vdd sg13_hv_pmos w=0.45u l=10u ng=1 as=0.18p ad=0.18p ps=1.7u pd=1.7u $ sets the limit near 2.4 uA at ss_cold, above 1.7 uA for a 1.5 V input with V1 displaced by 4 sigma
+xn7a ra vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    $ two bias units: xn8 returns one, so xp5 carries Ib
+xn7b ra vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xn8 vlim vlim ra vss sg13_hv_nmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u   $ replica of the clamp device at half its width
 xp6 vlim vp1 vdd vdd sg13_hv_pmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u   $ bias unit
 

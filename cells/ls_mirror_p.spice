@@ -15,7 +15,7 @@ xm6a s6 vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xm6b s6 vn1 vss vss sg13_hv_nmos w=4u l=32u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 xm7 g vn2 s6 vss sg13_hv_nmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u      $ cascode, so the sink sees the drain voltage of its reference and matches the source
 
-* current limit: hold the gate node up so that no output exceeds about 10 Ib (1.5 uA at ss_cold, below the fold-back near 3.4 uA); a larger Ix would fold the square-root loop back and latch the filter
+* current limit: hold the gate node up so that no output exceeds about 2.4 uA at ss_cold and 2.8 uA at ff_hot, below the fold-back near 3.4 uA; a larger Ix would fold the square-root loop back and latch the filter
 xcl vdd vlim g vss sg13_hv_nmos w=4u l=2u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u    $ four times the replica, so it overcomes the 2 Ib sink
 
 * hold the gate node at vdd while en is low
