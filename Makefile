@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS   ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all sim crossings check signoff test pending nodesets gds layout picture
+.PHONY: all sim crossings path_offset check signoff test pending nodesets gds layout picture
 
 all: check
 
@@ -17,6 +17,10 @@ sim: gds
 # shortest benches at the crossings of the specification's ranges, never in CI
 crossings: gds
 	python3 tools/crossings.py --jobs $(JOBS)
+
+# uncorrected path offset, servo removed, 30 seeded samples at each corner and range, never in CI
+path_offset:
+	python3 tools/path_offset.py --jobs $(JOBS)
 
 # whole sign-off, the project's own tests, then what is still open
 check: test gds signoff pending

@@ -1,0 +1,70 @@
+#!/usr/bin/env python3
+"""Tests of the path-offset reader"""
+
+import sys
+import tempfile
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+from path_offset import read_samples, spread  # noqa: E402
+
+
+def runs(folder, texts):
+    """Write one run log a sample, as signoff sim leaves them."""
+    for number, text in enumerate(texts, 1):
+        log = Path(folder) / f"spec/offset/tt_range_hi_1.0_vin_1.3_sample_{number}/run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(text)
+    return Path(folder)
+
+
+def known_values():
+    # Samples of +10, -20 and +40 mV have a mean of +10 mV and a sigma of 30 mV.
+    with tempfile.TemporaryDirectory() as folder:
+        values = read_samples(runs(folder, ["offset_mv = 10\n", "offset_mv = -20\n", "alive\noffset_mv = 4.0e+01\n"]))
+    mean, sigma = spread(values)
+    assert abs(mean - 10) < 1e-9 and abs(sigma - 30) < 1e-9, (mean, sigma)
+
+
+def sign_kept():
+    with tempfile.TemporaryDirectory() as folder:
+        values = read_samples(runs(folder, ["offset_mv = -5\n", "offset_mv = -7\n"]))
+    assert spread(values)[0] == -6, values
+
+
+def failing(texts):
+    with tempfile.TemporaryDirectory() as folder:
+        try:
+            spread(read_samples(runs(folder, texts)))
+        except RuntimeError:
+            return True
+    return False
+
+
+def bad_runs_fail():
+    assert failing([]), "no runs at all"
+    assert failing(["offset_mv = 1\n", "orisrd is not alive, so no figure is printed\n"]), "a run without a figure"
+    assert failing(["offset_mv = 1\n", "offset_mv = nan\n"]), "a figure that is not a number"
+    assert failing(["offset_mv = 1\n", "Note: Transient op started\noffset_mv = 2\n"]), "a fallback operating point"
+    assert failing(["offset_mv = 1\n"]), "a single sample"
+
+
+def main():
+    passed = failed = 0
+    for test in (known_values, sign_kept, bad_runs_fail):
+        print(f"running {test.__name__}", flush=True)
+        try:
+            test()
+        except AssertionError as error:
+            failed += 1
+            print(f"FAIL {test.__name__}: {error}", flush=True)
+        else:
+            passed += 1
+            print(f"ok   {test.__name__}", flush=True)
+    print(f"{passed} passed, {failed} failed")
+    return 1 if failed else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
