@@ -27,6 +27,7 @@ check: test gds signoff pending
 
 # the core's own configuration first, then the filter with the core extracted
 signoff: gds
+	@echo "== signoff, started $$(date +%T)"
 	status=0; \
 	signoff run signoff/srd_biquad.toml -j $(JOBS) || status=1; \
 	signoff run $(CONFIG) -j $(JOBS) || status=1; \
@@ -46,6 +47,7 @@ picture: gds
 	$(PYTHON_EXE) layout/picture.py
 
 test:
+	@echo "== tests, started $$(date +%T)"
 	tests/run
 
 pending:

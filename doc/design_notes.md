@@ -179,3 +179,31 @@ The following failures were met while it was drawn.
 - A TopMetal1 strip placed at a fixed 0.11 um inside the MIM failed TM1.a, because the cmim PCell's TopMetal1 plate lies 0.11 um inside the MIM at 4 um, 0.48 um inside at 37.5 um and 0.05 um outside at 44 um. The strip is now aligned with the plate that the placed PCell drew.
 - With the core extracted, every bench stopped with ".nodeset syntax error". ngspice stops on a `.nodeset` whose value is an expression and whose node does not exist, and extraction renames the core's inner nodes (`xbq.xsu.c` becomes `xbq.xsu_c`). The nodeset generator now leaves those nodes out, and writes `benches/nodeset_biquad.inc` for the section bench.
 - The first floorplan raised Q of the section from about 1.07 (schematic, in the filter) to 1.58 at tt in the low range, with f0 down from 22.1 kHz to 19.6 kHz. Removing the wiring capacitance of single node groups from the extracted netlist showed the cause: about 230 fF of wiring on each cell's da node (i0u, i0v1, i0v2) against its own 50 fF compensation capacitor, which slows the MA-MB loop. Moving the square-root cells' rows and their capacitors next to each other cut it to 130 fF to 190 fF. The long Metal2 tracks to the spine still carry most of it.
+
+## Path offset of the first cut
+
+With the servo taken out, the first cut's path offset at tt was 54 mV sigma in the high range and 89 mV in the low range (30 seeded samples, the operating-point offset bench of the first cut in a copy without the servo instance). Leaving mismatch on in one block at a time (the kit's `mm_ok=0` on every other device) gave, in the low range at tt, sqrt_cell 46 mV, ls_mirror_p 50 mV, ls_mirror_n 38 mV, ls_bias 30 mV, i0_mirror 18 mV and sq_input 7 mV.
+
+The low range is worse because the converter current does not scale with the range. A term's DC is cancelled by copies of Ix (about 0.7 uA at 1.3 V and tt) and of 2Iy, so an absolute error in a copy reaches the input divided by gm, which halves in the low range. In the square-root cell the four loop devices' VT mismatch and the ratio error of the 2Iy copies against the Iy diode each gave about 40 mV. In the PMOS level-shift mirrors the outputs o1 and o2 of the V2 mirror, which feed the cell and node V1, differ by about 2.7 % of 0.35 uA. Three attempts were made to bring sigma to 20 mV:
+
+1. Every signal-path device at nine times its area and the same overdrive (sqrt_cell units 1.5u by 9u, ls_mirror_p 3u by 6u, ls_mirror_n 12u by 16u, bias units 2u by 16u, i0_mirror 1.4u by 20u). Sigma fell to 25 mV and 41 mV (tt, high and low range), but the excess phase of the slower loops lifted f-3dB at tt from 93.9 kHz to 121.5 kHz and the step overshoot to 28 %.
+2. The excess phase cancelled by a phase-lead resistor in series with each state capacitor (next entry), with the devices of attempt 1 and mirrors up to 16u by 24u. Sigma was 36 mV at tt in the low range (60 samples), and 20 mV to 34 mV for still larger square-root units, which made the state nodes unstable once the lead resistor was large enough. The lead resistor cancels the excess phase at one corner only, because the loops' poles follow the gate capacitance and the mobility while fc follows rppd and cmim. The step overshoot reached 18 % to 20 % at ff_hot, and f-3dB spread by a factor of 1.62 from ss_cold to ff_hot against the window's 1.67.
+3. Kept: longer devices at a moderate area, where the overdrive rises with the length and the speed falls less than with the area (sqrt_cell units 1u by 6u, ls_mirror_p 2u by 4u, ls_mirror_n 12u by 12u, bias units 4u by 32u, i0_mirror 2u by 30u), with a 46 kOhm lead resistor. Sigma is 34 mV (high range) and 54 mV (low range) at tt, with f-3dB spread by 1.45 over the corners and step overshoot of 8 % to 11 %.
+
+The path-offset budget of 20 mV is therefore not met. The servo's correction range is sized for the measured spread instead, and the states stay displaced by up to about 4 sigma, which the current limit of the next entries but one allows for. `make path_offset` repeats the measurement at every corner and range with the present offset bench (a transient start-up from en) in a copy without the servo.
+
+## Phase lead on the state capacitors
+
+Each state capacitor now sits behind 46 kOhm of rppd (four segments in state_cap), so that the state node carries the capacitor voltage plus the resistor's drop. The zero, near 1.2 MHz in the high range and 600 kHz in the low range, adds phase lead at fc that cancels the excess phase of the mirrors and the square-root cells. Without it the resized core lifts f-3dB by up to 20 % (ls_mirror_n pair at 16u by 24u, tt) and the step overshoot to 13 % to 15 %. The zero follows the same rppd and cmim as fc, so it tracks the passives' corners. A resistor of 104 kOhm with square-root units of 2.5u by 15u made the whole filter oscillate, because the node then has only the loops' own capacitance at high frequency.
+
+## Bias resistor and switched capacitor after the resize
+
+The resized core gave f-3dB of 76.5, 91.6 and 110.8 kHz (high range) and 19.9, 23.7 and 28.4 kHz (low range) at ss_cold, tt and ff_hot, and a bandwidth ratio of 3.85 to 3.90 (`signoff sim signoff/orisrd.toml ac ratio --corner C --at range_hi=0,1 --at vin=1.3 --schematic` with schematic nodesets). The bias resistor went from 2112 to 2000 squares, which centres the high range between the two corners, and the switched capacitor from 37.5 um to 39 um square for a ratio near 4.0.
+
+## Current limit of the PMOS mirrors
+
+At 1.5 V and ss_cold the converter draws 1.07 uA, and the clamp on the mirror's gate node already took 43 nA of it, so f-3dB fell to 63.1 kHz and 16.7 kHz and THD to -32.7 dBc in the high range (ac and thd benches, `--corner ss_cold --at vin=1.5 --schematic`). The limit's replica (xp5 in ls_bias) was meant to carry Ib, but its sink and the clamp replica's source were one bias unit each, so it carried only their difference and the limit sat near 1.5 uA. The sink is now two units, so xp5 carries Ib, and xp5 is 0.45 um wide. ls_mirror_p alone with a 0.5 uA bias reference then limits at 2.4 uA (ss_cold), 2.7 uA (tt) and 2.8 uA (ff_hot), above the 1.7 uA that a 1.5 V input needs with V1 displaced by 4 sigma of the path offset, and below the fold-back near 3.4 uA. f-3dB at 1.5 V and ss_cold became 81.5 kHz and 21.4 kHz. Start-up from a 1 us supply ramp and recovery from both rails with the input at 1.5 V, at ff, 125 C and 3.0 V with either passive corner (crossing configuration), showed no second state: out followed the 20 mV check step in all eight runs, with start-up of 94 us to 353 us and recovery of 60 us to 199 us.
+
+## Nodesets of the drawn core
+
+With the core's inner nodes left out of the nodesets (because extraction renames them), Newton's method failed at ss_cold in the high range and the ac bench printed no figure. The generator now writes those nodes under the names that the extraction gives them (xbq.xsu.c becomes xbq.xsu_c), since the sign-off simulates the core extracted. `NODESET_VIEW=schematic make nodesets` writes the schematic's names for runs with `--schematic`.
