@@ -31,6 +31,7 @@ WELL_GAP = 3.0       # different-net wells: NW.b1 and the ntap's nBuLay (NBL.c, 
 ROW_GAP = 3.2        # device outline to the next row's outline
 TAP_EVERY = 12.0     # well and substrate ties at least this often, inside LU.b's 20 um
 CAP_GAP = 1.0        # Metal5 plate to plate (Mn.f)
+RES_PITCH = 2.0      # segment pitch of the lead resistors, the PCell's own segment spacing
 
 
 # Netlist
@@ -78,6 +79,10 @@ def flatten(root):
             elif model in ("sg13_hv_pmos", "sg13_hv_nmos", "cap_cmim"):
                 if int(params.get("ng", "1")) != 1:
                     raise SystemExit(f"{prefix}{name}: only single-finger devices are drawn")
+                devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
+            elif model == "rppd":
+                if int(params.get("b", "0")) != 0:
+                    raise SystemExit(f"{prefix}{name}: only straight resistors are drawn")
                 devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
             else:
                 raise SystemExit(f"{prefix}{name}: {model} is no kit device that this script draws")
@@ -133,7 +138,8 @@ def floorplan():
     copies_c = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyc1", "xyc2", "xyc3", "xyc4"]), dummy("xsu.xmc1")]
     followers = [*centroid(STATES, ["xk1", "xk2"]),
                  *each(CELLS, "xmd1"), *each(CELLS, "xmb"), *each(CELLS[::-1], "xmd2")]
-    return [converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, copies, copies_c,
+    leads = [("chain", state) for state in STATES]
+    return [leads, converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, copies, copies_c,
             switches, loop, followers]
 
 
@@ -184,6 +190,8 @@ class Drawing:
 
     # one device or tie in a row: its cell, outline and terminals [(x, net, kind)]
     def slot(self, entry):
+        if isinstance(entry, tuple) and entry[0] == "chain":
+            return self.chain(entry[1])
         if isinstance(entry, tuple) and entry[0] == "tap":
             _, kind, net = entry
             if kind == "n":
@@ -210,13 +218,57 @@ class Drawing:
         return {"cell": index, "left": -outline.left, "width": outline.width(), "height": w,
                 "terminals": terminals, "bulk": bulk, "length": l}
 
+    def chain(self, state):
+        """The series rppd segments of one state capacitor, side by side, joined at alternate ends in Metal1."""
+        names = sorted(name for name, device in self.devices.items()
+                       if name.startswith(f"{state}.") and device[0] == "rppd")
+        if len(names) % 2:
+            raise SystemExit(f"{state}: an even number of lead segments is drawn, not {len(names)}")
+        _, _, w, l = self.devices[names[0]]
+        if any(self.devices[name][2:] != (w, l) for name in names):
+            raise SystemExit(f"{state}: lead segments of different sizes")
+
+        # Order the segments from one end of the chain to the other
+        count = {}
+        for name in names:
+            for net in self.devices[name][1][:2]:
+                count[net] = count.get(net, 0) + 1
+        ends = [net for net in count if count[net] == 1]
+        net = next(net for net in self.devices[names[0]][1][:2] if net in ends)
+        order = []
+        while len(order) < len(names):
+            name = next(name for name in names if name not in order and net in self.devices[name][1][:2])
+            order.append(name)
+            first, second = self.devices[name][1][:2]
+            net = second if net == first else first
+        first_net = next(n for n in self.devices[order[0]][1][:2] if n in ends)
+        last_net = next(n for n in self.devices[order[-1]][1][:2] if n in ends)
+
+        key = ("chain", len(order), w, l)
+        if key not in self.variants:
+            cell = self.layout.create_cell(f"lead_chain_{len(order)}")
+            segment = self.pcell("rppd", w=f"{w:.3f}u", l=f"{l:.3f}u", b=0)
+            metal = self.layer("Metal1")
+            for index in range(len(order)):
+                cell.insert(db.DCellInstArray(segment, db.DTrans(index * RES_PITCH, 0)))
+            # Join neighbours at the bottom, then the top, and so on, so both ends come out on top
+            for index in range(len(order) - 1):
+                bottom = index % 2 == 0
+                y0, y1 = (-0.43, -0.13) if bottom else (l + 0.13, l + 0.43)
+                cell.shapes(metal).insert(db.DBox(index * RES_PITCH + 0.02, y0, (index + 1) * RES_PITCH + w - 0.02, y1))
+            self.variants[key] = cell.cell_index()
+        width = (len(order) - 1) * RES_PITCH + w
+        return {"cell": self.variants[key], "left": 1.0, "width": width + 2.0, "height": l + 0.43,
+                "terminals": [(w / 2, first_net, "sd"), ((len(order) - 1) * RES_PITCH + w / 2, last_net, "sd")],
+                "bulk": "vss", "length": l}
+
     def row(self, entries, y, x0):
         """Place one row with its ties and return (terminals, top of the devices, top of the outlines)."""
-        kind = "p" if self.model(entries[0]) == "sg13_hv_pmos" else "n"
+        kind = {"sg13_hv_pmos": "p", "rppd": "r"}.get(self.model(entries[0]), "n")
         slots = []
         for entry in entries:
             slot = self.slot(entry)
-            if kind == "n":
+            if kind != "p":
                 if not slots or slots[-1]["x_end"] - slots[-1]["tap_x"] > TAP_EVERY:
                     self.append(slots, self.slot(("tap", "p", "vss")), 0.0, True)
                 self.append(slots, slot, 0.0, False)
@@ -226,8 +278,11 @@ class Drawing:
                     gap = WELL_GAP if slots and new_well else 0.0
                     self.append(slots, self.slot(("tap", "n", slot["bulk"])), gap, True, new_well)
                 self.append(slots, slot, 0.0, False)
-        if kind == "n":
+        # Close every row with a tie, because a bias unit is longer than half of LU.a's 20 um
+        if kind != "p":
             self.append(slots, self.slot(("tap", "p", "vss")), 0.0, True)
+        else:
+            self.append(slots, self.slot(("tap", "n", slots[-1]["bulk"])), 0.0, True)
 
         terminals = []
         device_top = y
@@ -248,7 +303,8 @@ class Drawing:
         outline_top = y + max(slot["height"] for slot in slots) + 0.62
         for x_start, x_end, height in wells.values():
             self.box("NWell", x_start, outline_bottom, x_end, y + height + 0.62)
-        self.box("ThickGateOx", x0, outline_bottom, x0 + slots[-1]["x_end"], outline_top)
+        if kind != "r":
+            self.box("ThickGateOx", x0, outline_bottom, x0 + slots[-1]["x_end"], outline_top)
         return terminals, device_top, outline_top, x0 + slots[-1]["x_end"]
 
     def append(self, slots, slot, gap, is_tap, new_well=False):
@@ -261,6 +317,8 @@ class Drawing:
         slots.append(slot)
 
     def model(self, entry):
+        if isinstance(entry, tuple) and entry[0] == "chain":
+            return "rppd"
         return self.devices[entry[1] if isinstance(entry, tuple) else entry][0]
 
     def gate_contact(self, x, y, w, l):
@@ -351,6 +409,7 @@ def draw(root, output):
     devices, ports = flatten(root)
     drawing = Drawing(devices, ports)
     placed = [entry for row in floorplan() for entry in row if not isinstance(entry, tuple)]
+    placed += [name for name, device in devices.items() if device[0] == "rppd"]
     placed += [name for row in capacitor_rows() for name in row]
     unplaced = sorted(set(devices) - set(placed))
     twice = sorted({name for name in placed if placed.count(name) > 1})
