@@ -131,13 +131,13 @@ def floorplan():
                 *each(MIRRORS_P, "xm4")]
     mirror_p_bias = [*centroid(MIRRORS_P, ["xm5a", "xm5b"]), *each(STATES, "xkb")]
     switches = [*centroid(SINKS, ["xm6a", "xm6b"]), *each(STATES, "xsp"), *each(STATES, "xkt"),
-                *each(MIRRORS_P, "xoff"), *each(CELLS, "xoff")]
-    loop = [dummy("xsu.xmc1"), *centroid(CELLS, ["xmc1", "xmc2", "xya1", "xya2"]), *each(CELLS, "xma"),
-            dummy("xsu.xmc1")]
+                *each(MIRRORS_P, "xoff")]
+    loop = [dummy("xsu.xmc1"), *centroid(CELLS, ["xmc1", "xmc2", "xya1", "xya2"]), dummy("xsu.xmc1")]
     copies = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyb1", "xyb2", "xyb3", "xyb4"]), dummy("xsu.xmc1")]
     copies_c = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyc1", "xyc2", "xyc3", "xyc4"]), dummy("xsu.xmc1")]
-    followers = [*centroid(STATES, ["xk1", "xk2"]),
-                 *each(CELLS, "xmd1"), *each(CELLS, "xmb"), *each(CELLS[::-1], "xmd2")]
+    # Every device on a da node sits in its cell's own group, to keep the node's wiring short
+    followers = [f"{cell}.{unit}" for cell in CELLS for unit in ("xmb", "xmd1", "xmd2", "xma", "xoff")]
+    followers += centroid(STATES, ["xk1", "xk2"])
     leads = [("chain", state) for state in STATES]
     return [leads, converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, copies, copies_c,
             switches, loop, followers]
@@ -145,7 +145,7 @@ def floorplan():
 
 def capacitor_rows():
     """Rows of MIM capacitors above the devices (bottom first)."""
-    return [[*each(SINKS, "xcc"), *each(MIRRORS_P, "xcc"), *each(CELLS, "xcc")],
+    return [[*each(CELLS, "xcc"), *each(SINKS, "xcc"), *each(MIRRORS_P, "xcc")],
             ["xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs"]]
 
 
@@ -160,8 +160,9 @@ class Drawing:
         self.top = self.layout.create_cell(TOP)
         self.library = db.Library.library_by_name("SG13_dev")
         self.variants = {}
-        self.tracks = {}      # net: [(y, layer of the track, x of its far end)]
-        self.texts = []
+        self.tracks = {}      # net: [(y, layer of the track, x of its near end, x of its far end)]
+        self.stubs = {}       # net: x of every stub in the channel of its last track
+        self.local = set()    # nets joined in their own channel and kept off the spine
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -346,6 +347,7 @@ class Drawing:
             span[0], span[1] = min(span[0], x), max(span[1], x)
         for net, (x_start, x_end) in spans.items():
             self.tracks.setdefault(net, []).append((y_of[net], track_layer, x_start, x_end))
+            self.stubs[net] = sorted(x for x, _, _, _ in terminals)
         return bottom + 0.6 + len(nets) * PITCH + 0.4
 
     def capacitor_row(self, names, y, x0):
@@ -356,10 +358,19 @@ class Drawing:
             _, (top_plate, bottom_plate), w, l = self.devices[name]
             index = self.pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u")
             left = x + 0.6
+            if top_plate in self.local:
+                via_x = self.clear_x(top_plate)
+                left = max(left, via_x - w / 2)
             self.place(index, left, y)
             plate_top = y + l + 0.6
+
             # bottom plate: a Metal5 tab at the left edge
             terminals.append((left - 0.3, bottom_plate, "plate", plate_top - 0.01))
+            x = left + w + 0.6 + CAP_GAP
+            if top_plate in self.local:
+                self.drop(index, top_plate, left + w / 2, y)
+                continue
+
             # top plate: TopMetal1 up to a TopVia1 clear of the Metal5 plate, then Metal5
             plate = self.extent(index, "TopMetal1")
             via_x = left + plate.right - 0.82
@@ -368,13 +379,32 @@ class Drawing:
             self.via("Metal5", "TopMetal1", via_x, via_y)
             terminals.append((via_x, top_plate, "plate", via_y))
             top = max(top, via_y + 0.82)
-            x = left + w + 0.6 + CAP_GAP
         return terminals, top, x
+
+    def clear_x(self, net):
+        """A point on the net's track halfway between two stubs, farthest from either."""
+        (_, _, x_start, x_end), = self.tracks[net]
+        stubs = self.stubs[net]
+        gaps = [(right - left, (left + right) / 2) for left, right in zip(stubs, stubs[1:])
+                if x_start <= (left + right) / 2 <= x_end]
+        return max(gaps)[1]
+
+    def drop(self, index, net, via_x, y):
+        """Take a top plate straight down in TopMetal1 to a via stack on the net's own Metal2 track."""
+        (track_y, _, _, _), = self.tracks[net]
+        plate = self.extent(index, "TopMetal1")
+        self.box("TopMetal1", via_x - 0.82, track_y - 0.82, via_x + 0.82, y + plate.bottom + 1.0)
+        self.via("Metal2", "TopMetal1", via_x, track_y)
+        # Widen the one-cut pads of Metal3 and Metal4 to their least area (M3.d, M4.d).
+        self.box("Metal3", via_x - 0.45, track_y - WIRE / 2, via_x + 0.45, track_y + WIRE / 2)
+        self.box("Metal4", via_x - 0.45, track_y - WIRE / 2, via_x + 0.45, track_y + WIRE / 2)
+        if net in self.ports:
+            self.label(net, via_x, track_y)
 
     def spine(self, x0):
         """One Metal3 column per net that several channels share or that is a port."""
-        order = [port for port in self.ports if port in self.tracks]
-        order += [net for net in self.tracks if net not in order and
+        order = [port for port in self.ports if port in self.tracks and port not in self.local]
+        order += [net for net in self.tracks if net not in order and net not in self.local and
                   (len(self.tracks[net]) > 1 or self.tracks[net][0][1] == "Metal4")]
         columns = {}
         for index, net in enumerate(order):
@@ -396,7 +426,7 @@ class Drawing:
             if net not in columns:
                 for y, layer, x_start, x_end in tracks:
                     self.box(layer, x_start - 0.145, y - WIRE / 2, x_end + 0.145, y + WIRE / 2)
-        missing = [port for port in self.ports if port not in columns]
+        missing = [port for port in self.ports if port not in columns and port not in self.local]
         if missing:
             raise SystemExit(f"ports with no device: {missing}")
         return x0 + len(order) * PITCH
@@ -408,6 +438,7 @@ class Drawing:
 def draw(root, output):
     devices, ports = flatten(root)
     drawing = Drawing(devices, ports)
+    drawing.local = {devices[f"{cell}.xcc"][1][0] for cell in CELLS}
     placed = [entry for row in floorplan() for entry in row if not isinstance(entry, tuple)]
     placed += [name for name, device in devices.items() if device[0] == "rppd"]
     placed += [name for row in capacitor_rows() for name in row]
