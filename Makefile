@@ -48,6 +48,7 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
-# seed the benches' operating point again after a netlist change
-nodesets:
+# seed the benches' operating point again after a netlist or layout change
+nodesets: gds
+	signoff extract signoff/srd_biquad.toml
 	python3 tools/nodesets.py

@@ -99,51 +99,25 @@
 .nodeset v(xdut.xbq.xcu_s)={range_hi ? -0.3284+0.4004*vdd+0.1149*vdd*vdd-0.1271*(vin-1.3) : -0.3284+0.4004*vdd+0.1149*vdd*vdd-0.1271*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4211-0.0950*vdd+0.0173*vdd*vdd+1.0146*(vin-1.3) : 1.3576-0.0724*vdd+0.0164*vdd*vdd+1.0178*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_kd)={range_hi ? 0.3823+0.4701*vdd-0.1179*vdd*vdd-0.0013*(vin-1.3) : 2.2633-1.4103*vdd+0.2240*vdd*vdd+0.0417*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_lead1)={range_hi ? 1.4440-0.1098*vdd+0.0200*vdd*vdd+1.0184*(vin-1.3) : 1.3576-0.0724*vdd+0.0164*vdd*vdd+1.0178*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_lead2)={range_hi ? 1.4440-0.1098*vdd+0.0200*vdd*vdd+1.0184*(vin-1.3) : 1.3576-0.0724*vdd+0.0164*vdd*vdd+1.0178*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_lead3)={range_hi ? 1.4440-0.1098*vdd+0.0200*vdd*vdd+1.0184*(vin-1.3) : 1.3576-0.0724*vdd+0.0164*vdd*vdd+1.0178*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4440-0.1098*vdd+0.0200*vdd*vdd+1.0184*(vin-1.3) : 1.3576-0.0724*vdd+0.0164*vdd*vdd+1.0178*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.4859+0.0391*vdd-0.0469*vdd*vdd+1.0162*(vin-1.3) : 20.3504-13.1283*vdd+2.1877*vdd*vdd+0.9710*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.5626-0.0117*vdd-0.0383*vdd*vdd+1.0134*(vin-1.3) : -0.0027+1.0017*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_xcf_1)={range_hi ? 1.4440-0.1098*vdd+0.0200*vdd*vdd+1.0184*(vin-1.3) : 1.3576-0.0724*vdd+0.0164*vdd*vdd+1.0178*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_xcs_1)={range_hi ? 1.4211-0.0950*vdd+0.0173*vdd*vdd+1.0146*(vin-1.3) : 1.3576-0.0724*vdd+0.0164*vdd*vdd+1.0178*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_xrz1_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_xrz2_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_xrz3_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_xrz4_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3813-0.0701*vdd+0.0134*vdd*vdd+1.0194*(vin-1.3) : 1.2600-0.0115*vdd+0.0070*vdd*vdd+1.0282*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_kd)={range_hi ? 0.3823+0.4701*vdd-0.1179*vdd*vdd-0.0013*(vin-1.3) : 2.3597-1.4700*vdd+0.2331*vdd*vdd+0.0419*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_lead1)={range_hi ? 1.4041-0.0848*vdd+0.0161*vdd*vdd+1.0232*(vin-1.3) : 1.2600-0.0115*vdd+0.0070*vdd*vdd+1.0282*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_lead2)={range_hi ? 1.4041-0.0848*vdd+0.0161*vdd*vdd+1.0232*(vin-1.3) : 1.2600-0.0115*vdd+0.0070*vdd*vdd+1.0282*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_lead3)={range_hi ? 1.4041-0.0848*vdd+0.0161*vdd*vdd+1.0232*(vin-1.3) : 1.2600-0.0115*vdd+0.0070*vdd*vdd+1.0282*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.4041-0.0848*vdd+0.0161*vdd*vdd+1.0232*(vin-1.3) : 1.2600-0.0115*vdd+0.0070*vdd*vdd+1.0282*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.4461+0.0640*vdd-0.0508*vdd*vdd+1.0210*(vin-1.3) : 20.1791-13.0248*vdd+2.1721*vdd*vdd+0.9813*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.5230+0.0131*vdd-0.0422*vdd*vdd+1.0182*(vin-1.3) : -0.0027+1.0017*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_xcf_1)={range_hi ? 1.4041-0.0848*vdd+0.0161*vdd*vdd+1.0232*(vin-1.3) : 1.2600-0.0115*vdd+0.0070*vdd*vdd+1.0282*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_xcs_1)={range_hi ? 1.3813-0.0701*vdd+0.0134*vdd*vdd+1.0194*(vin-1.3) : 1.2600-0.0115*vdd+0.0070*vdd*vdd+1.0282*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_xrz1_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_xrz2_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_xrz3_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_xrz4_dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.7628+0.2490*vdd-0.0699*vdd*vdd+0.2708*(vin-1.3) : 0.1503+0.6382*vdd-0.1360*vdd*vdd+0.2874*(vin-1.3)}
-.nodeset v(xdut.xbq.xn1_xcc_1)={range_hi ? 0.7628+0.2490*vdd-0.0699*vdd*vdd+0.2708*(vin-1.3) : 0.1503+0.6382*vdd-0.1360*vdd*vdd+0.2874*(vin-1.3)}
 .nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.7710+0.2419*vdd-0.0685*vdd*vdd+0.2725*(vin-1.3) : 0.1473+0.6355*vdd-0.1349*vdd*vdd+0.2895*(vin-1.3)}
-.nodeset v(xdut.xbq.xn2_xcc_1)={range_hi ? 0.7710+0.2419*vdd-0.0685*vdd*vdd+0.2725*(vin-1.3) : 0.1473+0.6355*vdd-0.1349*vdd*vdd+0.2895*(vin-1.3)}
 .nodeset v(xdut.xbq.xp1_g)={range_hi ? 0.2759-0.0069*vdd+0.1916*vdd*vdd-0.4914*(vin-1.3) : 0.3142-0.0229*vdd+0.1930*vdd*vdd-0.4914*(vin-1.3)}
 .nodeset v(xdut.xbq.xp1_s6)={range_hi ? -0.0565+0.7419*vdd-0.1649*vdd*vdd-0.0016*(vin-1.3) : -0.0563+0.7417*vdd-0.1649*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1_xcc_1)={range_hi ? 0.2759-0.0069*vdd+0.1916*vdd*vdd-0.4914*(vin-1.3) : 0.3142-0.0229*vdd+0.1930*vdd*vdd-0.4914*(vin-1.3)}
 .nodeset v(xdut.xbq.xp2_g)={range_hi ? 0.2955-0.0192*vdd+0.1935*vdd*vdd-0.4936*(vin-1.3) : 0.3622-0.0528*vdd+0.1976*vdd*vdd-0.4961*(vin-1.3)}
 .nodeset v(xdut.xbq.xp2_s6)={range_hi ? -0.0565+0.7418*vdd-0.1649*vdd*vdd-0.0016*(vin-1.3) : -0.0562+0.7416*vdd-0.1649*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2_xcc_1)={range_hi ? 0.2955-0.0192*vdd+0.1935*vdd*vdd-0.4936*(vin-1.3) : 0.3622-0.0528*vdd+0.1976*vdd*vdd-0.4961*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_g)={range_hi ? 0.3509-0.0633*vdd+0.2018*vdd*vdd-0.4829*(vin-1.3) : 0.3509-0.0633*vdd+0.2018*vdd*vdd-0.4829*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_s6)={range_hi ? -0.0565+0.7418*vdd-0.1649*vdd*vdd-0.0015*(vin-1.3) : -0.0565+0.7418*vdd-0.1649*vdd*vdd-0.0015*(vin-1.3)}
-.nodeset v(xdut.xbq.xpu_xcc_1)={range_hi ? 0.3509-0.0633*vdd+0.2018*vdd*vdd-0.4829*(vin-1.3) : 0.3509-0.0633*vdd+0.2018*vdd*vdd-0.4829*(vin-1.3)}
 .nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.0961+1.5589*vdd-0.0812*vdd*vdd-0.4086*(vin-1.3) : -0.8936+0.7749*vdd+0.0564*vdd*vdd-0.4085*(vin-1.3)}
-.nodeset v(xdut.xbq.xs1_xcc_1)={range_hi ? -4.1871+2.1140*vdd-0.1618*vdd*vdd-0.8171*(vin-1.3) : -1.7817+0.5460*vdd+0.1136*vdd*vdd-0.8168*(vin-1.3)}
 .nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.0784+1.5477*vdd-0.0795*vdd*vdd-0.4100*(vin-1.3) : -0.8530+0.7496*vdd+0.0604*vdd*vdd-0.4121*(vin-1.3)}
-.nodeset v(xdut.xbq.xs2_xcc_1)={range_hi ? -4.1546+2.0937*vdd-0.1586*vdd*vdd-0.8208*(vin-1.3) : -1.7023+0.4965*vdd+0.1212*vdd*vdd-0.8247*(vin-1.3)}
 .nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.0336+1.5119*vdd-0.0728*vdd*vdd-0.4014*(vin-1.3) : -0.8621+0.7408*vdd+0.0638*vdd*vdd-0.4015*(vin-1.3)}
-.nodeset v(xdut.xbq.xsu_xcc_1)={range_hi ? -4.0620+2.0201*vdd-0.1448*vdd*vdd-0.8029*(vin-1.3) : -1.7189+0.4779*vdd+0.1283*vdd*vdd-0.8028*(vin-1.3)}
 .nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.5245-0.2534*vdd+0.0068*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.c3)={range_hi ? 1.5489-0.2783*vdd+0.0123*vdd*vdd+0.0000*(vin-1.3) : 1.5489-0.2783*vdd+0.0123*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.na)={range_hi ? -0.0502+0.7427*vdd-0.1661*vdd*vdd+0.0000*(vin-1.3) : -0.0502+0.7427*vdd-0.1661*vdd*vdd-0.0000*(vin-1.3)}

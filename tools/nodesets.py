@@ -26,6 +26,7 @@ SETTLE, KEEP = "1500u", "1495u"
 SECTION_BLOCKS = ("xdut.xbq.", "xdut.xctl.", "xdut.xbias.", "xdut.xi0.", "xdut.xls.")
 SECTION_NETS = {f"xdut.{net}" for net in ("bgood", "en_b", "range_b", "ib_i0", "ib_ls", "i0u", "i0v1", "i0v2",
                                           "vn1", "vn2", "vp1", "vp2", "vlim", "v1", "v2", "n3")}
+EXTRACTED = ROOT / "build/extracted/srd_biquad.spice"
 # take the simulator options of the sign-off runs, so the seeds come from the same solver settings
 OPTIONS = tomllib.loads((ROOT / "signoff/orisrd.toml").read_text())["spice"]["options"]
 
@@ -86,7 +87,24 @@ def polynomial(coefficients):
     return f"{a:.4f}{b:+.4f}*vdd{c:+.4f}*vdd*vdd"
 
 
+def extracted_nets():
+    """Every net name of the extracted core, or None when the schematic's names are kept."""
+    if os.environ.get("NODESET_VIEW") == "schematic":
+        return None
+    if not EXTRACTED.exists():
+        raise RuntimeError(f"{EXTRACTED.relative_to(ROOT)} is missing: run signoff extract signoff/srd_biquad.toml first")
+    nets = set()
+    for line in EXTRACTED.read_text().split("\n"):
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            nets.update(words[2:])
+        elif words and words[0][0].lower() in "xc":
+            nets.update(word for word in words[1:] if "=" not in word)
+    return nets
+
+
 def main():
+    nets = extracted_nets()
     jobs = [(corner, range_hi, 1.3) for corner in CORNERS for range_hi in (1, 0)]
     jobs += [("tt", range_hi, vin) for range_hi in (1, 0) for vin in (1.2, 1.5)]
     init = "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted((MODELS / "osdi").glob("*.osdi")))
@@ -98,6 +116,12 @@ def main():
             runs = dict(zip(jobs, pool.map(lambda job: power_up(folder, *job), jobs)))
     nodes = [node for node in runs[jobs[0]] if node.startswith("xdut.") and "#" not in node
              and all(node in run for run in runs.values())]
+    # Leave out the core's nodes that the extraction does not name: nodes inside the kit's device
+    # subcircuits and the joints of the lead resistors. ngspice stops on a .nodeset of a missing node.
+    if nets is not None:
+        dropped = [node for node in nodes if node.startswith("xdut.xbq.") and drawn(node).removeprefix("xdut.xbq.") not in nets]
+        nodes = [node for node in nodes if node not in dropped]
+        print(f"left out {len(dropped)} core nodes that the extracted netlist does not have", flush=True)
     write(runs, nodes, "nodeset.inc")
     write(runs, [node for node in nodes if node.startswith(SECTION_BLOCKS) or node in SECTION_NETS], "nodeset_biquad.inc")
 
