@@ -402,17 +402,21 @@ class Drawing:
             self.label(net, via_x, track_y)
 
     def spine(self, x0):
-        """One Metal3 column per net that several channels share or that is a port."""
+        """One Metal3 column per net that several channels share or that is a port, leftwards from x0.
+
+        The spine stands left of the rows, where the narrow rows of the square-root cells begin, so
+        that the tracks of their inner nodes stop at their last terminal.
+        """
         order = [port for port in self.ports if port in self.tracks and port not in self.local]
         order += [net for net in self.tracks if net not in order and net not in self.local and
                   (len(self.tracks[net]) > 1 or self.tracks[net][0][1] == "Metal4")]
         columns = {}
         for index, net in enumerate(order):
-            x = x0 + index * PITCH
+            x = x0 - index * PITCH
             columns[net] = x
             ys = []
-            for y, layer, x_start, _ in self.tracks[net]:
-                self.box(layer, x_start - 0.145, y - WIRE / 2, x + 0.145, y + WIRE / 2)
+            for y, layer, _, x_end in self.tracks[net]:
+                self.box(layer, x - 0.145, y - WIRE / 2, x_end + 0.145, y + WIRE / 2)
                 if layer == "Metal2":
                     self.via("Metal2", "Metal3", x, y, 90)
                 else:
@@ -429,7 +433,7 @@ class Drawing:
         missing = [port for port in self.ports if port not in columns and port not in self.local]
         if missing:
             raise SystemExit(f"ports with no device: {missing}")
-        return x0 + len(order) * PITCH
+        return x0 - len(order) * PITCH
 
     def label(self, net, x, y):
         self.top.shapes(self.layer("Metal3.label")).insert(db.DText(net, db.DTrans(x, y)))
@@ -466,8 +470,8 @@ def draw(root, output):
         print(f"row of {len(names)} capacitors, {x_end:.1f} um wide, next row at {y:.1f} um")
 
     # Join the channels on the spine
-    spine_end = drawing.spine(right + 1.0)
-    print(f"{TOP}: {spine_end:.1f} um by {y:.1f} um, {len(devices)} devices")
+    spine_end = drawing.spine(-1.0)
+    print(f"{TOP}: {right - spine_end:.1f} um by {y:.1f} um, {len(devices)} devices")
 
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(output))
