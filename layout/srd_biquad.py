@@ -121,8 +121,9 @@ def dummy(name):
 def floorplan():
     """Rows of devices (bottom first). A dummy takes the size of the device that it names."""
     converters = [dummy("xcu.xmc"), *each(CONVERTERS, "xmc"), dummy("xc2.xmc"), *each(CONVERTERS, "xms")]
-    mirror_p_n = [dummy("xpu.xm6a"), *centroid(MIRRORS_P, ["xm6a", "xm6b"]), dummy("xpu.xm6a"),
-                  *each(MIRRORS_P, "xm7"), *each(MIRRORS_P, "xcl")]
+    # Devices on the mirrors' gate nodes stand first in their rows, next to the spine
+    mirror_p_n = [*each(MIRRORS_P, "xm7"), *each(MIRRORS_P, "xcl"),
+                  dummy("xpu.xm6a"), *centroid(MIRRORS_P, ["xm6a", "xm6b"]), dummy("xpu.xm6a")]
     sink_pairs = [dummy("xn1.xm1"), "xn1.xm1", "xn2.xm1", "xn2.xm2", "xn1.xm2", dummy("xn1.xm1"),
                   *each(SINKS, "xm3")]
     sink_bias = [*centroid(SINKS, ["xm5a", "xm5b"]), *each(SINKS, "xm4"), *each(SINKS, "xoff"),
@@ -130,8 +131,8 @@ def floorplan():
     mirror_p = [dummy("xpu.xm1"), *centroid(MIRRORS_P, ["xm1", "xo1", "xo2", "xo3"]), dummy("xpu.xm1"),
                 *each(MIRRORS_P, "xm4")]
     mirror_p_bias = [*centroid(MIRRORS_P, ["xm5a", "xm5b"]), *each(STATES, "xkb")]
-    switches = [*centroid(SINKS, ["xm6a", "xm6b"]), *each(STATES, "xsp"), *each(STATES, "xkt"),
-                *each(MIRRORS_P, "xoff")]
+    switches = [*each(MIRRORS_P, "xoff"), *each(STATES, "xsp"), *each(STATES, "xkt"),
+                *centroid(SINKS, ["xm6a", "xm6b"])]
     loop = [dummy("xsu.xmc1"), *centroid(CELLS, ["xmc1", "xmc2", "xya1", "xya2"]), dummy("xsu.xmc1")]
     copies = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyb1", "xyb2", "xyb3", "xyb4"]), dummy("xsu.xmc1")]
     copies_c = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyc1", "xyc2", "xyc3", "xyc4"]), dummy("xsu.xmc1")]
@@ -145,7 +146,7 @@ def floorplan():
 
 def capacitor_rows():
     """Rows of MIM capacitors above the devices (bottom first)."""
-    return [[*each(CELLS, "xcc"), *each(SINKS, "xcc"), *each(MIRRORS_P, "xcc")],
+    return [[*each(CELLS, "xcc"), *each(MIRRORS_P, "xcc"), *each(SINKS, "xcc")],
             ["xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs"]]
 
 
