@@ -169,7 +169,20 @@ With the steering tail at ib2 the servo reached only 105 mV of a 120 mV path off
 
 ## Layout of srd_biquad
 
-The core is drawn by `layout/srd_biquad.py` from the kit's PCells (`make gds`, picture in `doc/srd_biquad.png` by `make picture`). Every device is placed in rows, each row with a channel of Metal2 tracks above it, one track per net, and a Metal1 stub from each terminal up to its net's track. Tracks of nets that several channels share run right to a Metal3 column of that net, and the ports are labelled on those columns. The MIM capacitors sit in two rows above the devices, with Metal5 stubs to Metal4 tracks in the same way. Matched units of the three square-root cells and level-shift mirrors are interleaved in mirrored runs (ABCCBA), with dummies at the ends of the matched rows. The script reads every device's w, l and count from `cells/*.spice` and `netlist/srd_biquad.spice`, and takes its pitches from the PCells' outlines, so a resize redraws without an edit.
+The core is drawn by `layout/srd_biquad.py` from the kit's PCells (`make gds`, picture in `doc/srd_biquad.png` by `make picture`). Every device is placed in rows, each row with a channel of Metal2 tracks above it, one track per net, and a Metal1 stub from each terminal up to its net's track. Tracks of nets that several channels share run left to a Metal3 column of that net on the spine, which stands left of the rows, and the ports are labelled on those columns. The MIM capacitors sit in two rows above the devices, with Metal5 stubs to Metal4 tracks in the same way. Matched units of the three square-root cells and level-shift mirrors are interleaved in mirrored runs (ABCCBA), with dummies at the ends of the matched rows. The script reads every device's w, l and count from `cells/*.spice` and `netlist/srd_biquad.spice`, and takes its pitches from the PCells' outlines, so a resize redraws without an edit.
+
+The four rppd segments of each state capacitor stand side by side in a row of their own, joined at alternate ends in Metal1, so both ends of the chain come out at the top. Each square-root cell keeps every device on its da node (MA, MB, both MD units and the enable switch) in one group of the top device row, with its compensation capacitor directly above. The da node is joined on its own Metal2 track and taken up to the capacitor by a via stack and a TopMetal1 strip, and it never reaches the spine. Its port is labelled on that via stack. The devices on the level-shift mirrors' gate nodes stand first in their rows, next to the spine.
+
+The wiring capacitance of the extracted core, summed over every capacitor that touches a net, is given below.
+
+| Net | Wiring capacitance | Drawn capacitor on the net |
+|---|---|---|
+| i0u, i0v1, i0v2 (da) | 18.0 fF, 19.3 fF, 19.6 fF | 50 fF |
+| gu, g1, g2 | 54 fF to 82 fF | |
+| xsu_c, xs1_c, xs2_c | 185 fF to 212 fF | |
+| xpu_g, xp1_g, xp2_g | 153 fF to 178 fF | 24 fF |
+| xn1_g, xn2_g | about 280 fF | 340 fF |
+| v1, v2 | 138 fF, 140 fF | 2.90 pF behind the lead resistor |
 
 The following failures were met while it was drawn.
 
@@ -179,3 +192,16 @@ The following failures were met while it was drawn.
 - A TopMetal1 strip placed at a fixed 0.11 um inside the MIM failed TM1.a, because the cmim PCell's TopMetal1 plate lies 0.11 um inside the MIM at 4 um, 0.48 um inside at 37.5 um and 0.05 um outside at 44 um. The strip is now aligned with the plate that the placed PCell drew.
 - With the core extracted, every bench stopped with ".nodeset syntax error". ngspice stops on a `.nodeset` whose value is an expression and whose node does not exist, and extraction renames the core's inner nodes (`xbq.xsu.c` becomes `xbq.xsu_c`). The nodeset generator now leaves those nodes out, and writes `benches/nodeset_biquad.inc` for the section bench.
 - The first floorplan raised Q of the section from about 1.07 (schematic, in the filter) to 1.58 at tt in the low range, with f0 down from 22.1 kHz to 19.6 kHz. Removing the wiring capacitance of single node groups from the extracted netlist showed the cause: about 230 fF of wiring on each cell's da node (i0u, i0v1, i0v2) against its own 50 fF compensation capacitor, which slows the MA-MB loop. Moving the square-root cells' rows and their capacitors next to each other cut it to 130 fF to 190 fF. The long Metal2 tracks to the spine still carry most of it.
+- After the resize, the bias units are 34 um wide, longer than half of LU.a's 20 um, so the last device of a row could not reach a tie. Every row now ends with a tie.
+- With the spine on the right of the 300 um wide bias rows, the da nodes carried about 330 fF of wiring, the mirrors' gate nodes about 340 fF and the c nodes about 470 fF, most of it as coupling between the parallel tracks of the three cells. Grouping the da devices took the da nodes to 23 fF to 26 fF. Moving the spine to the left of the rows, where the narrow rows of the square-root cells begin, took the c nodes to about 200 fF and the state nodes from 446 fF to 138 fF.
+- Extraction renames the inner nets of the lead chains (net_10_88_n0_43) and has no inner nodes of the kit's device subcircuits, so the nodeset generator now keeps only the core nodes that `build/extracted/srd_biquad.spice` names, and `make nodesets` extracts the core first.
+
+With the core extracted, f-3dB and the step overshoot of the whole filter move as follows (vin = 1.3 V, `signoff sim signoff/orisrd.toml ac` and `step` at one corner, with `--schematic` and schematic nodesets for the left column of each pair).
+
+| Corner | f-3dB, 100 kHz range | f-3dB, 25 kHz range | Overshoot, 100 kHz range | Overshoot, 25 kHz range |
+|---|---|---|---|---|
+| tt | 95.7 kHz, 97.5 kHz | 24.07 kHz, 23.38 kHz | 10.0 %, 15.6 % | 10.1 %, 12.6 % |
+| ss_cold | 79.9 kHz, 81.5 kHz | 20.18 kHz, 19.66 kHz | 9.4 %, 13.9 % | 10.1 %, 12.3 % |
+| ff_hot | 116.1 kHz, 118.2 kHz | 28.87 kHz, 27.93 kHz | 11.1 %, 18.3 % | 9.8 %, 12.5 % |
+
+Extraction lifts f-3dB by 1.7 % to 2.0 % in the 100 kHz range and lowers it by 2.6 % to 3.2 % in the 25 kHz range. The overshoot of the 100 kHz range exceeds its 15 % limit at tt and ff_hot. Removing the wiring capacitance of every net from the extracted netlist takes it back to the schematic's 9.9 % at tt, so it comes from the wiring alone. Removing the c nodes' share alone takes back 2.4 points, and the mirrors' gate nodes' share took back 2.6 points before they were moved next to the spine. The quads of ls_mirror_p and the copies of the square-root cells must be folded into shorter rows to close this.
