@@ -31,6 +31,7 @@ WELL_GAP = 3.0       # different-net wells: NW.b1 and the ntap's nBuLay (NBL.c, 
 ROW_GAP = 3.2        # device outline to the next row's outline
 TAP_EVERY = 12.0     # well and substrate ties at least this often, inside LU.b's 20 um
 CAP_GAP = 1.0        # Metal5 plate to plate (Mn.f)
+RES_PITCH = 2.0      # segment pitch of the lead resistors, the PCell's own segment spacing
 
 
 # Netlist
@@ -79,6 +80,10 @@ def flatten(root):
                 if int(params.get("ng", "1")) != 1:
                     raise SystemExit(f"{prefix}{name}: only single-finger devices are drawn")
                 devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
+            elif model == "rppd":
+                if int(params.get("b", "0")) != 0:
+                    raise SystemExit(f"{prefix}{name}: only straight resistors are drawn")
+                devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
             else:
                 raise SystemExit(f"{prefix}{name}: {model} is no kit device that this script draws")
 
@@ -116,8 +121,9 @@ def dummy(name):
 def floorplan():
     """Rows of devices (bottom first). A dummy takes the size of the device that it names."""
     converters = [dummy("xcu.xmc"), *each(CONVERTERS, "xmc"), dummy("xc2.xmc"), *each(CONVERTERS, "xms")]
-    mirror_p_n = [dummy("xpu.xm6a"), *centroid(MIRRORS_P, ["xm6a", "xm6b"]), dummy("xpu.xm6a"),
-                  *each(MIRRORS_P, "xm7"), *each(MIRRORS_P, "xcl")]
+    # Devices on the mirrors' gate nodes stand first in their rows, next to the spine
+    mirror_p_n = [*each(MIRRORS_P, "xm7"), *each(MIRRORS_P, "xcl"),
+                  dummy("xpu.xm6a"), *centroid(MIRRORS_P, ["xm6a", "xm6b"]), dummy("xpu.xm6a")]
     sink_pairs = [dummy("xn1.xm1"), "xn1.xm1", "xn2.xm1", "xn2.xm2", "xn1.xm2", dummy("xn1.xm1"),
                   *each(SINKS, "xm3")]
     sink_bias = [*centroid(SINKS, ["xm5a", "xm5b"]), *each(SINKS, "xm4"), *each(SINKS, "xoff"),
@@ -125,21 +131,22 @@ def floorplan():
     mirror_p = [dummy("xpu.xm1"), *centroid(MIRRORS_P, ["xm1", "xo1", "xo2", "xo3"]), dummy("xpu.xm1"),
                 *each(MIRRORS_P, "xm4")]
     mirror_p_bias = [*centroid(MIRRORS_P, ["xm5a", "xm5b"]), *each(STATES, "xkb")]
-    switches = [*centroid(SINKS, ["xm6a", "xm6b"]), *each(STATES, "xsp"), *each(STATES, "xkt"),
-                *each(MIRRORS_P, "xoff"), *each(CELLS, "xoff")]
-    loop = [dummy("xsu.xmc1"), *centroid(CELLS, ["xmc1", "xmc2", "xya1", "xya2"]), *each(CELLS, "xma"),
-            dummy("xsu.xmc1")]
+    switches = [*each(MIRRORS_P, "xoff"), *each(STATES, "xsp"), *each(STATES, "xkt"),
+                *centroid(SINKS, ["xm6a", "xm6b"])]
+    loop = [dummy("xsu.xmc1"), *centroid(CELLS, ["xmc1", "xmc2", "xya1", "xya2"]), dummy("xsu.xmc1")]
     copies = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyb1", "xyb2", "xyb3", "xyb4"]), dummy("xsu.xmc1")]
     copies_c = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyc1", "xyc2", "xyc3", "xyc4"]), dummy("xsu.xmc1")]
-    followers = [*centroid(STATES, ["xk1", "xk2"]),
-                 *each(CELLS, "xmd1"), *each(CELLS, "xmb"), *each(CELLS[::-1], "xmd2")]
-    return [converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, copies, copies_c,
+    # Every device on a da node sits in its cell's own group, to keep the node's wiring short
+    followers = [f"{cell}.{unit}" for cell in CELLS for unit in ("xmb", "xmd1", "xmd2", "xma", "xoff")]
+    followers += centroid(STATES, ["xk1", "xk2"])
+    leads = [("chain", state) for state in STATES]
+    return [leads, converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, copies, copies_c,
             switches, loop, followers]
 
 
 def capacitor_rows():
     """Rows of MIM capacitors above the devices (bottom first)."""
-    return [[*each(SINKS, "xcc"), *each(MIRRORS_P, "xcc"), *each(CELLS, "xcc")],
+    return [[*each(CELLS, "xcc"), *each(MIRRORS_P, "xcc"), *each(SINKS, "xcc")],
             ["xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs"]]
 
 
@@ -154,8 +161,9 @@ class Drawing:
         self.top = self.layout.create_cell(TOP)
         self.library = db.Library.library_by_name("SG13_dev")
         self.variants = {}
-        self.tracks = {}      # net: [(y, layer of the track, x of its far end)]
-        self.texts = []
+        self.tracks = {}      # net: [(y, layer of the track, x of its near end, x of its far end)]
+        self.stubs = {}       # net: x of every stub in the channel of its last track
+        self.local = set()    # nets joined in their own channel and kept off the spine
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -184,6 +192,8 @@ class Drawing:
 
     # one device or tie in a row: its cell, outline and terminals [(x, net, kind)]
     def slot(self, entry):
+        if isinstance(entry, tuple) and entry[0] == "chain":
+            return self.chain(entry[1])
         if isinstance(entry, tuple) and entry[0] == "tap":
             _, kind, net = entry
             if kind == "n":
@@ -210,13 +220,57 @@ class Drawing:
         return {"cell": index, "left": -outline.left, "width": outline.width(), "height": w,
                 "terminals": terminals, "bulk": bulk, "length": l}
 
+    def chain(self, state):
+        """The series rppd segments of one state capacitor, side by side, joined at alternate ends in Metal1."""
+        names = sorted(name for name, device in self.devices.items()
+                       if name.startswith(f"{state}.") and device[0] == "rppd")
+        if len(names) % 2:
+            raise SystemExit(f"{state}: an even number of lead segments is drawn, not {len(names)}")
+        _, _, w, l = self.devices[names[0]]
+        if any(self.devices[name][2:] != (w, l) for name in names):
+            raise SystemExit(f"{state}: lead segments of different sizes")
+
+        # Order the segments from one end of the chain to the other
+        count = {}
+        for name in names:
+            for net in self.devices[name][1][:2]:
+                count[net] = count.get(net, 0) + 1
+        ends = [net for net in count if count[net] == 1]
+        net = next(net for net in self.devices[names[0]][1][:2] if net in ends)
+        order = []
+        while len(order) < len(names):
+            name = next(name for name in names if name not in order and net in self.devices[name][1][:2])
+            order.append(name)
+            first, second = self.devices[name][1][:2]
+            net = second if net == first else first
+        first_net = next(n for n in self.devices[order[0]][1][:2] if n in ends)
+        last_net = next(n for n in self.devices[order[-1]][1][:2] if n in ends)
+
+        key = ("chain", len(order), w, l)
+        if key not in self.variants:
+            cell = self.layout.create_cell(f"lead_chain_{len(order)}")
+            segment = self.pcell("rppd", w=f"{w:.3f}u", l=f"{l:.3f}u", b=0)
+            metal = self.layer("Metal1")
+            for index in range(len(order)):
+                cell.insert(db.DCellInstArray(segment, db.DTrans(index * RES_PITCH, 0)))
+            # Join neighbours at the bottom, then the top, and so on, so both ends come out on top
+            for index in range(len(order) - 1):
+                bottom = index % 2 == 0
+                y0, y1 = (-0.43, -0.13) if bottom else (l + 0.13, l + 0.43)
+                cell.shapes(metal).insert(db.DBox(index * RES_PITCH + 0.02, y0, (index + 1) * RES_PITCH + w - 0.02, y1))
+            self.variants[key] = cell.cell_index()
+        width = (len(order) - 1) * RES_PITCH + w
+        return {"cell": self.variants[key], "left": 1.0, "width": width + 2.0, "height": l + 0.43,
+                "terminals": [(w / 2, first_net, "sd"), ((len(order) - 1) * RES_PITCH + w / 2, last_net, "sd")],
+                "bulk": "vss", "length": l}
+
     def row(self, entries, y, x0):
         """Place one row with its ties and return (terminals, top of the devices, top of the outlines)."""
-        kind = "p" if self.model(entries[0]) == "sg13_hv_pmos" else "n"
+        kind = {"sg13_hv_pmos": "p", "rppd": "r"}.get(self.model(entries[0]), "n")
         slots = []
         for entry in entries:
             slot = self.slot(entry)
-            if kind == "n":
+            if kind != "p":
                 if not slots or slots[-1]["x_end"] - slots[-1]["tap_x"] > TAP_EVERY:
                     self.append(slots, self.slot(("tap", "p", "vss")), 0.0, True)
                 self.append(slots, slot, 0.0, False)
@@ -226,8 +280,11 @@ class Drawing:
                     gap = WELL_GAP if slots and new_well else 0.0
                     self.append(slots, self.slot(("tap", "n", slot["bulk"])), gap, True, new_well)
                 self.append(slots, slot, 0.0, False)
-        if kind == "n":
+        # Close every row with a tie, because a bias unit is longer than half of LU.a's 20 um
+        if kind != "p":
             self.append(slots, self.slot(("tap", "p", "vss")), 0.0, True)
+        else:
+            self.append(slots, self.slot(("tap", "n", slots[-1]["bulk"])), 0.0, True)
 
         terminals = []
         device_top = y
@@ -248,7 +305,8 @@ class Drawing:
         outline_top = y + max(slot["height"] for slot in slots) + 0.62
         for x_start, x_end, height in wells.values():
             self.box("NWell", x_start, outline_bottom, x_end, y + height + 0.62)
-        self.box("ThickGateOx", x0, outline_bottom, x0 + slots[-1]["x_end"], outline_top)
+        if kind != "r":
+            self.box("ThickGateOx", x0, outline_bottom, x0 + slots[-1]["x_end"], outline_top)
         return terminals, device_top, outline_top, x0 + slots[-1]["x_end"]
 
     def append(self, slots, slot, gap, is_tap, new_well=False):
@@ -261,6 +319,8 @@ class Drawing:
         slots.append(slot)
 
     def model(self, entry):
+        if isinstance(entry, tuple) and entry[0] == "chain":
+            return "rppd"
         return self.devices[entry[1] if isinstance(entry, tuple) else entry][0]
 
     def gate_contact(self, x, y, w, l):
@@ -288,6 +348,7 @@ class Drawing:
             span[0], span[1] = min(span[0], x), max(span[1], x)
         for net, (x_start, x_end) in spans.items():
             self.tracks.setdefault(net, []).append((y_of[net], track_layer, x_start, x_end))
+            self.stubs[net] = sorted(x for x, _, _, _ in terminals)
         return bottom + 0.6 + len(nets) * PITCH + 0.4
 
     def capacitor_row(self, names, y, x0):
@@ -298,10 +359,19 @@ class Drawing:
             _, (top_plate, bottom_plate), w, l = self.devices[name]
             index = self.pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u")
             left = x + 0.6
+            if top_plate in self.local:
+                via_x = self.clear_x(top_plate)
+                left = max(left, via_x - w / 2)
             self.place(index, left, y)
             plate_top = y + l + 0.6
+
             # bottom plate: a Metal5 tab at the left edge
             terminals.append((left - 0.3, bottom_plate, "plate", plate_top - 0.01))
+            x = left + w + 0.6 + CAP_GAP
+            if top_plate in self.local:
+                self.drop(index, top_plate, left + w / 2, y)
+                continue
+
             # top plate: TopMetal1 up to a TopVia1 clear of the Metal5 plate, then Metal5
             plate = self.extent(index, "TopMetal1")
             via_x = left + plate.right - 0.82
@@ -310,21 +380,44 @@ class Drawing:
             self.via("Metal5", "TopMetal1", via_x, via_y)
             terminals.append((via_x, top_plate, "plate", via_y))
             top = max(top, via_y + 0.82)
-            x = left + w + 0.6 + CAP_GAP
         return terminals, top, x
 
+    def clear_x(self, net):
+        """A point on the net's track halfway between two stubs, farthest from either."""
+        (_, _, x_start, x_end), = self.tracks[net]
+        stubs = self.stubs[net]
+        gaps = [(right - left, (left + right) / 2) for left, right in zip(stubs, stubs[1:])
+                if x_start <= (left + right) / 2 <= x_end]
+        return max(gaps)[1]
+
+    def drop(self, index, net, via_x, y):
+        """Take a top plate straight down in TopMetal1 to a via stack on the net's own Metal2 track."""
+        (track_y, _, _, _), = self.tracks[net]
+        plate = self.extent(index, "TopMetal1")
+        self.box("TopMetal1", via_x - 0.82, track_y - 0.82, via_x + 0.82, y + plate.bottom + 1.0)
+        self.via("Metal2", "TopMetal1", via_x, track_y)
+        # Widen the one-cut pads of Metal3 and Metal4 to their least area (M3.d, M4.d).
+        self.box("Metal3", via_x - 0.45, track_y - WIRE / 2, via_x + 0.45, track_y + WIRE / 2)
+        self.box("Metal4", via_x - 0.45, track_y - WIRE / 2, via_x + 0.45, track_y + WIRE / 2)
+        if net in self.ports:
+            self.label(net, via_x, track_y)
+
     def spine(self, x0):
-        """One Metal3 column per net that several channels share or that is a port."""
-        order = [port for port in self.ports if port in self.tracks]
-        order += [net for net in self.tracks if net not in order and
+        """One Metal3 column per net that several channels share or that is a port, leftwards from x0.
+
+        The spine stands left of the rows, where the narrow rows of the square-root cells begin, so
+        that the tracks of their inner nodes stop at their last terminal.
+        """
+        order = [port for port in self.ports if port in self.tracks and port not in self.local]
+        order += [net for net in self.tracks if net not in order and net not in self.local and
                   (len(self.tracks[net]) > 1 or self.tracks[net][0][1] == "Metal4")]
         columns = {}
         for index, net in enumerate(order):
-            x = x0 + index * PITCH
+            x = x0 - index * PITCH
             columns[net] = x
             ys = []
-            for y, layer, x_start, _ in self.tracks[net]:
-                self.box(layer, x_start - 0.145, y - WIRE / 2, x + 0.145, y + WIRE / 2)
+            for y, layer, _, x_end in self.tracks[net]:
+                self.box(layer, x - 0.145, y - WIRE / 2, x_end + 0.145, y + WIRE / 2)
                 if layer == "Metal2":
                     self.via("Metal2", "Metal3", x, y, 90)
                 else:
@@ -338,10 +431,10 @@ class Drawing:
             if net not in columns:
                 for y, layer, x_start, x_end in tracks:
                     self.box(layer, x_start - 0.145, y - WIRE / 2, x_end + 0.145, y + WIRE / 2)
-        missing = [port for port in self.ports if port not in columns]
+        missing = [port for port in self.ports if port not in columns and port not in self.local]
         if missing:
             raise SystemExit(f"ports with no device: {missing}")
-        return x0 + len(order) * PITCH
+        return x0 - len(order) * PITCH
 
     def label(self, net, x, y):
         self.top.shapes(self.layer("Metal3.label")).insert(db.DText(net, db.DTrans(x, y)))
@@ -350,7 +443,9 @@ class Drawing:
 def draw(root, output):
     devices, ports = flatten(root)
     drawing = Drawing(devices, ports)
+    drawing.local = {devices[f"{cell}.xcc"][1][0] for cell in CELLS}
     placed = [entry for row in floorplan() for entry in row if not isinstance(entry, tuple)]
+    placed += [name for name, device in devices.items() if device[0] == "rppd"]
     placed += [name for row in capacitor_rows() for name in row]
     unplaced = sorted(set(devices) - set(placed))
     twice = sorted({name for name in placed if placed.count(name) > 1})
@@ -376,8 +471,8 @@ def draw(root, output):
         print(f"row of {len(names)} capacitors, {x_end:.1f} um wide, next row at {y:.1f} um")
 
     # Join the channels on the spine
-    spine_end = drawing.spine(right + 1.0)
-    print(f"{TOP}: {spine_end:.1f} um by {y:.1f} um, {len(devices)} devices")
+    spine_end = drawing.spine(-1.0)
+    print(f"{TOP}: {right - spine_end:.1f} um by {y:.1f} um, {len(devices)} devices")
 
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(output))
