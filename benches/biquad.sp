@@ -2,7 +2,7 @@ srd_biquad AC response with its bias blocks and its next stage's load
 
 .param range_hi=1 vdd=3.3 vin=1.3
 .param fc={range_hi ? 100k : 25k}
-.param bias_squares=2000
+.param bias_squares=1808
 .csparam fc={fc}
 .csparam r_bias={rsh_rppd*bias_squares}
 

@@ -2,7 +2,7 @@ orisrd local loops
 
 .param range_hi=1 vdd=3.3 vin=1.3
 .param fc={range_hi ? 100k : 25k}
-.param bias_squares=2000
+.param bias_squares=1808
 .param servo_step={range_hi ? 40n : 20n}
 .param t_mirror=40u
 .param t_fast={range_hi ? 110u : 150u} t_fast_end={t_fast+150u}

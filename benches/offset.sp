@@ -2,7 +2,7 @@ orisrd DC offset
 
 .param range_hi=1 vdd=3.3 vin=1.3 inject=0
 .param fc={range_hi ? 100k : 25k}
-.param bias_squares=2000
+.param bias_squares=1808
 .param t_en=20u t_window={range_hi ? 100u : 200u}
 .param t_read={range_hi ? 400u : 800u}
 .param t_step={t_en+t_read+t_window}

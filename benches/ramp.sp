@@ -2,7 +2,7 @@ orisrd start-up from a slow supply ramp
 
 .param range_hi=1 vdd=3.3 vin=1.3
 .param fc={range_hi ? 100k : 25k}
-.param bias_squares=2000
+.param bias_squares=1808
 .param t_start=10u t_ramp=10m t_alive={t_start+t_ramp+400u}
 .csparam fc={fc}
 .csparam t_ready={t_start+t_ramp*min(3.0/vdd, 1)}

@@ -2,7 +2,7 @@ orisrd range changes
 
 .param range_hi=0 vdd=3.3 vin=1.3
 .param fc=25k
-.param bias_squares=2000
+.param bias_squares=1808
 .param t_main=300u
 .csparam fc={fc}
 .csparam t_main={t_main}

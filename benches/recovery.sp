@@ -2,7 +2,7 @@ orisrd overload recovery
 
 .param range_hi=1 vdd=3.3 vin=1.3
 .param fc={range_hi ? 100k : 25k}
-.param bias_squares=2000
+.param bias_squares=1808
 .param t_main={7.5/fc}
 .csparam fc={fc}
 .csparam t_main={t_main}

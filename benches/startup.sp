@@ -2,7 +2,7 @@ orisrd start-up
 
 .param range_hi=1 vdd=3.3 vin=1.3 supply_ramp=0
 .param fc={range_hi ? 100k : 25k}
-.param bias_squares=2000
+.param bias_squares=1808
 .param t_start=10u t_alive={t_start+400u}
 .csparam fc={fc}
 .csparam t_start={t_start}

@@ -2,12 +2,12 @@
 .subckt state_cap vdd vss top range range_b vp1
 
 * fixed part, 2.90 pF, so that the node holds 3 pF with its parasitics
-* The 46 kOhm in series puts a zero near 1.2 MHz (high range) and 600 kHz (low range) whose
+* The 94 kOhm in series puts a zero near 580 kHz (high range) and 290 kHz (low range) whose
 * phase lead cancels the excess phase of the loops' own poles. The zero follows rppd and cmim, as fc does.
-xrz1 top lead1 vss rppd w=0.5u l=22u b=0
-xrz2 lead1 lead2 vss rppd w=0.5u l=22u b=0
-xrz3 lead2 lead3 vss rppd w=0.5u l=22u b=0
-xrz4 lead3 plate vss rppd w=0.5u l=22u b=0
+xrz1 top lead1 vss rppd w=0.5u l=45u b=0
+xrz2 lead1 lead2 vss rppd w=0.5u l=45u b=0
+xrz3 lead2 lead3 vss rppd w=0.5u l=45u b=0
+xrz4 lead3 plate vss rppd w=0.5u l=45u b=0
 xcf plate vss cap_cmim w=44u l=44u
 
 * switched part, on in the low range, trimmed so that the bandwidth ratio sits near 4.0

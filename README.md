@@ -89,6 +89,6 @@ Each deck runs its transient, then `source $ROOT/benches/alive.ctl`, and prints 
 | The bias core's reference current Ib against the current that closes the core's own loop | `alive_iref_ratio` | 0.5 to 1.5 |
 | out follows a 20 mV step of in | `alive_step_ratio` | 0.5 to 1.5 |
 
-The replica carries the core's Ib, read from node `xdut.xbias.nr` through a copy of its 2000-square rppd resistor. A unit device at Ib and a K device at Ib/4, with its source at nr and its bulk at ground as in the core, give VGS(unit) - VGS(K), which the core holds equal to Ib R. The ratio is (Ib R / (VGS(unit) - VGS(K)))^2, so it reads 1 where the loop is closed and follows the current at least linearly, with body effect included. It reads 1.028 at tt, 1.025 at ss_cold and 1.026 at ff_hot in both ranges (ac bench, `signoff sim signoff/orisrd.toml ac --corner CORNER --at range_hi=0,1`), and the bench tests show that half and double the current read 0.37 and 2.8 and print no figure.
+The replica carries the core's Ib, read from node `xdut.xbias.nr` through a copy of its 1808-square rppd resistor. A unit device at Ib and a K device at Ib/4, with its source at nr and its bulk at ground as in the core, give VGS(unit) - VGS(K), which the core holds equal to Ib R. The ratio is (Ib R / (VGS(unit) - VGS(K)))^2, so it reads 1 where the loop is closed and follows the current at least linearly, with body effect included. It reads 1.028 at tt, 1.025 at ss_cold and 1.026 at ff_hot in both ranges (ac bench, `signoff sim signoff/orisrd.toml ac --corner CORNER --at range_hi=0,1`), and the bench tests show that half and double the current read 0.37 and 2.8 and print no figure.
 
 Note that `source` replaces the deck that `reset` and `alterparam` reload, so a deck that changes a parameter and resets (ratio) keeps its transient plots and checks them after its last reset.

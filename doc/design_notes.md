@@ -201,17 +201,27 @@ The low range is worse because the converter current does not scale with the ran
 
 1. Every signal-path device at nine times its area and the same overdrive (sqrt_cell units 1.5u by 9u, ls_mirror_p 3u by 6u, ls_mirror_n 12u by 16u, bias units 2u by 16u, i0_mirror 1.4u by 20u). Sigma fell to 25 mV and 41 mV (tt, high and low range), but the excess phase of the slower loops lifted f-3dB at tt from 93.9 kHz to 121.5 kHz and the step overshoot to 28 %.
 2. The excess phase cancelled by a phase-lead resistor in series with each state capacitor (next entry), with the devices of attempt 1 and mirrors up to 16u by 24u. Sigma was 36 mV at tt in the low range (60 samples), and 20 mV to 34 mV for still larger square-root units, which made the state nodes unstable once the lead resistor was large enough. The lead resistor cancels the excess phase at one corner only, because the loops' poles follow the gate capacitance and the mobility while fc follows rppd and cmim. The step overshoot reached 18 % to 20 % at ff_hot, and f-3dB spread by a factor of 1.62 from ss_cold to ff_hot against the window's 1.67.
-3. Kept: longer devices at a moderate area, where the overdrive rises with the length and the speed falls less than with the area (sqrt_cell units 1u by 6u, ls_mirror_p 2u by 4u, ls_mirror_n 12u by 12u, bias units 4u by 32u, i0_mirror 2u by 30u), with a 46 kOhm lead resistor. Sigma is 34 mV (high range) and 54 mV (low range) at tt, with f-3dB spread by 1.45 over the corners and step overshoot of 8 % to 11 %.
+3. Kept: longer devices at a moderate area, where the overdrive rises with the length and the speed falls less than with the area (sqrt_cell units 1u by 6u, ls_mirror_p 2u by 4u, ls_mirror_n 12u by 12u, bias units 4u by 32u, i0_mirror 2u by 30u), with a lead resistor (46 kOhm then, 94 kOhm once the core was drawn). Sigma is 34 mV (high range) and 54 mV (low range) at tt, with f-3dB spread by 1.45 over the corners and step overshoot of 8 % to 11 %.
 
 The path-offset budget of 20 mV is therefore not met. The servo's correction range is sized for the measured spread instead, and the states stay displaced by up to about 4 sigma, which the current limit of the next entries but one allows for. `make path_offset` repeats the measurement at every corner and range with the present offset bench (a transient start-up from en) in a copy without the servo.
 
 ## Phase lead on the state capacitors
 
-Each state capacitor now sits behind 46 kOhm of rppd (four segments in state_cap), so that the state node carries the capacitor voltage plus the resistor's drop. The zero, near 1.2 MHz in the high range and 600 kHz in the low range, adds phase lead at fc that cancels the excess phase of the mirrors and the square-root cells. Without it the resized core lifts f-3dB by up to 20 % (ls_mirror_n pair at 16u by 24u, tt) and the step overshoot to 13 % to 15 %. The zero follows the same rppd and cmim as fc, so it tracks the passives' corners. A resistor of 104 kOhm with square-root units of 2.5u by 15u made the whole filter oscillate, because the node then has only the loops' own capacitance at high frequency.
+Each state capacitor now sits behind 94 kOhm of rppd (four segments in state_cap), so that the state node carries the capacitor voltage plus the resistor's drop. The zero, near 580 kHz in the high range and 290 kHz in the low range, adds phase lead at fc that cancels the excess phase of the mirrors and the square-root cells. Without it the resized core lifts f-3dB by up to 20 % (ls_mirror_n pair at 16u by 24u, tt) and the step overshoot to 13 % to 15 %. The zero follows the same rppd and cmim as fc, so it tracks the passives' corners. A resistor of 104 kOhm with square-root units of 2.5u by 15u made the whole filter oscillate, because the node then has only the loops' own capacitance at high frequency.
 
-## Bias resistor and switched capacitor after the resize
+## Bias resistor, lead resistor and switched capacitor after the resize
 
-The resized core gave f-3dB of 76.5, 91.6 and 110.8 kHz (high range) and 19.9, 23.7 and 28.4 kHz (low range) at ss_cold, tt and ff_hot, and a bandwidth ratio of 3.85 to 3.90 (`signoff sim signoff/orisrd.toml ac ratio --corner C --at range_hi=0,1 --at vin=1.3 --schematic` with schematic nodesets). The bias resistor went from 2112 to 2000 squares, which centres the high range between the two corners, and the switched capacitor from 37.5 um to 39 um square for a ratio near 4.0.
+The resized core gave f-3dB of 76.5, 91.6 and 110.8 kHz (high range) and 19.9, 23.7 and 28.4 kHz (low range) at ss_cold, tt and ff_hot, and a bandwidth ratio of 3.85 to 3.90 (`signoff sim signoff/orisrd.toml ac ratio --corner C --at range_hi=0,1 --at vin=1.3 --schematic` with schematic nodesets). With the core extracted the wiring added 4.5 to 7.2 points of step overshoot in the high range (15.6 % at tt and 18.3 % at ff_hot with a 46 kOhm lead resistor). The lead resistor went to 94 kOhm (four 45 um segments), which brings the extracted overshoot to 8 % to 12 % and lowers f-3dB, and the bias resistor from 2112 to 1808 squares, which centres f-3dB between ss_cold and ff_hot again. The switched capacitor went from 37.5 um to 39 um square for a ratio near 4.0. With the core extracted (`signoff sim signoff/orisrd.toml ac step ratio thd --corner C --at range_hi=0,1 -j 2`, no run with a fallback operating point):
+
+| Corner | f-3dB, high range (1.2 / 1.3 / 1.5 V) | f-3dB, low range (1.2 / 1.3 / 1.5 V) | Ratio | Step overshoot, high / low | THD, high range |
+|---|---|---|---|---|---|
+| ss_cold | 78.4 / 78.5 / 79.4 kHz | 20.1 / 20.5 / 21.8 kHz | 3.83 | 8.9 % / 9.9 % | -54.9 dBc |
+| tt | 95.6 / 94.7 / 94.6 kHz | 24.1 / 24.4 / 25.4 kHz | 3.89 | 9.9 % / 10.1 % | -58.1 dBc |
+| ff_hot | 118.8 / 116.9 / 114.5 kHz | 29.1 / 29.2 / 29.6 kHz | 4.00 | 11.8 % / 9.9 % | -63.7 dBc |
+
+## Alive replica and the operating point at ss_cold
+
+With 1888 squares in the bias resistor every op-based bench fell back to a transient operating point at ss_cold, while the same filter without the benches' alive replica converged. The replica's two diode-connected devices are fed by current-controlled sources, and Newton found no start for them. They now have nodesets of their own in the scaffold.
 
 ## Current limit of the PMOS mirrors
 
