@@ -218,3 +218,93 @@ The servo findings of the review of the first transistor-level cut, and of the r
      - major
      - Release needs en, bgood and vok from vdd_detect (a stack of two PMOS and one NMOS drop, about 2.3 V at tt and 2.6 V at ss_cold). Either one dropping holds the servo again.
      - startup_slow_ramp (open)
+
+Review of the first transistor-level cut (other findings)
+--------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1 (path offset)
+     - With the servo removed the path offset is 51 mV sigma at tt (high range), against a budget of 20 mV.
+     - blocker
+     - The core was resized (longer devices at a moderate area, bias units of 4u by 32u) and a lead resistor cancels the excess phase that this adds. Sigma fell to 30 mV (high range) and about 54 mV (low range) at tt. Three recorded attempts did not reach 20 mV without lifting f-3dB at ff_hot beyond what the lead resistor can follow. The budget stays open, and the servo's range is sized for the measured spread instead.
+     - ``make path_offset`` (servo removed, 30 samples, three corners, both ranges), recorded in doc/design_notes.md; offset
+   * - L4
+     - The crossing of ff, 125 C and 3.0 V with wcs passives misses f-3dB in both ranges.
+     - major
+     - Not fixed. f-3dB was centred between ss_cold and ff_hot with the bias resistor (1808 squares). Its drift with temperature at fixed passives was not cut.
+     - ``make crossings``, recorded in doc/design_notes.md; listed in signoff/pending
+   * - L5
+     - At 1.5 V and ss_cold f-3dB and THD miss, because the PMOS mirrors' current limit compresses the converter current.
+     - major
+     - The limit's replica carries Ib as intended, which puts the limit near 2.4 uA at ss_cold, above the 1.7 uA of a 1.5 V input with V1 displaced by 4 sigma and below the fold-back near 3.4 uA.
+     - f3db_hi_input_range, f3db_lo_input_range, thd_input_range
+   * - L7
+     - The alive check's expected reference current leaves out the body effect of the K devices.
+     - minor
+     - The expected current comes from a replica of the core's own relation in the scaffold, and its ratio reads 1.02 to 1.03 at the three corners.
+     - tests/bench_test.py (half-current, double-current and dead-bias cases)
+   * - L8
+     - ``make sim`` prints every bench's internals and ends with a make error.
+     - minor
+     - tools/sim.py prints f-3dB, DC gain, THD and supply current with the corner, range and source.
+     - tests/sim_test.py, run by ``make test``
+   * - L9
+     - CI took 23 minutes before the drawn core and the model existed.
+     - major
+     - The pulse train and the overload recovery were shortened (1.2 ms and 290 us windows), and .ci/run prints the time of the run.
+     - the CI log's time
+   * - S1
+     - The servo corrects out but leaves the states displaced by the path offset, which at 1.5 V and ss_cold pushes a converter past the mirror limit.
+     - blocker
+     - The path offset was cut as far as the excess phase allows (L1), and the mirror limit now clears a 4 sigma displacement at 1.5 V (L5).
+     - f3db_hi_input_range, f3db_lo_input_range, dc_transfer; make path_offset
+
+Review of the resized core and the lead resistor
+------------------------------------------------
+
+The lead resistor on each state capacitor changed the architecture, so the resized core, the lead resistor and the reworked servo were reviewed once more, by hand calculation and schematic runs at the corners and crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A1
+     - The lead's phase is fixed by R gm, the same at every corner, so it cannot cancel a drift with temperature. The ff, 125 C, 3.0 V, wcs crossing gave 72.5 kHz and 17.8 kHz.
+     - major
+     - Not fixed. Cutting the drift belongs in the bias. The crossing stays listed.
+     - ``make crossings``; signoff/pending
+   * - A2
+     - The ac bench at the ss, -40 C, 3.0 V, bcs crossing fell back to a transient operating point and landed on a state with V1 and V2 near vdd.
+     - major
+     - The fall-back came from the alive replica's diodes, which now have nodesets. A start-up from en at that crossing reaches the normal state. Whether a supply ramp can reach the other state was not settled.
+     - ``make crossings`` (startup at every crossing); startup_slow_ramp
+   * - A3
+     - The servo's range, about 175 mV in the low range, is below 4 sigma of the low range's path offset (216 mV).
+     - major
+     - Sized again for the resized core (see the servo entries of doc/design_notes.md).
+     - offset with ``inject``; offset and startup_seeded at every corner
+   * - A4
+     - At 1.5 V and ss_cold f-3dB fell to 63 kHz and 16.7 kHz after the resize.
+     - major
+     - Fixed by the current limit of L5 (79.4 kHz and 21.8 kHz with the core extracted).
+     - f3db_hi_input_range, f3db_lo_input_range
+   * - A5
+     - "Timestep too small" at node in now stops offset start-ups with large offsets at ss_cold in the low range.
+     - major
+     - Not fixed. The failure also appears with the servo removed, at nodes in and range_b, during large swings of the states, and raising ngspice's iteration and truncation limits did not remove it.
+     - offset, startup_seeded, startup_slow_ramp; listed in signoff/pending
+
+Checked and found sound in that review: the lead resistor's noise (752.8 uVrms at ff_hot with it, 814.4 uVrms without), its drop at 100 mVpp and 10 kHz (0.43 mV), the parasitic pole it forms (17 MHz to 35 MHz), the keeper and switch charge on the plate node, f-3dB at the three corners, and the CPU time of the offset runs.
