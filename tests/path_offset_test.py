@@ -22,37 +22,44 @@ def runs(folder, texts):
 def known_values():
     # Samples of +10, -20 and +40 mV have a mean of +10 mV and a sigma of 30 mV.
     with tempfile.TemporaryDirectory() as folder:
-        values = read_samples(runs(folder, ["offset_mv = 10\n", "offset_mv = -20\n", "alive\noffset_mv = 4.0e+01\n"]))
+        values, failures = read_samples(runs(folder, ["offset_mv = 10\n", "offset_mv = -20\n", "alive\noffset_mv = 4.0e+01\n"]))
+    assert not failures, failures
     mean, sigma = spread(values)
     assert abs(mean - 10) < 1e-9 and abs(sigma - 30) < 1e-9, (mean, sigma)
 
 
 def sign_kept():
     with tempfile.TemporaryDirectory() as folder:
-        values = read_samples(runs(folder, ["offset_mv = -5\n", "offset_mv = -7\n"]))
+        values, _ = read_samples(runs(folder, ["offset_mv = -5\n", "offset_mv = -7\n"]))
     assert spread(values)[0] == -6, values
 
 
-def failing(texts):
+def missing(texts):
+    """Return how many runs read_samples finds without a figure, or None where it refuses the folder."""
     with tempfile.TemporaryDirectory() as folder:
         try:
-            spread(read_samples(runs(folder, texts)))
+            return len(read_samples(runs(folder, texts))[1])
         except RuntimeError:
-            return True
-    return False
+            return None
 
 
-def bad_runs_fail():
-    assert failing([]), "no runs at all"
-    assert failing(["offset_mv = 1\n", "orisrd is not alive, so no figure is printed\n"]), "a run without a figure"
-    assert failing(["offset_mv = 1\n", "offset_mv = nan\n"]), "a figure that is not a number"
-    assert failing(["offset_mv = 1\n", "Note: Transient op started\noffset_mv = 2\n"]), "a fallback operating point"
-    assert failing(["offset_mv = 1\n"]), "a single sample"
+def bad_runs_listed():
+    assert missing([]) is None, "no runs at all"
+    assert missing(["offset_mv = 1\n", "orisrd is not alive, so no figure is printed\n"]) == 1, "a run without a figure"
+    assert missing(["offset_mv = 1\n", "offset_mv = nan\n"]) == 1, "a figure that is not a number"
+    assert missing(["offset_mv = 1\n", "Note: Transient op started\noffset_mv = 2\n"]) == 1, "a fallback operating point"
+    assert missing(["Timestep too small\n", "offset_mv = 2\n"]) == 1, "a run that stopped"
+    try:
+        spread([1.0])
+    except RuntimeError:
+        pass
+    else:
+        raise AssertionError("a single sample gave a sigma")
 
 
 def main():
     passed = failed = 0
-    for test in (known_values, sign_kept, bad_runs_fail):
+    for test in (known_values, sign_kept, bad_runs_listed):
         print(f"running {test.__name__}", flush=True)
         try:
             test()

@@ -19,23 +19,25 @@ FIGURE = re.compile(r"(?m)^offset_mv\s*=\s*(\S+)\s*$")
 
 
 def read_samples(folder):
-    """Return the offset of every sample run under folder, failing on a run that printed none."""
+    """Return the offsets of the sample runs under folder, and a line for each run that gave none."""
     logs = sorted(folder.glob("spec/offset/*sample_*/run.log"))
     if not logs:
         raise RuntimeError(f"no sample runs under {folder}")
-    values = []
+    values, failures = [], []
     for log in logs:
         text = log.read_text()
-        if "Transient op started" in text:
-            raise RuntimeError(f"{log} reached its operating point by the transient fallback")
         found = FIGURE.findall(text)
-        if len(found) != 1:
-            raise RuntimeError(f"{log} printed {len(found)} values of offset_mv")
-        value = float(found[0])
-        if not math.isfinite(value):
-            raise RuntimeError(f"{log} printed offset_mv = {found[0]}")
-        values.append(value)
-    return values
+        if "Transient op started" in text:
+            failures.append(f"{log}: operating point by the transient fallback")
+        elif "Timestep too small" in text:
+            failures.append(f"{log}: ngspice stopped with timestep too small")
+        elif len(found) != 1:
+            failures.append(f"{log}: {len(found)} values of offset_mv")
+        elif not math.isfinite(float(found[0])):
+            failures.append(f"{log}: offset_mv = {found[0]}")
+        else:
+            values.append(float(found[0]))
+    return values, failures
 
 
 def spread(values):
@@ -82,13 +84,19 @@ def main():
                        "--schematic", "-j", str(args.jobs), "--out", str(out)]
             print("running " + " ".join(command), flush=True)
             subprocess.run(command, cwd=copy, capture_output=True, text=True)
-            mean, sigma = spread(read_samples(out))
-            rows.append((corner, range_hi, mean, sigma))
-            print(f"  {corner} range_hi={range_hi}: mean {mean:+.1f} mV, sigma {sigma:.1f} mV", flush=True)
-    print("| Corner | range_hi | Mean | Sigma |")
-    print("|---|---|---|---|")
-    for corner, range_hi, mean, sigma in rows:
-        print(f"| {corner} | {range_hi} | {mean:+.1f} mV | {sigma:.1f} mV |")
+            values, failures = read_samples(out)
+            for failure in failures:
+                print(f"  no figure: {failure}", flush=True)
+            mean, sigma = spread(values)
+            rows.append((corner, range_hi, mean, sigma, min(values), max(values), len(values), len(failures)))
+            print(f"  {corner} range_hi={range_hi}: mean {mean:+.1f} mV, sigma {sigma:.1f} mV over {len(values)} samples",
+                  flush=True)
+    print("| Corner | range_hi | Mean | Sigma | Least | Greatest | Samples valued | Samples without a figure |")
+    print("|---|---|---|---|---|---|---|---|")
+    for corner, range_hi, mean, sigma, least, greatest, valued, missing in rows:
+        print(f"| {corner} | {range_hi} | {mean:+.1f} mV | {sigma:.1f} mV | {least:+.1f} mV | {greatest:+.1f} mV | {valued} | {missing} |")
+    if any(row[-1] for row in rows):
+        raise RuntimeError("some samples gave no figure, so the sigmas above leave them out")
 
 
 if __name__ == "__main__":
