@@ -1,36 +1,28 @@
 orisrd local loops
 
-.param range_hi=1 vdd=3.3 vin=1.3
-.param fc={range_hi ? 100k : 25k}
-.param bias_squares=2000
 .param servo_step={range_hi ? 40n : 20n}
 .param t_mirror=40u
 .param t_fast={range_hi ? 110u : 150u} t_fast_end={t_fast+150u}
 .param t_slow={range_hi ? 500u : 800u} t_slow_end={t_slow+110/fc}
 .param t_alive={t_slow_end}
-.csparam fc={fc}
+
+.include ../netlist/orisrd.spice
+.include scaffold.inc
+
+* power the filter up from zero with en tied high
+* The run uses uic, so it needs no operating point of the whole filter.
+.param vdd_from=0 t_power=0 power_rise=1u
+.param t_step={t_alive} t_check={t_alive+2/fc}
 .csparam t_mirror={t_mirror}
 .csparam t_fast={t_fast}
 .csparam t_fast_end={t_fast_end}
 .csparam t_slow={t_slow}
 .csparam t_slow_end={t_slow_end}
 .csparam t_alive={t_alive}
-.csparam r_bias={rsh_rppd*bias_squares}
+.csparam t_step={t_step}
+.csparam t_check={t_check}
 
-.include ../netlist/orisrd.spice
-
-* power the filter up from zero with en tied high
-* The run uses uic, so it needs no operating point of the whole filter.
-vsup vdd 0 pwl(0 0 1u {vdd})
-vrange range 0 pwl(0 0 1u {range_hi*vdd})
-ven en 0 pwl(0 0 1u {vdd})
-
-* drive in through 10 kOhm, stepping 20 mV at the end
-vdrive drive 0 dc {vin} pwl(0 {vin} {t_alive} {vin} {t_alive+200n} {vin+0.02})
-rdrive drive in 10k
-
-xdut vdd 0 in out range en orisrd
-xload out 0 cap_cmim w=36.5u l=36.5u
+vtone tone 0 0
 
 * step the offset as a current into V1, once in the servo's fast mode and once in its slow mode
 iservo 0 xdut.v1 pwl(0 0 {t_fast} 0 {t_fast+1u} {servo_step} {t_slow} {servo_step} {t_slow+1u} {2*servo_step})
@@ -58,39 +50,15 @@ vcellx cellx 0 0.6
 vcelly celly 0 0.6
 vcelly2 celly2 0 1.3
 
-* replicate the unit device
-ib1 0 nb1 0.3u
-ib2 0 nb2 1.2u
-xb1 nb1 nb1 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xb2 nb2 nb2 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-
-.options method=gear reltol=1e-4
-
 .control
-save in out nb1 nb2 xdut.xbias.nr voutn#branch voutp#branch vcelly2#branch
+save in out xdut.xbias.nr alive_unit alive_k voutn#branch voutp#branch vcelly2#branch
 setplot const
 let t_mirror_end = t_mirror+8u
-let t_check = t_alive+2/fc
-let t_stop = t_alive+2.1/fc
+let t_stop = t_check+0.1/fc
 let t_max = 0.1/fc
 
 tran 10n $&t_stop 0 $&t_max uic
-
-* check the bias current
-meas tran vb1 find v(nb1) at=$&t_alive
-meas tran vb2 find v(nb2) at=$&t_alive
-meas tran vnr find v(xdut.xbias.nr) at=$&t_alive
-let beta = 2*(sqrt(1.2u)-sqrt(0.3u))^2/(vb2-vb1)^2
-let alive_iref_ratio = 2*beta*r_bias*vnr
-print alive_iref_ratio
-
-* check that out follows in
-meas tran out_before find v(out) at=$&t_alive
-meas tran out_after find v(out) at=$&t_check
-meas tran in_before find v(in) at=$&t_alive
-meas tran in_after find v(in) at=$&t_check
-let alive_step_ratio = (out_after-out_before)/(in_after-in_before)
-print alive_step_ratio
+source $ROOT/benches/alive.ctl
 
 * measure the NMOS mirror
 let sink = -i(voutn)
@@ -150,9 +118,8 @@ repeat 2
   let index = index+1
 end
 
-let alive = 0
-let alive = servo_seen and alive_iref_ratio gt 0.5 and alive_iref_ratio lt 1.5 and alive_step_ratio gt 0.5 and alive_step_ratio lt 1.5 and alive_mirror_n_ratio gt 0.5 and alive_mirror_n_ratio lt 1.5 and alive_mirror_p_ratio gt 0.5 and alive_mirror_p_ratio lt 1.5
-if alive
+let loops_alive = alive and servo_seen and alive_mirror_n_ratio gt 0.5 and alive_mirror_n_ratio lt 1.5 and alive_mirror_p_ratio gt 0.5 and alive_mirror_p_ratio lt 1.5
+if loops_alive
   echo "loop ls_mirror_n"
   let overshoot_pct = overshoot_n
   print overshoot_pct
