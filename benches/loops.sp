@@ -2,12 +2,17 @@ orisrd local loops
 
 .param servo_step={range_hi ? 40n : 20n}
 .param t_mirror=40u
-.param t_fast={range_hi ? 110u : 150u} t_fast_end={t_fast+150u}
+.param t_fast={range_hi ? 180u : 150u} t_fast_end={t_fast+150u}
 .param t_slow={range_hi ? 500u : 800u} t_slow_end={t_slow+110/fc}
 .param t_alive={t_slow_end}
 
 .include ../netlist/orisrd.spice
 .include scaffold.inc
+
+* load in with the driver's pin capacitance
+* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
+* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
+cdriver in 0 5p
 
 * power the filter up from zero with en tied high
 * The run uses uic, so it needs no operating point of the whole filter.

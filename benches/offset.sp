@@ -7,6 +7,11 @@ orisrd DC offset
 .include ../netlist/orisrd.spice
 .include scaffold.inc
 
+* load in with the driver's pin capacitance
+* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
+* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
+cdriver in 0 5p
+
 * power up with en low, then raise en
 * The operating point is solved with the supply at zero, where every node of the filter sits at ground,
 * so Newton's method needs no seed and the integrator starts empty.

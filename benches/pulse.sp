@@ -4,6 +4,11 @@ orisrd mean error with a pulsed input
 .include nodeset.inc
 .include scaffold.inc
 
+* load in with the driver's pin capacitance
+* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
+* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
+cdriver in 0 5p
+
 .param range_hi=0 vin=1.2 t_main={7.5/fc}
 
 .csparam t_main={t_main}

@@ -5,6 +5,11 @@ orisrd start-up from a slow supply ramp
 .include ../netlist/orisrd.spice
 .include scaffold.inc
 
+* load in with the driver's pin capacitance
+* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
+* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
+cdriver in 0 5p
+
 * ramp the supply over 10 ms with en tied to it
 .param vdd_from=0 t_power={t_start} power_rise={t_ramp}
 .param t_step={t_alive} t_check={t_alive+2/fc}

@@ -6,6 +6,11 @@ orisrd start-up
 .include ../netlist/orisrd.spice
 .include scaffold.inc
 
+* load in with the driver's pin capacitance
+* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
+* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
+cdriver in 0 5p
+
 * raise en, or ramp the supply with en tied to it
 .param vdd_from={vdd*(1-supply_ramp)} t_power={t_start} power_rise=1u
 .param en_from=0 t_en={t_start} en_rise=1u

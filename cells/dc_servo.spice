@@ -48,11 +48,12 @@ xmrn3 hold_2 vok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u
 
 * Freeze for a delay after hold, overload or a range edge
 * The delay lets the path settle from power-up or from the rail before the integrator runs.
-* ib2/33 into 120 fF gives about 10 us in the high range and twice that in the low range.
+* ib2/33 into 480 fF gives about 40 us in the high range and twice that in the low range, which
+* covers the overshoot of the path's own power-up at tt.
 xmdc late ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
 xmdh late hold vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmdo late ovl vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xcdl late vss cap_cmim w=9u l=9u $ 120 fF
+xcdl late vss cap_cmim w=18u l=18u $ 480 fF
 
 * Restart the delay on each range edge
 * rdl follows range through a starved inverter, so range and rdl differ for a few us after each edge.
@@ -83,11 +84,11 @@ xctf tf vss cap_cmim w=26u l=26u $ 1 pF, about 250 us of fast mode at tt
 * Compare out with in
 xmtt1 mtt_1 ib4 vdd vdd sg13_hv_pmos w=1.26u l=10u ng=1 as=0.504p ad=0.504p ps=3.32u pd=3.32u $ ib4/64, slow tail
 xmtt2 tct ib4 mtt_1 vdd sg13_hv_pmos w=1.26u l=10u ng=1 as=0.504p ad=0.504p ps=3.32u pd=3.32u $ second half of xmtt1
-xmtf1 tcf ib2 vdd vdd sg13_hv_pmos w=3u l=10u ng=1 as=1.2p ad=1.2p ps=6.6u pd=6.6u $ 0.3 ib2, fast tail
+xmtf1 tcf ib2 vdd vdd sg13_hv_pmos w=9u l=10u ng=1 as=3.6p ad=3.6p ps=19.2u pd=19.2u $ 0.9 ib2, fast tail, keeps the linear range near 150 mV
 xmtf2 tct tf tcf vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ fast-mode switch
 xmtov tcs ovl tct vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ opens through overload
-xmra sa vss tcs tcs sg13_hv_pmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ degeneration, a few Mohm in triode
-xmrb sb vss tcs tcs sg13_hv_pmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmra
+xmra sa vss tcs tcs sg13_hv_pmos w=1u l=30u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ degeneration in triode, sets the fast-mode gm for a time constant near 25 us
+xmrb sb vss tcs tcs sg13_hv_pmos w=1u l=30u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmra
 xmpa11 mpa1_1 inf sa vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair, 400 um2 per side
 xmpa12 tout inf mpa1_1 vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
 xmpa21 mpa2_1 inf sa vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
@@ -125,7 +126,7 @@ xmhh vint hold inh vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=
 
 * Steer Is into V1. The second unit of each side is switched in for the high range,
 * so the stage keeps its overdrive while its current doubles.
-xmst sts ib2 vdd vdd sg13_hv_pmos w=16u l=10u ng=1 as=6.4p ad=6.4p ps=32.8u pd=32.8u $ 1.6 ib2, so Is reaches 120 mV times gm with margin
+xmst sts ib2 vdd vdd sg13_hv_pmos w=24u l=10u ng=1 as=9.6p ad=9.6p ps=48.8u pd=48.8u $ 2.4 ib2, so Is reaches 160 mV times gm with margin
 xmsi1 is vint sts sts sg13_hv_pmos w=0.33u l=16u ng=1 as=0.132p ad=0.132p ps=1.46u pd=1.46u $ long, so the wider current keeps the old gm and steers fully near 0.8 V
 xmsr1 std inh sts sts sg13_hv_pmos w=0.33u l=16u ng=1 as=0.132p ad=0.132p ps=1.46u pd=1.46u $ as xmsi1
 xmsi2 stdi vint sts sts sg13_hv_pmos w=0.47u l=16u ng=1 as=0.188p ad=0.188p ps=1.74u pd=1.74u $ wider than xmsi1 to even the crossing of the ranges
