@@ -191,30 +191,35 @@ The servo findings of the review of the first transistor-level cut, and of the r
    * - L1
      - Overload judged from out - in holds a part with a large path offset at zero correction for ever.
      - blocker
-     - Overload is judged from the filtered input alone, below about one NMOS VT or within about one PMOS VT of vdd. The steering tail is 1.6 ib2, for a correction range of at least 120 mV.
-     - offset; overload_recovery; injected path offsets of +-120 mV on the offset bench (``inject``)
+     - Overload is judged from the filtered input alone, below about one NMOS VT or within about one PMOS VT of vdd. The steering tail is 2.4 ib2, for a correction range beyond +-140 mV at the resized core's gm.
+     - offset (seeded, see ``signoff/pending``); overload_recovery; injected path offsets of +-100 mV and +-140 mV in both ranges at tt and ss_cold on the offset bench (``inject``), recorded in the design notes under Sizing for the resized core
    * - L2
      - The offset bench prints figures from ngspice's transient fallback.
      - major
-     - The offset bench starts from zero with uic and en low, and averages out - in once the servo has settled. No operating point is solved.
-     - offset, dc_transfer, startup_seeded
+     - The offset bench ramps the supply with en low and averages out - in once the servo has settled. Its operating point is solved with the supply at zero, where every node sits at ground, so it cannot fall back.
+     - offset, dc_transfer, startup_seeded; the bench tests offset_sign and offset_start_time
    * - L3, S2
      - Start-up waits for the slow servo, and a weak-inversion pair slews.
      - major
-     - A fast mode with a degenerated pair (triode PMOS in each source) and a fast tail from ib2 runs for about 250 us after each release, range edge and overload, and fades out with the timer ramp.
-     - startup; startup_seeded; loop_overshoot and loop_overshoot_lo in both modes
+     - A fast mode with a degenerated pair (triode PMOS in each source, time constant near 25 us) and a fast tail of 0.9 ib2 runs for about 250 us after each release, range edge and overload, and fades out with the timer ramp. The freeze after release covers the path's own power-up overshoot at tt.
+     - startup; startup_seeded (open at ss_cold in the low range); loop_overshoot and loop_overshoot_lo in both modes
    * - L6
      - Timestep too small at node in in the slow ramp and in seeded start-ups.
      - major
-     - The hold switches no longer touch in, and the seeded start-ups no longer solve an operating point. The slow ramp still stops in some runs.
-     - startup_slow_ramp (open); offset
+     - The devices are the kit's rppd and MIM on in, whose internal nodes have time constants below 1 ps, while in has almost no capacitance behind its 10 kOhm drive. The benches load in with the driver's 5 pF pin capacitance, which completes most runs but not all. Still open.
+     - startup_slow_ramp (open); offset; the six attempts recorded in the design notes under Timestep too small at node in
+   * - S1
+     - A wide path offset leaves V1 and V2 displaced, which costs headroom at the ends of the input range.
+     - blocker
+     - The core was resized for a path offset of 34 mV (high) and 54 mV (low) sigma at tt. The servo's range covers it, and its own headroom rests on the steering pair and the transconductor's output range.
+     - dc_transfer at 1.2 V and 1.5 V; the recorded path-offset runs with the servo removed
    * - S3
      - A frozen integrator whose capacitor returns to in is driven beyond the supply when in sits at a rail.
      - major
      - The integrating capacitor and the steering reference return to inh, a copy of inf that is held through overload. The transconductor's tail is cut during overload and its output is parked on inh until the delay after it ends.
-     - overload_recovery
+     - overload_recovery at both rails, both ranges, three corners
    * - S4
      - The servo is released while the path cannot work yet in a slow ramp.
      - major
      - Release needs en, bgood and vok from vdd_detect (a stack of two PMOS and one NMOS drop, about 2.3 V at tt and 2.6 V at ss_cold). Either one dropping holds the servo again.
-     - startup_slow_ramp (open)
+     - startup_slow_ramp at three corners, both ranges

@@ -80,7 +80,7 @@ The operating point of the whole filter is hard for Newton's method to find from
 
 A bench deck includes the netlist, `benches/nodeset.inc` when it starts from an operating point, and `benches/scaffold.inc`. The scaffold holds what every bench shares: the default parameters (`range_hi`, `vdd`, `vin`, `fc`), the supply, range and en sources, the drive of `in` through 10 kOhm with real edges, the 2 pF load on `out` and the replica of the bias core. The deck adds its own signal source at node `tone` and its own analyses. Its header says how a deck moves the supply, en or range and where the alive step falls.
 
-The benches ac, ratio, thd, noise, supply, function, step and standby are built this way. The benches offset, startup, loops, recovery, ramp, rangechange and pulse still hold their own copy of the scaffold and the earlier alive check, whose expected current comes from the ideal beta-multiplier formula and reads 0.73 of the core's current at tt.
+Every bench is built this way. The benches of the servo and of start-up (offset, startup, loops, recovery, ramp, rangechange and pulse) also load in with 5 pF, the pin capacitance of the driver, because ngspice stops with timestep too small at node in in some start-ups without it (see the design notes).
 
 Each deck runs its transient, then `source $ROOT/benches/alive.ctl`, and prints its figures only when the filter is alive. Alive means two things:
 

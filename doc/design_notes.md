@@ -149,15 +149,26 @@ The servo now judges overload from the filtered input alone, holds its correctio
 
 ### Timestep too small at node in
 
-The 10 ms ramp stopped at 4.79 ms (vdd near 1.58 V) with "timestep too small ... trouble with node in" (ramp, tt, high range). At that point bgood was low, so the three NMOS hold switches between vint and in had their gates at the rising supply and conducted weakly, with vint near 1.06 V and in at 1.30 V. With all three switches tied to vint instead of in the run went past 5 ms, and the hold switches of the reworked servo tie vint to inh, which follows inf through a transmission gate. The ramp still stops with the same message at a later point, near an edge of the servo's own control (6.84 ms at tt in the high range, where vok rises, and 4.2 ms to 6.7 ms in three of six runs at the three corners). Single runs then completed with the first rppd segment of the servo's input low-pass replaced by an ideal resistor, and with a 1 pF MIM at in, but the capacitor did not carry over to the other corners and ranges (three of six runs failed), and neither did swapping the segment's terminals or tying its substrate terminal to in. The failure moves with small changes to the step sequence, so a run that completes once is no proof of a fix. The row stays open.
+The 10 ms ramp stopped at 4.79 ms (vdd near 1.58 V) with "timestep too small ... trouble with node in" (ramp, tt, high range). The attempts at this failure, in order:
+
+1. The three NMOS hold switches between vint and in conducted weakly while bgood was low. With the switches tied to vint instead of in the run went past 5 ms. The hold switches of the reworked servo tie vint to inh, which follows inf through a transmission gate. The ramp still stopped near an edge of the servo's own control (6.84 ms at tt in the high range, where vok rises, and 4.2 ms to 6.7 ms in three of six runs at the three corners).
+2. Single runs completed with the first rppd segment of the servo's input low-pass replaced by an ideal resistor, and with a 1 pF MIM at in, but the capacitor did not carry over to the other corners and ranges (three of six runs failed), and neither did swapping the segment's terminals or tying its substrate terminal to in.
+3. With the resized core the start-up from en at tt in the high range (startup, `--at supply_ramp=0`) stopped at 66.6 us, and it was used to find the device. The first rppd segment replaced by an ideal resistor completed the run (123.8 us), so did 2 pF of ideal capacitance at in and 10 pF of MIM at in, while `maxord=2` stopped at the same time. The kit's rppd is an r3_cmc device with a contact resistance of 35 ohm um / w (70 ohm here) in front of an internal node that carries the end's share of the body capacitance (about 11 fF), so that node has a time constant below 1 ps. Node in itself has almost no capacitance behind the 10 kOhm drive, so when the core's converter gate kicks it, ngspice has to follow in on that scale.
+4. A 5.4 pF MIM at in, inside dc_servo, completed the high-range runs, but 2 of 8 runs of the offset bench at tt in the low range (`--at inject=0.1` and `0.14`) stopped at 120 us and 101 us. With the first segment ideal as well, the run still stopped (101.9 us), and with the MIM replaced by an ideal 5.4 pF capacitor it completed (159.9 us). The kit's MIM has 55 mOhm in series with its capacitance, which gives it the same kind of sub-ps internal node. The MIM was removed.
+5. The benches now load in with 5 pF of ideal capacitance, the pin capacitance of the driver behind its 10 kOhm (its pole at 3.2 MHz is far above both bands). Every offset run at tt and ss_cold then completed (16 of 16, injected offsets of both signs in both ranges), but the power-up deck of the nodeset generator, with the same 5 pF, still stopped at 65 us at ff_hot in the low range. It completed with the first segment ideal, and with 50 pF at in.
+6. An always-on pass gate (NMOS with its gate at vdd, PMOS with its gate at vss) between in and the first rppd segment, so that the rppd's contact node no longer touched in. The ff_hot power-up above then completed with 5 pF at in, but 2 of the 8 offset runs at tt (low range with +100 mV, high range with +140 mV injected) stopped at 101.9 us and 60.6 us, where the circuit without it had completed all 8. The pass gate was removed.
+
+The failure therefore follows the kit's rppd and MIM on in, whose internal nodes sit behind 70 ohm and 55 mOhm, and it moves with small changes to the circuit. Every run tried with an ideal first segment and no MIM at in completed, and so did the one run tried with 50 pF at in. The nodeset generator, whose power-up only has to end in the right state, loads in with 50 pF. The benches keep 5 pF, because a larger capacitance would smooth the 250 kHz pulses of the pulse bench and the edges of the other benches, and the row startup_slow_ramp stays open.
+
+The runs of every bench with this circuit are given under Sizing for the resized core and in `signoff/pending`.
 
 ### Offset bench on an operating point
 
-With Newton seeded by nodesets, a seeded part whose servo has not settled in the pseudo-transient gives a wrong figure or none. The offset bench now starts from zero with uic, ramps the supply in 1 us with en low, raises en at 20 us and averages out - in over 100 us (high range) or 200 us (low range) once the servo has settled. No run solves an operating point, so none can fall back to a transient one. At tt in the high range all 30 samples gave a figure, between -1.2 mV and +7.4 mV, and mean +-3 sigma is -3.2 mV to +6.9 mV (offset, `--samples 30 -j 2`). start_us was 28 us to 180 us.
+With Newton seeded by nodesets, a seeded part whose servo has not settled in the pseudo-transient gives a wrong figure or none. The offset bench therefore ramps the supply in 1 us with en low, raises en at 20 us and averages out - in over 100 us (high range) or 200 us (low range) once the servo has settled. Its operating point is solved with the supply at zero, where every node sits at ground, so Newton's method needs no seed and cannot fall back to a transient operating point. The bench first used uic instead, which gave the same start from zero, but it also left the bench tests' stand-in bias in its zero-current state, since uic drops its nodeset, and the deck printed no figure on the ideal filter.
 
 ### Release during the path's own power-up
 
-bgood rises about 10 us after en, and the path is not settled then: at tt in the high range out - in was -162 mV when the servo was released 20 us after en, and the fast mode integrated that transient into a -20 mV error which it then took about 150 us to remove (offset, tt, high range, nominal). The freeze after release is kept short so that a 3 sigma part still settles in 200 us, and the fast mode clears this error with the path offset.
+bgood rises about 10 us after en, and the path is not settled then: at tt in the high range out - in was -162 mV when the servo was released 20 us after en, and the fast mode integrated that transient into a -20 mV error which it then took about 150 us to remove (offset, tt, high range, nominal). With the resized core the path's own power-up is longer. out stays near ground for about 25 us after en, then overshoots in by about 1 V while the mirrors sit at their current limit, and comes back within tens of mV of in about 65 us after en at tt in the high range, 110 us in the low range and 160 us at ss_cold in the low range. A servo released inside that overshoot integrates it at the full fast tail current and then has to undo it (see Sizing for the resized core).
 
 ### Step at the end of the fast mode
 
@@ -165,7 +176,29 @@ As the fast tail current fades, the gate node tcd of the load mirror falls by ab
 
 ### Correction range
 
-With the steering tail at ib2 the servo reached only 105 mV of a 120 mV path offset injected into V1 (offset, tt, high range, `--at inject=0.12`), because the steering pair was near full steer at 0.42 V. The steering tail is now 1.6 ib2 with its pair lengthened to keep the same gm. The residual at 120 mV is then +5.1 mV and at -120 mV it is -1.6 mV (start_us 189 us and 217 us).
+With the steering tail at ib2 the servo reached only 105 mV of a 120 mV path offset injected into V1 (offset, tt, high range, `--at inject=0.12`), because the steering pair was near full steer at 0.42 V. The steering tail was then raised to 1.6 ib2 with its pair lengthened to keep the same gm, and for the resized core to 2.4 ib2 (see below).
+
+### Sizing for the resized core
+
+The resized core has an uncorrected path offset of 34 mV sigma in the high range and 54 mV in the low range at tt (30 seeded samples, servo removed), so the servo must correct at least +-100 mV (high) and +-140 mV (low) at every corner, and a part at 3 sigma (100 mV high, 160 mV low) must come within 15 mV of in 200 us after en. The offset bench's `inject` parameter adds such an offset as a current into V1, scaled by the typical gm (1.88 uS high, 0.94 uS low). The attempts, each run with `signoff sim signoff/orisrd.toml offset --corner CORNER --at range_hi=R --at vin=1.3 --at inject=... --samples 0 --schematic`:
+
+1. The first cut of the reworked servo (steering tail 1.6 ib2, fast tail 0.3 ib2, 90 um degeneration, 120 fF delay capacitor) corrected +-100 mV in the high range at tt, but took 225 us to 237 us for -100 mV at vin 1.2 V. In the low range, -140 mV left -11.6 mV at vin 1.2 V and took 678 us. The fast mode settled with a time constant near 75 us.
+2. Steering tail 2.4 ib2, fast tail 0.6 ib2 and the degeneration halved to 45 um. Every injected offset was corrected to within +2.1 mV to +3.0 mV at tt, and the high range settled in 97 us to 152 us. The low range took 191 us to 243 us, because the servo was released 38 us after en, inside the path's overshoot, and drove vint 0.35 V the wrong way before it came back.
+3. The delay capacitor four times larger (480 fF) alone gave 205 us for -140 mV in the low range at tt (162 us for -100 mV high). A faster fast mode alone (30 um degeneration, fast tail 0.9 ib2) gave 216 us. Both together gave 179 us and 148 us, and a delay capacitor six times larger with the faster mode gave 195 us.
+4. The third set is the one kept. Every injected offset is corrected, and the figures are:
+
+| Corner | Range | Injected | out - in | start_us |
+|---|---|---|---|---|
+| tt | 100 kHz | +100 mV, -100 mV | +3.2 mV, +3.0 mV | 128 us, 148 us |
+| tt | 100 kHz | +140 mV, -140 mV | +3.2 mV, +2.8 mV | 122 us, 154 us |
+| tt | 25 kHz | +100 mV, -100 mV | +3.7 mV, +3.6 mV | 160 us, 175 us |
+| tt | 25 kHz | +140 mV, -140 mV | +3.8 mV, +3.5 mV | 166 us, 179 us |
+| ss_cold | 100 kHz | +100 mV, -100 mV | +2.3 mV, +2.0 mV | 156 us, 177 us |
+| ss_cold | 100 kHz | +140 mV, -140 mV | +2.2 mV, +1.6 mV | 144 us, 187 us |
+| ss_cold | 25 kHz | +100 mV, -100 mV | +2.7 mV, +2.5 mV | 237 us, 222 us |
+| ss_cold | 25 kHz | +140 mV, -140 mV | +2.4 mV, +2.3 mV | 245 us, 229 us |
+
+At ss_cold in the low range the path's own overshoot lasts until about 160 us after en, past the end of the freeze (about 100 us after en there), so the servo still integrates part of it, and out comes within 15 mV only 222 us to 245 us after en. A freeze long enough to cover it would leave no time to settle within 200 us, so startup_seeded stays open at ss_cold in the low range.
 
 ## Layout of srd_biquad
 
