@@ -206,7 +206,7 @@ The servo findings of the review of the first transistor-level cut, and of the r
    * - L6
      - Timestep too small at node in in the slow ramp and in seeded start-ups.
      - major
-     - The devices are the kit's rppd and MIM on in, whose internal nodes have time constants below 1 ps, while in has almost no capacitance behind its 10 kOhm drive. The benches load in with the driver's 5 pF pin capacitance, which completes most runs but not all. Still open.
+     - Not found yet. The runs stop with the first rppd segment ideal and with 50 pF at in as well, which leaves the gate of the core's input converter as the kit device on in. The benches load in with the driver's 5 pF pin capacitance, which completes most runs but not all. Still open.
      - startup_slow_ramp (open); offset; the six attempts recorded in the design notes under Timestep too small at node in
    * - S1
      - A wide path offset leaves V1 and V2 displaced, which costs headroom at the ends of the input range.

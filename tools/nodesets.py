@@ -42,8 +42,8 @@ vrange range 0 pwl 0 0 1u {range_level}
 ven en 0 pwl 0 0 1u {vdd}
 vdrive drive 0 {vin}
 rdrive drive in 10k
-* The kit rppd next to in stops the power-up at some corners unless in has a large capacitance,
-* which does not move the state that the power-up ends in.
+* ngspice stops with timestep too small at node in at some corners unless in has a large
+* capacitance, which does not move the state that the power-up ends in.
 cdriver in 0 50p
 xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u

@@ -158,7 +158,9 @@ The 10 ms ramp stopped at 4.79 ms (vdd near 1.58 V) with "timestep too small ...
 5. The benches now load in with 5 pF of ideal capacitance, the pin capacitance of the driver behind its 10 kOhm (its pole at 3.2 MHz is far above both bands). Every offset run at tt and ss_cold then completed (16 of 16, injected offsets of both signs in both ranges), but the power-up deck of the nodeset generator, with the same 5 pF, still stopped at 65 us at ff_hot in the low range. It completed with the first segment ideal, and with 50 pF at in.
 6. An always-on pass gate (NMOS with its gate at vdd, PMOS with its gate at vss) between in and the first rppd segment, so that the rppd's contact node no longer touched in. The ff_hot power-up above then completed with 5 pF at in, but 2 of the 8 offset runs at tt (low range with +100 mV, high range with +140 mV injected) stopped at 101.9 us and 60.6 us, where the circuit without it had completed all 8. The pass gate was removed.
 
-The failure therefore follows the kit's rppd and MIM on in, whose internal nodes sit behind 70 ohm and 55 mOhm, and it moves with small changes to the circuit. Every run tried with an ideal first segment and no MIM at in completed, and so did the one run tried with 50 pF at in. The nodeset generator, whose power-up only has to end in the right state, loads in with 50 pF. The benches keep 5 pF, because a larger capacitance would smooth the 250 kHz pulses of the pulse bench and the edges of the other benches, and the row startup_slow_ramp stays open.
+7. The start-up with a 1 us supply ramp at tt in the low range (startup, `--at supply_ramp=1`) stopped at 94.5 us with the 5 pF bench. It stopped at the same point or near it (81 us to 97 us) with the first rppd segment ideal, with 50 pF at in, with a long pass gate (20 um) in front of the rppd, and with each of `itl4=100`, `chgtol=1e-14`, `trtol=20` and `abstol=1e-11` added to the deck. With the segment ideal, the only kit device left on in is the gate of the core's input converter (xmc in sq_input), so the equations that break in that run belong to that PSP device, and the failures of the earlier runs may have moved with the rppd and the MIM rather than come from them.
+
+The benches keep the driver's 5 pF at in. The nodeset generator, whose power-up only has to end in the right state, loads in with 50 pF, with which every corner completed. The row startup_slow_ramp stays open, and so do the rows whose runs stop the same way (see `signoff/pending`). The converter is a core cell, so the next step belongs to the core: the run above is the shortest case to start from.
 
 The runs of every bench with this circuit are given under Sizing for the resized core and in `signoff/pending`.
 
