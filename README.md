@@ -31,10 +31,10 @@ Every figure is from the transistor-level schematic at the typical corner (tt: t
 | Supply current | 55 uA / 30 uA | 33.6 uA | 24.6 uA | supply |
 | Selectivity, 0.1 fc against 10 fc | 40 dB | 68.0 dB | 63.0 dB | function |
 | Step overshoot, 50 mV | 15 % | 11.7 % | 10.0 % | step |
-| Start-up, en rising / 1 us supply ramp | 200 us | 37 us / 73 us | 126 us / 127 us | startup |
+| Start-up, en rising / 1 us supply ramp | 200 us | 139.6 us / 140.6 us | 176.4 us / no figure | startup |
 | Supply current with en low (project row) | 100 nA | 4.1 nA | | standby |
 
-Offset is measured on 30 seeded mismatch samples per corner and range, each a transient start-up from en: at tt in the high range the mean plus or minus three sigma lies between -3.2 mV and +6.9 mV, and every part settles within 15 mV of in between 28 us and 180 us after en. The other corners and the low range are not yet run with the reworked servo (see `signoff/pending`). Across the three corners the worst f-3dB is 79.7 kHz and 19.9 kHz at ss_cold and 111.0 kHz and 28.2 kHz at ff_hot.
+Offset is measured on 30 seeded mismatch samples per corner and range, each a transient start-up from en. At tt in the high range 29 of the 30 parts read -0.13 mV to +5.2 mV and settle within 15 mV of in between 130 us and 147 us after en, and one run stops with timestep too small at node in. The other corners and the low range are not yet run on seeded samples with the resized servo (see `signoff/pending`). The 1 us supply ramp in the low range gives no figure at tt for the same reason. Across the three corners the worst f-3dB is 79.7 kHz and 19.9 kHz at ss_cold and 111.0 kHz and 28.2 kHz at ff_hot.
 
 All of these come from one run of `signoff run signoff/orisrd.toml` (its table is left in `build/signoff/orisrd/spec/table.md`); `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 

@@ -202,6 +202,26 @@ The resized core has an uncorrected path offset of 34 mV sigma in the high range
 
 At ss_cold in the low range the path's own overshoot lasts until about 160 us after en, past the end of the freeze (about 100 us after en there), so the servo still integrates part of it, and out comes within 15 mV only 222 us to 245 us after en. A freeze long enough to cover it would leave no time to settle within 200 us, so startup_seeded stays open at ss_cold in the low range.
 
+## Scaffold of the servo's testbenches
+
+The benches offset, startup, loops, recovery, ramp, rangechange and pulse now include `benches/scaffold.inc` and run the alive check of `benches/alive.ctl`, like the others. Each was run at tt with its earlier deck and with the scaffold deck on the same circuit (the resized servo, with 5 pF at in in both decks), with `signoff sim signoff/orisrd.toml BENCH --corner tt --samples 0 --schematic` and the options in the table:
+
+| Bench | Options | Figure | Earlier deck | Scaffold deck |
+|---|---|---|---|---|
+| offset | `--at range_hi=1 --at vin=1.3` | offset_mv | 3.0843 | 3.0848 |
+| offset | `--at range_hi=1 --at vin=1.3` | start_us | 137.53 | 137.54 |
+| startup | `--at range_hi=1 --at supply_ramp=0,1` | start_us | 139.57, 140.58 | 139.57, 140.58 |
+| loops | `--at range_hi=0` | overshoot_pct | 0.121, 0.154, 4.036, -0.006, 0 | 0.121, 0.153, 4.046, -0.006, 0 |
+| pulse | | mean_error_mv | -2.484 | -2.484 |
+| recovery | `--at range_hi=1` | recover_us | stopped at 1.43 ms | 41.3, 42.4 |
+| rangechange | | state_step_mv, settle_tau | 38.8 to 85.6, 6.3 to 17.8 | stopped at 300.7 us |
+
+The alive ratio of the offset bench reads 1.026 with the scaffold's replica, where the earlier formula gave 0.717. The recovery and rangechange decks stopped with timestep too small at node in, each in one of the two forms, which is the failure described under Timestep too small at node in, and not a difference of the decks. The ramp bench was not compared, because its runs stop the same way. Three changes were needed on the way:
+
+- The offset deck gave no figure on the ideal filter of the bench tests, because uic dropped the nodeset of its stand-in bias. It now solves its operating point with the supply at zero instead.
+- The scaffold sets range_hi and vin after the deck's own parameters, so the pulse and rangechange decks set range_hi=0 (and vin=1.2 V) after the include.
+- The loops deck steps the servo at 150 us in both ranges and reads the high range 120 us later, because with the longer freeze the fast mode of the high range begins to fade near 290 us, and a window across the fade read the step at the end of the fast mode as 35 % of overshoot.
+
 ## Layout of srd_biquad
 
 The core is drawn by `layout/srd_biquad.py` from the kit's PCells (`make gds`, picture in `doc/srd_biquad.png` by `make picture`). Every device is placed in rows, each row with a channel of Metal2 tracks above it, one track per net, and a Metal1 stub from each terminal up to its net's track. Tracks of nets that several channels share run right to a Metal3 column of that net, and the ports are labelled on those columns. The MIM capacitors sit in two rows above the devices, with Metal5 stubs to Metal4 tracks in the same way. Matched units of the three square-root cells and level-shift mirrors are interleaved in mirrored runs (ABCCBA), with dummies at the ends of the matched rows. The script reads every device's w, l and count from `cells/*.spice` and `netlist/srd_biquad.spice`, and takes its pitches from the PCells' outlines, so a resize redraws without an edit.
