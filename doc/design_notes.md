@@ -199,8 +199,30 @@ The resized core has an uncorrected path offset of 34 mV sigma in the high range
 | ss_cold | 100 kHz | +140 mV, -140 mV | +2.2 mV, +1.6 mV | 144 us, 187 us |
 | ss_cold | 25 kHz | +100 mV, -100 mV | +2.7 mV, +2.5 mV | 237 us, 222 us |
 | ss_cold | 25 kHz | +140 mV, -140 mV | +2.4 mV, +2.3 mV | 245 us, 229 us |
+| ff_hot | 100 kHz | +100 mV, -100 mV | +3.1 mV, +2.8 mV | 122 us, 134 us |
+| ff_hot | 100 kHz | +140 mV, -140 mV | +3.2 mV, +2.7 mV | 119 us, 137 us |
+| ff_hot | 25 kHz | +100 mV, -100 mV | +4.0 mV, +3.2 mV | 121 us, 137 us |
+| ff_hot | 25 kHz | +140 mV, -140 mV | +4.1 mV, +3.1 mV | 124 us, 140 us |
+
+A part at 3 sigma in the low range at tt (`--at inject=0.16,-0.16`) settles in 169 us and 181 us. 
 
 At ss_cold in the low range the path's own overshoot lasts until about 160 us after en, past the end of the freeze (about 100 us after en there), so the servo still integrates part of it, and out comes within 15 mV only 222 us to 245 us after en. A freeze long enough to cover it would leave no time to settle within 200 us, so startup_seeded stays open at ss_cold in the low range.
+
+The other rows of the servo were run with this sizing at the three corners (`signoff sim signoff/orisrd.toml BENCH --corner CORNER --samples 0 --schematic -j 2`, with `--at range_hi=0,1` and, for startup, `--at supply_ramp=0,1`, for dc_transfer the offset bench with `--at vin=1.2,1.5`). Runs that stopped with timestep too small at node in give no figure.
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| startup, high range (en, ramp) | 139.6 us, 140.6 us | 165.6 us, 166.9 us | 129.0 us, 129.4 us |
+| startup, low range (en, ramp) | 176.4 us, stopped | stopped, stopped | stopped, 134.0 us |
+| dc_transfer, high range (1.2 V, 1.5 V) | +3.0 mV, +3.2 mV | +2.3 mV, +2.5 mV | +2.8 mV, +3.0 mV |
+| dc_transfer, low range (1.2 V, 1.5 V) | +3.6 mV, +3.8 mV | stopped, stopped | +3.3 mV, +4.0 mV |
+| overload_recovery, high range (low rail, high rail) | 41.3 us, 42.4 us | 25.0 us, 51.5 us | stopped |
+| overload_recovery, low range | stopped | stopped | stopped |
+| servo fast mode in loops, high range | -0.06 % | -0.03 % | 57 % |
+| servo fast mode in loops, low range | -0.006 % | stopped | 3.8 % |
+| range_change_settle (largest) | stopped | 22.3 tau | 19.3 tau |
+
+The servo's figure in the loops bench at ff_hot in the high range is not an overshoot of the loop. The fast mode ends about 240 us after power-up there, and the window of the bench (150 us to 270 us) takes in the step at the end of the fast mode (+6 mV), which the bench reads against the step's own 21 mV. The range change misses because the freeze after each range edge is now as long as after power-up (40 us high, 80 us low), and the step that the 2:1 steering leaves in out at the edge stays for that time. A freeze that is long only after power-up, and a longer fast-mode timer, are the next steps for these two rows.
 
 ## Scaffold of the servo's testbenches
 
