@@ -160,6 +160,8 @@ The 10 ms ramp stopped at 4.79 ms (vdd near 1.58 V) with "timestep too small ...
 
 7. The start-up with a 1 us supply ramp at tt in the low range (startup, `--at supply_ramp=1`) stopped at 94.5 us with the 5 pF bench. It stopped at the same point or near it (81 us to 97 us) with the first rppd segment ideal, with 50 pF at in, with a long pass gate (20 um) in front of the rppd, and with each of `itl4=100`, `chgtol=1e-14`, `trtol=20` and `abstol=1e-11` added to the deck. With the segment ideal, the only kit device left on in is the gate of the core's input converter (xmc in sq_input), so the equations that break in that run belong to that PSP device, and the failures of the earlier runs may have moved with the rppd and the MIM rather than come from them.
 
+In the 30 seeded runs at tt in the low range (offset, `--samples 30`), 17 stopped this way between 85 us and 123 us, that is 65 us to 103 us after en. The servo is still frozen then, and the path is in its own power-up overshoot, with the level-shift mirrors at their current limit and the input converter's drain swinging. That points at the converter as well.
+
 The benches keep the driver's 5 pF at in. The nodeset generator, whose power-up only has to end in the right state, loads in with 50 pF, with which every corner completed. The row startup_slow_ramp stays open, and so do the rows whose runs stop the same way (see `signoff/pending`). The converter is a core cell, so the next step belongs to the core: the run above is the shortest case to start from.
 
 The runs of every bench with this circuit are given under Sizing for the resized core and in `signoff/pending`.
