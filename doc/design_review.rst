@@ -191,28 +191,33 @@ The servo findings of the review of the first transistor-level cut, and of the r
    * - L1
      - Overload judged from out - in holds a part with a large path offset at zero correction for ever.
      - blocker
-     - Overload is judged from the filtered input alone, below about one NMOS VT or within about one PMOS VT of vdd. The steering tail is 1.6 ib2, for a correction range of at least 120 mV.
-     - offset; overload_recovery; injected path offsets of +-120 mV on the offset bench (``inject``)
+     - Overload is judged from the filtered input alone, below about one NMOS VT or within about one PMOS VT of vdd. The steering tail is 2.4 ib2, for a correction range beyond +-140 mV at the resized core's gm.
+     - offset (seeded, see ``signoff/pending``); overload_recovery; injected path offsets of +-100 mV and +-140 mV in both ranges at tt and ss_cold on the offset bench (``inject``), recorded in the design notes under Sizing for the resized core
    * - L2
      - The offset bench prints figures from ngspice's transient fallback.
      - major
-     - The offset bench starts from zero with uic and en low, and averages out - in once the servo has settled. No operating point is solved.
-     - offset, dc_transfer, startup_seeded
+     - The offset bench ramps the supply with en low and averages out - in once the servo has settled. Its operating point is solved with the supply at zero, where every node sits at ground, so it cannot fall back.
+     - offset, dc_transfer, startup_seeded; the bench tests offset_sign and offset_start_time
    * - L3, S2
      - Start-up waits for the slow servo, and a weak-inversion pair slews.
      - major
-     - A fast mode with a degenerated pair (triode PMOS in each source) and a fast tail from ib2 runs for about 250 us after each release, range edge and overload, and fades out with the timer ramp.
-     - startup; startup_seeded; loop_overshoot and loop_overshoot_lo in both modes
+     - A fast mode with a degenerated pair (triode PMOS in each source, time constant near 25 us) and a fast tail of 0.9 ib2 runs for about 250 us after each release, range edge and overload, and fades out with the timer ramp. The freeze after release covers the path's own power-up overshoot at tt.
+     - startup; startup_seeded (open at ss_cold in the low range); loop_overshoot and loop_overshoot_lo in both modes
    * - L6
      - Timestep too small at node in in the slow ramp and in seeded start-ups.
      - major
-     - The hold switches no longer touch in, and the seeded start-ups no longer solve an operating point. The slow ramp still stops in some runs.
-     - startup_slow_ramp (open); offset
+     - Not found yet. The runs stop with the first rppd segment ideal and with 50 pF at in as well, which leaves the gate of the core's input converter as the kit device on in. The benches load in with the driver's 5 pF pin capacitance, which completes most runs but not all. Still open.
+     - startup_slow_ramp (open); offset; the six attempts recorded in the design notes under Timestep too small at node in
+   * - S1
+     - A wide path offset leaves V1 and V2 displaced, which costs headroom at the ends of the input range.
+     - blocker
+     - The core was resized for a path offset of 34 mV (high) and 54 mV (low) sigma at tt. The servo's range covers it, and its own headroom rests on the steering pair and the transconductor's output range. The PMOS mirrors' current limit clears a 4 sigma displacement at 1.5 V (L5).
+     - dc_transfer at 1.2 V and 1.5 V; f3db_hi_input_range, f3db_lo_input_range; make path_offset
    * - S3
      - A frozen integrator whose capacitor returns to in is driven beyond the supply when in sits at a rail.
      - major
      - The integrating capacitor and the steering reference return to inh, a copy of inf that is held through overload. The transconductor's tail is cut during overload and its output is parked on inh until the delay after it ends.
-     - overload_recovery
+     - overload_recovery at both rails, both ranges, three corners
    * - S4
      - The servo is released while the path cannot work yet in a slow ramp.
      - major
@@ -261,11 +266,6 @@ Review of the first transistor-level cut (other findings)
      - major
      - The pulse train and the overload recovery were shortened (1.2 ms and 290 us windows), and .ci/run prints the time of the run.
      - the CI log's time
-   * - S1
-     - The servo corrects out but leaves the states displaced by the path offset, which at 1.5 V and ss_cold pushes a converter past the mirror limit.
-     - blocker
-     - The path offset was cut as far as the excess phase allows (L1), and the mirror limit now clears a 4 sigma displacement at 1.5 V (L5).
-     - f3db_hi_input_range, f3db_lo_input_range, dc_transfer; make path_offset
 
 Review of the resized core and the lead resistor
 ------------------------------------------------
@@ -308,3 +308,5 @@ The lead resistor on each state capacitor changed the architecture, so the resiz
      - offset, startup_seeded, startup_slow_ramp; listed in signoff/pending
 
 Checked and found sound in that review: the lead resistor's noise (752.8 uVrms at ff_hot with it, 814.4 uVrms without), its drop at 100 mVpp and 10 kHz (0.43 mV), the parasitic pole it forms (17 MHz to 35 MHz), the keeper and switch charge on the plate node, f-3dB at the three corners, and the CPU time of the offset runs.
+
+     - startup_slow_ramp at three corners, both ranges
