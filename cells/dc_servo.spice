@@ -82,8 +82,8 @@ xmtr tf frz vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1
 xctf tf vss cap_cmim w=26u l=26u $ 1 pF, about 250 us of fast mode at tt
 
 * Compare out with in
-xmtt1 mtt_1 ib4 vdd vdd sg13_hv_pmos w=1.26u l=10u ng=1 as=0.504p ad=0.504p ps=3.32u pd=3.32u $ ib4/64, slow tail
-xmtt2 tct ib4 mtt_1 vdd sg13_hv_pmos w=1.26u l=10u ng=1 as=0.504p ad=0.504p ps=3.32u pd=3.32u $ second half of xmtt1
+xmtt1 mtt_1 ib4 vdd vdd sg13_hv_pmos w=0.63u l=10u ng=1 as=0.252p ad=0.252p ps=2.06u pd=2.06u $ ib4/128, slow tail: its crossing keeps the gain at 0.1 fc within 0.1 dB of the path
+xmtt2 tct ib4 mtt_1 vdd sg13_hv_pmos w=0.63u l=10u ng=1 as=0.252p ad=0.252p ps=2.06u pd=2.06u $ second half of xmtt1
 xmtf1 tcf ib2 vdd vdd sg13_hv_pmos w=9u l=10u ng=1 as=3.6p ad=3.6p ps=18.8u pd=18.8u $ 0.9 ib2, fast tail, keeps the linear range near 150 mV
 xmtf2 tct tf tcf vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ fast-mode switch
 xmtov tcs ovl tct vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ opens through overload

@@ -15,6 +15,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+from harness import run_all  # noqa: E402
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
 IDEAL = ROOT / "tests/cases/ideal_orisrd.spice"
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -180,19 +182,7 @@ def missing_bias_node_prints_nothing():
 
 
 def main():
-    passed = failed = 0
-    for function in CHECKS:
-        print(f"running {function.__name__}", flush=True)
-        try:
-            function()
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {function.__name__}: {error}", flush=True)
-        else:
-            passed += 1
-            print(f"ok   {function.__name__}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_all(CHECKS)
 
 
 if __name__ == "__main__":

@@ -7,7 +7,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "tools"))
+sys.path.insert(0, str(ROOT / "tests"))
 from path_offset import read_samples, spread  # noqa: E402
+from harness import run_all  # noqa: E402
 
 
 def runs(folder, texts):
@@ -58,19 +60,7 @@ def bad_runs_listed():
 
 
 def main():
-    passed = failed = 0
-    for test in (known_values, sign_kept, bad_runs_listed):
-        print(f"running {test.__name__}", flush=True)
-        try:
-            test()
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {test.__name__}: {error}", flush=True)
-        else:
-            passed += 1
-            print(f"ok   {test.__name__}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_all((known_values, sign_kept, bad_runs_listed))
 
 
 if __name__ == "__main__":

@@ -8,6 +8,8 @@ import tempfile
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tests"))
+from harness import run_all  # noqa: E402
 sys.path.insert(0, str(ROOT / "tools"))
 from crossings import figures_of  # noqa: E402
 HEADER = "row,where,value,unit,netlist\n"
@@ -139,19 +141,7 @@ def make_sim_high_range_at_tt():
 
 
 def main():
-    passed = failed = 0
-    for function in CHECKS:
-        print(f"running {function.__name__}", flush=True)
-        try:
-            function()
-        except AssertionError as error:
-            failed += 1
-            print(f"FAIL {function.__name__}: {error}", flush=True)
-        else:
-            passed += 1
-            print(f"ok   {function.__name__}", flush=True)
-    print(f"{passed} passed, {failed} failed")
-    return 1 if failed else 0
+    return run_all(CHECKS)
 
 
 if __name__ == "__main__":

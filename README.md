@@ -2,7 +2,7 @@
 
 orisrd is a third-order Butterworth low-pass filter built in the square-root domain on the sg13_hv MOS devices of IHP SG13G2. It is the anti-alias stage of a power-management chip's telemetry channel, between a current-sense amplifier and the ADC. The `range` pin selects a bandwidth of 100 kHz or 25 kHz, and the filter draws tens of microamps from one 3.0 V to 3.6 V supply over -40 C to 125 C.
 
-A Q = 1 second-order section (`srd_biquad`, the core that will be drawn) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor, and each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast for about 250 us after each release, range edge and input overload, and slowly otherwise.
+A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor behind a 94 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, and each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast for about 250 us after each release, range edge and input overload, and slowly otherwise.
 
 ## Block diagram
 
@@ -47,7 +47,7 @@ bash .ci/run
 make sim RANGE=lo CORNER=ss_cold
 ```
 
-The first command installs what is missing and runs the targets of `make check`, the project's test command, one at a time: the project's own tests, the whole sign-off run and the list of open items. It prints the time that each stage and the whole run took. The second simulates one range at one corner and prints f-3dB, DC gain, THD and supply current, each with its corner, range and source (schematic). It exits with 0 once every run has completed and given its figure, and with 1 when a run fails or a figure is missing. Its runs are left in `build/sim/RANGE-CORNER`.
+The first command installs what is missing and runs `make check`, the project's test command: the project's own tests, the drawing of the core, the whole sign-off run of both configurations and the list of open items. It prints the time that the run took. The second simulates one range at one corner and prints f-3dB, DC gain, THD and supply current, each with its corner, range and source (schematic). It exits with 0 once every run has completed and given its figure, and with 1 when a run fails or a figure is missing. Its runs are left in `build/sim/RANGE-CORNER`.
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -57,9 +57,12 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 |---|---|
 | `make sim RANGE=hi CORNER=tt` | ac, thd and supply benches at one corner and range (`RANGE=lo`, `CORNER=ss_cold` or `ff_hot` too) |
 | `make crossings` | ac, thd, step, startup and loops in both ranges at the four crossings of `crossings/orisrd.toml`, outside CI, with a table of every figure (exit 1 while one is missing) |
-| `make check` | the project's own tests, `signoff run signoff/orisrd.toml`, then `signoff/pending` |
+| `make check` | the project's own tests, the core's GDS, `signoff run` on `signoff/srd_biquad.toml` and then `signoff/orisrd.toml`, then `signoff/pending` |
 | `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, and `make sim` with its reader |
-| `make nodesets` | powers the filter up at each corner and range and rewrites `benches/nodeset.inc` |
+| `make layout` | draws the core (`layout/srd_biquad.py`, GDS in `build/gds`), then its DRC, LVS and extraction |
+| `make picture` | redraws `doc/srd_biquad.png` from the GDS |
+| `make path_offset` | the uncorrected path offset (servo taken out of a copy) on 30 seeded samples at each corner and range, outside CI |
+| `make nodesets` | powers the filter up at each corner and range and rewrites `benches/nodeset.inc`, naming the core's inner nodes as its extraction does |
 
 ## Layout of the project
 
@@ -69,9 +72,10 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | `netlist/` | the sections `srd_biquad`, `srd_pole` and the top `orisrd` |
 | `benches/` | plain ngspice testbenches, one per sign-off bench, with their shared scaffold and alive check |
 | `crossings/` | the configuration of the crossing runs, which adds four corners to `signoff/orisrd.toml` |
-| `signoff/` | the configuration, the locked limits and the pending list |
+| `signoff/` | the configurations of the filter (kind models) and of the core (kind analog), the locked limits and the pending list |
 | `tests/` | bench measurement tests, their cases and the planted faults |
-| `tools/` | the nodeset generator, and the scripts behind `make sim` and `make crossings` |
+| `layout/` | the klayout.db script that draws the core, and the script of its picture |
+| `tools/` | the nodeset generator, and the scripts behind `make sim`, `make crossings` and `make path_offset` |
 | `doc/` | design review findings and design notes |
 
 The operating point of the whole filter is hard for Newton's method to find from zero, so every bench that starts from an operating point includes `benches/nodeset.inc`, generated by `tools/nodesets.py` from power-up transients at each corner, and the configuration raises ngspice's iteration limit and adds a 1 TOhm shunt at every node.

@@ -143,6 +143,23 @@ THD in the 25 kHz range (-39.0 dBc at ff_hot_3v0_wcs) is outside the specificati
 
 Two failures were met in building the runs. `signoff sim` refuses a parameter that a deck never uses, so startup, the only bench with `supply_ramp`, runs in a call of its own. A row of which one run gives no value (start-up at ss_cold_bcs in the 25 kHz range) leaves no line at all in `spec/values.csv`, not even for the runs that gave one, so `tools/crossings.py` reads each run's log for its figures instead.
 
+### Crossings after the resize
+
+The second record comes from one run of `make crossings JOBS=2` on the resized core with its lead resistors and the 1808-square bias resistor, with the core extracted, before the servo was sized again for the resized core (its start-up and loop figures therefore belong to the earlier servo). The loop overshoot lists ls_mirror_n, ls_mirror_p, sqrt_cell and the servo in its fast and slow modes.
+
+| Corner | Range | f-3dB | THD | Step overshoot | Start-up | Loop overshoot |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | 100 kHz | 120.7 kHz | -55.5 dBc | 9.2 %, 11.0 % | 66.7 us | 0.11 %, 0.14 %, 3.4 %, -0.37 %, 0 % |
+| ss_cold_bcs | 25 kHz | 30.8 kHz | -43.8 dBc | 9.9 %, 10.8 % | 121.5 us | 0.11 %, 0.14 %, 3.7 %, -2.4 %, 0 % |
+| ss_cold_wcs | 100 kHz | 78.5 kHz | -54.9 dBc | 7.1 %, 8.9 % | 103.8 us | 0.12 %, 0.14 %, 3.5 %, 35.9 %, 0 % |
+| ss_cold_wcs | 25 kHz | 20.5 kHz | -42.2 dBc | 9.0 %, 9.9 % | 181.9 us | not alive |
+| ff_hot_3v0_wcs | 100 kHz | 74.1 kHz | -63.6 dBc | 6.8 %, 9.4 % | 76.2 us | not alive |
+| ff_hot_3v0_wcs | 25 kHz | 18.8 kHz | -50.9 dBc | 6.6 %, 8.9 % | 298.2 us | not alive |
+| ff_hot_3v0_bcs | 100 kHz | 115.7 kHz | -65.5 dBc | 9.2 %, 11.7 % | 283.8 us | 0.08 %, 0.10 %, 4.3 %, -0.09 %, 0 % |
+| ff_hot_3v0_bcs | 25 kHz | 28.9 kHz | -48.9 dBc | 7.8 %, 9.5 % | 280.9 us | not alive |
+
+f-3dB now spans 74.1 kHz to 120.7 kHz and 18.8 kHz to 30.8 kHz over the four crossings, a spread of 1.63. Only the high range at ff_hot_3v0_wcs misses, by 1.2 %. The start-up of the earlier servo misses 200 us at ff_hot_3v0_bcs in both ranges and at ff_hot_3v0_wcs in the low range, and four loops runs print no figure ("not alive"), because their out does not follow the alive step within the window. These stand in the `crossings` item of `signoff/pending` until the crossings are run again with the present servo.
+
 ## Servo rework
 
 The servo now judges overload from the filtered input alone, holds its correction through an overload on a held copy of the input (inh), runs a degenerated fast mode for a fixed time after each release, range edge and overload, and waits for a supply detector (vdd_detect) as well as bgood. The entries below are the failures met on the way. Every run named was made with `signoff sim signoff/orisrd.toml BENCH --corner CORNER --at range_hi=R`, with the options given.
@@ -283,6 +300,21 @@ The low range is worse because the converter current does not scale with the ran
 3. Kept: longer devices at a moderate area, where the overdrive rises with the length and the speed falls less than with the area (sqrt_cell units 1u by 6u, ls_mirror_p 2u by 4u, ls_mirror_n 12u by 12u, bias units 4u by 32u, i0_mirror 2u by 30u), with a lead resistor (46 kOhm then, 94 kOhm once the core was drawn). Sigma is 34 mV (high range) and 54 mV (low range) at tt, with f-3dB spread by 1.45 over the corners and step overshoot of 8 % to 11 %.
 
 The path-offset budget of 20 mV is therefore not met. The servo's correction range is sized for the measured spread instead, and the states stay displaced by up to about 4 sigma, which the current limit of the next entries but one allows for. `make path_offset` repeats the measurement at every corner and range with the present offset bench (a transient start-up from en) in a copy without the servo.
+
+### Path offset of the resized core
+
+One run of `make path_offset JOBS=2` (schematic, servo taken out of a copy, 30 seeded samples, transient start-up from en, before the lead resistor went to 94 kOhm and the bias resistor to 1808 squares) gave:
+
+| Corner | Range | Mean | Sigma | Least | Greatest | Samples valued |
+|---|---|---|---|---|---|---|
+| tt | 100 kHz | +2.1 mV | 28.9 mV | -59.0 mV | +54.5 mV | 30 |
+| tt | 25 kHz | +6.0 mV | 48.4 mV | -87.2 mV | +110.9 mV | 29 |
+| ss_cold | 100 kHz | +6.8 mV | 29.3 mV | -53.3 mV | +62.3 mV | 30 |
+| ss_cold | 25 kHz | +23.8 mV | 47.1 mV | -40.5 mV | +127.9 mV | 13 |
+| ff_hot | 100 kHz | -6.0 mV | 27.8 mV | -65.8 mV | +47.2 mV | 30 |
+| ff_hot | 25 kHz | -5.8 mV | 43.2 mV | -94.4 mV | +82.5 mV | 30 |
+
+The runs without a figure stopped with "timestep too small" at node in, so the failure is not the servo's. In the first of them (tt, 25 kHz range, sample 14) V1 and V2 rise to about 2.96 V during the path's power-up and fall back, and ngspice stops at 75.6 us while V1 falls through 2.2 V. Raising trtol to 20 let that run complete, but not the 10 ms ramp, and itl4 = 100, chgtol of 1e-14 and 1e-15, rshunt of 1e10, abstol of 1e-12 and 50 pF at in did not help. Holding the states at the input until the bias is up, so that power-up does not drive them towards vdd, is the next step.
 
 ## Phase lead on the state capacitors
 
