@@ -18,25 +18,24 @@ range, en --> ctl      cgm_bias --> i0_mirror (I0 to each cell, servo biases)   
 
 ## Results
 
-Every figure is from the transistor-level schematic at the typical corner (tt: tt models, 3.3 V, 27 C, typical passives). The whole sign-off run over the three corners is what `make check` prints; rows still unmet are in `signoff/pending`.
+The figures below come from one full run of `signoff run signoff/orisrd.toml` (`make signoff`, 24.5 minutes on 8 cores) with the core drawn and extracted, before the servo's slow tail was halved, which moved the gain at 0.1 fc (the last run of the ac bench at the three corners, after that change, gave -0.24 dB to +0.09 dB). The typical corner is tt models, 3.3 V, 27 C and typical passives. The rows still unmet are in `signoff/pending`.
 
-| Figure | Limit | 100 kHz range | 25 kHz range | Bench |
+| Figure | Limit | 100 kHz range, tt (ss_cold to ff_hot) | 25 kHz range, tt (ss_cold to ff_hot) | Bench |
 |---|---|---|---|---|
-| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 93.9 kHz | 23.7 kHz | ac |
-| Bandwidth ratio | 3.6 to 4.4 | 3.97 | | ratio |
-| DC gain | -1.5 to +0.5 dB | +0.002 dB | +0.003 dB | ac |
-| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.22 dB | -0.19 dB | ac |
-| THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -60.7 dBc | | thd |
-| Output noise, 1 Hz to 1 MHz | 1 mVrms | 766 uVrms | | noise |
-| Supply current | 55 uA / 30 uA | 33.6 uA | 24.6 uA | supply |
-| Selectivity, 0.1 fc against 10 fc | 40 dB | 68.0 dB | 63.0 dB | function |
-| Step overshoot, 50 mV | 15 % | 11.7 % | 10.0 % | step |
-| Start-up, en rising / 1 us supply ramp | 200 us | 139.6 us / 140.6 us | 176.4 us / no figure | startup |
-| Supply current with en low (project row) | 100 nA | 4.1 nA | | standby |
+| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 94.8 kHz (78.6 to 116.9 kHz) | 24.4 kHz (20.5 to 29.2 kHz) | ac |
+| Bandwidth ratio | 3.6 to 4.4 | 3.88 (3.83 to 4.00) | | ratio |
+| DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.006 dB) | +0.003 dB (up to +0.016 dB) | ac |
+| THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -59.3 dBc (-55.6 dBc worst) | | thd |
+| Output noise, 1 Hz to 1 MHz | 1 mVrms | 594 uVrms (740 uVrms worst) | | noise |
+| Supply current | 55 uA / 30 uA | 39.5 uA | 28.2 uA | supply |
+| Selectivity, 0.1 fc against 10 fc | 40 dB | 49.7 dB (49.7 dB worst) | 59.5 dB (57.2 dB worst) | function |
+| Step overshoot, 50 mV | 15 % | 9.8 % (11.6 % worst) | 9.5 % (9.4 % at ss_cold and ff_hot) | step |
+| Offset, mean +-3 sigma of 30 samples | +-15 mV | 169 of 180 runs valued, -0.44 mV to +5.05 mV; 11 runs stop in ngspice (pending) | | offset |
+| Supply current with en low (project row) | 100 nA | 5.2 nA (11.2 nA at ff_hot) | | standby |
 
-Offset is measured on 30 seeded mismatch samples per corner and range, each a transient start-up from en. At tt in the high range 29 of the 30 parts read -0.13 mV to +5.2 mV and settle within 15 mV of in between 130 us and 147 us after en, and one run stops with timestep too small at node in. The other corners and the low range are not yet run on seeded samples with the resized servo (see `signoff/pending`). The 1 us supply ramp in the low range gives no figure at tt for the same reason. Across the three corners the worst f-3dB is 79.7 kHz and 19.9 kHz at ss_cold and 111.0 kHz and 28.2 kHz at ff_hot.
+The core alone signs off (`signoff run signoff/srd_biquad.toml`: DRC, LVS, extraction, its section row and its layout fault all pass). The uncorrected path offset, with the servo taken out, is 28 mV to 29 mV sigma in the 100 kHz range and 43 mV to 48 mV in the 25 kHz range (`make path_offset`, recorded in `doc/design_notes.md`), against a budget of 20 mV. `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 
-All of these come from one run of `signoff run signoff/orisrd.toml` (its table is left in `build/signoff/orisrd/spec/table.md`); `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
+![The drawn core, srd_biquad](doc/srd_biquad.png)
 
 ## Set up and run
 
