@@ -3,7 +3,7 @@ orisrd local loops
 .param servo_step={range_hi ? 40n : 20n}
 .param t_mirror=40u
 .param t_fast=150u t_fast_end={t_fast+(range_hi ? 120u : 150u)}
-.param t_slow={range_hi ? 500u : 800u} t_slow_end={t_slow+110/fc}
+.param t_slow={range_hi ? 600u : 800u} t_slow_end={t_slow+110/fc}
 .param t_alive={t_slow_end}
 
 .include ../netlist/orisrd.spice
@@ -116,6 +116,10 @@ repeat 2
   let e_near = e_before+0.98*(e_peak-e_before)
   meas tran t_peak when difference=$&e_near rise=1 from=$&t_begin to=$&t_end
   meas tran e_low min difference from=$&t_peak to=$&t_end
+  * the window's own end bounds the minimum, which the sampled min can miss by interpolation
+  if e_low gt e_end
+    let e_low = e_end
+  end
   if e_peak-e_before lt 5m or e_end ge e_peak or e_low gt e_peak
     let servo_seen = 0
   end

@@ -2,7 +2,7 @@ orisrd DC offset
 
 .param inject=0
 .param t_en_main=20u t_window={range_hi ? 100u : 200u}
-.param t_read={range_hi ? 400u : 800u}
+.param t_read={range_hi ? 600u : 800u}
 
 .include ../netlist/orisrd.spice
 .include scaffold.inc

@@ -79,7 +79,7 @@ xmtc tf ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=
 xmtcl tfl ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ as xmtc, added in the low range
 xmtcs tf range_b tfl vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ switch, so the fast mode lasts as long in both ranges
 xmtr tf frz vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xctf tf vss cap_cmim w=26u l=26u $ 1 pF, about 250 us of fast mode at tt
+xctf tf vss cap_cmim w=33u l=33u $ 1.6 pF, about 350 us of fast mode at tt
 
 * Compare out with in
 xmtt1 mtt_1 ib4 vdd vdd sg13_hv_pmos w=0.63u l=10u ng=1 as=0.252p ad=0.252p ps=2.06u pd=2.06u $ ib4/128, slow tail: its crossing keeps the gain at 0.1 fc within 0.1 dB of the path

@@ -355,3 +355,7 @@ With the core extracted, f-3dB and the step overshoot of the whole filter move a
 | ff_hot | 116.1 kHz, 118.2 kHz | 28.87 kHz, 27.93 kHz | 11.1 %, 18.3 % | 9.8 %, 12.5 % |
 
 Extraction lifts f-3dB by 1.7 % to 2.0 % in the 100 kHz range and lowers it by 2.6 % to 3.2 % in the 25 kHz range. The overshoot of the 100 kHz range exceeds its 15 % limit at tt and ff_hot. Removing the wiring capacitance of every net from the extracted netlist takes it back to the schematic's 9.9 % at tt, so it comes from the wiring alone. Removing the c nodes' share alone takes back 2.4 points, and the mirrors' gate nodes' share took back 2.6 points before they were moved next to the spine. The quads of ls_mirror_p and the copies of the square-root cells must be folded into shorter rows to close this.
+
+## End of the fast mode inside the loops window
+
+The servo's fast mode fades as its timer node tf nears vdd - VT, and the end step of the fade (about +8 mV, decaying at the slow rate) fell inside the loops bench's fast-mode window (150 us to 270 us in the high range), where it was read as overshoot: 208 % at ff_hot, 36 % at tt and 13 % at ss_cold (loops, `--at range_hi=1`). With a 1 pF timer capacitor the fade began about 200 us after en at ff_hot, 250 us at tt. The timer capacitor is now 1.6 pF (33 um square), so the fade begins about 300 us after en at ff_hot, and the servo's step overshoot reads 4.2 %, 4.0 % and 3.3 % at ff_hot, tt and ss_cold in the high range and 3.8 % at tt in the low range (`signoff sim signoff/orisrd.toml loops --corner C --at range_hi=R`). The loops bench's slow-mode step moved from 500 us to 600 us in the high range, after the fade, and the offset bench reads the high range from 600 us after en instead of 400 us, so that its window also lies after the fade. The offset of 30 seeded parts then lies between 0.58 mV and 5.85 mV at tt and 0.55 mV and 5.57 mV at ff_hot in the high range, start-up 112 us to 141 us (offset, `--at range_hi=1`). The loops run at ff_hot in the low range stopped with timestep too small at node in at 54.8 us, as listed under that heading. The sampled minimum of the loops bench may lie a few microvolts above the interpolated value at the window's end, which gave -0.03 % on a monotone response; the window's end now bounds the minimum.
