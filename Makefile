@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS   ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all sim crossings path_offset check signoff test pending nodesets gds layout picture
+.PHONY: all model_check sim crossings path_offset check signoff test pending nodesets gds layout picture
 
 all: check
 
@@ -58,3 +58,7 @@ pending:
 nodesets: gds
 	signoff extract signoff/srd_biquad.toml
 	python3 tools/nodesets.py
+
+# model against the transistors at one corner and range
+model_check: gds
+	signoff sim $(CONFIG) model --corner $(CORNER) --at range_hi=$(if $(filter lo,$(RANGE)),0,1)

@@ -1,0 +1,65 @@
+// orisrd model f-3dB
+`timescale 1ns/1ps
+
+module orisrd_f3db_tb;
+  localparam real PI = 3.141592653589793;
+
+  real  vin;
+  real  in;
+  real  out, idd;
+  logic range;
+  logic en = 1;
+
+  orisrd #(.STEP_NS(10.0)) dut (.in(in), .out(out), .range(range), .en(en), .idd(idd));
+
+  // run a sine and return the output amplitude over its input amplitude
+  task automatic magnitude(input real frequency, output real ratio);
+    real amplitude, period_ns, high, low, t0;
+    amplitude = 0.01;
+    period_ns = 1e9 / frequency;
+    high = -1e9;
+    low = 1e9;
+    t0 = $realtime;
+    while ($realtime - t0 < 12 * period_ns) begin
+      #(period_ns / 2000);
+      in = vin + amplitude * $sin(2 * PI * frequency * ($realtime - t0) * 1e-9);
+      if ($realtime - t0 > 10 * period_ns) begin
+        if (out > high) high = out;
+        if (out < low) low = out;
+      end
+    end
+    in = vin;
+    ratio = (high - low) / (2 * amplitude);
+  endtask
+
+  initial begin
+    real fc, reference, lower, upper, middle, ratio;
+    string range_name;
+
+    // pick the range and the input level
+    if (!$value$plusargs("range=%s", range_name)) $fatal(1, "orisrd_f3db_tb: no +range=hi|lo");
+    if (range_name == "hi") begin range = 1; fc = 100e3; end
+    else if (range_name == "lo") begin range = 0; fc = 25e3; end
+    else $fatal(1, "orisrd_f3db_tb: +range must be hi or lo, not %s", range_name);
+    #1;
+    vin = dut.vin_v;
+    in = vin;
+
+    // settle, then take the passband level at fc / 100
+    #(20e9 / fc);
+    magnitude(0.01 * fc, reference);
+    if (reference <= 0) $fatal(1, "orisrd_f3db_tb: no passband response");
+
+    // bisect for the level 3 dB under the passband on a log scale
+    lower = 0.2 * fc;
+    upper = 5 * fc;
+    repeat (16) begin
+      middle = $sqrt(lower * upper);
+      magnitude(middle, ratio);
+      if (ratio / reference > 1 / $sqrt(2.0)) lower = middle; else upper = middle;
+    end
+    $display("model_gain = %g", reference);
+    $display("model_f3db_hz = %g", $sqrt(lower * upper));
+    $finish;
+  end
+endmodule
