@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS   ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all sim crossings path_offset check signoff test pending nodesets gds layout picture
+.PHONY: all sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet
 
 all: check
 
@@ -58,3 +58,7 @@ pending:
 nodesets: gds
 	signoff extract signoff/srd_biquad.toml
 	python3 tools/nodesets.py
+
+# rewrite the characteristics table of doc/datasheet.md from the last full sign-off run
+datasheet:
+	$(PYTHON_EXE) tools/datasheet.py
