@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS   ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet
+.PHONY: all sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots
 
 all: check
 
@@ -62,3 +62,7 @@ nodesets: gds
 # rewrite the characteristics table of doc/datasheet.md from the last full sign-off run
 datasheet:
 	$(PYTHON_EXE) tools/datasheet.py
+
+# redraw the datasheet's plots in doc/ from new runs with the core extracted, never in CI
+plots:
+	python3 tools/plots.py

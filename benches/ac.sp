@@ -18,6 +18,9 @@ meas ac gain_low find vdb(out) at=1
 let level = gain_low-3
 meas ac corner_freq when vdb(out)=$&level fall=1
 meas ac gain_pass find vdb(out) at=$&f_pass
+
+* keep the response for the plots
+wrdata ac_response.txt vdb(out)
 setplot const
 let f3db_hz = ac1.corner_freq
 let gain_db = ac1.gain_low

@@ -28,6 +28,7 @@ let t_stop = t_check+0.1/fc
 let t_max = 0.05/fc
 
 tran 10n $&t_stop 0 $&t_max
+wrdata startup_wave.txt v(out) v(in)
 source $ROOT/benches/alive.ctl
 
 * find when out last leaves the band

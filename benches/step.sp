@@ -18,6 +18,7 @@ let t_stop = t_main+20/fc
 let t_max = 0.02/fc
 
 tran $&t_max $&t_stop 0 $&t_max
+wrdata step_wave.txt v(out) v(in)
 source $ROOT/benches/alive.ctl
 
 * measure the overshoot

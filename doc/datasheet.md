@@ -140,4 +140,16 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 
 ## Plots
 
-The magnitude, step and start-up plots are not made yet. The picture of the drawn core above is made by `make picture` from the core's GDS.
+The plots are drawn by `tools/plots.py` (`make plots`), which runs `signoff sim signoff/orisrd.toml BENCH --corner CORNER --at range_hi=R` with the core extracted and the other blocks from their SPICE netlists. Each plot names its command in its footer. The plots are not made in CI, so you should run `make plots` again after a change of the design. The picture of the drawn core above is made by `make picture` from the core's GDS.
+
+![Magnitude response of both ranges at tt, ss_cold and ff_hot](response.png)
+
+The magnitude response (ac bench) falls at 60 dB a decade past f-3dB in both ranges and at every corner, and rises again to about -35 dB near 2 MHz to 3 MHz, where signal reaches out past the filter's states.
+
+![Step response at tt](step.png)
+
+The step response (step bench) shows the 20 mV step of the bench's alive check, then the 50 mV step up and back, whose overshoot the characteristics table gives.
+
+![Start-up from en at tt](startup.png)
+
+The start-up (startup bench with supply_ramp = 0) shows out after en rises at 10 us, with the output's power-up overshoot and the servo pulling out onto in. The ramp of in at the end is the alive check's 20 mV step.
