@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS   ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check sim crossings path_offset check signoff test pending nodesets gds layout picture
+.PHONY: all model_check sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots
 
 all: check
 
@@ -62,3 +62,11 @@ nodesets: gds
 # model against the transistors at one corner and range
 model_check: gds
 	signoff sim $(CONFIG) model --corner $(CORNER) --at range_hi=$(if $(filter lo,$(RANGE)),0,1)
+
+# rewrite the characteristics table of doc/datasheet.md from the last full sign-off run
+datasheet:
+	$(PYTHON_EXE) tools/datasheet.py
+
+# redraw the datasheet's plots in doc/ from new runs with the core extracted, never in CI
+plots:
+	python3 tools/plots.py
