@@ -34,7 +34,7 @@ First and second review of the plan
      - A model with ideal integrators misses the transistor f-3dB by 5 % to 12 %.
      - major
      - The model takes w0 and Q of srd_biquad and the pole of srd_pole from AC runs at the same corner.
-     - model_f3db (the model is not built yet and is listed as pending)
+     - model_f3db, the model bench at the three corners in both ranges, core extracted
    * - DR5
      - A dead bias passes the supply rows and a start-up time read against out's own final value.
      - major

@@ -61,6 +61,8 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, and `make sim` with its reader |
 | `make layout` | draws the core (`layout/srd_biquad.py`, GDS in `build/gds`), then its DRC, LVS and extraction |
 | `make picture` | redraws `doc/srd_biquad.png` from the GDS |
+| `make model_check RANGE=hi CORNER=tt` | the model bench at one corner and range: the real-number model (`model/orisrd.sv`) with its parameters from the transistors, its f-3dB beside theirs |
+| `make plots` | redraws the datasheet's plots in `doc/` from new runs, outside CI |
 | `make datasheet` | rewrites the characteristics table of `doc/datasheet.md` from the last `signoff run signoff/orisrd.toml` |
 | `make path_offset` | the uncorrected path offset (servo taken out of a copy) on 30 seeded samples at each corner and range, outside CI |
 | `make nodesets` | powers the filter up at each corner and range and rewrites `benches/nodeset.inc`, naming the core's inner nodes as its extraction does |
