@@ -73,12 +73,21 @@ xmln1 frz late vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=
 xmfp frz_b frz vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmfn frz_b frz vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
+* Sharpen the freeze edges
+* frz follows the slow ramp of late, so it takes microseconds to cross the switches' thresholds. Driven
+* by it, xmsp opened well before xmso closed, and tout, which sits between two current sources, was
+* left floating in between. Two more inverters give edges of a few ns to the switches and the timer.
+xmsp1 frzs frz_b vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
+xmsn1 frzs frz_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
+xmsp2 frzs_b frzs vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
+xmsn2 frzs_b frzs vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
+
 * Time the fast mode
 * tf is cleared while frozen and then ramps up, so the fast tail fades out as tf nears vdd - VT.
 xmtc tf ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
 xmtcl tfl ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ as xmtc, added in the low range
 xmtcs tf range_b tfl vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ switch, so the fast mode lasts as long in both ranges
-xmtr tf frz vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xmtr tf frzs vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xctf tf vss cap_cmim w=33u l=33u $ 1.6 pF, about 350 us of fast mode at tt
 
 * Compare out with in
@@ -109,8 +118,8 @@ xmdum tout vdd vdd vdd sg13_hv_pmos w=3.5u l=10u ng=1 as=1.4p ad=1.4p ps=7.8u pd
 
 * Connect the transconductor to the integrator only while running
 * While frozen its output is parked on inh, next to the level of vint, so closing the switch dumps little charge.
-xmso vint frz_b tout vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ NMOS only to keep leakage off vint
-xmsp tout frz inh vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmso vint frzs_b tout vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ NMOS only to keep leakage off vint
+xmsp tout frzs inh vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * Keep a copy of the input, held through overload
 * inh follows inf outside overload. The integrator and the steering reference return to it, so a rail

@@ -127,7 +127,7 @@ def floorplan():
     sink_pairs = [dummy("xn1.xm1"), "xn1.xm1", "xn2.xm1", "xn2.xm2", "xn1.xm2", dummy("xn1.xm1"),
                   *each(SINKS, "xm3")]
     sink_bias = [*centroid(SINKS, ["xm5a", "xm5b"]), *each(SINKS, "xm4"), *each(SINKS, "xoff"),
-                 *each(STATES, "xsn"), *centroid(STATES, ["xk3", "xk4"])]
+                 *each(STATES, "xsn"), *centroid(STATES, ["xk3", "xk4"]), *each(STATES, "xkz")]
     mirror_p = [dummy("xpu.xm1"), *centroid(MIRRORS_P, ["xm1", "xo1", "xo2", "xo3"]), dummy("xpu.xm1"),
                 *each(MIRRORS_P, "xm4")]
     mirror_p_bias = [*centroid(MIRRORS_P, ["xm5a", "xm5b"]), *each(STATES, "xkb")]
