@@ -29,6 +29,13 @@ cdriver in 0 5p
 
 vtone tone 0 0
 
+* run an unstepped copy of the filter beside it
+* The servo's step response is read as the difference of the two outputs. At ss_cold in the low
+* range the filter's own power-up is still settling when the fast-mode step comes, and at ff_hot the
+* end of the fast mode falls inside the window; both are common to the two copies.
+xref vdd 0 in outref range en orisrd
+xloadref outref 0 cap_cmim w=36.5u l=36.5u
+
 * step the offset as a current into V1, once in the servo's fast mode and once in its slow mode
 iservo 0 xdut.v1 pwl(0 0 {t_fast} 0 {t_fast+1u} {servo_step} {t_slow} {servo_step} {t_slow+1u} {2*servo_step})
 
@@ -56,7 +63,7 @@ vcelly celly 0 0.6
 vcelly2 celly2 0 1.3
 
 .control
-save in out xdut.xbias.nr alive_unit alive_k voutn#branch voutp#branch vcelly2#branch
+save in out outref xdut.xbias.nr alive_unit alive_k voutn#branch voutp#branch vcelly2#branch
 setplot const
 let t_mirror_end = t_mirror+8u
 let t_stop = t_check+0.1/fc
@@ -91,9 +98,9 @@ meas tran c_after find cell_out at=$&t_mirror_end
 let overshoot_c = 100*(c_peak-c_after)/(c_after-c_before)
 
 * measure the servo in each mode
-* The step lifts out - in by the step over gm, and the servo pulls it back. Overshoot is the
-* swing below the level at the end of the window, as a share of the peak above that level.
-let difference = v(out)-v(in)
+* The step lifts out above the copy's output by the step over gm, and the servo pulls it back.
+* Overshoot is the swing below the level at the end of the window, as a share of the peak above that level.
+let difference = v(out)-v(outref)
 let starts = vector(2)
 let starts[0] = t_fast
 let starts[1] = t_slow

@@ -1,73 +1,51 @@
 * Nodesets for the operating point, written by tools/nodesets.py; do not edit by hand
 .nodeset v(xdut.bgood)={range_hi ? -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.en_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.i0u)={range_hi ? -4.6044+2.3788*vdd-0.2074*vdd*vdd-0.8177*(vin-1.3) : -1.9947+0.6603*vdd+0.0963*vdd*vdd-0.8177*(vin-1.3)}
-.nodeset v(xdut.i0v1)={range_hi ? -4.7315+2.4737*vdd-0.2245*vdd*vdd-0.8318*(vin-1.3) : -2.1181+0.7597*vdd+0.0776*vdd*vdd-0.8343*(vin-1.3)}
-.nodeset v(xdut.i0v2)={range_hi ? -4.6922+2.4488*vdd-0.2205*vdd*vdd-0.8349*(vin-1.3) : -2.0371+0.7087*vdd+0.0856*vdd*vdd-0.8410*(vin-1.3)}
-.nodeset v(xdut.i0vo)={range_hi ? -4.6008+2.3770*vdd-0.2072*vdd*vdd-0.8175*(vin-1.3) : -1.9689+0.6444*vdd+0.0987*vdd*vdd-0.8179*(vin-1.3)}
-.nodeset v(xdut.ib_i0)={range_hi ? 1.7850-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 1.7850-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.ib_ls)={range_hi ? 2.9684-0.2967*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3) : 2.9684-0.2967*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.en_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.i0u)={range_hi ? -4.6045+2.3789*vdd-0.2075*vdd*vdd-0.8178*(vin-1.3) : -1.9947+0.6603*vdd+0.0963*vdd*vdd-0.8177*(vin-1.3)}
+.nodeset v(xdut.i0v1)={range_hi ? -4.7284+2.4717*vdd-0.2242*vdd*vdd-0.8318*(vin-1.3) : -2.0739+0.7330*vdd+0.0815*vdd*vdd-0.8346*(vin-1.3)}
+.nodeset v(xdut.i0v2)={range_hi ? -4.6890+2.4468*vdd-0.2202*vdd*vdd-0.8349*(vin-1.3) : -1.9944+0.6830*vdd+0.0893*vdd*vdd-0.8414*(vin-1.3)}
+.nodeset v(xdut.i0vo)={range_hi ? -4.5977+2.3751*vdd-0.2069*vdd*vdd-0.8175*(vin-1.3) : -1.9293+0.6205*vdd+0.1022*vdd*vdd-0.8181*(vin-1.3)}
+.nodeset v(xdut.ib_i0)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.ib_ls)={range_hi ? 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3) : 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.isrv2)={range_hi ? -0.6363+0.5723*vdd+0.1172*vdd*vdd+0.0000*(vin-1.3) : -0.1540+0.2544*vdd+0.1741*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.isrv4)={range_hi ? -0.1539+0.2544*vdd+0.1741*vdd*vdd+0.0000*(vin-1.3) : 0.4992-0.1776*vdd+0.2524*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.n3)={range_hi ? 0.0448+0.6747*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0138+0.6946*vdd-0.1569*vdd*vdd+0.0059*(vin-1.3)}
+.nodeset v(xdut.n3)={range_hi ? 0.0449+0.6747*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0138+0.6946*vdd-0.1569*vdd*vdd+0.0059*(vin-1.3)}
 .nodeset v(xdut.range_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.v1)={range_hi ? 1.4477-0.1116*vdd+0.0202*vdd*vdd+1.0171*(vin-1.3) : 1.4399-0.1153*vdd+0.0220*vdd*vdd+1.0202*(vin-1.3)}
-.nodeset v(xdut.v2)={range_hi ? 1.3992-0.0809*vdd+0.0153*vdd*vdd+1.0210*(vin-1.3) : 1.3401-0.0524*vdd+0.0121*vdd*vdd+1.0285*(vin-1.3)}
-.nodeset v(xdut.v3)={range_hi ? 1.1804-0.7525*vdd+0.1753*vdd*vdd+1.0012*(vin-1.3) : 1.3415-0.8590*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
-.nodeset v(xdut.vlim)={range_hi ? -5.1688+4.3846*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3) : -5.1688+4.3846*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.vn1)={range_hi ? 1.8325-0.4568*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3) : 1.8325-0.4568*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.vn2)={range_hi ? 0.8275+1.0545*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3) : 0.8275+1.0545*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.v1)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3874-0.0835*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.v2)={range_hi ? 1.3953-0.0784*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2894-0.0219*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.v3)={range_hi ? 1.1765-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2944-0.8307*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
+.nodeset v(xdut.vlim)={range_hi ? -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3) : -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.vn1)={range_hi ? 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3) : 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.vn2)={range_hi ? 0.8276+1.0544*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3) : 0.8276+1.0544*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vok)={range_hi ? -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.vp1)={range_hi ? -3.4433+2.4177*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3) : -3.4433+2.4177*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.vp2)={range_hi ? -4.6366+2.0366*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3) : -4.6366+2.0366*vdd-0.0816*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.vp1)={range_hi ? -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3) : -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.vp2)={range_hi ? -4.6367+2.0367*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3) : -4.6367+2.0367*vdd-0.0816*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor1)={range_hi ? -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor2)={range_hi ? -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.nr)={range_hi ? 2.7021-1.7429*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3) : 2.7021-1.7429*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup1)={range_hi ? 0.1081+0.9415*vdd+0.0055*vdd*vdd+0.0000*(vin-1.3) : 0.1081+0.9415*vdd+0.0055*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup2)={range_hi ? 0.2185+0.8818*vdd+0.0111*vdd*vdd+0.0000*(vin-1.3) : 0.2185+0.8818*vdd+0.0111*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup3)={range_hi ? 0.3315+0.8208*vdd+0.0168*vdd*vdd+0.0000*(vin-1.3) : 0.3315+0.8208*vdd+0.0168*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup4)={range_hi ? 0.4472+0.7584*vdd+0.0226*vdd*vdd+0.0000*(vin-1.3) : 0.4472+0.7584*vdd+0.0226*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup5)={range_hi ? 0.5659+0.6944*vdd+0.0285*vdd*vdd+0.0000*(vin-1.3) : 0.5659+0.6944*vdd+0.0285*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup6)={range_hi ? 0.6880+0.6287*vdd+0.0345*vdd*vdd+0.0000*(vin-1.3) : 0.6880+0.6287*vdd+0.0345*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup7)={range_hi ? 0.8139+0.5610*vdd+0.0407*vdd*vdd+0.0000*(vin-1.3) : 0.8139+0.5610*vdd+0.0407*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup8)={range_hi ? 0.9439+0.4911*vdd+0.0470*vdd*vdd+0.0000*(vin-1.3) : 0.9439+0.4911*vdd+0.0470*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup9)={range_hi ? 1.0787+0.4188*vdd+0.0535*vdd*vdd+0.0000*(vin-1.3) : 1.0787+0.4188*vdd+0.0535*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup10)={range_hi ? 1.2188+0.3436*vdd+0.0603*vdd*vdd+0.0000*(vin-1.3) : 1.2188+0.3436*vdd+0.0603*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup11)={range_hi ? 1.3652+0.2652*vdd+0.0672*vdd*vdd+0.0000*(vin-1.3) : 1.3652+0.2652*vdd+0.0672*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup12)={range_hi ? 1.5189+0.1830*vdd+0.0745*vdd*vdd+0.0000*(vin-1.3) : 1.5189+0.1830*vdd+0.0745*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup13)={range_hi ? 1.6813+0.0961*vdd+0.0821*vdd*vdd+0.0000*(vin-1.3) : 1.6813+0.0961*vdd+0.0821*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup14)={range_hi ? 1.8544+0.0037*vdd+0.0902*vdd*vdd+0.0000*(vin-1.3) : 1.8544+0.0037*vdd+0.0902*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup15)={range_hi ? 2.0409-0.0958*vdd+0.0987*vdd*vdd+0.0000*(vin-1.3) : 2.0409-0.0958*vdd+0.0987*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup16)={range_hi ? 2.2451-0.2045*vdd+0.1080*vdd*vdd+0.0000*(vin-1.3) : 2.2451-0.2045*vdd+0.1080*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup17)={range_hi ? 2.4737-0.3260*vdd+0.1182*vdd*vdd+0.0000*(vin-1.3) : 2.4737-0.3260*vdd+0.1182*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup18)={range_hi ? 2.7402-0.4672*vdd+0.1297*vdd*vdd+0.0000*(vin-1.3) : 2.7402-0.4672*vdd+0.1297*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.pullup19)={range_hi ? 3.0763-0.6443*vdd+0.1434*vdd*vdd+0.0000*(vin-1.3) : 3.0763-0.6443*vdd+0.1434*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r1)={range_hi ? 2.5332-1.6340*vdd+0.2835*vdd*vdd+0.0000*(vin-1.3) : 2.5332-1.6340*vdd+0.2835*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r2)={range_hi ? 2.3644-1.5251*vdd+0.2646*vdd*vdd+0.0000*(vin-1.3) : 2.3644-1.5251*vdd+0.2646*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r3)={range_hi ? 2.1955-1.4161*vdd+0.2457*vdd*vdd+0.0000*(vin-1.3) : 2.1955-1.4161*vdd+0.2457*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r4)={range_hi ? 2.0266-1.3072*vdd+0.2268*vdd*vdd+0.0000*(vin-1.3) : 2.0266-1.3072*vdd+0.2268*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r5)={range_hi ? 1.8577-1.1983*vdd+0.2079*vdd*vdd+0.0000*(vin-1.3) : 1.8577-1.1983*vdd+0.2079*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r6)={range_hi ? 1.6888-1.0893*vdd+0.1890*vdd*vdd+0.0000*(vin-1.3) : 1.6888-1.0893*vdd+0.1890*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r7)={range_hi ? 1.5199-0.9804*vdd+0.1701*vdd*vdd+0.0000*(vin-1.3) : 1.5199-0.9804*vdd+0.1701*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.nr)={range_hi ? 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3) : 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r1)={range_hi ? 2.5334-1.6341*vdd+0.2835*vdd*vdd+0.0000*(vin-1.3) : 2.5334-1.6341*vdd+0.2835*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r2)={range_hi ? 2.3645-1.5251*vdd+0.2646*vdd*vdd+0.0000*(vin-1.3) : 2.3645-1.5251*vdd+0.2646*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r3)={range_hi ? 2.1956-1.4162*vdd+0.2457*vdd*vdd+0.0000*(vin-1.3) : 2.1956-1.4162*vdd+0.2457*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r4)={range_hi ? 2.0267-1.3073*vdd+0.2268*vdd*vdd+0.0000*(vin-1.3) : 2.0267-1.3073*vdd+0.2268*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r5)={range_hi ? 1.8578-1.1983*vdd+0.2079*vdd*vdd+0.0000*(vin-1.3) : 1.8578-1.1983*vdd+0.2079*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r6)={range_hi ? 1.6889-1.0894*vdd+0.1890*vdd*vdd+0.0000*(vin-1.3) : 1.6889-1.0894*vdd+0.1890*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r7)={range_hi ? 1.5200-0.9804*vdd+0.1701*vdd*vdd+0.0000*(vin-1.3) : 1.5200-0.9804*vdd+0.1701*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r8)={range_hi ? 1.3511-0.8715*vdd+0.1512*vdd*vdd+0.0000*(vin-1.3) : 1.3511-0.8715*vdd+0.1512*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r9)={range_hi ? 1.1822-0.7625*vdd+0.1323*vdd*vdd+0.0000*(vin-1.3) : 1.1822-0.7625*vdd+0.1323*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r9)={range_hi ? 1.1822-0.7626*vdd+0.1323*vdd*vdd+0.0000*(vin-1.3) : 1.1822-0.7626*vdd+0.1323*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r10)={range_hi ? 1.0133-0.6536*vdd+0.1134*vdd*vdd+0.0000*(vin-1.3) : 1.0133-0.6536*vdd+0.1134*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r11)={range_hi ? 0.8444-0.5447*vdd+0.0945*vdd*vdd+0.0000*(vin-1.3) : 0.8444-0.5447*vdd+0.0945*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r12)={range_hi ? 0.6755-0.4357*vdd+0.0756*vdd*vdd+0.0000*(vin-1.3) : 0.6755-0.4357*vdd+0.0756*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.r13)={range_hi ? 0.5066-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3) : 0.5066-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r12)={range_hi ? 0.6756-0.4357*vdd+0.0756*vdd*vdd+0.0000*(vin-1.3) : 0.6756-0.4357*vdd+0.0756*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.r13)={range_hi ? 0.5067-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3) : 0.5067-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r14)={range_hi ? 0.3378-0.2179*vdd+0.0378*vdd*vdd+0.0000*(vin-1.3) : 0.3378-0.2179*vdd+0.0378*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r15)={range_hi ? 0.1689-0.1089*vdd+0.0189*vdd*vdd+0.0000*(vin-1.3) : 0.1689-0.1089*vdd+0.0189*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.sense1)={range_hi ? -1.1857+0.7321*vdd-0.1067*vdd*vdd+0.0000*(vin-1.3) : -1.1857+0.7321*vdd-0.1067*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.sense2)={range_hi ? -0.7358+0.4538*vdd-0.0659*vdd*vdd+0.0000*(vin-1.3) : -0.7358+0.4538*vdd-0.0659*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.sense3)={range_hi ? -0.3447+0.2124*vdd-0.0307*vdd*vdd+0.0000*(vin-1.3) : -0.3447+0.2124*vdd-0.0307*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.start)={range_hi ? -1.7122+1.0584*vdd-0.1549*vdd*vdd+0.0000*(vin-1.3) : -1.7122+1.0584*vdd-0.1549*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.starved)={range_hi ? 0.0187-0.0121*vdd+0.0020*vdd*vdd-0.0000*(vin-1.3) : 0.0187-0.0121*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.starved1)={range_hi ? -0.5738+1.3752*vdd-0.0662*vdd*vdd+0.0000*(vin-1.3) : -0.5738+1.3752*vdd-0.0662*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.starved2)={range_hi ? -1.2618+1.8250*vdd-0.1456*vdd*vdd+0.0000*(vin-1.3) : -1.2618+1.8250*vdd-0.1456*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.starved3)={range_hi ? -2.1697+2.4186*vdd-0.2505*vdd*vdd+0.0000*(vin-1.3) : -2.1697+2.4186*vdd-0.2505*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.vn)={range_hi ? 6.2082-3.2268*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3) : 6.2082-3.2268*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.vp)={range_hi ? -5.9434+4.0766*vdd-0.5027*vdd*vdd+0.0000*(vin-1.3) : -5.9434+4.0766*vdd-0.5027*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.sense1)={range_hi ? -1.1560+0.7138*vdd-0.1041*vdd*vdd-0.0000*(vin-1.3) : -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.sense2)={range_hi ? -0.7194+0.4437*vdd-0.0645*vdd*vdd-0.0000*(vin-1.3) : -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.sense3)={range_hi ? -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3) : -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd-0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.starved)={range_hi ? 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3) : 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.vn)={range_hi ? 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3) : 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.vp)={range_hi ? -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3) : -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr1.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr2.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr3.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
@@ -84,129 +62,131 @@
 .nodeset v(xdut.xbias.xr14.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr15.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr16.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.c1)={range_hi ? 0.5872+0.3166*vdd-0.0957*vdd*vdd-0.1088*(vin-1.3) : 0.8308+0.1606*vdd-0.0688*vdd*vdd-0.1188*(vin-1.3)}
-.nodeset v(xdut.xbq.c2)={range_hi ? 0.5841+0.3193*vdd-0.0962*vdd*vdd-0.1095*(vin-1.3) : 0.8271+0.1644*vdd-0.0695*vdd*vdd-0.1198*(vin-1.3)}
-.nodeset v(xdut.xbq.d1)={range_hi ? -0.0573+0.2224*vdd+0.1608*vdd*vdd-0.1831*(vin-1.3) : -0.0752+0.2354*vdd+0.1585*vdd*vdd-0.1832*(vin-1.3)}
-.nodeset v(xdut.xbq.d2)={range_hi ? -0.0414+0.2122*vdd+0.1624*vdd*vdd-0.1838*(vin-1.3) : -0.0439+0.2156*vdd+0.1616*vdd*vdd-0.1844*(vin-1.3)}
+.nodeset v(xdut.xbq.c1)={range_hi ? 0.5875+0.3164*vdd-0.0956*vdd*vdd-0.1088*(vin-1.3) : 0.8343+0.1585*vdd-0.0684*vdd*vdd-0.1187*(vin-1.3)}
+.nodeset v(xdut.xbq.c2)={range_hi ? 0.5846+0.3190*vdd-0.0962*vdd*vdd-0.1095*(vin-1.3) : 0.8335+0.1605*vdd-0.0690*vdd*vdd-0.1197*(vin-1.3)}
+.nodeset v(xdut.xbq.d1)={range_hi ? -0.0563+0.2218*vdd+0.1609*vdd*vdd-0.1831*(vin-1.3) : -0.0687+0.2318*vdd+0.1589*vdd*vdd-0.1815*(vin-1.3)}
+.nodeset v(xdut.xbq.d2)={range_hi ? -0.0404+0.2116*vdd+0.1625*vdd*vdd-0.1837*(vin-1.3) : -0.0382+0.2126*vdd+0.1620*vdd*vdd-0.1826*(vin-1.3)}
 .nodeset v(xdut.xbq.du)={range_hi ? 0.0313+0.1628*vdd+0.1707*vdd*vdd-0.1804*(vin-1.3) : 0.0313+0.1628*vdd+0.1707*vdd*vdd-0.1804*(vin-1.3)}
-.nodeset v(xdut.xbq.g1)={range_hi ? -4.3669+3.0416*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7650+1.3283*vdd-0.0178*vdd*vdd+0.0005*(vin-1.3)}
-.nodeset v(xdut.xbq.g2)={range_hi ? -4.3670+3.0416*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7651+1.3283*vdd-0.0178*vdd*vdd+0.0005*(vin-1.3)}
-.nodeset v(xdut.xbq.gu)={range_hi ? -4.3670+3.0417*vdd-0.3207*vdd*vdd+0.0011*(vin-1.3) : -1.7651+1.3283*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
+.nodeset v(xdut.xbq.g1)={range_hi ? -4.3670+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7651+1.3283*vdd-0.0178*vdd*vdd+0.0005*(vin-1.3)}
+.nodeset v(xdut.xbq.g2)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7652+1.3283*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
+.nodeset v(xdut.xbq.gu)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0011*(vin-1.3) : -1.7651+1.3284*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
 .nodeset v(xdut.xbq.n1)={range_hi ? 0.0451+0.6746*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0145+0.6941*vdd-0.1568*vdd*vdd+0.0059*(vin-1.3)}
-.nodeset v(xdut.xbq.n2)={range_hi ? 0.0452+0.6745*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0155+0.6934*vdd-0.1567*vdd*vdd+0.0060*(vin-1.3)}
-.nodeset v(xdut.xbq.xc1_s)={range_hi ? -0.3476+0.4148*vdd+0.1123*vdd*vdd-0.1317*(vin-1.3) : -0.3499+0.4173*vdd+0.1117*vdd*vdd-0.1321*(vin-1.3)}
-.nodeset v(xdut.xbq.xc2_s)={range_hi ? -0.3407+0.4103*vdd+0.1130*vdd*vdd-0.1322*(vin-1.3) : -0.3357+0.4083*vdd+0.1131*vdd*vdd-0.1331*(vin-1.3)}
+.nodeset v(xdut.xbq.n2)={range_hi ? 0.0452+0.6745*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0155+0.6934*vdd-0.1567*vdd*vdd+0.0059*(vin-1.3)}
+.nodeset v(xdut.xbq.xc1_s)={range_hi ? -0.3471+0.4144*vdd+0.1123*vdd*vdd-0.1317*(vin-1.3) : -0.3431+0.4132*vdd+0.1123*vdd*vdd-0.1320*(vin-1.3)}
+.nodeset v(xdut.xbq.xc2_s)={range_hi ? -0.3401+0.4100*vdd+0.1130*vdd*vdd-0.1322*(vin-1.3) : -0.3292+0.4044*vdd+0.1137*vdd*vdd-0.1330*(vin-1.3)}
 .nodeset v(xdut.xbq.xcu_s)={range_hi ? -0.3192+0.3945*vdd+0.1158*vdd*vdd-0.1295*(vin-1.3) : -0.3192+0.3945*vdd+0.1158*vdd*vdd-0.1295*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4251-0.0969*vdd+0.0175*vdd*vdd+1.0132*(vin-1.3) : 1.4400-0.1154*vdd+0.0220*vdd*vdd+1.0202*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_kd)={range_hi ? 0.5313+0.3729*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 2.2267-1.3875*vdd+0.2204*vdd*vdd+0.0426*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4478-0.1116*vdd+0.0202*vdd*vdd+1.0171*(vin-1.3) : 1.4400-0.1154*vdd+0.0220*vdd*vdd+1.0202*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7162-0.1129*vdd-0.0203*vdd*vdd+1.0149*(vin-1.3) : 20.4307-13.1703*vdd+2.1932*vdd*vdd+0.9735*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8045-0.1714*vdd-0.0104*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3768-0.0664*vdd+0.0127*vdd*vdd+1.0170*(vin-1.3) : 1.3402-0.0525*vdd+0.0121*vdd*vdd+1.0285*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_kd)={range_hi ? 0.5314+0.3728*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 2.2734-1.4165*vdd+0.2249*vdd*vdd+0.0428*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3992-0.0809*vdd+0.0153*vdd*vdd+1.0210*(vin-1.3) : 1.3402-0.0525*vdd+0.0121*vdd*vdd+1.0285*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6678-0.0823*vdd-0.0251*vdd*vdd+1.0187*(vin-1.3) : 20.2845-13.0806*vdd+2.1795*vdd*vdd+0.9815*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7564-0.1410*vdd-0.0152*vdd*vdd+1.0155*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8917+0.1656*vdd-0.0556*vdd*vdd+0.2727*(vin-1.3) : 0.2294+0.5890*vdd-0.1279*vdd*vdd+0.2912*(vin-1.3)}
-.nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8997+0.1587*vdd-0.0543*vdd*vdd+0.2743*(vin-1.3) : 0.2375+0.5804*vdd-0.1261*vdd*vdd+0.2937*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1_g)={range_hi ? 0.2743-0.0063*vdd+0.1915*vdd*vdd-0.5001*(vin-1.3) : 0.2766-0.0036*vdd+0.1905*vdd*vdd-0.5016*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1_s6)={range_hi ? 0.0543+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2_g)={range_hi ? 0.2980-0.0213*vdd+0.1939*vdd*vdd-0.5020*(vin-1.3) : 0.3256-0.0345*vdd+0.1954*vdd*vdd-0.5057*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2_s6)={range_hi ? 0.0544+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0545+0.6693*vdd-0.1522*vdd*vdd-0.0017*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4227-0.0954*vdd+0.0173*vdd*vdd+1.0132*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_kd)={range_hi ? 0.5309+0.3732*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7131-0.1110*vdd-0.0206*vdd*vdd+1.0149*(vin-1.3) : 20.3681-13.1324*vdd+2.1877*vdd*vdd+0.9738*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8014-0.1694*vdd-0.0107*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3743-0.0648*vdd+0.0124*vdd*vdd+1.0171*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_kd)={range_hi ? 0.5310+0.3731*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3953-0.0785*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6646-0.0803*vdd-0.0254*vdd*vdd+1.0187*(vin-1.3) : 20.2254-13.0449*vdd+2.1742*vdd*vdd+0.9819*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7533-0.1390*vdd-0.0155*vdd*vdd+1.0156*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8911+0.1660*vdd-0.0557*vdd*vdd+0.2727*(vin-1.3) : 0.2211+0.5940*vdd-0.1287*vdd*vdd+0.2912*(vin-1.3)}
+.nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8987+0.1593*vdd-0.0544*vdd*vdd+0.2743*(vin-1.3) : 0.2226+0.5895*vdd-0.1274*vdd*vdd+0.2937*(vin-1.3)}
+.nodeset v(xdut.xbq.xp1_g)={range_hi ? 0.2762-0.0075*vdd+0.1917*vdd*vdd-0.5001*(vin-1.3) : 0.3033-0.0197*vdd+0.1928*vdd*vdd-0.5017*(vin-1.3)}
+.nodeset v(xdut.xbq.xp1_s6)={range_hi ? 0.0544+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0545+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
+.nodeset v(xdut.xbq.xp2_g)={range_hi ? 0.3000-0.0225*vdd+0.1941*vdd*vdd-0.5020*(vin-1.3) : 0.3513-0.0499*vdd+0.1976*vdd*vdd-0.5057*(vin-1.3)}
+.nodeset v(xdut.xbq.xp2_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0547+0.6692*vdd-0.1522*vdd*vdd-0.0017*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_g)={range_hi ? 0.3504-0.0632*vdd+0.2018*vdd*vdd-0.4917*(vin-1.3) : 0.3504-0.0632*vdd+0.2018*vdd*vdd-0.4917*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3683+1.7387*vdd-0.1126*vdd*vdd-0.4159*(vin-1.3) : -1.0618+0.8818*vdd+0.0384*vdd*vdd-0.4172*(vin-1.3)}
-.nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3469+1.7251*vdd-0.1104*vdd*vdd-0.4170*(vin-1.3) : -1.0204+0.8556*vdd+0.0426*vdd*vdd-0.4202*(vin-1.3)}
-.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3047+1.6912*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
-.nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.7850-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xls.c3)={range_hi ? 1.8094-0.4469*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3) : 1.8094-0.4469*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3667+1.7377*vdd-0.1124*vdd*vdd-0.4159*(vin-1.3) : -1.0397+0.8684*vdd+0.0404*vdd*vdd-0.4173*(vin-1.3)}
+.nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3454+1.7241*vdd-0.1103*vdd*vdd-0.4170*(vin-1.3) : -0.9990+0.8428*vdd+0.0444*vdd*vdd-0.4204*(vin-1.3)}
+.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3048+1.6913*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
+.nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xls.c3)={range_hi ? 1.8095-0.4470*vdd+0.0415*vdd*vdd-0.0000*(vin-1.3) : 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.na)={range_hi ? 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3) : 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xls.pa)={range_hi ? -2.1219+1.5645*vdd-0.0591*vdd*vdd+0.0000*(vin-1.3) : -2.1219+1.5645*vdd-0.0591*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xls.ra)={range_hi ? -5.4484+3.7751*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3) : -5.4484+3.7751*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xls.vnc)={range_hi ? 2.7713-0.1811*vdd-0.0510*vdd*vdd+0.0000*(vin-1.3) : 2.7713-0.1811*vdd-0.0510*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xpole.do)={range_hi ? 0.0316+0.1626*vdd+0.1707*vdd*vdd-0.1804*(vin-1.3) : 0.0378+0.1588*vdd+0.1713*vdd*vdd-0.1797*(vin-1.3)}
-.nodeset v(xdut.xpole.go)={range_hi ? -4.3670+3.0417*vdd-0.3207*vdd*vdd+0.0011*(vin-1.3) : -1.7651+1.3283*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
-.nodeset v(xdut.xpole.xbuf.hi)={range_hi ? 1.3554-0.0361*vdd+0.0061*vdd*vdd+1.0024*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xpole.xco.s)={range_hi ? -0.3189+0.3943*vdd+0.1158*vdd*vdd-0.1296*(vin-1.3) : -0.3151+0.3919*vdd+0.1162*vdd*vdd-0.1296*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.idle)={range_hi ? 1.1676-0.7398*vdd+0.1727*vdd*vdd+0.9946*(vin-1.3) : 1.3416-0.8591*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.kd)={range_hi ? 0.5378+0.3705*vdd-0.1007*vdd*vdd-0.0021*(vin-1.3) : 3.7806-2.4045*vdd+0.3835*vdd*vdd+0.0384*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.lead1)={range_hi ? 1.1804-0.7525*vdd+0.1753*vdd*vdd+1.0012*(vin-1.3) : 1.3415-0.8591*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.lead2)={range_hi ? 1.1804-0.7525*vdd+0.1754*vdd*vdd+1.0012*(vin-1.3) : 1.3416-0.8591*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.lead3)={range_hi ? 1.1804-0.7525*vdd+0.1754*vdd*vdd+1.0012*(vin-1.3) : 1.3416-0.8591*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.plate)={range_hi ? 1.1804-0.7525*vdd+0.1754*vdd*vdd+1.0012*(vin-1.3) : 1.3416-0.8591*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.tail)={range_hi ? 2.4547-0.7553*vdd+0.1350*vdd*vdd+0.9976*(vin-1.3) : 28.4498-18.1837*vdd+2.9265*vdd*vdd+0.5842*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.tsrc)={range_hi ? 2.6186-0.8430*vdd+0.1482*vdd*vdd+0.8738*(vin-1.3) : -0.0025+1.0016*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.xcf.1)={range_hi ? 1.1804-0.7525*vdd+0.1754*vdd*vdd+1.0012*(vin-1.3) : 1.3416-0.8591*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.xcs.1)={range_hi ? 1.1676-0.7398*vdd+0.1727*vdd*vdd+0.9946*(vin-1.3) : 1.3416-0.8591*vdd+0.1950*vdd*vdd+1.0016*(vin-1.3)}
+.nodeset v(xdut.xls.pa)={range_hi ? -2.1220+1.5646*vdd-0.0591*vdd*vdd+0.0000*(vin-1.3) : -2.1220+1.5646*vdd-0.0591*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xls.ra)={range_hi ? -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3) : -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xls.vnc)={range_hi ? 2.7714-0.1811*vdd-0.0510*vdd*vdd+0.0000*(vin-1.3) : 2.7714-0.1811*vdd-0.0510*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xpole.do)={range_hi ? 0.0326+0.1620*vdd+0.1708*vdd*vdd-0.1803*(vin-1.3) : 0.0426+0.1564*vdd+0.1715*vdd*vdd-0.1780*(vin-1.3)}
+.nodeset v(xdut.xpole.go)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0011*(vin-1.3) : -1.7652+1.3284*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
+.nodeset v(xdut.xpole.xbuf.hi)={range_hi ? 1.3516-0.0337*vdd+0.0057*vdd*vdd+1.0025*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xpole.xco.s)={range_hi ? -0.3183+0.3940*vdd+0.1159*vdd*vdd-0.1296*(vin-1.3) : -0.3091+0.3884*vdd+0.1167*vdd*vdd-0.1294*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.idle)={range_hi ? 1.1652-0.7382*vdd+0.1725*vdd*vdd+0.9946*(vin-1.3) : 1.2947-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.kd)={range_hi ? 0.5374+0.3708*vdd-0.1008*vdd*vdd-0.0021*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.lead1)={range_hi ? 1.1765-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2945-0.8307*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.lead2)={range_hi ? 1.1765-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2945-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.lead3)={range_hi ? 1.1765-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2946-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.plate)={range_hi ? 1.1766-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2947-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.tail)={range_hi ? 2.4516-0.7533*vdd+0.1347*vdd*vdd+0.9976*(vin-1.3) : 28.3927-18.1502*vdd+2.9218*vdd*vdd+0.5845*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.tsrc)={range_hi ? 2.6157-0.8412*vdd+0.1479*vdd*vdd+0.8740*(vin-1.3) : -0.0025+1.0016*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.xcf.1)={range_hi ? 1.1766-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2947-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.xcs.1)={range_hi ? 1.1652-0.7382*vdd+0.1725*vdd*vdd+0.9946*(vin-1.3) : 1.2947-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.xrz1.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.xrz2.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.xrz3.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.xrz4.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xpole.xn3.g)={range_hi ? 0.8792+0.1749*vdd-0.0573*vdd*vdd+0.2711*(vin-1.3) : 0.2179+0.5975*vdd-0.1295*vdd*vdd+0.2900*(vin-1.3)}
-.nodeset v(xdut.xpole.xn3.xcc.1)={range_hi ? 0.8792+0.1749*vdd-0.0573*vdd*vdd+0.2711*(vin-1.3) : 0.2179+0.5975*vdd-0.1295*vdd*vdd+0.2900*(vin-1.3)}
-.nodeset v(xdut.xpole.xpo.g)={range_hi ? 0.3520-0.0641*vdd+0.2019*vdd*vdd-0.4918*(vin-1.3) : 0.3655-0.0727*vdd+0.2032*vdd*vdd-0.4920*(vin-1.3)}
-.nodeset v(xdut.xpole.xpo.s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xpole.xpo.xcc.1)={range_hi ? 0.3520-0.0641*vdd+0.2019*vdd*vdd-0.4918*(vin-1.3) : 0.3655-0.0727*vdd+0.2032*vdd*vdd-0.4920*(vin-1.3)}
-.nodeset v(xdut.xpole.xso.c)={range_hi ? -2.3023+1.6900*vdd-0.1039*vdd*vdd-0.4086*(vin-1.3) : -0.9868+0.8240*vdd+0.0490*vdd*vdd-0.4089*(vin-1.3)}
-.nodeset v(xdut.xpole.xso.xcc.1)={range_hi ? -4.6008+2.3770*vdd-0.2072*vdd*vdd-0.8175*(vin-1.3) : -1.9689+0.6444*vdd+0.0987*vdd*vdd-0.8179*(vin-1.3)}
+.nodeset v(xdut.xpole.xn3.g)={range_hi ? 0.8782+0.1755*vdd-0.0574*vdd*vdd+0.2711*(vin-1.3) : 0.2038+0.6061*vdd-0.1307*vdd*vdd+0.2900*(vin-1.3)}
+.nodeset v(xdut.xpole.xn3.xcc.1)={range_hi ? 0.8782+0.1755*vdd-0.0574*vdd*vdd+0.2711*(vin-1.3) : 0.2038+0.6061*vdd-0.1307*vdd*vdd+0.2900*(vin-1.3)}
+.nodeset v(xdut.xpole.xpo.g)={range_hi ? 0.3539-0.0653*vdd+0.2021*vdd*vdd-0.4918*(vin-1.3) : 0.3893-0.0870*vdd+0.2053*vdd*vdd-0.4920*(vin-1.3)}
+.nodeset v(xdut.xpole.xpo.s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0546+0.6692*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
+.nodeset v(xdut.xpole.xpo.xcc.1)={range_hi ? 0.3539-0.0653*vdd+0.2021*vdd*vdd-0.4918*(vin-1.3) : 0.3893-0.0870*vdd+0.2053*vdd*vdd-0.4920*(vin-1.3)}
+.nodeset v(xdut.xpole.xso.c)={range_hi ? -2.3007+1.6891*vdd-0.1038*vdd*vdd-0.4086*(vin-1.3) : -0.9670+0.8121*vdd+0.0507*vdd*vdd-0.4090*(vin-1.3)}
+.nodeset v(xdut.xpole.xso.xcc.1)={range_hi ? -4.5977+2.3751*vdd-0.2069*vdd*vdd-0.8175*(vin-1.3) : -1.9293+0.6205*vdd+0.1022*vdd*vdd-0.8181*(vin-1.3)}
 .nodeset v(xdut.xservo.dhi)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.dhi_b)={range_hi ? -0.0033+1.0020*vdd-0.0003*vdd*vdd-0.0001*(vin-1.3) : -0.0009+1.0005*vdd-0.0001*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.dlo)={range_hi ? 0.0018-0.0012*vdd+0.0002*vdd*vdd-0.0001*(vin-1.3) : 0.0005-0.0003*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.edge_1)={range_hi ? -0.0245+1.0156*vdd-0.0025*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0169*vdd-0.0027*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.edge_1)={range_hi ? -0.0245+1.0156*vdd-0.0025*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0169*vdd-0.0027*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.edge_2)={range_hi ? 0.0206-0.0131*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : 0.0391-0.0249*vdd+0.0039*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.edge_3)={range_hi ? -4.4480+2.9587*vdd-0.2500*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.edge_4)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : -4.4373+2.9519*vdd-0.2489*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.edge_4)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : -4.4373+2.9519*vdd-0.2489*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.frz)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.frz_b)={range_hi ? -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.frzs)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.frzs_b)={range_hi ? -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.hold)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.hold_1)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.hold_2)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.inf)={range_hi ? 1.3005-0.0003*vdd+0.0001*vdd*vdd+1.0000*(vin-1.3) : 1.3000-0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.inh)={range_hi ? 1.3005-0.0003*vdd+0.0001*vdd*vdd+1.0000*(vin-1.3) : 1.3000-0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.late)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.mld1_1)={range_hi ? -0.8526+1.2727*vdd-0.2642*vdd*vdd-0.0001*(vin-1.3) : -0.7556+1.2220*vdd-0.2624*vdd*vdd-0.0005*(vin-1.3)}
-.nodeset v(xdut.xservo.mlo1_1)={range_hi ? -0.8524+1.2725*vdd-0.2641*vdd*vdd+0.0000*(vin-1.3) : -0.7555+1.2218*vdd-0.2623*vdd*vdd-0.0004*(vin-1.3)}
-.nodeset v(xdut.xservo.mpa1_1)={range_hi ? 0.3360+1.3167*vdd-0.2224*vdd*vdd+0.7356*(vin-1.3) : 0.3650+1.3057*vdd-0.2251*vdd*vdd+0.7358*(vin-1.3)}
-.nodeset v(xdut.xservo.mpa2_1)={range_hi ? 0.3360+1.3167*vdd-0.2224*vdd*vdd+0.7356*(vin-1.3) : 0.3650+1.3057*vdd-0.2251*vdd*vdd+0.7358*(vin-1.3)}
-.nodeset v(xdut.xservo.mpb1_1)={range_hi ? 0.3356+1.3170*vdd-0.2225*vdd*vdd+0.7356*(vin-1.3) : 0.3651+1.3056*vdd-0.2250*vdd*vdd+0.7358*(vin-1.3)}
-.nodeset v(xdut.xservo.mpb2_1)={range_hi ? 0.3356+1.3170*vdd-0.2225*vdd*vdd+0.7356*(vin-1.3) : 0.3651+1.3056*vdd-0.2250*vdd*vdd+0.7358*(vin-1.3)}
-.nodeset v(xdut.xservo.mtt_1)={range_hi ? -0.2033+1.1339*vdd-0.0245*vdd*vdd+0.0000*(vin-1.3) : -0.1211+1.0805*vdd-0.0152*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.nref)={range_hi ? -0.5298+1.0853*vdd-0.2293*vdd*vdd+0.0000*(vin-1.3) : -0.9532+1.3637*vdd-0.2799*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.outf)={range_hi ? 1.2968+0.0018*vdd-0.0003*vdd*vdd+1.0002*(vin-1.3) : 1.2701+0.0188*vdd-0.0029*vdd*vdd+1.0007*(vin-1.3)}
-.nodeset v(xdut.xservo.ovl)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.inf)={range_hi ? 1.3004-0.0003*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.inh)={range_hi ? 1.3004-0.0003*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.late)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.mld1_1)={range_hi ? -0.9171+1.3253*vdd-0.2761*vdd*vdd-0.0002*(vin-1.3) : -0.4845+1.0645*vdd-0.2414*vdd*vdd-0.0006*(vin-1.3)}
+.nodeset v(xdut.xservo.mlo1_1)={range_hi ? -0.9169+1.3251*vdd-0.2761*vdd*vdd-0.0001*(vin-1.3) : -0.4844+1.0643*vdd-0.2414*vdd*vdd-0.0005*(vin-1.3)}
+.nodeset v(xdut.xservo.mpa1_1)={range_hi ? 0.2930+1.3523*vdd-0.2306*vdd*vdd+0.7357*(vin-1.3) : 0.4571+1.2563*vdd-0.2198*vdd*vdd+0.7357*(vin-1.3)}
+.nodeset v(xdut.xservo.mpa2_1)={range_hi ? 0.2930+1.3523*vdd-0.2306*vdd*vdd+0.7357*(vin-1.3) : 0.4571+1.2563*vdd-0.2198*vdd*vdd+0.7357*(vin-1.3)}
+.nodeset v(xdut.xservo.mpb1_1)={range_hi ? 0.2926+1.3526*vdd-0.2307*vdd*vdd+0.7357*(vin-1.3) : 0.4635+1.2522*vdd-0.2191*vdd*vdd+0.7357*(vin-1.3)}
+.nodeset v(xdut.xservo.mpb2_1)={range_hi ? 0.2926+1.3526*vdd-0.2307*vdd*vdd+0.7357*(vin-1.3) : 0.4635+1.2522*vdd-0.2191*vdd*vdd+0.7357*(vin-1.3)}
+.nodeset v(xdut.xservo.mtt_1)={range_hi ? -0.2001+1.1304*vdd-0.0238*vdd*vdd+0.0000*(vin-1.3) : -0.1208+1.0794*vdd-0.0150*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.nref)={range_hi ? -0.5298+1.0852*vdd-0.2293*vdd*vdd+0.0000*(vin-1.3) : -0.9532+1.3637*vdd-0.2799*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.outf)={range_hi ? 1.2930+0.0042*vdd-0.0006*vdd*vdd+1.0003*(vin-1.3) : 1.2231+0.0471*vdd-0.0070*vdd*vdd+1.0008*(vin-1.3)}
+.nodeset v(xdut.xservo.ovl)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.ovl_1)={range_hi ? -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.ovl_b)={range_hi ? -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.rdl)={range_hi ? -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.rdl_b)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.rin_1)={range_hi ? 1.3001-0.0001*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.3000-0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.rin_2)={range_hi ? 1.3002-0.0002*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.3000-0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.rin_3)={range_hi ? 1.3004-0.0003*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.3000-0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.sa)={range_hi ? 0.4020+1.2714*vdd-0.2130*vdd*vdd+0.7355*(vin-1.3) : 0.3654+1.3022*vdd-0.2224*vdd*vdd+0.7358*(vin-1.3)}
-.nodeset v(xdut.xservo.sb)={range_hi ? 0.4018+1.2715*vdd-0.2131*vdd*vdd+0.7355*(vin-1.3) : 0.3651+1.3024*vdd-0.2224*vdd*vdd+0.7358*(vin-1.3)}
-.nodeset v(xdut.xservo.std)={range_hi ? 1.5010-0.2392*vdd+0.0043*vdd*vdd-0.0064*(vin-1.3) : 0.8282+0.1905*vdd-0.0705*vdd*vdd-0.0056*(vin-1.3)}
-.nodeset v(xdut.xservo.stdi)={range_hi ? 1.4571-0.1175*vdd+0.0211*vdd*vdd+1.0175*(vin-1.3) : 8.6919-4.0670*vdd+0.6770*vdd*vdd+0.9772*(vin-1.3)}
-.nodeset v(xdut.xservo.stdr)={range_hi ? 1.5064-0.2427*vdd+0.0048*vdd*vdd-0.0064*(vin-1.3) : 8.6919-4.0670*vdd+0.6770*vdd*vdd+0.9772*(vin-1.3)}
-.nodeset v(xdut.xservo.sts)={range_hi ? 7.8827-3.5259*vdd+0.5825*vdd*vdd+0.9811*(vin-1.3) : 8.6917-4.0669*vdd+0.6770*vdd*vdd+0.9772*(vin-1.3)}
-.nodeset v(xdut.xservo.tcb)={range_hi ? -0.9386+1.3302*vdd-0.2754*vdd*vdd-0.0001*(vin-1.3) : -0.8350+1.2755*vdd-0.2730*vdd*vdd-0.0005*(vin-1.3)}
-.nodeset v(xdut.xservo.tcd)={range_hi ? -2.1039+2.9967*vdd-0.6189*vdd*vdd-0.0003*(vin-1.3) : -2.0064+2.9626*vdd-0.6278*vdd*vdd-0.0011*(vin-1.3)}
+.nodeset v(xdut.xservo.rdl_b)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.rin_1)={range_hi ? 1.3001-0.0001*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.3000+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.rin_2)={range_hi ? 1.3002-0.0001*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.3000+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.rin_3)={range_hi ? 1.3003-0.0002*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.sa)={range_hi ? 0.3355+1.3221*vdd-0.2237*vdd*vdd+0.7356*(vin-1.3) : 0.4016+1.2884*vdd-0.2228*vdd*vdd+0.7357*(vin-1.3)}
+.nodeset v(xdut.xservo.sb)={range_hi ? 0.3353+1.3222*vdd-0.2237*vdd*vdd+0.7356*(vin-1.3) : 0.4015+1.2885*vdd-0.2228*vdd*vdd+0.7357*(vin-1.3)}
+.nodeset v(xdut.xservo.std)={range_hi ? 1.5023-0.2400*vdd+0.0044*vdd*vdd-0.0064*(vin-1.3) : 0.8408+0.1828*vdd-0.0694*vdd*vdd-0.0057*(vin-1.3)}
+.nodeset v(xdut.xservo.stdi)={range_hi ? 1.4532-0.1151*vdd+0.0208*vdd*vdd+1.0176*(vin-1.3) : 8.7409-4.0964*vdd+0.6813*vdd*vdd+0.9766*(vin-1.3)}
+.nodeset v(xdut.xservo.stdr)={range_hi ? 1.5076-0.2435*vdd+0.0050*vdd*vdd-0.0064*(vin-1.3) : 8.7409-4.0964*vdd+0.6813*vdd*vdd+0.9766*(vin-1.3)}
+.nodeset v(xdut.xservo.sts)={range_hi ? 7.8864-3.5282*vdd+0.5829*vdd*vdd+0.9811*(vin-1.3) : 8.7406-4.0962*vdd+0.6812*vdd*vdd+0.9766*(vin-1.3)}
+.nodeset v(xdut.xservo.tcb)={range_hi ? -0.9994+1.3804*vdd-0.2869*vdd*vdd-0.0002*(vin-1.3) : -0.5629+1.1174*vdd-0.2519*vdd*vdd-0.0006*(vin-1.3)}
+.nodeset v(xdut.xservo.tcd)={range_hi ? -2.3047+3.1512*vdd-0.6515*vdd*vdd-0.0004*(vin-1.3) : -1.4651+2.6528*vdd-0.5879*vdd*vdd-0.0014*(vin-1.3)}
 .nodeset v(xdut.xservo.tcf)={range_hi ? -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0005+1.0003*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.tcs)={range_hi ? 0.4612+1.2323*vdd-0.2064*vdd*vdd+0.7348*(vin-1.3) : 0.3809+1.2920*vdd-0.2207*vdd*vdd+0.7356*(vin-1.3)}
-.nodeset v(xdut.xservo.tct)={range_hi ? 0.4673+1.2283*vdd-0.2058*vdd*vdd+0.7346*(vin-1.3) : 0.3826+1.2909*vdd-0.2205*vdd*vdd+0.7355*(vin-1.3)}
+.nodeset v(xdut.xservo.tcs)={range_hi ? 0.3651+1.3026*vdd-0.2204*vdd*vdd+0.7352*(vin-1.3) : 0.4096+1.2832*vdd-0.2219*vdd*vdd+0.7356*(vin-1.3)}
+.nodeset v(xdut.xservo.tct)={range_hi ? 0.3683+1.3006*vdd-0.2201*vdd*vdd+0.7351*(vin-1.3) : 0.4105+1.2826*vdd-0.2218*vdd*vdd+0.7356*(vin-1.3)}
 .nodeset v(xdut.xservo.tf)={range_hi ? -0.0177+1.0113*vdd-0.0018*vdd*vdd+0.0000*(vin-1.3) : -0.0273+1.0174*vdd-0.0028*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.tfl)={range_hi ? 0.0000+1.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.tout)={range_hi ? 0.9773+0.2370*vdd-0.0423*vdd*vdd+0.9648*(vin-1.3) : 0.9196+0.2891*vdd-0.0529*vdd*vdd+0.9574*(vin-1.3)}
-.nodeset v(xdut.xservo.vint)={range_hi ? 0.9773+0.2370*vdd-0.0423*vdd*vdd+0.9648*(vin-1.3) : 0.9196+0.2891*vdd-0.0529*vdd*vdd+0.9574*(vin-1.3)}
-.nodeset v(xdut.xservo.xcdl.1)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.xcedge.1)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.xcin.1)={range_hi ? 1.3005-0.0003*vdd+0.0001*vdd*vdd+1.0000*(vin-1.3) : 1.3000-0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.xcint.1)={range_hi ? 0.9773+0.2370*vdd-0.0423*vdd*vdd+0.9648*(vin-1.3) : 0.9196+0.2891*vdd-0.0529*vdd*vdd+0.9574*(vin-1.3)}
+.nodeset v(xdut.xservo.tout)={range_hi ? 0.9845+0.2325*vdd-0.0416*vdd*vdd+0.9647*(vin-1.3) : 1.0174+0.2304*vdd-0.0444*vdd*vdd+0.9563*(vin-1.3)}
+.nodeset v(xdut.xservo.vint)={range_hi ? 0.9845+0.2325*vdd-0.0416*vdd*vdd+0.9647*(vin-1.3) : 1.0174+0.2304*vdd-0.0444*vdd*vdd+0.9563*(vin-1.3)}
+.nodeset v(xdut.xservo.xcdl.1)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.xcedge.1)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.xcin.1)={range_hi ? 1.3004-0.0003*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.xcint.1)={range_hi ? 0.9845+0.2325*vdd-0.0416*vdd*vdd+0.9647*(vin-1.3) : 1.0174+0.2304*vdd-0.0444*vdd*vdd+0.9563*(vin-1.3)}
 .nodeset v(xdut.xservo.xctf.1)={range_hi ? -0.0177+1.0113*vdd-0.0018*vdd*vdd+0.0000*(vin-1.3) : -0.0273+1.0174*vdd-0.0028*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xrin1.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xrin2.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xrin3.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xrin4.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xrout.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.lim)={range_hi ? 6.0334-1.7502*vdd+0.2383*vdd*vdd+0.0000*(vin-1.3) : 5.4846-1.1966*vdd+0.0922*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.okb)={range_hi ? 0.6536-0.3637*vdd+0.0539*vdd*vdd+0.0000*(vin-1.3) : 0.3579-0.1875*vdd+0.0271*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.s1)={range_hi ? 3.4771-0.7909*vdd+0.0894*vdd*vdd+0.0000*(vin-1.3) : 3.1922-0.4892*vdd+0.0062*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.s2)={range_hi ? 0.9211+0.1683*vdd-0.0594*vdd*vdd+0.0000*(vin-1.3) : 0.8999+0.2181*vdd-0.0798*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.lim)={range_hi ? 6.0325-1.7497*vdd+0.2382*vdd*vdd+0.0000*(vin-1.3) : 5.4848-1.1966*vdd+0.0922*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.okb)={range_hi ? 0.6537-0.3637*vdd+0.0539*vdd*vdd+0.0000*(vin-1.3) : 0.3579-0.1875*vdd+0.0271*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.s1)={range_hi ? 3.4765-0.7905*vdd+0.0894*vdd*vdd+0.0000*(vin-1.3) : 3.1923-0.4893*vdd+0.0062*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.s2)={range_hi ? 0.9209+0.1685*vdd-0.0594*vdd*vdd+0.0000*(vin-1.3) : 0.8999+0.2181*vdd-0.0798*vdd*vdd-0.0000*(vin-1.3)}

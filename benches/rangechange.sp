@@ -21,7 +21,7 @@ vtone tone 0 dc 0 pwl(0 0 {t_main+100u} 0 {t_main+110u} 0.2 {t_main+700u} 0.2 {t
 .control
 save in out xdut.xbias.nr alive_unit alive_k xdut.v1 xdut.v2 xdut.v3
 setplot const
-let t_stop = t_main+1200u
+let t_stop = t_main+1210u
 let t_max = 0.5u
 let changes = vector(4)
 let changes[0] = t_main

@@ -39,28 +39,11 @@ xmp5 vp en vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.
 xmn3 vn en_b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
 
 * sense the reference
-* Start is pulled up by a weak stack gated by vn and pulled down by a
+* Start is pulled up by a weak device gated by vn and pulled down by a
 * quarter-unit stack, so it falls once Ib passes about half its nominal value.
-xmp6 pullup1 vn vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp7 pullup2 vn pullup1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp8 pullup3 vn pullup2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp9 pullup4 vn pullup3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp10 pullup5 vn pullup4 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp11 pullup6 vn pullup5 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp12 pullup7 vn pullup6 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp13 pullup8 vn pullup7 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp14 pullup9 vn pullup8 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp15 pullup10 vn pullup9 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp16 pullup11 vn pullup10 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp17 pullup12 vn pullup11 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp18 pullup13 vn pullup12 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp19 pullup14 vn pullup13 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp20 pullup15 vn pullup14 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp21 pullup16 vn pullup15 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp22 pullup17 vn pullup16 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp23 pullup18 vn pullup17 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp24 pullup19 vn pullup18 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
-xmp25 start vn pullup19 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um stack, about 50 nA at tt
+* The pull-up is one long device rather than a stack of short ones. The inner nodes of such a
+* stack float while it is off in a supply ramp, and Newton's method diverged on them.
+xmp6 start vn vdd vdd sg13_hv_pmos w=0.3u l=200u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um long, about 50 nA at tt
 xmn4 start vn sense1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
 xmn5 sense1 vn sense2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
 xmn6 sense2 vn sense3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
@@ -73,11 +56,8 @@ xmn9 kick en vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=
 
 * flag a starved mirror
 * Hold bgood low while vp is near vss. Below about 2 V of supply the mirror
-* is starved and the weak stack cannot pull start high.
-xmp27 starved1 vp vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
-xmp28 starved2 vp starved1 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
-xmp29 starved3 vp starved2 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
-xmp30 starved vp starved3 vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, about 50 nA at tt
+* is starved and the weak pull-up cannot pull start high.
+xmp27 starved vp vdd vdd sg13_hv_pmos w=0.3u l=40u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 40 um long, about 50 nA at tt
 xmn10 starved vp vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ minimum width, beats the stack once vp clears VT
 
 * drive bgood from en, start and starved
