@@ -12,25 +12,8 @@ module orisrd_f3db_tb;
 
   orisrd #(.STEP_NS(10.0)) dut (.in(in), .out(out), .range(range), .en(en), .idd(idd));
 
-  // run a sine and return the output amplitude over its input amplitude
-  task automatic magnitude(input real frequency, output real ratio);
-    real amplitude, period_ns, high, low, t0;
-    amplitude = 0.01;
-    period_ns = 1e9 / frequency;
-    high = -1e9;
-    low = 1e9;
-    t0 = $realtime;
-    while ($realtime - t0 < 12 * period_ns) begin
-      #(period_ns / 2000);
-      in = vin + amplitude * $sin(2 * PI * frequency * ($realtime - t0) * 1e-9);
-      if ($realtime - t0 > 10 * period_ns) begin
-        if (out > high) high = out;
-        if (out < low) low = out;
-      end
-    end
-    in = vin;
-    ratio = (high - low) / (2 * amplitude);
-  endtask
+  // the sine-magnitude task, magnitude(frequency, level, amplitude, settle_ns, ratio)
+  `include "orisrd_magnitude.svh"
 
   initial begin
     real fc, reference, lower, upper, middle, ratio;
@@ -47,7 +30,7 @@ module orisrd_f3db_tb;
 
     // settle, then take the passband level at fc / 100
     #(20e9 / fc);
-    magnitude(0.01 * fc, reference);
+    magnitude(0.01 * fc, vin, 0.01, 10e9 / (0.01 * fc), reference);
     if (reference <= 0) $fatal(1, "orisrd_f3db_tb: no passband response");
 
     // bisect for the level 3 dB under the passband on a log scale
@@ -55,7 +38,7 @@ module orisrd_f3db_tb;
     upper = 5 * fc;
     repeat (16) begin
       middle = $sqrt(lower * upper);
-      magnitude(middle, ratio);
+      magnitude(middle, vin, 0.01, 10e9 / middle, ratio);
       if (ratio / reference > 1 / $sqrt(2.0)) lower = middle; else upper = middle;
     end
     $display("model_gain = %g", reference);

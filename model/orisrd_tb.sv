@@ -21,25 +21,8 @@ module orisrd_tb;
       $display("ok   %s = %g", what, value);
   endtask
 
-  // run a sine and return the output amplitude over its input amplitude
-  task automatic magnitude(input real frequency, output real ratio);
-    real amplitude, period_ns, high, low, t0;
-    amplitude = 0.01;
-    period_ns = 1e9 / frequency;
-    high = -1e9;
-    low = 1e9;
-    t0 = $realtime;
-    while ($realtime - t0 < 12 * period_ns) begin
-      #(period_ns / 2000);
-      in = VIN + amplitude * $sin(2 * PI * frequency * ($realtime - t0) * 1e-9);
-      if ($realtime - t0 > 10 * period_ns) begin
-        if (out > high) high = out;
-        if (out < low) low = out;
-      end
-    end
-    in = VIN;
-    ratio = (high - low) / (2 * amplitude);
-  endtask
+  // the sine-magnitude task, magnitude(frequency, level, amplitude, settle_ns, ratio)
+  `include "orisrd_magnitude.svh"
 
   // find f-3dB by bisection on a log scale
   task automatic find_f3db(input real fc, output real f3db);
@@ -48,7 +31,7 @@ module orisrd_tb;
     upper = 3 * fc;
     repeat (14) begin
       middle = $sqrt(lower * upper);
-      magnitude(middle, ratio);
+      magnitude(middle, VIN, 0.01, 10e9 / middle, ratio);
       if (ratio > 1 / $sqrt(2.0)) lower = middle; else upper = middle;
     end
     f3db = $sqrt(lower * upper);

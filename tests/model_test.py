@@ -22,7 +22,8 @@ def run_testbench(parameters):
     """Build the testbench in Icarus, run it on a parameter file and return (exit code, output)."""
     with tempfile.TemporaryDirectory() as folder:
         binary = Path(folder) / "orisrd_tb.vvp"
-        build = subprocess.run(["iverilog", "-g2012", "-o", str(binary), "model/orisrd.sv", "model/orisrd_tb.sv"],
+        build = subprocess.run(["iverilog", "-g2012", "-I", "model", "-o", str(binary), "model/orisrd.sv",
+                                "model/orisrd_tb.sv"],
                                cwd=ROOT, capture_output=True, text=True)
         assert build.returncode == 0, build.stdout + build.stderr
         done = subprocess.run(["vvp", "-n", str(binary), f"+orisrd_parameters={parameters}"],

@@ -160,7 +160,8 @@ def main():
     print("model bench: running the model in Icarus", flush=True)
     image = os.path.join(folder, "orisrd_f3db.vvp")
     sources = [os.path.join(ROOT, "model", "orisrd.sv"), os.path.join(ROOT, "model", "orisrd_f3db_tb.sv")]
-    build = subprocess.run(["iverilog", "-g2012", "-o", image] + sources, capture_output=True, text=True)
+    build = subprocess.run(["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", image] + sources,
+                           capture_output=True, text=True)
     if build.returncode != 0:
         fail("iverilog failed:\n" + build.stdout + build.stderr)
     model = subprocess.run(["vvp", "-n", image, f"+range={set_name}", f"+orisrd_parameters={parameters}"],
