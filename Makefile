@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS   ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots
+.PHONY: all model_check model_sweep sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots
 
 all: check
 
@@ -62,6 +62,13 @@ nodesets: gds
 # model against the transistors at one corner and range
 model_check: gds
 	signoff sim $(CONFIG) model --corner $(CORNER) --at range_hi=$(if $(filter lo,$(RANGE)),0,1)
+
+# the model's magnitude response from 0.01 fc to 100 fc and its step response at each corner and range,
+# with its parameters from new model bench runs (core extracted); a table, build/model_sweep/*.csv and
+# doc/model_sweep.png; exit 1 when a run, a parameter file or a figure is missing; never in CI
+model_sweep: gds
+	python3 tools/model_sweep.py --jobs $(JOBS)
+	python3 tools/model_sweep_plot.py
 
 # rewrite the characteristics table of doc/datasheet.md from the last full sign-off run
 datasheet:

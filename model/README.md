@@ -62,3 +62,16 @@ The command bench `model` of `signoff/orisrd.toml` (`tools/model_bench.py`) make
 Run it at one corner with `make model_check RANGE=lo CORNER=ss_cold`. The parameter file is left in `build/signoff/orisrd.sim.model/spec/model/CORNER_range_hi_R/orisrd.par`.
 
 Note that the sections are read inside the whole filter, not from separate section decks, so the servo's loop is closed around them as in use. The excess phase of the loops shows in the fitted Q and pole.
+
+## Sweep
+
+`orisrd_sweep_tb.sv` sweeps the model's magnitude response from 0.01 fc to 100 fc, with fc the nominal 100 kHz or 25 kHz, at `+points=N` log-spaced points a decade (10 by default). Each 10 mV tone runs 15 / fc before it is read, so that the start of a tone far above fc has died away. It bisects for f-3dB, 3 dB under the level at 0.01 fc as the f-3dB testbench does, and then steps the input by 50 mV and reads the overshoot over out's own settled step and the time to settle within 1 % of it. It prints `point FREQUENCY_HZ GAIN_DB` lines and the figures `f3db_hz`, `gain_0p1fc_db`, `gain_10fc_db`, `gain_100fc_db`, `overshoot_pct` and `settling_us`.
+
+```
+iverilog -g2012 -I model -o build/orisrd_sweep_tb.vvp model/orisrd.sv model/orisrd_sweep_tb.sv
+vvp -n build/orisrd_sweep_tb.vvp +range=hi +orisrd_parameters=tests/cases/butterworth.par
+```
+
+On the ideal Butterworth set it gives -3.01 dB at fc, -60.00 dB at 10 fc, -119.6 dB at 100 fc (against -120.0 dB: at 10 MHz the 10 ns step leaves 10 points a period), 8.15 % overshoot and 15.0 us to settle in the high range. `tests/model_test.py` checks these figures on one point a decade.
+
+`make model_sweep` (`tools/model_sweep.py`) runs the model bench at tt, ss_cold and ff_hot in both ranges with `signoff sim signoff/orisrd.toml model --corner CORNER --at range_hi=1,0 -j 2 --out build/model_sweep/sim/CORNER`, so that the core is extracted, then this testbench on each of the six parameter files. It writes `build/model_sweep/model_sweep.csv` (the figures, the parameters and each miss) and `build/model_sweep/response.csv` (the points), prints a table with every miss of the specification's limits, and draws `doc/model_sweep.png` (`tools/model_sweep_plot.py`, from the response CSV). It exits with 1 when a run, a parameter file or a figure is missing, and with 0 otherwise, misses included, which it prints. `--no-sim` sweeps the parameter files of the last run again. The record is in `doc/datasheet.md` (section Model sweep).
