@@ -120,6 +120,32 @@ After 1 ms of input at vss or at vdd, `out` returns within 15 mV of `in` in 41.3
 
 The sign-off corners do not cover every combination of process, temperature, supply and passives. The design notes (section Crossings) record `make crossings JOBS=2` at four crossings with the core extracted, before the servo was sized again. f-3dB spans 74.1 kHz to 120.7 kHz and 18.8 kHz to 30.8 kHz, so the high range misses 75 kHz at ff, 125 C, 3.0 V with wcs passives. Start-up there exceeds 200 us (283.8 us and 280.9 us with bcs passives, 298.2 us in the low range with wcs passives).
 
+## Model sweep
+
+The real-number model (`model/orisrd.sv`) lets you look at the response over four decades and at the step without a long transistor run. You make the figures below with `make model_sweep`. At each corner it runs the model bench, `signoff sim signoff/orisrd.toml model --corner CORNER --at range_hi=1,0 -j 2`, which fits the model's f0, Q, pole, gain and offset to the whole transistor filter with the core extracted. It then runs the model in Icarus on each of the six parameter files (`model/orisrd_sweep_tb.sv`): a 10 mV tone at 10 points a decade from 0.01 fc to 100 fc, with fc the nominal 100 kHz or 25 kHz, f-3dB by bisection 3 dB under the level at 0.01 fc, and a 50 mV step of `in`. So every figure of this table comes from the model, with its parameters from the extracted-core transistor runs, except the column of the transistors' f-3dB, which is the model bench's own ac run of the transistors. Selectivity is the gain at 0.1 fc minus the gain at 10 fc, overshoot is taken over out's own settled step, and settling is the time from the step until out stays within 1 % of that step.
+
+| Corner | Range | f-3dB (kHz) | Transistors' f-3dB (kHz) | Gain at 0.1 fc (dB) | Attenuation at 10 fc (dB) | Attenuation at 100 fc (dB) | Selectivity (dB) | Step overshoot (%) | Settling to 1 % (us) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 kHz | 95.27 | 95.44 | -0.001 | 61.1 | 120.6 | 61.1 | 7.58 | 15.4 |
+| tt | 25 kHz | 24.45 | 24.45 | 0.005 | 60.2 | 120.2 | 60.2 | 8.13 | 60.8 |
+| ss_cold | 100 kHz | 77.90 | 79.10 | -0.017 | 64.7 | 124.3 | 64.7 | 5.36 | 13.3 |
+| ss_cold | 25 kHz | 20.52 | 20.56 | 0.001 | 64.4 | 124.4 | 64.4 | 7.39 | 70.0 |
+| ff_hot | 100 kHz | 117.84 | 117.65 | 0.018 | 57.2 | 116.8 | 57.2 | 11.19 | 13.9 |
+| ff_hot | 25 kHz | 29.35 | 29.32 | 0.030 | 55.7 | 115.6 | 55.7 | 8.83 | 52.0 |
+
+No figure of the six cases misses a limit of the specification: f-3dB lies within 75 kHz to 125 kHz and 18.75 kHz to 31.25 kHz, selectivity is at least 55.7 dB against 40 dB, and step overshoot is at most 11.2 % against 15 %. The gain at 0.1 fc is also within the project's -0.3 dB to +0.3 dB. The specification sets no limit on the attenuation at 100 fc or on settling. The model's f-3dB lies within 1.52 % of the transistors' at every corner and range (-1.52 % at ss_cold in the high range).
+
+![Magnitude response of the model in both ranges at tt, ss_cold and ff_hot](model_sweep.png)
+
+The picture is drawn by `tools/model_sweep_plot.py` from the sweep's `build/model_sweep/response.csv`; `make model_sweep` redraws it, and writes the figures with the fitted parameters and any miss to `build/model_sweep/model_sweep.csv`. The sweep is not run in CI, so you should run `make model_sweep` again after a change of the design.
+
+Note what the model leaves out before you use these figures:
+
+- The model holds only the states of the two sections, with no path past them, so its attenuation at 10 fc and 100 fc is that of the third-order response alone. The transistor filter's response rises again to about -35 dB near 2 MHz to 3 MHz (see Plots), so in the high range the transistors give 49.7 dB to 50.9 dB of selectivity (characteristics table) against the model's 57.2 dB to 64.7 dB, and at 100 fc (10 MHz, or 2.5 MHz in the low range) they attenuate far less than the model's 116 dB to 124 dB. Above about 1 MHz, design with the transistors' ac response, not with this table.
+- The model's passband is flat: it gives -0.02 dB to +0.03 dB at 0.1 fc, where the transistors' ac bench gives -0.31 dB to -0.20 dB in the high range (characteristics table).
+- The model's step overshoot is lower than the transistors': 7.6 % against 9.8 % at tt in the high range and 8.1 % against 9.5 % in the low range (step bench, characteristics table). The model is fitted to match the transistors' f-3dB, which it does within 1.52 %, not their step, so take the transistors' overshoot as the figure to design with.
+- The model integrates at a fixed 10 ns step. On the ideal Butterworth set the sweep gives -60.00 dB at 10 fc and -119.6 dB at 100 fc against -60.0 dB and -120.0 dB, so read the 100 fc column within about 1 dB.
+
 ## Open items
 
 Every row not met is listed in `signoff/pending` with its best figure. In short:
@@ -135,7 +161,6 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 | Range change | every run stops in the simulator at the first edge |
 | out - in at the ends of the input range | 1 of 12 runs stops in the simulator, the others within 15 mV |
 | Overload recovery | 2 of 6 runs stop in the simulator, the others met |
-| Model f-3dB | the model and its bench are not built yet |
 | Crossings | 74.1 kHz against 75 kHz at ff, 125 C, 3.0 V, wcs passives |
 
 ## Plots
