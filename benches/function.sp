@@ -11,6 +11,11 @@ orisrd passband and stopband
 vpass tone stop dc 0 sin(0 0.025 {0.1*fc} {t_main})
 vstop stop 0 dc 0 sin(0 0.025 {10*fc} {t_main})
 
+* use ngspice's own truncation-error tolerance
+* These runs start from an operating point and see no power-up, where the configuration's tighter
+* tolerance is needed, and their long runs of two tones make it costly.
+.options trtol=7
+
 .control
 save drive
 setplot const

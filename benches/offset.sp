@@ -1,15 +1,13 @@
 orisrd DC offset
 
 .param inject=0
-.param t_en_main=20u t_window={range_hi ? 100u : 200u}
-.param t_read={range_hi ? 600u : 800u}
+.param t_en_main=20u t_window=100u
+.param t_read={range_hi ? 600u : 650u}
 
 .include ../netlist/orisrd.spice
 .include scaffold.inc
 
 * load in with the driver's pin capacitance
-* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
-* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
 cdriver in 0 5p
 
 * power up with en low, then raise en

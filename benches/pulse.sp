@@ -5,8 +5,6 @@ orisrd mean error with a pulsed input
 .include scaffold.inc
 
 * load in with the driver's pin capacitance
-* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
-* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
 cdriver in 0 5p
 
 .param range_hi=0 vin=1.2 t_main={7.5/fc}
@@ -16,6 +14,11 @@ cdriver in 0 5p
 * pulse in at 250 kHz after the alive step
 * The train sits at 1.5 V for 20 % of each period, edges included, so its mean is 1.26 V.
 vtone tone 0 dc 0 pulse(0 0.3 {t_main} 100n 100n 700n 4u)
+
+* use ngspice's own truncation-error tolerance
+* These runs start from an operating point and see no power-up, where the configuration's tighter
+* tolerance is needed, and their many edges make it costly.
+.options trtol=7
 
 .control
 save in out xdut.xbias.nr alive_unit alive_k

@@ -6,8 +6,6 @@ orisrd start-up from a slow supply ramp
 .include scaffold.inc
 
 * load in with the driver's pin capacitance
-* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
-* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
 cdriver in 0 5p
 
 * ramp the supply over 10 ms with en tied to it

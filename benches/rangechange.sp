@@ -5,8 +5,6 @@ orisrd range changes
 .include scaffold.inc
 
 * load in with the driver's pin capacitance
-* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
-* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
 cdriver in 0 5p
 
 .param range_hi=0 t_main=300u

@@ -7,8 +7,6 @@ orisrd start-up
 .include scaffold.inc
 
 * load in with the driver's pin capacitance
-* Without it, in has only the sub-ps contact nodes of the servo's rppd and MIM next to it, and
-* ngspice stops with timestep too small at node in when the core's converter gate kicks it.
 cdriver in 0 5p
 
 * raise en, or ramp the supply with en tied to it

@@ -43,8 +43,8 @@ vrange range 0 pwl 0 0 1u {range_level}
 ven en 0 pwl 0 0 1u {vdd}
 vdrive drive 0 {vin}
 rdrive drive in 10k
-* ngspice stops with timestep too small at node in at some corners unless in has a large
-* capacitance, which does not move the state that the power-up ends in.
+* a large capacitance at in, which does not move the state that the power-up ends in, kept these
+* runs clear of the Newton failures of the design notes (Cause of the timestep failures)
 cdriver in 0 50p
 xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u

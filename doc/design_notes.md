@@ -359,3 +359,34 @@ Extraction lifts f-3dB by 1.7 % to 2.0 % in the 100 kHz range and lowers it by 2
 ## End of the fast mode inside the loops window
 
 The servo's fast mode fades as its timer node tf nears vdd - VT, and the end step of the fade (about +8 mV, decaying at the slow rate) fell inside the loops bench's fast-mode window (150 us to 270 us in the high range), where it was read as overshoot: 208 % at ff_hot, 36 % at tt and 13 % at ss_cold (loops, `--at range_hi=1`). With a 1 pF timer capacitor the fade began about 200 us after en at ff_hot, 250 us at tt. The timer capacitor is now 1.6 pF (33 um square), so the fade begins about 300 us after en at ff_hot, and the servo's step overshoot reads 4.2 %, 4.0 % and 3.3 % at ff_hot, tt and ss_cold in the high range and 3.8 % at tt in the low range (`signoff sim signoff/orisrd.toml loops --corner C --at range_hi=R`). The loops bench's slow-mode step moved from 500 us to 600 us in the high range, after the fade, and the offset bench reads the high range from 600 us after en instead of 400 us, so that its window also lies after the fade. The offset of 30 seeded parts then lies between 0.58 mV and 5.85 mV at tt and 0.55 mV and 5.57 mV at ff_hot in the high range, start-up 112 us to 141 us (offset, `--at range_hi=1`). The loops run at ff_hot in the low range stopped with timestep too small at node in at 54.8 us, as listed under that heading. The sampled minimum of the loops bench may lie a few microvolts above the interpolated value at the window's end, which gave -0.03 % on a monotone response; the window's end now bounds the minimum.
+
+## Cause of the timestep failures
+
+The runs that stopped with "timestep too small ... trouble with node in" (and a few at node xdut.range_b) did not stop on node in at all. With `set ngdebug` the same runs report "non-convergence, node in is nan": the whole solution vector is NaN, and in is only the first node that ngspice tests. The trace of `tools/nan_trace.c` (preloaded into one ngspice run, see its header) shows how the NaN arises:
+
+1. At some time point Newton's method does not converge, and its iterate wanders to hundreds of volts on a few nodes. The kit's PSP and r3_cmc models are compiled Verilog-A without voltage limiting, so nothing bounds the step.
+2. ngspice rejects the point and retries with a time step eight times smaller. Its built-in devices restart from their stored states, but the OSDI devices read their terminal voltages from the last iterate, so the retry starts from the wandered voltages.
+3. A PSP device evaluated at such voltages (10^5 V to 10^7 V) returns NaN, and every later retry, down to a step of 1e-18 s, starts from NaN.
+
+So a run is lost at the first time point whose Newton iteration fails, and the node that ngspice names says nothing about where. The trace named two places:
+
+- In the 10 ms ramp the iteration wandered on the inner nodes of the start-up pull-up of cgm_bias, a stack of twenty PMOS devices (w = 0.3 um, l = 10 um each) that sits almost off while the supply is near 1.8 V. The pull-up is now one device of 0.3 um by 200 um, and the starved detector's stack of four is one device of 0.3 um by 40 um, with the same currents. The ramp then completed at every corner in both ranges (`signoff sim signoff/orisrd.toml ramp --corner tt,ss_cold,ff_hot`), where it had stopped at 5.34 ms (tt) and 4.22 ms (ss_cold) in the low range.
+- In the seeded start-ups from en, the iteration wandered on the core's state nodes (V2 and the lead resistor chain) during the path's own power-up overshoot, about 70 us after en, at time steps of 0.4 us to 0.6 us. The truncation-error tolerance of ngspice (trtol) was lowered from its default of 7 to 1 in `signoff/orisrd.toml`, which keeps the time steps short through such fast transients and leaves the slow parts of the runs alone.
+
+The option was chosen on the 30 seeded start-ups at ss_cold in the low range, the worst case, re-run from the run folders of `signoff sim signoff/orisrd.toml offset --corner ss_cold --at range_hi=0 --samples 30` with one option changed at a time:
+
+| ngspice options added | Runs stopped | Time for 30 runs on 8 cores |
+|---|---|---|
+| none | 6 of 30 | 183 s (24 runs to the end) |
+| maximum step 0.5 us instead of 2 us | 3 of 30 | not taken |
+| klu (KLU in place of Sparse) | 2 of 30 | not taken |
+| trtol=3 | 0 of 30 | 274 s |
+| trtol=1 | 0 of 30 | 292 s |
+| klu trtol=1 | 0 of 30 | 303 s |
+
+The same 30 runs with every rppd replaced by an ideal resistor and capacitors still stopped 3 times, so the resistor model is not the source. trtol=1 was kept for its margin. It lengthens the transient benches by about a quarter.
+
+Two faults of the circuit were found while the failing runs were read, and both were mended although neither was the cause:
+
+- In the low range the keeper of each state capacitor is off, and its diode node kd floated. The extracted wiring couples it to the plate and the idle plate (about 30 fF each), so it followed the states down to -0.66 V, where its junction clamped it. An NMOS switch (w = 1 um, l = 0.5 um, gate on range_b) now holds kd at vss while the keeper is off. The layout places it in the row of the keeper's NMOS devices.
+- The servo's freeze signal frz follows the slow ramp of its delay node, so it took microseconds to cross the thresholds of the two switches at tout. xmsp (tout to inh) opened when frz fell below about 2.4 V, but xmso (tout to vint) closed only when frz_b rose, near 1.4 V of frz, and in between tout sat alone between the transconductor's two current sources. Two more inverters now give the switches and the timer edges of a few nanoseconds.
