@@ -206,8 +206,8 @@ The servo findings of the review of the first transistor-level cut, and of the r
    * - L6
      - Timestep too small at node in in the slow ramp and in seeded start-ups.
      - major
-     - Not found yet. The runs stop with the first rppd segment ideal and with 50 pF at in as well, which leaves the gate of the core's input converter as the kit device on in. The benches load in with the driver's 5 pF pin capacitance, which completes most runs but not all. Still open.
-     - startup_slow_ramp (open); offset; the six attempts recorded in the design notes under Timestep too small at node in
+     - Found. After a failed Newton iteration the kit's compiled models restart from the failed iterate and return NaN, which ngspice reports at node in, the first node that it tests. The start-up pull-up of cgm_bias, a stack of twenty short devices whose inner nodes floated in the ramp, is one long device, and the configuration sets trtol = 1 so that time steps stay short through the start-up transients (design notes, Cause of the timestep failures).
+     - startup_slow_ramp, offset and startup_seeded, dc_transfer, loop_overshoot_lo, overload_recovery: every run gives a figure in `signoff run signoff/orisrd.toml`
    * - S1
      - A wide path offset leaves V1 and V2 displaced, which costs headroom at the ends of the input range.
      - blocker
@@ -304,8 +304,8 @@ The lead resistor on each state capacitor changed the architecture, so the resiz
    * - A5
      - "Timestep too small" at node in now stops offset start-ups with large offsets at ss_cold in the low range.
      - major
-     - Not fixed. The failure also appears with the servo removed, at nodes in and range_b, during large swings of the states, and raising ngspice's iteration and truncation limits did not remove it.
-     - offset, startup_seeded, startup_slow_ramp; listed in signoff/pending
+     - Fixed with L6: the NaN came from a failed Newton iteration during the states' swing, and trtol = 1 keeps the steps short there (0 of 30 runs stopped at ss_cold in the low range, against 6 of 30 with ngspice's default).
+     - offset, startup_seeded, startup_slow_ramp
 
 Checked and found sound in that review: the lead resistor's noise (752.8 uVrms at ff_hot with it, 814.4 uVrms without), its drop at 100 mVpp and 10 kHz (0.43 mV), the parasitic pole it forms (17 MHz to 35 MHz), the keeper and switch charge on the plate node, f-3dB at the three corners, and the CPU time of the offset runs.
 

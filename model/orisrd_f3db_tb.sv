@@ -2,18 +2,8 @@
 `timescale 1ns/1ps
 
 module orisrd_f3db_tb;
-  localparam real PI = 3.141592653589793;
-
-  real  vin;
-  real  in;
-  real  out, idd;
-  logic range;
-  logic en = 1;
-
-  orisrd #(.STEP_NS(10.0)) dut (.in(in), .out(out), .range(range), .en(en), .idd(idd));
-
-  // the sine-magnitude task, magnitude(frequency, level, amplitude, settle_ns, ratio)
-  `include "orisrd_magnitude.svh"
+  // the model, its pins and the sine-magnitude task
+  `include "orisrd_harness.svh"
 
   initial begin
     real fc, reference, lower, upper, middle, ratio;

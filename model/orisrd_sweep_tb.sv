@@ -2,20 +2,11 @@
 `timescale 1ns/1ps
 
 module orisrd_sweep_tb;
-  localparam real PI = 3.141592653589793;
   localparam real AMPLITUDE = 0.01;
   localparam real STEP = 0.05;
 
-  real  vin;
-  real  in;
-  real  out, idd;
-  logic range;
-  logic en = 1;
-
-  orisrd #(.STEP_NS(10.0)) dut (.in(in), .out(out), .range(range), .en(en), .idd(idd));
-
-  // the sine-magnitude task, magnitude(frequency, level, amplitude, settle_ns, ratio)
-  `include "orisrd_magnitude.svh"
+  // the model, its pins and the sine-magnitude task
+  `include "orisrd_harness.svh"
 
   initial begin
     real fc, settle_ns, reference, ratio, lower, upper, middle, level, peak, final_level, rise, sample_ns;

@@ -51,7 +51,7 @@ vvp -n build/orisrd_tb.vvp +orisrd_parameters=tests/cases/butterworth.par
 verilator --lint-only --timing -Wall model/orisrd.sv
 ```
 
-The testbenches share one sine-magnitude task, `magnitude(frequency, level, amplitude, settle_ns, ratio)` in `orisrd_magnitude.svh`, which each includes inside its module, so Icarus needs `-I model`. The task drives `in` with the sine around `level` for `settle_ns`, then returns the output's peak-to-peak over the next two periods over twice the amplitude. The known-answer and f-3dB testbenches let each tone run 10 of its own periods first.
+The testbenches share one sine-magnitude task, `magnitude(frequency, level, amplitude, settle_ns, ratio)` in `orisrd_magnitude.svh`, which each includes inside its module, so Icarus needs `-I model`. The f-3dB and sweep testbenches also share the model instance and its pins, in `orisrd_harness.svh`. The task drives `in` with the sine around `level` for `settle_ns`, then returns the output's peak-to-peak over the next two periods over twice the amplitude. The known-answer and f-3dB testbenches let each tone run 10 of its own periods first.
 
 On the ideal Butterworth set of `tests/cases/butterworth.par` it gives f-3dB of 100.0 kHz and 25.0 kHz and a step overshoot of 8.15 %, and it checks en low and a range change in a step. `tests/model_test.py` (part of `make test`) runs it, and checks that a garbled and a missing parameter file fail.
 
