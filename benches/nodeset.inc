@@ -3,7 +3,7 @@
 .nodeset v(xdut.en_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.i0u)={range_hi ? -4.6045+2.3789*vdd-0.2075*vdd*vdd-0.8178*(vin-1.3) : -1.9947+0.6603*vdd+0.0963*vdd*vdd-0.8177*(vin-1.3)}
 .nodeset v(xdut.i0v1)={range_hi ? -4.7284+2.4717*vdd-0.2242*vdd*vdd-0.8318*(vin-1.3) : -2.0739+0.7330*vdd+0.0815*vdd*vdd-0.8346*(vin-1.3)}
-.nodeset v(xdut.i0v2)={range_hi ? -4.6890+2.4468*vdd-0.2202*vdd*vdd-0.8349*(vin-1.3) : -1.9944+0.6830*vdd+0.0893*vdd*vdd-0.8414*(vin-1.3)}
+.nodeset v(xdut.i0v2)={range_hi ? -4.6890+2.4468*vdd-0.2202*vdd*vdd-0.8349*(vin-1.3) : -1.9944+0.6829*vdd+0.0893*vdd*vdd-0.8414*(vin-1.3)}
 .nodeset v(xdut.i0vo)={range_hi ? -4.5977+2.3751*vdd-0.2069*vdd*vdd-0.8175*(vin-1.3) : -1.9293+0.6205*vdd+0.1022*vdd*vdd-0.8181*(vin-1.3)}
 .nodeset v(xdut.ib_i0)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.ib_ls)={range_hi ? 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3) : 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3)}
@@ -11,8 +11,8 @@
 .nodeset v(xdut.isrv4)={range_hi ? -0.1539+0.2544*vdd+0.1741*vdd*vdd+0.0000*(vin-1.3) : 0.4992-0.1776*vdd+0.2524*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.n3)={range_hi ? 0.0449+0.6747*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0138+0.6946*vdd-0.1569*vdd*vdd+0.0059*(vin-1.3)}
 .nodeset v(xdut.range_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.v1)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3874-0.0835*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.v2)={range_hi ? 1.3953-0.0784*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2894-0.0219*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.v1)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3873-0.0835*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.v2)={range_hi ? 1.3953-0.0784*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2894-0.0218*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
 .nodeset v(xdut.v3)={range_hi ? 1.1765-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2944-0.8307*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
 .nodeset v(xdut.vlim)={range_hi ? -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3) : -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vn1)={range_hi ? 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3) : 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3)}
@@ -20,7 +20,7 @@
 .nodeset v(xdut.vok)={range_hi ? -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vp1)={range_hi ? -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3) : -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vp2)={range_hi ? -4.6367+2.0367*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3) : -4.6367+2.0367*vdd-0.0816*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor1)={range_hi ? -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor2)={range_hi ? -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nr)={range_hi ? 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3) : 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3)}
@@ -39,10 +39,10 @@
 .nodeset v(xdut.xbias.r13)={range_hi ? 0.5067-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3) : 0.5067-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r14)={range_hi ? 0.3378-0.2179*vdd+0.0378*vdd*vdd+0.0000*(vin-1.3) : 0.3378-0.2179*vdd+0.0378*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r15)={range_hi ? 0.1689-0.1089*vdd+0.0189*vdd*vdd+0.0000*(vin-1.3) : 0.1689-0.1089*vdd+0.0189*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.sense1)={range_hi ? -1.1560+0.7138*vdd-0.1041*vdd*vdd-0.0000*(vin-1.3) : -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.sense2)={range_hi ? -0.7194+0.4437*vdd-0.0645*vdd*vdd-0.0000*(vin-1.3) : -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.sense1)={range_hi ? -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3) : -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.sense2)={range_hi ? -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3) : -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.sense3)={range_hi ? -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3) : -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd-0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.starved)={range_hi ? 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3) : 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vn)={range_hi ? 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3) : 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vp)={range_hi ? -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3) : -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3)}
@@ -78,12 +78,12 @@
 .nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4227-0.0954*vdd+0.0173*vdd*vdd+1.0132*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_kd)={range_hi ? 0.5309+0.3732*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7131-0.1110*vdd-0.0206*vdd*vdd+1.0149*(vin-1.3) : 20.3681-13.1324*vdd+2.1877*vdd*vdd+0.9738*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7131-0.1110*vdd-0.0206*vdd*vdd+1.0149*(vin-1.3) : 20.3708-13.1340*vdd+2.1879*vdd*vdd+0.9738*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8014-0.1694*vdd-0.0107*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3743-0.0648*vdd+0.0124*vdd*vdd+1.0171*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_kd)={range_hi ? 0.5310+0.3731*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3953-0.0785*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6646-0.0803*vdd-0.0254*vdd*vdd+1.0187*(vin-1.3) : 20.2254-13.0449*vdd+2.1742*vdd*vdd+0.9819*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6646-0.0803*vdd-0.0254*vdd*vdd+1.0187*(vin-1.3) : 20.2277-13.0462*vdd+2.1744*vdd*vdd+0.9819*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7533-0.1390*vdd-0.0155*vdd*vdd+1.0156*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8911+0.1660*vdd-0.0557*vdd*vdd+0.2727*(vin-1.3) : 0.2211+0.5940*vdd-0.1287*vdd*vdd+0.2912*(vin-1.3)}
 .nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8987+0.1593*vdd-0.0544*vdd*vdd+0.2743*(vin-1.3) : 0.2226+0.5895*vdd-0.1274*vdd*vdd+0.2937*(vin-1.3)}
@@ -95,9 +95,9 @@
 .nodeset v(xdut.xbq.xpu_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
 .nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3667+1.7377*vdd-0.1124*vdd*vdd-0.4159*(vin-1.3) : -1.0397+0.8684*vdd+0.0404*vdd*vdd-0.4173*(vin-1.3)}
 .nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3454+1.7241*vdd-0.1103*vdd*vdd-0.4170*(vin-1.3) : -0.9990+0.8428*vdd+0.0444*vdd*vdd-0.4204*(vin-1.3)}
-.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3048+1.6913*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
+.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3047+1.6913*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
 .nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xls.c3)={range_hi ? 1.8095-0.4470*vdd+0.0415*vdd*vdd-0.0000*(vin-1.3) : 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xls.c3)={range_hi ? 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3) : 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.na)={range_hi ? 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3) : 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.pa)={range_hi ? -2.1220+1.5646*vdd-0.0591*vdd*vdd+0.0000*(vin-1.3) : -2.1220+1.5646*vdd-0.0591*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.ra)={range_hi ? -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3) : -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3)}
@@ -112,7 +112,7 @@
 .nodeset v(xdut.xpole.xk3.lead2)={range_hi ? 1.1765-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2945-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.lead3)={range_hi ? 1.1765-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2946-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.plate)={range_hi ? 1.1766-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2947-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
-.nodeset v(xdut.xpole.xk3.tail)={range_hi ? 2.4516-0.7533*vdd+0.1347*vdd*vdd+0.9976*(vin-1.3) : 28.3927-18.1502*vdd+2.9218*vdd*vdd+0.5845*(vin-1.3)}
+.nodeset v(xdut.xpole.xk3.tail)={range_hi ? 2.4516-0.7533*vdd+0.1347*vdd*vdd+0.9976*(vin-1.3) : 28.3862-18.1462*vdd+2.9212*vdd*vdd+0.5843*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.tsrc)={range_hi ? 2.6157-0.8412*vdd+0.1479*vdd*vdd+0.8740*(vin-1.3) : -0.0025+1.0016*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.xcf.1)={range_hi ? 1.1766-0.7501*vdd+0.1750*vdd*vdd+1.0012*(vin-1.3) : 1.2947-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
 .nodeset v(xdut.xpole.xk3.xcs.1)={range_hi ? 1.1652-0.7382*vdd+0.1725*vdd*vdd+0.9946*(vin-1.3) : 1.2947-0.8308*vdd+0.1909*vdd*vdd+1.0017*(vin-1.3)}
@@ -130,11 +130,11 @@
 .nodeset v(xdut.xservo.dhi)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.dhi_b)={range_hi ? -0.0033+1.0020*vdd-0.0003*vdd*vdd-0.0001*(vin-1.3) : -0.0009+1.0005*vdd-0.0001*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.dlo)={range_hi ? 0.0018-0.0012*vdd+0.0002*vdd*vdd-0.0001*(vin-1.3) : 0.0005-0.0003*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.edge_1)={range_hi ? -0.0245+1.0156*vdd-0.0025*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0169*vdd-0.0027*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.edge_2)={range_hi ? 0.0206-0.0131*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : 0.0391-0.0249*vdd+0.0039*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.edge_1)={range_hi ? -0.0245+1.0156*vdd-0.0025*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0169*vdd-0.0027*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.edge_2)={range_hi ? 0.0206-0.0131*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : 0.0391-0.0249*vdd+0.0039*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.edge_3)={range_hi ? -4.4480+2.9587*vdd-0.2500*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.edge_4)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : -4.4373+2.9519*vdd-0.2489*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.frz)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.edge_4)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : -4.4373+2.9519*vdd-0.2489*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.frz)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.frz_b)={range_hi ? -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.frzs)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.frzs_b)={range_hi ? -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
@@ -143,30 +143,30 @@
 .nodeset v(xdut.xservo.hold_2)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.inf)={range_hi ? 1.3004-0.0003*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.inh)={range_hi ? 1.3004-0.0003*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.late)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.late)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.mld1_1)={range_hi ? -0.9171+1.3253*vdd-0.2761*vdd*vdd-0.0002*(vin-1.3) : -0.4845+1.0645*vdd-0.2414*vdd*vdd-0.0006*(vin-1.3)}
-.nodeset v(xdut.xservo.mlo1_1)={range_hi ? -0.9169+1.3251*vdd-0.2761*vdd*vdd-0.0001*(vin-1.3) : -0.4844+1.0643*vdd-0.2414*vdd*vdd-0.0005*(vin-1.3)}
+.nodeset v(xdut.xservo.mlo1_1)={range_hi ? -0.9169+1.3251*vdd-0.2761*vdd*vdd-0.0001*(vin-1.3) : -0.4843+1.0643*vdd-0.2414*vdd*vdd-0.0005*(vin-1.3)}
 .nodeset v(xdut.xservo.mpa1_1)={range_hi ? 0.2930+1.3523*vdd-0.2306*vdd*vdd+0.7357*(vin-1.3) : 0.4571+1.2563*vdd-0.2198*vdd*vdd+0.7357*(vin-1.3)}
 .nodeset v(xdut.xservo.mpa2_1)={range_hi ? 0.2930+1.3523*vdd-0.2306*vdd*vdd+0.7357*(vin-1.3) : 0.4571+1.2563*vdd-0.2198*vdd*vdd+0.7357*(vin-1.3)}
 .nodeset v(xdut.xservo.mpb1_1)={range_hi ? 0.2926+1.3526*vdd-0.2307*vdd*vdd+0.7357*(vin-1.3) : 0.4635+1.2522*vdd-0.2191*vdd*vdd+0.7357*(vin-1.3)}
 .nodeset v(xdut.xservo.mpb2_1)={range_hi ? 0.2926+1.3526*vdd-0.2307*vdd*vdd+0.7357*(vin-1.3) : 0.4635+1.2522*vdd-0.2191*vdd*vdd+0.7357*(vin-1.3)}
-.nodeset v(xdut.xservo.mtt_1)={range_hi ? -0.2001+1.1304*vdd-0.0238*vdd*vdd+0.0000*(vin-1.3) : -0.1208+1.0794*vdd-0.0150*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.mtt_1)={range_hi ? -0.2000+1.1304*vdd-0.0238*vdd*vdd+0.0000*(vin-1.3) : -0.1208+1.0794*vdd-0.0150*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.nref)={range_hi ? -0.5298+1.0852*vdd-0.2293*vdd*vdd+0.0000*(vin-1.3) : -0.9532+1.3637*vdd-0.2799*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.outf)={range_hi ? 1.2930+0.0042*vdd-0.0006*vdd*vdd+1.0003*(vin-1.3) : 1.2231+0.0471*vdd-0.0070*vdd*vdd+1.0008*(vin-1.3)}
 .nodeset v(xdut.xservo.ovl)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.ovl_1)={range_hi ? -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.ovl_b)={range_hi ? -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.rdl)={range_hi ? -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.rdl_b)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.rdl_b)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.rin_1)={range_hi ? 1.3001-0.0001*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.3000+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.rin_2)={range_hi ? 1.3002-0.0001*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.3000+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.rin_3)={range_hi ? 1.3003-0.0002*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.sa)={range_hi ? 0.3355+1.3221*vdd-0.2237*vdd*vdd+0.7356*(vin-1.3) : 0.4016+1.2884*vdd-0.2228*vdd*vdd+0.7357*(vin-1.3)}
 .nodeset v(xdut.xservo.sb)={range_hi ? 0.3353+1.3222*vdd-0.2237*vdd*vdd+0.7356*(vin-1.3) : 0.4015+1.2885*vdd-0.2228*vdd*vdd+0.7357*(vin-1.3)}
-.nodeset v(xdut.xservo.std)={range_hi ? 1.5023-0.2400*vdd+0.0044*vdd*vdd-0.0064*(vin-1.3) : 0.8408+0.1828*vdd-0.0694*vdd*vdd-0.0057*(vin-1.3)}
+.nodeset v(xdut.xservo.std)={range_hi ? 1.5023-0.2400*vdd+0.0044*vdd*vdd-0.0064*(vin-1.3) : 0.8409+0.1828*vdd-0.0694*vdd*vdd-0.0057*(vin-1.3)}
 .nodeset v(xdut.xservo.stdi)={range_hi ? 1.4532-0.1151*vdd+0.0208*vdd*vdd+1.0176*(vin-1.3) : 8.7409-4.0964*vdd+0.6813*vdd*vdd+0.9766*(vin-1.3)}
 .nodeset v(xdut.xservo.stdr)={range_hi ? 1.5076-0.2435*vdd+0.0050*vdd*vdd-0.0064*(vin-1.3) : 8.7409-4.0964*vdd+0.6813*vdd*vdd+0.9766*(vin-1.3)}
-.nodeset v(xdut.xservo.sts)={range_hi ? 7.8864-3.5282*vdd+0.5829*vdd*vdd+0.9811*(vin-1.3) : 8.7406-4.0962*vdd+0.6812*vdd*vdd+0.9766*(vin-1.3)}
+.nodeset v(xdut.xservo.sts)={range_hi ? 7.8864-3.5282*vdd+0.5829*vdd*vdd+0.9811*(vin-1.3) : 8.7407-4.0962*vdd+0.6812*vdd*vdd+0.9766*(vin-1.3)}
 .nodeset v(xdut.xservo.tcb)={range_hi ? -0.9994+1.3804*vdd-0.2869*vdd*vdd-0.0002*(vin-1.3) : -0.5629+1.1174*vdd-0.2519*vdd*vdd-0.0006*(vin-1.3)}
 .nodeset v(xdut.xservo.tcd)={range_hi ? -2.3047+3.1512*vdd-0.6515*vdd*vdd-0.0004*(vin-1.3) : -1.4651+2.6528*vdd-0.5879*vdd*vdd-0.0014*(vin-1.3)}
 .nodeset v(xdut.xservo.tcf)={range_hi ? -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0005+1.0003*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
@@ -176,8 +176,8 @@
 .nodeset v(xdut.xservo.tfl)={range_hi ? 0.0000+1.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.tout)={range_hi ? 0.9845+0.2325*vdd-0.0416*vdd*vdd+0.9647*(vin-1.3) : 1.0174+0.2304*vdd-0.0444*vdd*vdd+0.9563*(vin-1.3)}
 .nodeset v(xdut.xservo.vint)={range_hi ? 0.9845+0.2325*vdd-0.0416*vdd*vdd+0.9647*(vin-1.3) : 1.0174+0.2304*vdd-0.0444*vdd*vdd+0.9563*(vin-1.3)}
-.nodeset v(xdut.xservo.xcdl.1)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xservo.xcedge.1)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.xcdl.1)={range_hi ? -0.0677+1.0431*vdd-0.0068*vdd*vdd+0.0000*(vin-1.3) : -0.1045+1.0665*vdd-0.0106*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xservo.xcedge.1)={range_hi ? 0.0207-0.0132*vdd+0.0021*vdd*vdd+0.0000*(vin-1.3) : -0.0266+1.0170*vdd-0.0027*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xcin.1)={range_hi ? 1.3004-0.0003*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3) : 1.2999+0.0000*vdd+0.0000*vdd*vdd+1.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xcint.1)={range_hi ? 0.9845+0.2325*vdd-0.0416*vdd*vdd+0.9647*(vin-1.3) : 1.0174+0.2304*vdd-0.0444*vdd*vdd+0.9563*(vin-1.3)}
 .nodeset v(xdut.xservo.xctf.1)={range_hi ? -0.0177+1.0113*vdd-0.0018*vdd*vdd+0.0000*(vin-1.3) : -0.0273+1.0174*vdd-0.0028*vdd*vdd+0.0000*(vin-1.3)}
@@ -186,7 +186,43 @@
 .nodeset v(xdut.xservo.xrin3.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xrin4.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xservo.xrout.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.lim)={range_hi ? 6.0325-1.7497*vdd+0.2382*vdd*vdd+0.0000*(vin-1.3) : 5.4848-1.1966*vdd+0.0922*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.okb)={range_hi ? 0.6537-0.3637*vdd+0.0539*vdd*vdd+0.0000*(vin-1.3) : 0.3579-0.1875*vdd+0.0271*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.s1)={range_hi ? 3.4765-0.7905*vdd+0.0894*vdd*vdd+0.0000*(vin-1.3) : 3.1923-0.4893*vdd+0.0062*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xvdet.s2)={range_hi ? 0.9209+0.1685*vdd-0.0594*vdd*vdd+0.0000*(vin-1.3) : 0.8999+0.2181*vdd-0.0798*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.foot)={range_hi ? -0.0024+0.0012*vdd-0.0001*vdd*vdd+0.0000*(vin-1.3) : -0.0024+0.0012*vdd-0.0001*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.mirror)={range_hi ? -2.5503+1.8349*vdd-0.1072*vdd*vdd+0.0000*(vin-1.3) : -2.5503+1.8349*vdd-0.1072*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.ok_b)={range_hi ? -0.1341+0.0647*vdd-0.0060*vdd*vdd-0.0000*(vin-1.3) : -0.1341+0.0647*vdd-0.0060*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.over)={range_hi ? -0.3850+1.2450*vdd-0.0389*vdd*vdd+0.0000*(vin-1.3) : -0.3850+1.2450*vdd-0.0389*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r1)={range_hi ? 2.2370-1.4439*vdd+0.2505*vdd*vdd+0.0000*(vin-1.3) : 2.2370-1.4439*vdd+0.2505*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r2)={range_hi ? 2.0780-1.3413*vdd+0.2327*vdd*vdd+0.0000*(vin-1.3) : 2.0781-1.3413*vdd+0.2327*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r3)={range_hi ? 1.9191-1.2387*vdd+0.2149*vdd*vdd+0.0000*(vin-1.3) : 1.9191-1.2387*vdd+0.2149*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r4)={range_hi ? 1.7601-1.1361*vdd+0.1971*vdd*vdd+0.0000*(vin-1.3) : 1.7601-1.1361*vdd+0.1971*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r5)={range_hi ? 1.6011-1.0335*vdd+0.1793*vdd*vdd+0.0000*(vin-1.3) : 1.6012-1.0335*vdd+0.1793*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r6)={range_hi ? 1.4422-0.9309*vdd+0.1615*vdd*vdd+0.0000*(vin-1.3) : 1.4422-0.9309*vdd+0.1615*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r7)={range_hi ? 1.2832-0.8283*vdd+0.1437*vdd*vdd+0.0000*(vin-1.3) : 1.2832-0.8283*vdd+0.1437*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r8)={range_hi ? 1.1242-0.7258*vdd+0.1259*vdd*vdd+0.0000*(vin-1.3) : 1.1242-0.7258*vdd+0.1259*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r9)={range_hi ? 0.9653-0.6232*vdd+0.1081*vdd*vdd+0.0000*(vin-1.3) : 0.9653-0.6232*vdd+0.1081*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r10)={range_hi ? 0.8063-0.5206*vdd+0.0903*vdd*vdd+0.0000*(vin-1.3) : 0.8063-0.5206*vdd+0.0903*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r11)={range_hi ? 0.6473-0.4180*vdd+0.0725*vdd*vdd+0.0000*(vin-1.3) : 0.6473-0.4180*vdd+0.0725*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r12)={range_hi ? 0.4884-0.3154*vdd+0.0547*vdd*vdd+0.0000*(vin-1.3) : 0.4884-0.3154*vdd+0.0547*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r13)={range_hi ? 0.3294-0.2128*vdd+0.0369*vdd*vdd+0.0000*(vin-1.3) : 0.3294-0.2128*vdd+0.0369*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r14)={range_hi ? 0.1704-0.1102*vdd+0.0191*vdd*vdd+0.0000*(vin-1.3) : 0.1704-0.1102*vdd+0.0191*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.r15)={range_hi ? 0.0115-0.0076*vdd+0.0013*vdd*vdd+0.0000*(vin-1.3) : 0.0115-0.0076*vdd+0.0013*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.sink)={range_hi ? -0.1350+0.0654*vdd-0.0061*vdd*vdd+0.0000*(vin-1.3) : -0.1350+0.0654*vdd-0.0061*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.src)={range_hi ? 2.3960-1.5465*vdd+0.2683*vdd*vdd+0.0000*(vin-1.3) : 2.3960-1.5465*vdd+0.2683*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.tap1)={range_hi ? -0.0041+0.3355*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3) : -0.0041+0.3355*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.tap2)={range_hi ? -0.0039+0.6688*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3) : -0.0039+0.6688*vdd-0.0003*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.under)={range_hi ? 3.2331-2.0383*vdd+0.3417*vdd*vdd+0.0000*(vin-1.3) : 3.2333-2.0384*vdd+0.3417*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr1.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr2.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr3.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr4.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr5.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr6.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr7.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr8.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr9.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr10.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr11.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr12.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr13.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr14.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr15.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xvdet.xr16.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}

@@ -3,19 +3,19 @@
 .nodeset v(xdut.en_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.i0u)={range_hi ? -4.6045+2.3789*vdd-0.2075*vdd*vdd-0.8178*(vin-1.3) : -1.9947+0.6603*vdd+0.0963*vdd*vdd-0.8177*(vin-1.3)}
 .nodeset v(xdut.i0v1)={range_hi ? -4.7284+2.4717*vdd-0.2242*vdd*vdd-0.8318*(vin-1.3) : -2.0739+0.7330*vdd+0.0815*vdd*vdd-0.8346*(vin-1.3)}
-.nodeset v(xdut.i0v2)={range_hi ? -4.6890+2.4468*vdd-0.2202*vdd*vdd-0.8349*(vin-1.3) : -1.9944+0.6830*vdd+0.0893*vdd*vdd-0.8414*(vin-1.3)}
+.nodeset v(xdut.i0v2)={range_hi ? -4.6890+2.4468*vdd-0.2202*vdd*vdd-0.8349*(vin-1.3) : -1.9944+0.6829*vdd+0.0893*vdd*vdd-0.8414*(vin-1.3)}
 .nodeset v(xdut.ib_i0)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.ib_ls)={range_hi ? 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3) : 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.n3)={range_hi ? 0.0449+0.6747*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0138+0.6946*vdd-0.1569*vdd*vdd+0.0059*(vin-1.3)}
 .nodeset v(xdut.range_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.v1)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3874-0.0835*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.v2)={range_hi ? 1.3953-0.0784*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2894-0.0219*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.v1)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3873-0.0835*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.v2)={range_hi ? 1.3953-0.0784*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2894-0.0218*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
 .nodeset v(xdut.vlim)={range_hi ? -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3) : -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vn1)={range_hi ? 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3) : 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vn2)={range_hi ? 0.8276+1.0544*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3) : 0.8276+1.0544*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vp1)={range_hi ? -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3) : -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vp2)={range_hi ? -4.6367+2.0367*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3) : -4.6367+2.0367*vdd-0.0816*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor1)={range_hi ? -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor2)={range_hi ? -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nr)={range_hi ? 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3) : 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3)}
@@ -34,10 +34,10 @@
 .nodeset v(xdut.xbias.r13)={range_hi ? 0.5067-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3) : 0.5067-0.3268*vdd+0.0567*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r14)={range_hi ? 0.3378-0.2179*vdd+0.0378*vdd*vdd+0.0000*(vin-1.3) : 0.3378-0.2179*vdd+0.0378*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.r15)={range_hi ? 0.1689-0.1089*vdd+0.0189*vdd*vdd+0.0000*(vin-1.3) : 0.1689-0.1089*vdd+0.0189*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.sense1)={range_hi ? -1.1560+0.7138*vdd-0.1041*vdd*vdd-0.0000*(vin-1.3) : -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.sense2)={range_hi ? -0.7194+0.4437*vdd-0.0645*vdd*vdd-0.0000*(vin-1.3) : -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.sense1)={range_hi ? -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3) : -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.sense2)={range_hi ? -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3) : -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.sense3)={range_hi ? -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3) : -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd-0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.starved)={range_hi ? 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3) : 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vn)={range_hi ? 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3) : 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vp)={range_hi ? -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3) : -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3)}
@@ -73,12 +73,12 @@
 .nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4227-0.0954*vdd+0.0173*vdd*vdd+1.0132*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_kd)={range_hi ? 0.5309+0.3732*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7131-0.1110*vdd-0.0206*vdd*vdd+1.0149*(vin-1.3) : 20.3681-13.1324*vdd+2.1877*vdd*vdd+0.9738*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7131-0.1110*vdd-0.0206*vdd*vdd+1.0149*(vin-1.3) : 20.3708-13.1340*vdd+2.1879*vdd*vdd+0.9738*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8014-0.1694*vdd-0.0107*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3743-0.0648*vdd+0.0124*vdd*vdd+1.0171*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_kd)={range_hi ? 0.5310+0.3731*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3953-0.0785*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6646-0.0803*vdd-0.0254*vdd*vdd+1.0187*(vin-1.3) : 20.2254-13.0449*vdd+2.1742*vdd*vdd+0.9819*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6646-0.0803*vdd-0.0254*vdd*vdd+1.0187*(vin-1.3) : 20.2277-13.0462*vdd+2.1744*vdd*vdd+0.9819*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7533-0.1390*vdd-0.0155*vdd*vdd+1.0156*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8911+0.1660*vdd-0.0557*vdd*vdd+0.2727*(vin-1.3) : 0.2211+0.5940*vdd-0.1287*vdd*vdd+0.2912*(vin-1.3)}
 .nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8987+0.1593*vdd-0.0544*vdd*vdd+0.2743*(vin-1.3) : 0.2226+0.5895*vdd-0.1274*vdd*vdd+0.2937*(vin-1.3)}
@@ -90,9 +90,9 @@
 .nodeset v(xdut.xbq.xpu_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
 .nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3667+1.7377*vdd-0.1124*vdd*vdd-0.4159*(vin-1.3) : -1.0397+0.8684*vdd+0.0404*vdd*vdd-0.4173*(vin-1.3)}
 .nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3454+1.7241*vdd-0.1103*vdd*vdd-0.4170*(vin-1.3) : -0.9990+0.8428*vdd+0.0444*vdd*vdd-0.4204*(vin-1.3)}
-.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3048+1.6913*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
+.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3047+1.6913*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
 .nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xls.c3)={range_hi ? 1.8095-0.4470*vdd+0.0415*vdd*vdd-0.0000*(vin-1.3) : 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xls.c3)={range_hi ? 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3) : 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.na)={range_hi ? 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3) : 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.pa)={range_hi ? -2.1220+1.5646*vdd-0.0591*vdd*vdd+0.0000*(vin-1.3) : -2.1220+1.5646*vdd-0.0591*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.ra)={range_hi ? -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3) : -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3)}

@@ -221,8 +221,8 @@ The servo findings of the review of the first transistor-level cut, and of the r
    * - S4
      - The servo is released while the path cannot work yet in a slow ramp.
      - major
-     - Release needs en, bgood and vok from vdd_detect (a stack of two PMOS and one NMOS drop, about 2.3 V at tt and 2.6 V at ss_cold). Either one dropping holds the servo again.
-     - startup_slow_ramp (open)
+     - Release needs en, bgood and vok from vdd_detect, which compares vdd/3 with an NMOS VGS plus 0.93 V(nr) and trips at 2.85 V, 2.77 V and 2.82 V at ss_cold, tt and ff_hot. Either one dropping holds the servo again.
+     - startup_slow_ramp; tests/vdd_detect_test.py; the crossings in signoff/pending
 
 Review of the first transistor-level cut (other findings)
 --------------------------------------------------------

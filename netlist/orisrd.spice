@@ -15,7 +15,7 @@ xbq vdd vss in v1 v2 en en_b range range_b vn1 vn2 vp1 vp2 vlim i0u i0v1 i0v2 n3
 xpole vdd vss v3 out en en_b range range_b vn1 vn2 vp1 vp2 vlim i0vo n3 srd_pole
 
 * DC servo into node V1, released once the supply clears the path's headroom
-xvdet vdd vss isrv2 vok vdd_detect
+xvdet vdd vss ib_i0 vok vdd_detect
 xservo vdd vss in out v1 en bgood range range_b isrv4 isrv2 vok dc_servo
 
 * estimated wire loads of the control and bias nets

@@ -108,7 +108,7 @@ The project's stretch goal of 40 dB is met at 1 kHz alone. Above a few kHz, ripp
 
 ## Start-up, range change and overload
 
-After `en` rises, or after a supply ramp with `en` tied high, the servo holds for a delay after the bias is good and then runs its fast mode for about 250 us. Out settles within 15 mV of `in` in 129 us to 167 us in the high range at every corner (startup bench, extracted core). In the low range some runs stop in the simulator before settling (see Open items).
+After `en` rises, or after a supply ramp with `en` tied high, the servo holds for a delay after the bias is good and then runs its fast mode for about 250 us. In a slow supply ramp the servo is also held until vdd has passed about 2.8 V (2.77 V to 2.85 V at the three corners), and it is held again once vdd falls 70 mV to 110 mV below that. In a 10 ms ramp with `en` tied high, out is within 15 mV of `in` by the time vdd reaches 3.0 V at every corner (ramp bench, extracted core). Out settles within 15 mV of `in` in 129 us to 167 us in the high range at every corner (startup bench, extracted core). In the low range some runs stop in the simulator before settling (see Open items).
 
 With `en` low, the supply current is a few nA (standby bench, see the table), and `out` is not driven.
 
@@ -155,7 +155,6 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 | Offset | 169 of 180 seeded runs valued, between -0.44 mV and +5.05 mV; 11 runs stop in the simulator |
 | Start-up, seeded | slowest valued part 220.8 us at ss_cold in the low range, against 200 us |
 | Start-up | 2 of 12 runs stop in the simulator (tt, low range), the others 118 us to 167 us |
-| Start-up in a 10 ms ramp | 4 of 6 runs stop in the simulator |
 | Loop overshoot | 208 % read for the servo's fast mode at ff_hot in the high range, every other loop below 5 % |
 | Loop overshoot, low range | 4.1 % and 4.4 % at tt and ff_hot, no figure at ss_cold |
 | Range change | every run stops in the simulator at the first edge |

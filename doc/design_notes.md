@@ -359,3 +359,42 @@ Extraction lifts f-3dB by 1.7 % to 2.0 % in the 100 kHz range and lowers it by 2
 ## End of the fast mode inside the loops window
 
 The servo's fast mode fades as its timer node tf nears vdd - VT, and the end step of the fade (about +8 mV, decaying at the slow rate) fell inside the loops bench's fast-mode window (150 us to 270 us in the high range), where it was read as overshoot: 208 % at ff_hot, 36 % at tt and 13 % at ss_cold (loops, `--at range_hi=1`). With a 1 pF timer capacitor the fade began about 200 us after en at ff_hot, 250 us at tt. The timer capacitor is now 1.6 pF (33 um square), so the fade begins about 300 us after en at ff_hot, and the servo's step overshoot reads 4.2 %, 4.0 % and 3.3 % at ff_hot, tt and ss_cold in the high range and 3.8 % at tt in the low range (`signoff sim signoff/orisrd.toml loops --corner C --at range_hi=R`). The loops bench's slow-mode step moved from 500 us to 600 us in the high range, after the fade, and the offset bench reads the high range from 600 us after en instead of 400 us, so that its window also lies after the fade. The offset of 30 seeded parts then lies between 0.58 mV and 5.85 mV at tt and 0.55 mV and 5.57 mV at ff_hot in the high range, start-up 112 us to 141 us (offset, `--at range_hi=1`). The loops run at ff_hot in the low range stopped with timestep too small at node in at 54.8 us, as listed under that heading. The sampled minimum of the loops bench may lie a few microvolts above the interpolated value at the window's end, which gave -0.03 % on a monotone response; the window's end now bounds the minimum.
+
+## Servo released below the path's supply
+
+The servo waits for vok from vdd_detect as well as for bgood, so that a slow supply ramp does not release it before the path works. The earlier detector compared a stack of two PMOS and one NMOS drop (20 um long, in weak inversion) with isrv2/33, so its trip followed VT. It tripped at 2.71 V and 2.56 V at ss_cold, 2.44 V and 2.25 V at tt and 2.12 V and 1.80 V at ff_hot (high and low range, the earlier cell in the deck of `tools/vdd_detect_trip.py` with its ib on isrv2, as it was instanced). The path follows in only from 2.3 V to 2.8 V of supply (see below), so the servo integrated the path's power-up and ran towards its clamp. In the 10 ms ramp (`signoff sim signoff/orisrd.toml ramp --corner tt,ss_cold,ff_hot -j 2`) out took 596 us at tt and 1050 us at ff_hot in the high range after vdd passed 3.0 V, and at ff_hot in the low range it was still 101 mV from in at the end of the window, so the run printed no figure.
+
+Fix: vdd_detect now compares vdd/3 with a reference that holds near 0.93 V at the three sign-off corners.
+
+- Three PMOS diodes, each in its own well tied to its source, divide vdd into exact thirds.
+- An NMOS (4u by 10u) has vdd/3 on its gate and Ib/4 on 16 segments of rppd (6752 squares, 3.7 times the bias resistor) in its source. The drop on the segments is 0.93 V(nr) and rises from ss_cold to ff_hot (V(nr) is 0.195 V, 0.243 V and 0.347 V) by about as much as the NMOS's VGS at Ib/4 falls.
+- Ib/4 comes from a unit of the I0 mirror on ib_i0, whose diode carries Ib in both ranges. isrv2 switches 2:1 with the range and would move the trip by several tenths of a volt.
+- ok_b is pulled down, and ok driven high, only through a second unit on ib_i0, and the divider's foot opens with en low. ok therefore stays low in standby, where the detector draws well under 1 nA.
+- Once ok is high, a switch shorts the last segment, which lowers the falling trip by 70 mV to 110 mV.
+
+The detector alone (`python3 tools/vdd_detect_trip.py`, the same ramp up to the corner's supply and back to 2.0 V) gives the same trip in both ranges:
+
+| Corner | ok rises | ok falls | Detector current at the corner's supply |
+|---|---|---|---|
+| ss_cold | 2.849 V | 2.775 V | 212 nA |
+| tt | 2.765 V | 2.680 V | 307 nA |
+| ff_hot | 2.816 V | 2.711 V | 484 nA |
+| ss_cold_bcs | 3.000 V | 2.931 V | 289 nA |
+| ff_hot_3v0_wcs | 2.530 V | 2.436 V | 321 nA |
+| ff_hot_3v0_bcs | 2.815 V | 2.713 V | 449 nA |
+
+Thirty seeded parts (`python3 tools/vdd_detect_trip.py --samples 30 --corner ss_cold --corner tt --corner ff_hot`) trip at 2.855 V mean and 38 mV sigma at ss_cold (highest 2.961 V), 2.771 V and 39 mV at tt, and 2.824 V and 42 mV at ff_hot, the same in both ranges. Most of that spread is V(nr) itself. The same deck with mm_ok=0 on every device outside the bias core gave 39 mV of 40 mV sigma at tt (16 seeds, on a sizing with 224 um segments), and the detector's own devices about 12 mV.
+
+Each bench was run before and after the change with `signoff sim signoff/orisrd.toml BENCH --corner tt,ss_cold,ff_hot -j 2` (supply at tt alone, standby at tt and ff_hot):
+
+| Bench | Before | After |
+|---|---|---|
+| ramp, start_us (tt, ss_cold, ff_hot), high range | 595.96, 0, 1050 us | 0, 0, 0 us |
+| ramp, start_us (tt, ss_cold, ff_hot), low range | 0, 0, none | 0, 0, 0 us |
+| startup, start_us, 12 runs | 106.42 us to 163.51 us | 109.58 us to 163.27 us, each within 3.7 us of before |
+| supply, idd_ua (high, low range) | 39.444, 28.211 uA | 39.704, 28.494 uA |
+| standby, idd_na (tt, ff_hot) | 4.872, 11.022 nA | 5.058, 11.369 nA |
+
+In the new ramp runs out comes within 15 mV of in before the servo is released, once vdd reaches 2.69 V and 2.29 V at tt, 2.52 V and 2.81 V at ss_cold and 2.55 V and 2.61 V at ff_hot (high and low range, from t_settled of each run). `tests/vdd_detect_test.py` holds the trip between 2.7 V and 2.95 V at the three corners in both ranges, and checks that ok is low when bgood rises, that it falls again on the way down and that the detector draws less than 1 uA. In the first volt and a half of a ramp, before the bias conducts, ok can follow vdd. The servo ignores it there, because its hold also waits for bgood.
+
+The trip follows V(nr), which goes as 1/R of the bias resistor, and the NMOS VT at a fixed temperature. Two of the crossings therefore fall outside the window. At ss_cold_bcs the trip lies at the 3.0 V supply itself (ok rose only once the supply rested at 3.0 V), so about half of the parts there would keep the servo held. At ff_hot_3v0_wcs the trip is 2.53 V, below the 2.6 V from which the path follows in at ff_hot. At ss_cold in the low range the path settles only at 2.81 V, so a part whose detector lies 2 sigma low releases the servo slightly early there. A reference with a PTAT term that does not depend on the resistor's corner is needed to close these.
