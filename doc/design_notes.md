@@ -160,6 +160,23 @@ The second record comes from one run of `make crossings JOBS=2` on the resized c
 
 f-3dB now spans 74.1 kHz to 120.7 kHz and 18.8 kHz to 30.8 kHz over the four crossings, a spread of 1.63. Only the high range at ff_hot_3v0_wcs misses, by 1.2 %. The start-up of the earlier servo misses 200 us at ff_hot_3v0_bcs in both ranges and at ff_hot_3v0_wcs in the low range, and four loops runs print no figure ("not alive"), because their out does not follow the alive step within the window. These stand in the `crossings` item of `signoff/pending` until the crossings are run again with the present servo.
 
+### Crossings with the present servo
+
+The third record comes from one run of `make crossings JOBS=8` (10 minutes) on the present circuit: the extracted core, the servo with its sharpened freeze edges, the supply detector that trips near 2.8 V and the configuration's trtol of 1. The loop overshoot lists ls_mirror_n, ls_mirror_p, sqrt_cell and the servo in its fast and slow modes.
+
+| Corner | Range | f-3dB | THD | Step overshoot | Start-up | Loop overshoot |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | 100 kHz | 120.8 kHz | -57.8 dBc | 9.0 %, 10.8 % | 101.1 us | 0.02 %, 0.02 %, 2.7 %, 0 %, 0 % |
+| ss_cold_bcs | 25 kHz | 30.8 kHz | -45.2 dBc | 9.8 %, 10.4 % | 123.4 us | 0.01 %, 0.02 %, 2.6 %, 0 %, 0 % |
+| ss_cold_wcs | 100 kHz | 78.6 kHz | -57.7 dBc | 7.0 %, 8.7 % | 132.3 us | 0.02 %, 0.01 %, 2.4 %, 0 %, 0 % |
+| ss_cold_wcs | 25 kHz | 20.5 kHz | -43.3 dBc | 8.9 %, 9.5 % | 160.0 us | 0.00 %, 0.02 %, 2.5 %, 0 %, 0 % |
+| ff_hot_3v0_wcs | 100 kHz | 74.1 kHz | -71.4 dBc | 6.5 %, 9.2 % | 153.6 us | 0.02 %, 0.02 %, 3.2 %, 0 %, 0 % |
+| ff_hot_3v0_wcs | 25 kHz | 18.8 kHz | -54.2 dBc | 6.5 %, 8.9 % | 156.3 us | 0.02 %, 0.03 %, 3.2 %, 0 %, 0 % |
+| ff_hot_3v0_bcs | 100 kHz | 115.7 kHz | -71.2 dBc | 8.9 %, 11.5 % | 87.6 us | 0.01 %, 0.02 %, 3.4 %, 0 %, 0 % |
+| ff_hot_3v0_bcs | 25 kHz | 28.9 kHz | -52.0 dBc | 7.6 %, 9.4 % | 145.1 us | 0.01 %, 0.02 %, 3.4 %, 0 %, 0 % |
+
+Every run printed its figures. Start-up now lies within 200 us at every crossing, and every loop within 10 %. The core was not changed, so f-3dB is as before, and the high range at ff_hot_3v0_wcs still misses 75 kHz by 1.2 % (74.1 kHz). The supply detector trips at the 3.0 V supply itself at ss_cold_bcs and at 2.53 V at ff_hot_3v0_wcs (see Servo released below the path's supply), which the start-up bench, starting from en with the supply already up, does not show.
+
 ## Servo rework
 
 The servo now judges overload from the filtered input alone, holds its correction through an overload on a held copy of the input (inh), runs a degenerated fast mode for a fixed time after each release, range edge and overload, and waits for a supply detector (vdd_detect) as well as bgood. The entries below are the failures met on the way. Every run named was made with `signoff sim signoff/orisrd.toml BENCH --corner CORNER --at range_hi=R`, with the options given.
@@ -429,3 +446,24 @@ Each bench was run before and after the change with `signoff sim signoff/orisrd.
 In the new ramp runs out comes within 15 mV of in before the servo is released, once vdd reaches 2.69 V and 2.29 V at tt, 2.52 V and 2.81 V at ss_cold and 2.55 V and 2.61 V at ff_hot (high and low range, from t_settled of each run). `tests/vdd_detect_test.py` holds the trip between 2.7 V and 2.95 V at the three corners in both ranges, and checks that ok is low when bgood rises, that it falls again on the way down and that the detector draws less than 1 uA. In the first volt and a half of a ramp, before the bias conducts, ok can follow vdd. The servo ignores it there, because its hold also waits for bgood.
 
 The trip follows V(nr), which goes as 1/R of the bias resistor, and the NMOS VT at a fixed temperature. Two of the crossings therefore fall outside the window. At ss_cold_bcs the trip lies at the 3.0 V supply itself (ok rose only once the supply rested at 3.0 V), so about half of the parts there would keep the servo held. At ff_hot_3v0_wcs the trip is 2.53 V, below the 2.6 V from which the path follows in at ff_hot. At ss_cold in the low range the path settles only at 2.81 V, so a part whose detector lies 2 sigma low releases the servo slightly early there. A reference with a PTAT term that does not depend on the resistor's corner is needed to close these.
+
+With this detector the range-change bench settled in up to 39.5 time constants at tt and 46.2 at ff_hot, where it had taken 16.5 and 15.0 (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot`). A range edge kicks ib_i0 for a few microseconds, which let ok_b rise, so ok fell for about 2 us, the servo's hold closed and cleared its correction, and the servo had to find it again. A 480 fF capacitor from ok_b to vdd now slows ok_b's rise to about 70 us, which rides through the kick, delays the re-arm on a real supply drop by the same time and keeps ok low while the supply comes up. The bench then settles in at most 16.5, 19.3 and 15.0 time constants at tt, ss_cold and ff_hot, the ramp gives 0 us in all six runs, and the slowest seeded start-up moved from 203.2 us to 205.5 us (sample 17 at ss_cold in the low range, `signoff sim signoff/orisrd.toml offset --corner ss_cold --at range_hi=0 --samples 30`).
+
+## Run time of the sign-off
+
+trtol = 1 made the whole sign-off run (`signoff run signoff/orisrd.toml`) take 41.7 minutes and 254 core-minutes on 8 cores, of which the 192 runs of the offset bench took 177 core-minutes and the three pulse runs 29. Four changes brought it back:
+
+- The charge tolerance chgtol went from 1e-16 to 1e-15. On the 30 seeded start-ups at ss_cold in the low range (re-run from their run folders) the runs took 211 s instead of 260 s, none stopped, and offset_mv and start_us moved by at most 3 uV and 0.04 us. The default of 1e-14 was faster still (116 s), but one of the 30 runs stopped.
+- The offset bench reads the low range from 650 us after en over 100 us, as the high range reads from 600 us. The low range's fast mode ends about 40 us later, because its freeze is twice as long.
+- The offset bench caps the time step at 2 us in both ranges, where the high range had 0.5 us. After the path's power-up, about 100 us after en, the steps sat at the cap, and the longer cap takes about 13 % off a high-range run (7829 against 6867 time points, offset_mv moved by 8 uV).
+- The pulse and function benches, which start from an operating point and see no power-up, set ngspice's own trtol of 7 in their decks. Their runs are long and full of edges or tones.
+
+The whole sign-off run then took 29.9 minutes and 168 core-minutes (`signoff run signoff/orisrd.toml` on commit add155c, before the last two changes, with a job of two cores running beside it). signoff starts the benches in the order of the specification's rows, not of the configuration, so the pulse runs (3.9 minutes each) still end the run.
+
+## Servo step in the loops bench
+
+At ss_cold in the low range the filter's own power-up had not settled when the loops bench stepped the servo at 150 us, so out - in was still falling through the window, the measure t_peak found no rising crossing, and the run printed no figure. Moving the step later in the low range (250 us) gave figures at every corner but 20.8 % at ff_hot, where the window then held the step at the end of the fast mode. The bench now runs an unstepped copy of the filter beside the stepped one and reads the servo's response as the difference of their outputs, which removes both. The servo's overshoot then reads 0 % in both modes, both ranges and the three corners, and the largest loop figure is 3.4 % (sqrt_cell at ff_hot) (`signoff sim signoff/orisrd.toml loops --corner tt,ss_cold,ff_hot`).
+
+## End of the range-change run
+
+The range-change bench read its last window's end at exactly the end of the transient, where ngspice's measure found no point ("out of interval"), so every run printed no figure. The transient now runs 10 us past the last window. The runs then give state moves of 45.2 mV to 134.7 mV against 50 mV and settling of at most 16.5 and 19.3 time constants at tt and ss_cold, while at ff_hot one edge leaves out 10 mV from its level at the end of its window (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot`); both rows stay open.
