@@ -31,8 +31,7 @@ iinject 0 xdut.v1 {inject*gm_typical}
 setplot const
 let t_start = t_en+t_read
 let t_stop = t_check+0.1/fc
-* cap the step for the reading of DC levels and of the alive step
-let t_max = 2u
+let t_max = 0.05/fc
 
 tran 10n $&t_stop 0 $&t_max
 source $ROOT/benches/alive.ctl
