@@ -50,12 +50,6 @@ xmop ok_b tap2 vdd vdd sg13_hv_pmos w=0.3u l=50u ng=1 as=0.12p ad=0.12p ps=1.4u 
 xmog ok_b over sink vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmos sink ib vss vss sg13_hv_nmos w=2u l=30u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ i0_mirror unit, Ib/4 beats the pull-up
 
-* hold ok_b through a disturbance of the bias
-* A range edge kicks ib for a few us, which let ok_b rise and ok fall, and the servo's hold then
-* cleared its correction. The capacitor to vdd slows ok_b's rise to about 70 us and keeps ok low
-* while the supply comes up.
-xcok vdd ok_b cap_cmim w=18u l=18u $ 480 fF
-
 * drive ok
 xmbp ok ok_b vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmbn ok ok_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u

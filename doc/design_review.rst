@@ -112,7 +112,7 @@ Further cases from a reading of the plan
      - A part with 40 mV of path offset is still 32 mV off 200 us after start-up or a range change, because the servo's time constant is 200 us to 860 us.
      - major
      - Not built: a fast servo mode after bgood and after each range change. The path's systematic offset was cut below 1 mV at tt instead, which does not cover random offset.
-     - startup, range_change_settle; the seeded-sample check is still open
+     - startup, range_change_settle (open at ff_hot), startup_seeded (179 of 180 seeded parts within 200 us, the slowest 205.5 us at ss_cold in the low range)
    * - R4
      - A converter sinking directly from the loop leaves saturation at a 1.5 V input at ss_cold.
      - major
@@ -202,7 +202,7 @@ The servo findings of the review of the first transistor-level cut, and of the r
      - Start-up waits for the slow servo, and a weak-inversion pair slews.
      - major
      - A fast mode with a degenerated pair (triode PMOS in each source, time constant near 25 us) and a fast tail of 0.9 ib2 runs for about 250 us after each release, range edge and overload, and fades out with the timer ramp. The freeze after release covers the path's own power-up overshoot at tt.
-     - startup; startup_seeded (open at ss_cold in the low range); loop_overshoot and loop_overshoot_lo in both modes
+     - startup; startup_seeded (open at ss_cold in the low range, one part of 180 at 205.5 us); loop_overshoot and loop_overshoot_lo in both modes, met at the three corners
    * - L6
      - Timestep too small at node in in the slow ramp and in seeded start-ups.
      - major
@@ -244,7 +244,7 @@ Review of the first transistor-level cut (other findings)
    * - L4
      - The crossing of ff, 125 C and 3.0 V with wcs passives misses f-3dB in both ranges.
      - major
-     - Not fixed. f-3dB was centred between ss_cold and ff_hot with the bias resistor (1808 squares). Its drift with temperature at fixed passives was not cut.
+     - Not fixed. f-3dB was centred between ss_cold and ff_hot with the bias resistor (1808 squares), and the low range now gives 18.8 kHz there, but the high range gives 74.1 kHz. Its drift with temperature at fixed passives was not cut.
      - ``make crossings``, recorded in doc/design_notes.md; listed in signoff/pending
    * - L5
      - At 1.5 V and ss_cold f-3dB and THD miss, because the PMOS mirrors' current limit compresses the converter current.

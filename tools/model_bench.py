@@ -113,7 +113,8 @@ def run_ngspice(name, deck, folder):
         handle.write(text)
     if result.returncode != 0:
         fail(f"ngspice {name} exited with {result.returncode}, see {log}")
-    for pattern in ("rror", "imestep too small", "ransient op", "failed"):
+    # match whole words, so that a node such as xvdet.mirror is not read as an error
+    for pattern in (r"(?i)\berror", "imestep too small", "ransient op", r"\bfailed\b"):
         if re.search(pattern, text):
             fail(f"ngspice {name} reports '{pattern}', see {log}")
     return text

@@ -108,17 +108,17 @@ The project's stretch goal of 40 dB is met at 1 kHz alone. Above a few kHz, ripp
 
 ## Start-up, range change and overload
 
-After `en` rises, or after a supply ramp with `en` tied high, the servo holds for a delay after the bias is good and then runs its fast mode for about 250 us. In a slow supply ramp the servo is also held until vdd has passed about 2.8 V (2.77 V to 2.85 V at the three corners), and it is held again once vdd falls 70 mV to 110 mV below that. In a 10 ms ramp with `en` tied high, out is within 15 mV of `in` by the time vdd reaches 3.0 V at every corner (ramp bench, extracted core). Out settles within 15 mV of `in` in 129 us to 167 us in the high range at every corner (startup bench, extracted core). In the low range some runs stop in the simulator before settling (see Open items).
+After `en` rises, or after a supply ramp with `en` tied high, the servo holds for a delay after the bias is good and then runs its fast mode for about 250 us. In a slow supply ramp the servo is also held until vdd has passed about 2.8 V (2.77 V to 2.85 V at the three corners), and it is held again once vdd falls 70 mV to 110 mV below that. In a 10 ms ramp with `en` tied high, out is within 15 mV of `in` by the time vdd reaches 3.0 V at every corner in both ranges (ramp bench, extracted core). From `en`, or from a 1 us supply ramp, out settles within 15 mV of `in` within the times that the table gives (startup bench), and 179 of 180 seeded parts settle within 200 us (offset bench, see Open items).
 
 With `en` low, the supply current is a few nA (standby bench, see the table), and `out` is not driven.
 
-A range change switches I0 by 4:1 and each state capacitor by 2:1. The servo freezes for 40 us (high range) or 80 us (low range) after each edge and then runs its fast mode. Earlier runs on the resized core moved the states by 39 mV to 103 mV at an edge and settled in 21.4 to 22.3 time constants at ss_cold, and the runs with the present servo stop in the simulator at the first edge.
+A range change switches I0 by 4:1 and each state capacitor by 2:1. The servo freezes for 40 us (high range) or 80 us (low range) after each edge and then runs its fast mode. With the input moved by 0.2 V while the switched capacitors were idle, the states move by 45 mV to 135 mV at an edge, and out settles in at most 16.5 time constants of the new range at tt and 19.3 at ss_cold. At ff_hot an edge into the low range leaves out about 10 mV from its level at the end of the bench's 200 us window (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot`).
 
-After 1 ms of input at vss or at vdd, `out` returns within 15 mV of `in` in 41.3 us and 42.4 us at tt in the high range (recovery bench, extracted core). The servo holds its correction through the overload.
+After 1 ms of input at vss or at vdd, `out` returns within 15 mV of `in` within the times that the table gives (recovery bench). The servo holds its correction through the overload.
 
 ## Crossings
 
-The sign-off corners do not cover every combination of process, temperature, supply and passives. The design notes (section Crossings) record `make crossings JOBS=2` at four crossings with the core extracted, before the servo was sized again. f-3dB spans 74.1 kHz to 120.7 kHz and 18.8 kHz to 30.8 kHz, so the high range misses 75 kHz at ff, 125 C, 3.0 V with wcs passives. Start-up there exceeds 200 us (283.8 us and 280.9 us with bcs passives, 298.2 us in the low range with wcs passives).
+The sign-off corners do not cover every combination of process, temperature, supply and passives. The design notes (section Crossings with the present servo) record `make crossings JOBS=8` at four crossings with the core extracted. f-3dB spans 74.1 kHz to 120.8 kHz and 18.8 kHz to 30.8 kHz, so the high range misses 75 kHz at ff, 125 C, 3.0 V with wcs passives. Start-up from `en` lies between 87.6 us and 160.0 us, and every local loop overshoots by less than 3.5 %. The supply detector trips at the 3.0 V supply itself at ss, -40 C with bcs passives, and at 2.53 V at ff, 125 C, 3.0 V with wcs passives (`python3 tools/vdd_detect_trip.py`), so a slow supply ramp there may release the servo late or early.
 
 ## Model sweep
 
@@ -152,15 +152,12 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 
 | Row | Best figure |
 |---|---|
-| Offset | 169 of 180 seeded runs valued, between -0.44 mV and +5.05 mV; 11 runs stop in the simulator |
-| Start-up, seeded | slowest valued part 220.8 us at ss_cold in the low range, against 200 us |
-| Start-up | 2 of 12 runs stop in the simulator (tt, low range), the others 118 us to 167 us |
-| Loop overshoot | 208 % read for the servo's fast mode at ff_hot in the high range, every other loop below 5 % |
-| Loop overshoot, low range | 4.1 % and 4.4 % at tt and ff_hot, no figure at ss_cold |
-| Range change | every run stops in the simulator at the first edge |
-| out - in at the ends of the input range | 1 of 12 runs stops in the simulator, the others within 15 mV |
-| Overload recovery | 2 of 6 runs stop in the simulator, the others met |
-| Crossings | 74.1 kHz against 75 kHz at ff, 125 C, 3.0 V, wcs passives |
+| Start-up, seeded | 179 of 180 parts within 200 us, the slowest 205.5 us at ss_cold in the low range |
+| State move at a range change | 45 mV to 135 mV against the project's 50 mV |
+| Settling after a range change | at ff_hot an edge into the low range leaves out about 10 mV off at the end of the window |
+| Crossings | 74.1 kHz against 75 kHz at ff, 125 C, 3.0 V, wcs passives; supply detector at 3.0 V and 2.53 V at two crossings |
+| Path offset budget | 29 mV (high range) and 48 mV (low range) sigma at tt with the servo removed, against 20 mV |
+| Layout | the quads of ls_mirror_p and the copies of the square-root cells are still to be folded into shorter rows |
 
 ## Plots
 

@@ -447,7 +447,7 @@ In the new ramp runs out comes within 15 mV of in before the servo is released, 
 
 The trip follows V(nr), which goes as 1/R of the bias resistor, and the NMOS VT at a fixed temperature. Two of the crossings therefore fall outside the window. At ss_cold_bcs the trip lies at the 3.0 V supply itself (ok rose only once the supply rested at 3.0 V), so about half of the parts there would keep the servo held. At ff_hot_3v0_wcs the trip is 2.53 V, below the 2.6 V from which the path follows in at ff_hot. At ss_cold in the low range the path settles only at 2.81 V, so a part whose detector lies 2 sigma low releases the servo slightly early there. A reference with a PTAT term that does not depend on the resistor's corner is needed to close these.
 
-With this detector the range-change bench settled in up to 39.5 time constants at tt and 46.2 at ff_hot, where it had taken 16.5 and 15.0 (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot`). A range edge kicks ib_i0 for a few microseconds, which let ok_b rise, so ok fell for about 2 us, the servo's hold closed and cleared its correction, and the servo had to find it again. A 480 fF capacitor from ok_b to vdd now slows ok_b's rise to about 70 us, which rides through the kick, delays the re-arm on a real supply drop by the same time and keeps ok low while the supply comes up. The bench then settles in at most 16.5, 19.3 and 15.0 time constants at tt, ss_cold and ff_hot, the ramp gives 0 us in all six runs, and the slowest seeded start-up moved from 203.2 us to 205.5 us (sample 17 at ss_cold in the low range, `signoff sim signoff/orisrd.toml offset --corner ss_cold --at range_hi=0 --samples 30`).
+With this detector the range-change bench settles in up to 39.5 time constants at tt and 46.2 at ff_hot, where it had taken 16.5 and 15.0 (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot`). A range edge kicks ib_i0 for a few microseconds, which lets ok_b rise, so ok falls for about 2 us, the servo's hold closes and clears its correction, and the servo has to find it again. A 480 fF capacitor from ok_b to vdd rode through the kick (16.5, 19.3 and 15.0 time constants at tt, ss_cold and ff_hot, and 0 us in all six ramp runs), but with the bias off nothing drives ok_b, the capacitor held it between the rails, and the ok inverter drew 10.3 uA with en low at ff_hot (standby_current in the clean-clone CI run of commit aebf914). It was taken out. The detector needs a bias that a range edge does not disturb, or an ok_b that is driven with the bias off, and range_change_settle stays open.
 
 ## Run time of the sign-off
 
