@@ -18,6 +18,11 @@ cdriver in 0 5p
 
 vtone tone 0 0
 
+* keep the charge tolerance of the earlier configuration
+* With 1e-15, Newton's method failed once in this 10 ms ramp at tt in the low range (design notes,
+* Cause of the timestep failures). The ramp's runs are few, so the tighter tolerance costs little.
+.options chgtol=1e-16
+
 .control
 save in out xdut.xbias.nr alive_unit alive_k
 setplot const

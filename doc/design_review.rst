@@ -112,7 +112,7 @@ Further cases from a reading of the plan
      - A part with 40 mV of path offset is still 32 mV off 200 us after start-up or a range change, because the servo's time constant is 200 us to 860 us.
      - major
      - Not built: a fast servo mode after bgood and after each range change. The path's systematic offset was cut below 1 mV at tt instead, which does not cover random offset.
-     - startup, range_change_settle (open at ff_hot), startup_seeded (179 of 180 seeded parts within 200 us, the slowest 205.5 us at ss_cold in the low range)
+     - startup, range_change_settle (open at ff_hot), startup_seeded (179 of 180 seeded parts within 200 us, the slowest 203.2 us at ss_cold in the low range)
    * - R4
      - A converter sinking directly from the loop leaves saturation at a 1.5 V input at ss_cold.
      - major
@@ -202,7 +202,7 @@ The servo findings of the review of the first transistor-level cut, and of the r
      - Start-up waits for the slow servo, and a weak-inversion pair slews.
      - major
      - A fast mode with a degenerated pair (triode PMOS in each source, time constant near 25 us) and a fast tail of 0.9 ib2 runs for about 250 us after each release, range edge and overload, and fades out with the timer ramp. The freeze after release covers the path's own power-up overshoot at tt.
-     - startup; startup_seeded (open at ss_cold in the low range, one part of 180 at 205.5 us); loop_overshoot and loop_overshoot_lo in both modes, met at the three corners
+     - startup; startup_seeded (open at ss_cold in the low range, one part of 180 at 203.2 us); loop_overshoot and loop_overshoot_lo in both modes, met at the three corners
    * - L6
      - Timestep too small at node in in the slow ramp and in seeded start-ups.
      - major
@@ -221,8 +221,8 @@ The servo findings of the review of the first transistor-level cut, and of the r
    * - S4
      - The servo is released while the path cannot work yet in a slow ramp.
      - major
-     - Release needs en, bgood and vok from vdd_detect, which compares vdd/3 with an NMOS VGS plus 0.93 V(nr) and trips at 2.85 V, 2.77 V and 2.82 V at ss_cold, tt and ff_hot. Either one dropping holds the servo again.
-     - startup_slow_ramp; tests/vdd_detect_test.py; the crossings in signoff/pending
+     - Release needs en, bgood and vok from vdd_detect, which compares vdd/3 with an NMOS VGS plus 0.93 V(nr) and trips at 2.85 V, 2.77 V and 2.82 V at ss_cold, tt and ff_hot. Either one dropping holds the servo again. A range edge disturbs the detector's bias, so vok drops for about 2 us and the servo's correction is cleared (open).
+     - startup_slow_ramp; tests/vdd_detect_test.py; range_change_settle and the crossings in signoff/pending
 
 Review of the first transistor-level cut (other findings)
 --------------------------------------------------------

@@ -18,7 +18,7 @@ range, en --> ctl      cgm_bias --> i0_mirror (I0 to each cell, servo biases)   
 
 ## Results
 
-The figures below come from the sign-off run of a clean-clone CI run (`bash .ci/run`, 26.5 minutes on 8 cores) with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same kind of run by `make datasheet`, which reads its `build/signoff/orisrd/spec/values.csv`, so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The rows still unmet are in `signoff/pending`.
+The figures below come from the sign-off run of the clean-clone CI run of commit c126201 (`bash .ci/run`, 29 minutes on 8 cores) with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The rows still unmet are in `signoff/pending`.
 
 | Figure | Limit | 100 kHz range, tt (ss_cold to ff_hot) | 25 kHz range, tt (ss_cold to ff_hot) | Bench |
 |---|---|---|---|---|
@@ -27,12 +27,12 @@ The figures below come from the sign-off run of a clean-clone CI run (`bash .ci/
 | DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.006 dB) | +0.003 dB (up to +0.016 dB) | ac |
 | THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -62.3 dBc (-57.7 dBc worst) | | thd |
 | Output noise, 1 Hz to 1 MHz | 1 mVrms | 597 uVrms (743 uVrms worst) | | noise |
-| Supply current | 55 uA / 30 uA | 39.5 uA | 28.2 uA | supply |
+| Supply current | 55 uA / 30 uA | 39.7 uA | 28.5 uA | supply |
 | Selectivity, 0.1 fc against 10 fc | 40 dB | 49.8 dB (49.8 dB worst) | 59.5 dB (57.1 dB worst) | function |
 | Step overshoot, 50 mV | 15 % | 9.7 % (11.6 % worst) | 9.6 % (9.4 % worst elsewhere) | step |
-| Offset, mean +-3 sigma of 30 samples | +-15 mV | 171 of 180 runs valued; 9 runs stop in ngspice (pending) | | offset |
+| Offset, mean +-3 sigma of 30 samples | +-15 mV | all 180 runs valued; -1.4 mV to +13.3 mV over both ranges and the three corners | | offset |
 | Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.15 dB (-0.22 dB worst) | -0.05 dB (-0.14 dB worst) | ac |
-| Supply current with en low (project row) | 100 nA | 5.2 nA (11.2 nA at ff_hot) | | standby |
+| Supply current with en low (project row) | 100 nA | 5.1 nA (11.4 nA at ff_hot) | | standby |
 
 The core alone signs off (`signoff run signoff/srd_biquad.toml`: DRC, LVS, extraction, its section row and its layout fault all pass). The uncorrected path offset, with the servo taken out, is 28 mV to 29 mV sigma in the 100 kHz range and 43 mV to 48 mV in the 25 kHz range (`make path_offset`, recorded in `doc/design_notes.md`), against a budget of 20 mV. `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 

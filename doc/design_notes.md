@@ -466,3 +466,7 @@ At ss_cold in the low range the filter's own power-up had not settled when the l
 ## End of the range-change run
 
 The range-change bench read its last window's end at exactly the end of the transient, where ngspice's measure found no point ("out of interval"), so every run printed no figure. The transient now runs 10 us past the last window. The runs then give state moves of 45.2 mV to 134.7 mV against 50 mV and settling of at most 16.5 and 19.3 time constants at tt and ss_cold, while at ff_hot one edge leaves out 10 mV from its level at the end of its window (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot`); both rows stay open.
+
+## Charge tolerance of the 10 ms ramp
+
+With chgtol at 1e-15 the 10 ms ramp at tt in the low range stopped once more with timestep too small at node in, at 5.51 ms (clean-clone CI run of commit c126201), where the same deck with 1e-16 had completed all six runs. The ramp deck now sets chgtol=1e-16 itself, and its six runs give 0 us again (`signoff sim signoff/orisrd.toml ramp --corner tt,ss_cold,ff_hot`). The whole CI was not run again after this change.
