@@ -14,9 +14,12 @@ xls vdd vss en en_b ib_ls vn1 vn2 vp1 vp2 vlim ls_bias
 xbq vdd vss in v1 v2 en en_b range range_b vn1 vn2 vp1 vp2 vlim i0u i0v1 i0v2 n3 v3 srd_biquad
 xpole vdd vss v3 out en en_b range range_b vn1 vn2 vp1 vp2 vlim i0vo n3 srd_pole
 
+* states tied to in until the bias is up
+xhold vdd vss in v1 v2 v3 bgood vp1 release state_hold
+
 * DC servo into node V1, released once the supply clears the path's headroom
 xvdet vdd vss ib_i0 vok vdd_detect
-xservo vdd vss in out v1 en bgood range range_b isrv4 isrv2 vok dc_servo
+xservo vdd vss in out v1 en release range range_b isrv4 isrv2 vok dc_servo
 
 * estimated wire loads of the control and bias nets
 xw1 range_b vss cparasitic c=10f
