@@ -2,20 +2,20 @@
 .nodeset v(xdut.bgood)={range_hi ? -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.en_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.i0u)={range_hi ? -4.6045+2.3789*vdd-0.2075*vdd*vdd-0.8178*(vin-1.3) : -1.9947+0.6603*vdd+0.0963*vdd*vdd-0.8177*(vin-1.3)}
-.nodeset v(xdut.i0v1)={range_hi ? -4.7284+2.4717*vdd-0.2242*vdd*vdd-0.8318*(vin-1.3) : -2.0739+0.7330*vdd+0.0815*vdd*vdd-0.8346*(vin-1.3)}
-.nodeset v(xdut.i0v2)={range_hi ? -4.6890+2.4468*vdd-0.2202*vdd*vdd-0.8349*(vin-1.3) : -1.9944+0.6829*vdd+0.0893*vdd*vdd-0.8414*(vin-1.3)}
+.nodeset v(xdut.i0v1)={range_hi ? -4.7290+2.4721*vdd-0.2242*vdd*vdd-0.8318*(vin-1.3) : -2.0744+0.7333*vdd+0.0814*vdd*vdd-0.8346*(vin-1.3)}
+.nodeset v(xdut.i0v2)={range_hi ? -4.6896+2.4472*vdd-0.2203*vdd*vdd-0.8349*(vin-1.3) : -1.9950+0.6833*vdd+0.0893*vdd*vdd-0.8414*(vin-1.3)}
 .nodeset v(xdut.ib_i0)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.ib_ls)={range_hi ? 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3) : 2.9685-0.2968*vdd-0.0339*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.n3)={range_hi ? 0.0449+0.6747*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0138+0.6946*vdd-0.1569*vdd*vdd+0.0059*(vin-1.3)}
 .nodeset v(xdut.range_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.v1)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3873-0.0835*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.v2)={range_hi ? 1.3953-0.0784*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2894-0.0218*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.v1)={range_hi ? 1.4446-0.1096*vdd+0.0199*vdd*vdd+1.0172*(vin-1.3) : 1.3882-0.0840*vdd+0.0175*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.v2)={range_hi ? 1.3960-0.0789*vdd+0.0150*vdd*vdd+1.0210*(vin-1.3) : 1.2902-0.0223*vdd+0.0078*vdd*vdd+1.0287*(vin-1.3)}
 .nodeset v(xdut.vlim)={range_hi ? -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3) : -5.1689+4.3847*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vn1)={range_hi ? 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3) : 1.8325-0.4569*vdd+0.0421*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vn2)={range_hi ? 0.8276+1.0544*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3) : 0.8276+1.0544*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.vp1)={range_hi ? -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3) : -3.4434+2.4178*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.vp1)={range_hi ? -3.4434+2.4177*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3) : -3.4434+2.4177*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vp2)={range_hi ? -4.6367+2.0367*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3) : -4.6367+2.0367*vdd-0.0816*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor1)={range_hi ? -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor2)={range_hi ? -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nr)={range_hi ? 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3) : 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3)}
@@ -37,7 +37,7 @@
 .nodeset v(xdut.xbias.sense1)={range_hi ? -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3) : -1.1560+0.7138*vdd-0.1041*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.sense2)={range_hi ? -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3) : -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.sense3)={range_hi ? -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3) : -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd-0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.starved)={range_hi ? 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3) : 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vn)={range_hi ? 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3) : 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vp)={range_hi ? -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3) : -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3)}
@@ -57,40 +57,40 @@
 .nodeset v(xdut.xbias.xr14.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr15.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr16.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.c1)={range_hi ? 0.5875+0.3164*vdd-0.0956*vdd*vdd-0.1088*(vin-1.3) : 0.8343+0.1585*vdd-0.0684*vdd*vdd-0.1187*(vin-1.3)}
-.nodeset v(xdut.xbq.c2)={range_hi ? 0.5846+0.3190*vdd-0.0962*vdd*vdd-0.1095*(vin-1.3) : 0.8335+0.1605*vdd-0.0690*vdd*vdd-0.1197*(vin-1.3)}
-.nodeset v(xdut.xbq.d1)={range_hi ? -0.0563+0.2218*vdd+0.1609*vdd*vdd-0.1831*(vin-1.3) : -0.0687+0.2318*vdd+0.1589*vdd*vdd-0.1815*(vin-1.3)}
-.nodeset v(xdut.xbq.d2)={range_hi ? -0.0404+0.2116*vdd+0.1625*vdd*vdd-0.1837*(vin-1.3) : -0.0382+0.2126*vdd+0.1620*vdd*vdd-0.1826*(vin-1.3)}
+.nodeset v(xdut.xbq.c1)={range_hi ? 0.5875+0.3164*vdd-0.0956*vdd*vdd-0.1088*(vin-1.3) : 0.8342+0.1586*vdd-0.0685*vdd*vdd-0.1187*(vin-1.3)}
+.nodeset v(xdut.xbq.c2)={range_hi ? 0.5845+0.3191*vdd-0.0962*vdd*vdd-0.1095*(vin-1.3) : 0.8334+0.1605*vdd-0.0690*vdd*vdd-0.1197*(vin-1.3)}
+.nodeset v(xdut.xbq.d1)={range_hi ? -0.0566+0.2219*vdd+0.1608*vdd*vdd-0.1831*(vin-1.3) : -0.0691+0.2321*vdd+0.1589*vdd*vdd-0.1814*(vin-1.3)}
+.nodeset v(xdut.xbq.d2)={range_hi ? -0.0406+0.2118*vdd+0.1625*vdd*vdd-0.1837*(vin-1.3) : -0.0387+0.2128*vdd+0.1619*vdd*vdd-0.1825*(vin-1.3)}
 .nodeset v(xdut.xbq.du)={range_hi ? 0.0313+0.1628*vdd+0.1707*vdd*vdd-0.1804*(vin-1.3) : 0.0313+0.1628*vdd+0.1707*vdd*vdd-0.1804*(vin-1.3)}
 .nodeset v(xdut.xbq.g1)={range_hi ? -4.3670+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7651+1.3283*vdd-0.0178*vdd*vdd+0.0005*(vin-1.3)}
 .nodeset v(xdut.xbq.g2)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7652+1.3283*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
 .nodeset v(xdut.xbq.gu)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0011*(vin-1.3) : -1.7651+1.3284*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
 .nodeset v(xdut.xbq.n1)={range_hi ? 0.0451+0.6746*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0145+0.6941*vdd-0.1568*vdd*vdd+0.0059*(vin-1.3)}
-.nodeset v(xdut.xbq.n2)={range_hi ? 0.0452+0.6745*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0155+0.6934*vdd-0.1567*vdd*vdd+0.0059*(vin-1.3)}
-.nodeset v(xdut.xbq.xc1_s)={range_hi ? -0.3471+0.4144*vdd+0.1123*vdd*vdd-0.1317*(vin-1.3) : -0.3431+0.4132*vdd+0.1123*vdd*vdd-0.1320*(vin-1.3)}
-.nodeset v(xdut.xbq.xc2_s)={range_hi ? -0.3401+0.4100*vdd+0.1130*vdd*vdd-0.1322*(vin-1.3) : -0.3292+0.4044*vdd+0.1137*vdd*vdd-0.1330*(vin-1.3)}
+.nodeset v(xdut.xbq.n2)={range_hi ? 0.0452+0.6745*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0156+0.6934*vdd-0.1567*vdd*vdd+0.0059*(vin-1.3)}
+.nodeset v(xdut.xbq.xc1_s)={range_hi ? -0.3472+0.4145*vdd+0.1123*vdd*vdd-0.1317*(vin-1.3) : -0.3433+0.4133*vdd+0.1123*vdd*vdd-0.1319*(vin-1.3)}
+.nodeset v(xdut.xbq.xc2_s)={range_hi ? -0.3402+0.4100*vdd+0.1130*vdd*vdd-0.1322*(vin-1.3) : -0.3293+0.4045*vdd+0.1137*vdd*vdd-0.1330*(vin-1.3)}
 .nodeset v(xdut.xbq.xcu_s)={range_hi ? -0.3192+0.3945*vdd+0.1158*vdd*vdd-0.1295*(vin-1.3) : -0.3192+0.3945*vdd+0.1158*vdd*vdd-0.1295*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4227-0.0954*vdd+0.0173*vdd*vdd+1.0132*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4234-0.0959*vdd+0.0174*vdd*vdd+1.0132*(vin-1.3) : 1.3884-0.0842*vdd+0.0175*vdd*vdd+1.0205*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_kd)={range_hi ? 0.5309+0.3732*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4439-0.1092*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3876-0.0837*vdd+0.0174*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7131-0.1110*vdd-0.0206*vdd*vdd+1.0149*(vin-1.3) : 20.3708-13.1340*vdd+2.1879*vdd*vdd+0.9738*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8014-0.1694*vdd-0.0107*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3743-0.0648*vdd+0.0124*vdd*vdd+1.0171*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4447-0.1097*vdd+0.0199*vdd*vdd+1.0172*(vin-1.3) : 1.3884-0.0841*vdd+0.0175*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7139-0.1114*vdd-0.0205*vdd*vdd+1.0149*(vin-1.3) : 20.5651-13.2468*vdd+2.2042*vdd*vdd+0.9733*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8021-0.1699*vdd-0.0106*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3750-0.0653*vdd+0.0125*vdd*vdd+1.0171*(vin-1.3) : 1.2904-0.0225*vdd+0.0078*vdd*vdd+1.0287*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_kd)={range_hi ? 0.5310+0.3731*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3953-0.0785*vdd+0.0149*vdd*vdd+1.0210*(vin-1.3) : 1.2896-0.0220*vdd+0.0077*vdd*vdd+1.0288*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6646-0.0803*vdd-0.0254*vdd*vdd+1.0187*(vin-1.3) : 20.2277-13.0462*vdd+2.1744*vdd*vdd+0.9819*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7533-0.1390*vdd-0.0155*vdd*vdd+1.0156*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8911+0.1660*vdd-0.0557*vdd*vdd+0.2727*(vin-1.3) : 0.2211+0.5940*vdd-0.1287*vdd*vdd+0.2912*(vin-1.3)}
-.nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8987+0.1593*vdd-0.0544*vdd*vdd+0.2743*(vin-1.3) : 0.2226+0.5895*vdd-0.1274*vdd*vdd+0.2937*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1_g)={range_hi ? 0.2762-0.0075*vdd+0.1917*vdd*vdd-0.5001*(vin-1.3) : 0.3033-0.0197*vdd+0.1928*vdd*vdd-0.5017*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1_s6)={range_hi ? 0.0544+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0545+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2_g)={range_hi ? 0.3000-0.0225*vdd+0.1941*vdd*vdd-0.5020*(vin-1.3) : 0.3513-0.0499*vdd+0.1976*vdd*vdd-0.5057*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3961-0.0789*vdd+0.0150*vdd*vdd+1.0210*(vin-1.3) : 1.2904-0.0225*vdd+0.0078*vdd*vdd+1.0287*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6654-0.0808*vdd-0.0254*vdd*vdd+1.0188*(vin-1.3) : 20.4632-13.1829*vdd+2.1942*vdd*vdd+0.9812*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7540-0.1395*vdd-0.0154*vdd*vdd+1.0156*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8912+0.1659*vdd-0.0557*vdd*vdd+0.2727*(vin-1.3) : 0.2212+0.5939*vdd-0.1286*vdd*vdd+0.2912*(vin-1.3)}
+.nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8989+0.1592*vdd-0.0544*vdd*vdd+0.2743*(vin-1.3) : 0.2228+0.5894*vdd-0.1274*vdd*vdd+0.2937*(vin-1.3)}
+.nodeset v(xdut.xbq.xp1_g)={range_hi ? 0.2758-0.0073*vdd+0.1917*vdd*vdd-0.5001*(vin-1.3) : 0.3029-0.0195*vdd+0.1928*vdd*vdd-0.5017*(vin-1.3)}
+.nodeset v(xdut.xbq.xp1_s6)={range_hi ? 0.0543+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0545+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
+.nodeset v(xdut.xbq.xp2_g)={range_hi ? 0.2996-0.0223*vdd+0.1941*vdd*vdd-0.5020*(vin-1.3) : 0.3510-0.0497*vdd+0.1976*vdd*vdd-0.5057*(vin-1.3)}
 .nodeset v(xdut.xbq.xp2_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0547+0.6692*vdd-0.1522*vdd*vdd-0.0017*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_g)={range_hi ? 0.3504-0.0632*vdd+0.2018*vdd*vdd-0.4917*(vin-1.3) : 0.3504-0.0632*vdd+0.2018*vdd*vdd-0.4917*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3667+1.7377*vdd-0.1124*vdd*vdd-0.4159*(vin-1.3) : -1.0397+0.8684*vdd+0.0404*vdd*vdd-0.4173*(vin-1.3)}
-.nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3454+1.7241*vdd-0.1103*vdd*vdd-0.4170*(vin-1.3) : -0.9990+0.8428*vdd+0.0444*vdd*vdd-0.4204*(vin-1.3)}
-.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3047+1.6913*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
+.nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3670+1.7379*vdd-0.1125*vdd*vdd-0.4159*(vin-1.3) : -1.0400+0.8686*vdd+0.0403*vdd*vdd-0.4173*(vin-1.3)}
+.nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3457+1.7243*vdd-0.1103*vdd*vdd-0.4170*(vin-1.3) : -0.9993+0.8429*vdd+0.0444*vdd*vdd-0.4204*(vin-1.3)}
+.nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3047+1.6912*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
 .nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.c3)={range_hi ? 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3) : 1.8095-0.4470*vdd+0.0415*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.na)={range_hi ? 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3) : 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3)}
