@@ -59,9 +59,9 @@ nodesets: gds
 	signoff extract signoff/srd_biquad.toml
 	python3 tools/nodesets.py
 
-# model against the transistors at one corner and range
+# model against the transistors at one corner and range, with the verdicts on the rows of that range
 model_check: gds
-	signoff sim $(CONFIG) model --corner $(CORNER) --at range_hi=$(if $(filter lo,$(RANGE)),0,1)
+	python3 tools/model_check.py --range $(RANGE) --corner $(CORNER) --jobs $(JOBS)
 
 # the model's magnitude response from 0.01 fc to 100 fc and its step response at each corner and range,
 # with its parameters from new model bench runs (core extracted); a table, build/model_sweep/*.csv and

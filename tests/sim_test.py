@@ -28,21 +28,37 @@ supply_lo,tt range_hi=0.0 vin=1.3,24.57609,uA,schematic
 """
 
 
-def read(text, range_name="hi"):
+EXTRACTED = "* srd_biquad, extracted by Magic\n.subckt srd_biquad vdd vss in v1 v2\n"
+SCHEMATIC = "* srd_biquad\n.subckt srd_biquad vdd vss in v1 v2\n"
+
+
+def run_folder(folder, text, netlist=EXTRACTED, netlist_name="srd_biquad.spice"):
+    """Lay out a run folder as signoff sim leaves it, with a values.csv and the core's netlist."""
+    if text is not None:
+        (folder / "spec").mkdir(parents=True)
+        (folder / "spec/values.csv").write_text(text)
+    if netlist is not None:
+        (folder / "netlists").mkdir()
+        if netlist_name:
+            (folder / "netlists" / netlist_name).write_text(netlist)
+
+
+def read(text, range_name="hi", **netlist):
     """Run the reader alone on a values.csv and return (exit code, output)."""
     with tempfile.TemporaryDirectory() as folder:
-        if text is not None:
-            (Path(folder) / "spec").mkdir()
-            (Path(folder) / "spec/values.csv").write_text(text)
+        run_folder(Path(folder), text, **netlist)
         done = subprocess.run([sys.executable, "tools/sim.py", "--read-only", "--out", folder, "--range", range_name,
                                "--corner", "tt"], cwd=ROOT, capture_output=True, text=True)
     return done.returncode, done.stdout + done.stderr
 
 
 def figure(output, label):
-    match = re.search(rf"(?m)^{re.escape(label)}\s+([-+]?\d+\.\d+)\s+(\S+)\s+(\S+)\s+(.+?)\s+(\S+)$", output)
-    assert match, f"no line for {label} in:\n{output}"
-    return float(match[1]), match[2], match[3], match[4], match[5]
+    """Return the value, unit, corner, range and source of one line of the table."""
+    lines = [line for line in output.splitlines() if line.startswith(label + "  ")]
+    assert len(lines) == 1, f"no single line for {label} in:\n{output}"
+    columns = re.split(r"\s{2,}", lines[0])
+    assert len(columns) == 6, f"not six columns in {lines[0]!r}"
+    return (float(columns[1]), *columns[2:])
 
 
 CHECKS = []
@@ -57,7 +73,7 @@ def check(function):
 def reads_high_range():
     code, output = read(HEADER + HIGH + LOW)
     assert code == 0, output
-    assert figure(output, "f-3dB") == (93.87, "kHz", "tt", "100 kHz", "schematic")
+    assert figure(output, "f-3dB") == (93.87, "kHz", "tt", "100 kHz", "core extracted")
     assert figure(output, "DC gain")[0] == 0.002
     assert figure(output, "THD, 100 mVpp at 10 kHz")[0] == -60.7
     assert figure(output, "Supply current")[0] == 33.6
@@ -68,7 +84,7 @@ def reads_low_range_in_either_order():
     for text in (HEADER + HIGH + LOW, HEADER + LOW + HIGH):
         code, output = read(text, "lo")
         assert code == 0, output
-        assert figure(output, "f-3dB")[:4] == (23.67, "kHz", "tt", "25 kHz")
+        assert figure(output, "f-3dB") == (23.67, "kHz", "tt", "25 kHz", "core extracted")
         assert figure(output, "DC gain")[0] == -0.5
         assert figure(output, "Supply current")[0] == 24.6
 
@@ -95,10 +111,29 @@ def garbled_value_fails():
 
 @check
 def garbled_table_fails():
-    code, output = read("figure;value\nf3db_hi;93866\n")
-    assert code != 0, output
-    code, output = read(None)
-    assert code != 0, output
+    for range_name in ("hi", "lo"):
+        code, output = read("figure;value\nf3db_hi;93866\n", range_name)
+        assert code != 0 and "FAIL" in output, output
+        code, output = read(None, range_name)
+        assert code != 0 and "FAIL" in output, output
+
+
+@check
+def schematic_core_is_named():
+    for range_name in ("hi", "lo"):
+        for netlist, name in ((SCHEMATIC, "srd_biquad.spice"), (SCHEMATIC, "srd_biquad.schematic.spice")):
+            code, output = read(HEADER + HIGH + LOW, range_name, netlist=netlist, netlist_name=name)
+            assert code == 0, output
+            assert figure(output, "Supply current")[4] == "schematic", output
+
+
+@check
+def missing_netlist_fails():
+    for range_name in ("hi", "lo"):
+        code, output = read(HEADER + HIGH + LOW, range_name, netlist=None)
+        assert code != 0 and "netlists" in output, output
+        code, output = read(HEADER + HIGH + LOW, range_name, netlist_name="")
+        assert code != 0 and "no netlist of srd_biquad" in output, output
 
 
 @check
@@ -137,7 +172,7 @@ def make_sim_high_range_at_tt():
     output = done.stdout + done.stderr
     assert done.returncode == 0, f"make sim exited with {done.returncode}:\n{output}"
     for label, unit in (("f-3dB", "kHz"), ("DC gain", "dB"), ("THD, 100 mVpp at 10 kHz", "dBc"), ("Supply current", "uA")):
-        assert figure(output, label)[1:] == (unit, "tt", "100 kHz", "schematic"), output
+        assert figure(output, label)[1:] == (unit, "tt", "100 kHz", "core extracted"), output
 
 
 def main():

@@ -27,17 +27,36 @@ class Missing(Exception):
     pass
 
 
-def rows_of(config):
-    """Map each spec row of a configuration and its includes to its figure."""
-    figures = {}
+def specs_of(config):
+    """Map each spec row of a configuration and its includes to its whole entry."""
+    specs = {}
     pending = [config]
     while pending:
         data = tomllib.loads((ROOT / pending.pop()).read_text())
         include = data.get("include", [])
         pending += [include] if isinstance(include, str) else include
         for spec in data.get("spec", []):
-            figures[spec["name"]] = spec["figure"]
-    return figures
+            specs[spec["name"]] = spec
+    return specs
+
+
+def rows_of(config):
+    """Map each spec row of a configuration and its includes to its figure."""
+    return {name: spec["figure"] for name, spec in specs_of(config).items()}
+
+
+def source_of(out):
+    """Name the core that a run folder simulated, from the netlist that signoff left there."""
+    folder = out / "netlists"
+    if not folder.is_dir():
+        raise Missing(f"{folder} was not written, so the core of the runs is unknown")
+    drawn = folder / "srd_biquad.spice"
+    if drawn.is_file():
+        title = drawn.read_text(errors="replace").split("\n", 1)[0]
+        return "core extracted" if "extracted" in title.lower() else "schematic"
+    if (folder / "srd_biquad.schematic.spice").is_file():
+        return "schematic"
+    raise Missing(f"{folder} holds no netlist of srd_biquad, so the core of the runs is unknown")
 
 
 def place(where):
@@ -51,14 +70,14 @@ def place(where):
 
 
 def read(values_csv, figures, corner, params):
-    """Return {figure: (value, source)} for the wanted figures at one corner and set of parameters."""
+    """Return {figure: value} for the wanted figures at one corner and set of parameters."""
     if not values_csv.exists():
         raise Missing(f"{values_csv} was not written")
     found = {}
     with values_csv.open(newline="") as handle:
         table = csv.DictReader(handle)
-        if not {"row", "where", "value", "netlist"} <= set(table.fieldnames or ()):
-            raise Missing(f"{values_csv} has no row, where, value and netlist columns")
+        if not {"row", "where", "value"} <= set(table.fieldnames or ()):
+            raise Missing(f"{values_csv} has no row, where and value columns")
         for line in table:
             figure = figures.get(line["row"])
             if figure not in {name for name, *_ in FIGURES}:
@@ -71,19 +90,19 @@ def read(values_csv, figures, corner, params):
                 raise Missing(f"{line['row']} at {line['where']} reads {line['value']!r}") from None
             if not math.isfinite(value):
                 raise Missing(f"{line['row']} at {line['where']} reads {value}")
-            if figure in found and found[figure] != (value, line["netlist"]):
+            if figure in found and found[figure] != value:
                 raise Missing(f"rows of {figure} disagree at {line['where']}")
-            found[figure] = (value, line["netlist"])
+            found[figure] = value
     missing = [name for name, *_ in FIGURES if name not in found]
     if missing:
         raise Missing(f"no {', '.join(missing)} at {corner} {params}")
     return found
 
 
-def table(found, corner, range_name):
+def table(found, corner, range_name, source):
     lines = [f"{'Figure':<26}{'Value':>10}  {'Unit':<5} Corner   Range    Source"]
     for name, label, unit, scale, style in FIGURES:
-        value, source = found[name]
+        value = found[name]
         lines.append(f"{label:<26}{style.format(value * scale):>10}  {unit:<5} {corner:<8} {RANGES[range_name][1]:<8} {source}")
     return "\n".join(lines)
 
@@ -121,6 +140,7 @@ def main():
     # read what the runs left
     try:
         found = read(out / "spec/values.csv", rows_of(CONFIG), args.corner, params)
+        source = source_of(out)
     except Missing as error:
         print(f"FAIL {error}; runs in {out}")
         return 1
@@ -128,7 +148,7 @@ def main():
     if stale:
         print(f"FAIL the operating point came from ngspice's transient fallback in {', '.join(map(str, stale))}")
         return 1
-    print(table(found, args.corner, args.range))
+    print(table(found, args.corner, args.range, source))
     print(f"runs in {out}")
     return 0
 

@@ -47,7 +47,7 @@ bash .ci/run
 make sim RANGE=lo CORNER=ss_cold
 ```
 
-The first command installs what is missing and runs `make check`, the project's test command: the project's own tests, the drawing of the core, the whole sign-off run of both configurations and the list of open items. It prints the time that the run took. The second simulates one range at one corner and prints f-3dB, DC gain, THD and supply current, each with its corner, range and source (schematic). It exits with 0 once every run has completed and given its figure, and with 1 when a run fails or a figure is missing. Its runs are left in `build/sim/RANGE-CORNER`.
+The first command installs what is missing and runs `make check`, the project's test command: the project's own tests, the drawing of the core, the whole sign-off run of both configurations and the list of open items. It prints the time that the run took. The second simulates one range at one corner and prints f-3dB, DC gain, THD and supply current, each with its corner, range and source. The source is core extracted when the run's netlist of `srd_biquad` came from Magic, as it does in every run of `make sim`, and schematic otherwise. It exits with 0 once every run has completed and given its figure, and with 1 when a run fails or a figure is missing. Its runs are left in `build/sim/RANGE-CORNER`.
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -55,13 +55,13 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 
 | Command | What it does |
 |---|---|
-| `make sim RANGE=hi CORNER=tt` | ac, thd and supply benches at one corner and range (`RANGE=lo`, `CORNER=ss_cold` or `ff_hot` too) |
+| `make sim RANGE=hi CORNER=tt` | ac, thd and supply benches at one corner and range (`RANGE=lo`, `CORNER=ss_cold` or `ff_hot` too), with the core extracted, in a table of figures with their corner, range and source (exit 1 when a run fails, a figure is missing or the run's netlist of the core is missing) |
 | `make crossings` | ac, thd, step, startup and loops in both ranges at the four crossings of `crossings/orisrd.toml`, outside CI, with a table of every figure (exit 1 while one is missing) |
 | `make check` | the project's own tests, the core's GDS, `signoff run` on `signoff/srd_biquad.toml` and then `signoff/orisrd.toml`, then `signoff/pending` |
-| `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, `make sim` with its reader, and the supply detector's trip in a slow ramp |
+| `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, `make sim` with its reader, the reader of `make model_check`, and the supply detector's trip in a slow ramp |
 | `make layout` | draws the core (`layout/srd_biquad.py`, GDS in `build/gds`), then its DRC, LVS and extraction |
 | `make picture` | redraws `doc/srd_biquad.png` from the GDS |
-| `make model_check RANGE=hi CORNER=tt` | the model bench at one corner and range: the real-number model (`model/orisrd.sv`) with its parameters from the transistors, its f-3dB beside theirs |
+| `make model_check RANGE=hi CORNER=tt` | the model bench at one corner and range with the core extracted: the real-number model (`model/orisrd.sv`) with its parameters from the transistors, its f-3dB beside theirs with corner, range and source, and the verdict of signoff on each row of that range, so that the 25 kHz row `model_f3db_lo_window` is left out of a 100 kHz run (runs in `build/model_check/RANGE-CORNER`, exit 1 when the run fails or a figure is missing and 0 otherwise, a missed row included) |
 | `make model_sweep` | the model's magnitude response from 0.01 fc to 100 fc and its step response at tt, ss_cold and ff_hot in both ranges, with parameters from new model bench runs (core extracted), outside CI: a table with every miss of the specification's limits, `build/model_sweep/*.csv` and `doc/model_sweep.png` (exit 1 when a run or a parameter file is missing) |
 | `make plots` | redraws the datasheet's plots in `doc/` from new runs, outside CI (it draws with matplotlib, which you install with `python3 -m pip install matplotlib`; `make model_sweep` needs it for its picture too) |
 | `make datasheet` | rewrites the characteristics table of `doc/datasheet.md` from the last `signoff run signoff/orisrd.toml` |

@@ -59,7 +59,7 @@ On the ideal Butterworth set of `tests/cases/butterworth.par` it gives f-3dB of 
 
 The command bench `model` of `signoff/orisrd.toml` (`tools/model_bench.py`) makes the parameter file at each corner and range with the core extracted. It runs the whole transistor filter once in AC and reads each section at its own ports, where it has its bias blocks and its real load: f0 where the phase of V2 against the input passes -90 degrees and Q as the gain of V2 there over its DC gain, the pole where the gain from V2 to out falls 3 dB, and the DC gain from out over in. A transient from the same operating point gives the offset and the supply current, before the alive step, and a second transient with en falling gives the en-low current. It writes `orisrd.par` into the run folder, runs the model in Icarus (`model/orisrd_f3db_tb.sv`, which bisects for the level 3 dB under the gain at fc / 100), and prints the model's f-3dB beside the transistors' and `f3db_error_pct`, which row model_f3db holds within 5 %.
 
-Run it at one corner with `make model_check RANGE=lo CORNER=ss_cold`. The parameter file is left in `build/signoff/orisrd.sim.model/spec/model/CORNER_range_hi_R/orisrd.par`.
+Run it at one corner with `make model_check RANGE=lo CORNER=ss_cold`. The parameter file is left in `build/model_check/RANGE-CORNER/spec/model/CORNER_range_hi_R/orisrd.par`, beside the bench's log, `command.log`.
 
 Note that the sections are read inside the whole filter, not from separate section decks, so the servo's loop is closed around them as in use. The excess phase of the loops shows in the fitted Q and pole.
 
