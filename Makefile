@@ -4,9 +4,10 @@ CONFIG := signoff/orisrd.toml
 RANGE  ?= hi
 CORNER ?= tt
 JOBS   ?= $(shell nproc)
+DESIGN ?= orisrd
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check model_sweep sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots
+.PHONY: all model_check model_sweep sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots bench_minutes
 
 all: check
 
@@ -53,6 +54,10 @@ test:
 pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# core-minutes per bench of the last sign-off run (DESIGN=srd_biquad for the core's)
+bench_minutes:
+	python3 tools/bench_minutes.py --design $(DESIGN)
 
 # seed the benches' operating point again after a netlist or layout change
 nodesets: gds

@@ -47,7 +47,7 @@ bash .ci/run
 make sim RANGE=lo CORNER=ss_cold
 ```
 
-The first command installs what is missing and runs `make check`, the project's test command: the project's own tests, the drawing of the core, the whole sign-off run of both configurations and the list of open items. It prints the time that the run took. The second simulates one range at one corner and prints f-3dB, DC gain, THD and supply current, each with its corner, range and source. The source is core extracted when the run's netlist of `srd_biquad` came from Magic, as it does in every run of `make sim`, and schematic otherwise. It exits with 0 once every run has completed and given its figure, and with 1 when a run fails or a figure is missing. Its runs are left in `build/sim/RANGE-CORNER`.
+The first command installs what is missing and runs `make check`, the project's test command: the project's own tests, the drawing of the core, the whole sign-off run of both configurations and the list of open items. At its end it prints the core-minutes of each sign-off bench (`make bench_minutes`), then the wall time of the run and the CPU time of all its processes in core-minutes. The second simulates one range at one corner and prints f-3dB, DC gain, THD and supply current, each with its corner, range and source. The source is core extracted when the run's netlist of `srd_biquad` came from Magic, as it does in every run of `make sim`, and schematic otherwise. It exits with 0 once every run has completed and given its figure, and with 1 when a run fails or a figure is missing. Its runs are left in `build/sim/RANGE-CORNER`.
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
 
@@ -58,7 +58,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | `make sim RANGE=hi CORNER=tt` | ac, thd and supply benches at one corner and range (`RANGE=lo`, `CORNER=ss_cold` or `ff_hot` too), with the core extracted, in a table of figures with their corner, range and source (exit 1 when a run fails, a figure is missing or the run's netlist of the core is missing) |
 | `make crossings` | ac, thd, step, startup and loops in both ranges at the four crossings of `crossings/orisrd.toml`, outside CI, with a table of every figure (exit 1 while one is missing) |
 | `make check` | the project's own tests, the core's GDS, `signoff run` on `signoff/srd_biquad.toml` and then `signoff/orisrd.toml`, then `signoff/pending` |
-| `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, `make sim` with its reader, the reader of `make model_check`, and the supply detector's trip in a slow ramp |
+| `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, `make sim` with its reader, the readers of `make model_check` and `make bench_minutes`, the times that CI prints, and the supply detector's trip in a slow ramp |
 | `make layout` | draws the core (`layout/srd_biquad.py`, GDS in `build/gds`), then its DRC, LVS and extraction |
 | `make picture` | redraws `doc/srd_biquad.png` from the GDS |
 | `make model_check RANGE=hi CORNER=tt` | the model bench at one corner and range with the core extracted: the real-number model (`model/orisrd.sv`) with its parameters from the transistors, its f-3dB beside theirs with corner, range and source, and the verdict of signoff on each row of that range, so that the 25 kHz row `model_f3db_lo_window` is left out of a 100 kHz run (runs in `build/model_check/RANGE-CORNER`, exit 1 when the run fails or a figure is missing and 0 otherwise, a missed row included) |
@@ -66,6 +66,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | `make plots` | redraws the datasheet's plots in `doc/` from new runs, outside CI (it draws with matplotlib, which you install with `python3 -m pip install matplotlib`; `make model_sweep` needs it for its picture too) |
 | `make datasheet` | rewrites the characteristics table of `doc/datasheet.md` from the last `signoff run signoff/orisrd.toml` |
 | `make path_offset` | the uncorrected path offset (servo taken out of a copy) on 30 seeded samples at each corner and range, outside CI |
+| `make bench_minutes` | the core-minutes of each bench in the last `signoff run signoff/orisrd.toml`, largest first, from the modification times of each run's deck and log, since a run uses one core (`DESIGN=srd_biquad` for the run of the core, exit 1 when a run has no log or there is no run) |
 | `make nodesets` | powers the filter up at each corner and range and rewrites `benches/nodeset.inc`, naming the core's inner nodes as its extraction does |
 
 ## Layout of the project
@@ -80,7 +81,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | `tests/` | bench measurement tests, their cases and the planted faults |
 | `layout/` | the klayout.db script that draws the core, and the script of its picture |
 | `model/` | the real-number SystemVerilog model and its testbenches (see `model/README.md`) |
-| `tools/` | the nodeset generator, the supply detector's trip points (`tools/vdd_detect_trip.py`), and the scripts behind `make sim`, `make crossings`, `make path_offset`, `make model_check`, `make model_sweep`, `make plots` and `make datasheet` |
+| `tools/` | the nodeset generator, the supply detector's trip points (`tools/vdd_detect_trip.py`), and the scripts behind `make sim`, `make crossings`, `make path_offset`, `make model_check`, `make model_sweep`, `make plots`, `make datasheet` and `make bench_minutes` |
 | `doc/` | the datasheet, design review findings and design notes |
 
 The operating point of the whole filter is hard for Newton's method to find from zero, so every bench that starts from an operating point includes `benches/nodeset.inc`, generated by `tools/nodesets.py` from power-up transients at each corner, and the configuration raises ngspice's iteration limit and adds a 1 TOhm shunt at every node. It also sets ngspice's truncation-error tolerance to 1 (trtol, 7 by default), so that time steps stay short through the fast transients of start-up. With longer steps Newton's method can fail at a time point, and the kit's compiled models then restart from the failed iterate and give NaN, which ngspice reports as timestep too small at node in (design notes, Cause of the timestep failures).
