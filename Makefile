@@ -4,9 +4,10 @@ CONFIG := signoff/orisrd.toml
 RANGE  ?= hi
 CORNER ?= tt
 JOBS   ?= $(shell nproc)
+DESIGN ?= orisrd
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check model_sweep sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots
+.PHONY: all model_check model_sweep sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots bench_minutes
 
 all: check
 
@@ -54,14 +55,18 @@ pending:
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
+# core-minutes per bench of the last sign-off run (DESIGN=srd_biquad for the core's)
+bench_minutes:
+	python3 tools/bench_minutes.py --design $(DESIGN)
+
 # seed the benches' operating point again after a netlist or layout change
 nodesets: gds
 	signoff extract signoff/srd_biquad.toml
 	python3 tools/nodesets.py
 
-# model against the transistors at one corner and range
+# model against the transistors at one corner and range, with the verdicts on the rows of that range
 model_check: gds
-	signoff sim $(CONFIG) model --corner $(CORNER) --at range_hi=$(if $(filter lo,$(RANGE)),0,1)
+	python3 tools/model_check.py --range $(RANGE) --corner $(CORNER) --jobs $(JOBS)
 
 # the model's magnitude response from 0.01 fc to 100 fc and its step response at each corner and range,
 # with its parameters from new model bench runs (core extracted); a table, build/model_sweep/*.csv and
