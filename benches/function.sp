@@ -4,22 +4,17 @@ orisrd passband and stopband
 .include nodeset.inc
 .include scaffold.inc
 
-.param t_main={7.5/fc}
+.param t_main={4/fc}
 .csparam t_main={t_main}
 
 * add tones at 0.1 fc and 10 fc after the alive step
 vpass tone stop dc 0 sin(0 0.025 {0.1*fc} {t_main})
 vstop stop 0 dc 0 sin(0 0.025 {10*fc} {t_main})
 
-* use ngspice's own truncation-error tolerance
-* These runs start from an operating point and see no power-up, where the configuration's tighter
-* tolerance is needed, and their long runs of two tones make it costly.
-.options trtol=7
-
 .control
 save drive
 setplot const
-let t_stop = t_main+20/fc
+let t_stop = t_main+16/fc
 let t_max = 0.004/fc
 let f_pass = 0.1*fc
 set nfreqs=101

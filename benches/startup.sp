@@ -33,11 +33,17 @@ source $ROOT/benches/alive.ctl
 let distance = abs(v(out)-v(in))
 meas tran distance_end find distance at=$&t_alive
 
+* find how far out rises above in on the way
+meas tran out_peak max v(out) from=$&t_start to=$&t_alive
+meas tran in_settled find v(in) at=$&t_alive
+
 if alive
   if distance_end lt 0.015
     meas tran t_settled when distance=0.015 cross=last from=0 to=$&t_alive
     let start_us = 1e6*(t_settled-t_start)
     print start_us
+    let out_rise_mv = 1000*(out_peak-in_settled)
+    print out_rise_mv
   else
     echo "out is still outside the band at the end of the window"
     echo "start_us = nan"
