@@ -13,6 +13,11 @@ cdriver in 0 5p
 .param range_from=0 range_to={vdd} t_range={t_main} range_rise=1u range_width=399u range_period=600u
 .csparam t_main={t_main}
 
+* keep the time steps short through the range edges
+* At ngspice's default tolerance Newton's method failed at a range edge (300 us and 900 us at tt),
+* and the kit's compiled models then gave NaN (design notes, Cause of the timestep failures).
+.options trtol=1
+
 * move in by 0.2 V while in the high range
 vtone tone 0 dc 0 pwl(0 0 {t_main+100u} 0 {t_main+110u} 0.2 {t_main+700u} 0.2 {t_main+710u} 0)
 
