@@ -1,6 +1,6 @@
 orisrd start-up from a slow supply ramp
 
-.param t_start=10u t_ramp=10m t_alive={t_start+t_ramp+400u}
+.param t_start=10u t_ramp=10m t_alive={t_start+t_ramp+250u}
 
 .include ../netlist/orisrd.spice
 .include scaffold.inc

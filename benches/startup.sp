@@ -1,7 +1,7 @@
 orisrd start-up
 
 .param supply_ramp=0
-.param t_start=10u t_alive={t_start+400u}
+.param t_start=10u t_alive={t_start+250u}
 
 .include ../netlist/orisrd.spice
 .include scaffold.inc

@@ -308,5 +308,3 @@ The lead resistor on each state capacitor changed the architecture, so the resiz
      - offset, startup_seeded, startup_slow_ramp
 
 Checked and found sound in that review: the lead resistor's noise (752.8 uVrms at ff_hot with it, 814.4 uVrms without), its drop at 100 mVpp and 10 kHz (0.43 mV), the parasitic pole it forms (17 MHz to 35 MHz), the keeper and switch charge on the plate node, f-3dB at the three corners, and the CPU time of the offset runs.
-
-     - startup_slow_ramp at three corners, both ranges

@@ -470,3 +470,27 @@ The range-change bench read its last window's end at exactly the end of the tran
 ## Charge tolerance of the 10 ms ramp
 
 With chgtol at 1e-15 the 10 ms ramp at tt in the low range stopped once more with timestep too small at node in, at 5.51 ms (clean-clone CI run of commit c126201), where the same deck with 1e-16 had completed all six runs. The ramp deck now sets chgtol=1e-16 itself, and its six runs give 0 us again (`signoff sim signoff/orisrd.toml ramp --corner tt,ss_cold,ff_hot`). The whole CI was not run again after this change.
+
+## Power-up overshoot of the path
+
+With en rising, the bias core conducted within about 1 us, but the bias lines vp1, vn1 and vn2 took about 30 us to charge the gates of their many 4u by 32u units. In that time the square-root cells sourced current into V1, V2 and V3 while their sinks were still off, so V1 and V2 went to vdd, V3 to about 2.7 V, and out rose to about 2.2 V once the sinks caught up (offset bench, tt, both ranges, nominal, the states and out saved). Newton's method failed at some time point of that swing in seeded runs, and the kit's compiled models then returned NaN (Cause of the timestep failures), which is why the configuration had held every bench at trtol = 1.
+
+Fix: a new block, state_hold, ties V1 and V2 to in through transmission gates and V3 to vss through an NMOS from en low until the bias lines are up. Its timer is a PMOS on vp1 that charges 150 fF, so it only starts once vp1 conducts, and the release comes about 40 us after en at tt. The servo's hold input now takes the same release in place of bgood, so the servo never integrates while the states are held. The PMOS switches sit in wells tied to in. With the wells at vdd, one seeded run of 30 (tt, low range, sample 11) reached its operating point only by ngspice's transient fallback, because the bench solves it with the supply at zero and in at 1.3 V forward-biased the PMOS junctions into vdd, which a part driven before its supply would do as well.
+
+With the state hold the runs need no tight tolerance, and the configuration now uses ngspice's default (trtol = 7):
+
+| Run | Before | After |
+|---|---|---|
+| offset, tt, low range, nominal, trtol 1 then 7 | 36.3 s of CPU, 3912 points | 21.0 s, 2046 points |
+| offset, 30 seeds, tt, low range | | 30 of 30 completed, 20 s to 36 s each with 6 runs at once |
+| offset, 30 seeds, ff_hot, low range | | 30 of 30 completed, 29 s each on average with 4 runs at once |
+| startup, 12 runs at tt, ss_cold and ff_hot | 109.6 us to 163.3 us | 58.1 us to 100.3 us |
+| out above in during start-up (startup, out_rise_mv) | about 0.9 V | 119 mV to 479 mV, the largest at ff_hot in the low range |
+
+The runs were made with `signoff sim signoff/orisrd.toml offset --corner C --at range_hi=0 --at vin=1.3 --samples 30` and `signoff sim signoff/orisrd.toml startup --corner tt,ss_cold,ff_hot`. What is left of the overshoot comes from V3, which is released from vss and reaches its level about 15 us later, with out peaking 0.12 V to 0.48 V above in. During the hold the path pushes 15 uA to 27 uA into in, which lifts in by 0.15 V (ss_cold) to 0.27 V (ff_hot) behind the bench's 10 kOhm for 20 us to 35 us after en, until the bias lines are up (startup, `supply_ramp=0`, v(in) of the run folders' waveforms).
+
+The range-change bench still stopped with NaN at the default tolerance, at a range edge (300 us and 900 us at tt, with trtol 3 and 7), so that deck keeps trtol = 1 for its own run. Three other benches were shortened with the change:
+
+- pulse reads the mean error over 50 periods from 0.4 ms after the train starts, where it read over 100 periods from 0.8 ms. The servo is still taking out the start of the train there, so the figure is larger than the settled one (-5.3 mV against -3.2 mV at tt, from one run's waveform).
+- function starts its tones at 4/fc instead of 7.5/fc and runs them for 16/fc instead of 20/fc. Its figures at tt moved by under 0.01 dB (60.006 dB and 49.540 dB).
+- startup and ramp read 250 us after en (or after the ramp) instead of 400 us. A largest time step of 1/fc in place of 0.25/fc would have cut the ramp further, but four of its six runs then stopped with NaN between 5.6 ms and 8.3 ms, so it stays at 0.25/fc.
