@@ -6,7 +6,7 @@ CORNER ?= tt
 JOBS   ?= $(shell nproc)
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check model_sweep sim crossings path_offset check signoff test pending nodesets gds layout picture datasheet plots
+.PHONY: all model_check model_sweep sim crossings path_offset handover check signoff test pending nodesets gds layout picture datasheet plots
 
 all: check
 
@@ -21,6 +21,10 @@ crossings: gds
 # uncorrected path offset, servo removed, 30 seeded samples at each corner and range, never in CI
 path_offset:
 	python3 tools/path_offset.py --jobs $(JOBS)
+
+# servo's fast mode against its slow mode, 30 seeded parts at tt and ss_cold in the low range, never in CI
+handover: gds
+	python3 tools/handover.py --jobs $(JOBS)
 
 # whole sign-off, the project's own tests, then what is still open
 check: test gds signoff pending

@@ -47,13 +47,13 @@ xmrn2 hold_1 bgood hold_2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps
 xmrn3 hold_2 vok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * Freeze for a delay after hold, overload or a range edge
-* The delay lets the path settle from power-up or from the rail before the integrator runs.
-* ib2/33 into 480 fF gives about 40 us in the high range and twice that in the low range, which
-* covers the overshoot of the path's own power-up at tt.
+* The delay lets the path settle from the state release or from the rail before the integrator runs.
+* ib2/33 into 210 fF gives about 15 us in the high range and twice that in the low range, a few
+* of the path's time constants.
 xmdc late ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
 xmdh late hold vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmdo late ovl vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xcdl late vss cap_cmim w=18u l=18u $ 480 fF
+xcdl late vss cap_cmim w=12u l=12u $ 210 fF, was 480 fF before the states were held at in
 
 * Restart the delay on each range edge
 * rdl follows range through a starved inverter, so range and rdl differ for a few us after each edge.
@@ -85,10 +85,10 @@ xmsn2 frzs_b frzs vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8
 * Time the fast mode
 * tf is cleared while frozen and then ramps up, so the fast tail fades out as tf nears vdd - VT.
 xmtc tf ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
-xmtcl tfl ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ as xmtc, added in the low range
+xmtcl tfl ib2 vdd vdd sg13_hv_pmos w=0.56u l=10u ng=1 as=0.224p ad=0.224p ps=2.12u pd=2.12u $ added in the low range, wider than xmtc so the fast mode ends about as late in both ranges
 xmtcs tf range_b tfl vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ switch, so the fast mode lasts as long in both ranges
 xmtr tf frzs vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xctf tf vss cap_cmim w=33u l=33u $ 1.6 pF, about 350 us of fast mode at tt
+xctf tf vss cap_cmim w=23u l=23u $ 0.78 pF, the fade ends about 260 us after en at tt
 
 * Compare out with in
 xmtt1 mtt_1 ib4 vdd vdd sg13_hv_pmos w=0.63u l=10u ng=1 as=0.252p ad=0.252p ps=2.06u pd=2.06u $ ib4/128, slow tail: its crossing keeps the gain at 0.1 fc within 0.1 dB of the path
@@ -111,6 +111,14 @@ xmld12 tcd tcd mld1_1 vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=
 xmlo11 mlo1_1 tcd tcb vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ as xmld11
 xmlo12 tout tcd mlo1_1 vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ as xmld12
 xmlb tcb tcb vss vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ one VGS keeps tout off vss
+
+* Return the charge of the load's gate node
+* As the fast tail fades, tcd falls and its gate charge is mirrored out of tout, which moved out by
+* about +9 mV. px carries a copy of the load current into a PMOS diode, so it rises by a similar log
+* of the same current, and xccomp returns that charge into tout at the same pace.
+xmlc px tcd tcb vss sg13_hv_nmos w=5u l=5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u $ short, so px follows the slow tail within tens of us
+xmpc px px vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ weak inversion at the fast tail
+xccomp px tout cap_cmim w=23.5u l=23.5u $ 0.8 pF, trimmed on the handover at tt and ss_cold
 
 * Balance the drain leakage of the pair at 125 C. The tout drain sees less reverse bias than
 * the tcd drain, so it leaks less, and the difference would appear as offset.
