@@ -470,3 +470,71 @@ The range-change bench read its last window's end at exactly the end of the tran
 ## Charge tolerance of the 10 ms ramp
 
 With chgtol at 1e-15 the 10 ms ramp at tt in the low range stopped once more with timestep too small at node in, at 5.51 ms (clean-clone CI run of commit c126201), where the same deck with 1e-16 had completed all six runs. The ramp deck now sets chgtol=1e-16 itself, and its six runs give 0 us again (`signoff sim signoff/orisrd.toml ramp --corner tt,ss_cold,ff_hot`). The whole CI was not run again after this change.
+
+## Handover from the fast to the slow mode
+
+With the states held at in until the bias is up (state_hold), the path's power-up overshoot is gone, and the servo's freeze and fast mode were shortened. The fast mode then handed the slow mode a residual of several millivolts, which decayed with the slow time constant (about 200 us high range, 860 us low range), so out drifted for milliseconds after every release, range edge and overload. Two parts were known:
+
+- As the fast tail fades, the load mirror's gate node tcd falls by about two nUT per e-fold of current (0.39 V at tt in the low range), and the mirror pulls its gate charge out of vint. That moved vint by -15 mV and out by +8 mV.
+- Both modes share the pair and its triode degeneration, but only the fast tail drops a large voltage across it, and the load's drains (tcd against tout, which sits at vint) differ. The two modes therefore null at slightly different points, systematically and by mismatch.
+
+### Handover deck
+
+`benches/handover.sp` starts like the offset bench (supply up with en low, en at 20 us, in at 1.3 V through 10 kOhm with 5 pF at in) and runs to 4 ms after en. It prints, for each part, out - in over the 20 us before the fade ends (fast_mv), over 3.6 ms to 4 ms after en (late_mv) and their difference (handover_mv). The fade ends where the fast tail's current falls to 1 % of the slow tail's. It also prints when the states are released (release_us), when the freeze ends (run_us) and out - in 50 us after the fade (after_mv). It is not a sign-off bench. `signoff/handover.toml` holds it with the library, cell and options of `signoff/orisrd.toml` and the three corners of the limits, and `make handover` (`tools/handover.py`) runs 30 seeded parts at tt and ss_cold in the low range and prints each part and the mean and sigma.
+
+### Attempts
+
+Every run below is `signoff sim signoff/handover.toml handover --corner C --at range_hi=0,1 --samples 0`. The early runs used earlier forms of the deck, which ended the fade where tcd came within 5 mV of its slow level (attempts 1 to 3) or where tf came within 100 mV of the supply (attempts 4 to 6), so their fade ends lie 20 us to 170 us later than with the present rule.
+
+| Attempt | Change | tt, low range | tt, high range | ss_cold, low and high range |
+|---|---|---|---|---|
+| 0 | Circuit as it was (480 fF freeze, 1.6 pF timer) | +7.8 mV, fade ends 603 us | | |
+| 1 | Freeze 120 fF, timer 0.7 pF | +8.9 mV, freeze ends 57 us, fade 338 us | +7.4 mV, 50 us, 241 us | |
+| 2 | Freeze 210 fF. Copy of a quarter of the load current into a PMOS diode px (2u/4u), 0.71 pF from px to tout | +3.8 mV | +3.9 mV | |
+| 3 | Copy equal to the load current (5u/10u), 1.15 pF | -1.9 mV | -1.8 mV | |
+| 4 | Copy about twice the load current (5u/5u), 0.85 pF | +0.12 mV | -0.49 mV | -0.76 mV, -1.25 mV |
+| 5 | 0.81 pF, timer 0.78 pF, low-range timer source 0.44u | +0.41 mV | -0.14 mV | -0.51 mV, -0.98 mV |
+| 6 | Low-range timer source 0.56u (kept) | +0.37 mV | -0.14 mV | -0.52 mV, -0.98 mV |
+
+At ff_hot, attempt 6 gave +0.34 mV and +0.59 mV (low and high range), with the fade ending 210 us and 205 us after en.
+
+The freeze of attempt 1 ended 16 us after the release in the low range, while out still rose to +230 mV from the state release, and the fast mode integrated that transient and needed until about 150 us after en to undo it. The freeze capacitor is 210 fF, which ends the freeze 27 us after the release in the low range and 14 us in the high range. In attempts 2 and 3 px followed the slow tail too slowly, because the copy carried a nanoamp in the slow mode, and part of the returned charge came after the fade and moved out by up to -2 mV over the next 200 us. The shorter copy of attempt 4 settles px within a few tens of microseconds.
+
+### The circuit kept
+
+The load current is copied by xmlc (5u/5u, about twice the load side's current) into the PMOS diode xmpc (2u/4u, weak inversion at the fast tail). px rises as the tails fade by a log of the same current as tcd falls, and xccomp (0.81 pF, 23.5 um square) from px to tout returns the charge at the same pace, so the loop absorbs the same share of both. xccomp sits on tout rather than on vint, so that the charge of the tail's turn-on while frozen goes into inh as that of tcd does. Note that at the end of every freeze after the first, xccomp changes from inh to vint, which moves vint by about 0.11 times the correction voltage (vint - inh). The fast mode removes that step.
+
+The timing (handover deck, `--samples 0`, release_us, run_us and fade_end_us):
+
+| Corner | Range | States released | Freeze ends | Fade ends | Difference |
+|---|---|---|---|---|---|
+| tt | 25 kHz | 41.5 us | 68.4 us | 261 us | +0.20 mV |
+| tt | 100 kHz | 40.9 us | 55.4 us | 247 us | -0.16 mV |
+| ss_cold | 25 kHz | 55.8 us | 87.8 us | 276 us | -0.14 mV |
+| ss_cold | 100 kHz | 55.2 us | 73.2 us | 261 us | -0.47 mV |
+| ff_hot | 100 kHz | 28.1 us | 37.8 us | 208 us | +0.84 mV |
+
+At ff_hot in the low range the deck gives no figure, because the fast tail's switch leaks more than 1 % of the slow tail's current at 125 C, so the fast tail never falls below that share. With the rule of attempt 6 the fade ends there 210 us after en. The freeze lasts 10 us to 18 us after the release in the high range and 19 us to 32 us in the low range (ff_hot low range from the run of attempt 6), and the freeze after a range edge or an overload is as short.
+
+The handover of 30 seeded parts in the low range (`make handover`, that is `python3 tools/handover.py`, 3 jobs):
+
+| Corner | Parts | Fade ends (mean) | Fast | Late | Difference, mean | Difference, sigma |
+|---|---|---|---|---|---|---|
+| tt | 30 | 264 us | +0.01 mV (sigma 1.39 mV) | -0.04 mV (sigma 0.86 mV) | +0.05 mV | 0.61 mV |
+| ss_cold | 28 | 280 us | -0.51 mV | -0.19 mV | -0.32 mV | 0.49 mV |
+
+Two of the 30 runs at ss_cold (samples 1 and 23) gave no figure, because Newton's method failed on the operating point with the supply at zero and ngspice fell back to its transient operating point. They are left out, and `make handover` exits with 1 for them.
+
+The mean of the difference is within 0.5 mV at both corners, and its sigma is 0.61 mV at tt and 0.49 mV at ss_cold. The fast-mode reading alone spreads by 1.39 mV at tt, against 0.86 mV late, which is the second part above (the two modes' nulls differ by mismatch across the degeneration and the load). Because the sigma at tt is above 0.5 mV, the offset bench keeps its window at 600 us (high range) and 650 us (low range) after en. A smaller fast-mode linear range (less degeneration at a lower fast tail) would cut that sigma, at the cost of the fast mode's speed.
+
+### Settling and loops
+
+A part with 3 sigma of path offset in the low range settles as before (`signoff sim signoff/orisrd.toml offset --corner C --at range_hi=R --at vin=1.3 --at inject=0.16,-0.16 --samples 0`, start_us for +160 mV and -160 mV):
+
+| Corner | 100 kHz | 25 kHz |
+|---|---|---|
+| tt | 129.9 us, 144.0 us | 146.1 us, 155.8 us |
+| ss_cold | 167.9 us, 171.4 us | 188.1 us, 183.3 us |
+| ff_hot | 79.7 us, 125.8 us | 74.6 us, 140.1 us |
+
+The loops bench (`signoff sim signoff/orisrd.toml loops --corner tt --at range_hi=0,1`) gives 0.13 %, 0.26 %, 4.76 %, 0 % and 0 % in the low range and 0.14 %, 0.26 %, 4.58 %, 0 % and 0 % in the high range (NMOS mirror, PMOS mirror, square-root cell, servo fast mode, servo slow mode).
