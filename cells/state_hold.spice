@@ -17,13 +17,11 @@ xmrp2 release release_b vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p 
 xmrn2 release release_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 
 * tie the states to in until released
-* The PMOS wells sit on in, not on vdd, so that an input driven while the supply is off
-* does not forward-bias a junction into vdd.
-xm1n v1 release_b in vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xm1p v1 release in in sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xm2n v2 release_b in vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xm2p v2 release in in sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-
+* NMOS alone, because with the supply off and in driven a PMOS switch would pass in onto the
+* states, whose PMOS junctions then forward-bias into vdd. Wide, so that at ss_cold with in at
+* 1.5 V and a gate overdrive near 0.25 V it still carries the tens of uA of the hold.
+xm1 v1 release_b in vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
+xm2 v2 release_b in vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * hold V3 at vss, so that out sits one VSG above it
 xm3n v3 release_b vss vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u

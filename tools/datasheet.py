@@ -30,6 +30,7 @@ ROWS = [
     ("Offset, 3 sigma of 30 samples", "offset", "offset", "mV", 1),
     ("out - in at 1.2 V and 1.5 V input", "dc_transfer", "dc_transfer", "mV", 1),
     ("Start-up from en or a 1 us supply ramp", "startup", "startup", "us", 1),
+    ("Rise of out above in during start-up", "startup_out_rise", "startup_out_rise", "mV", 1),
     ("Start-up in a 10 ms supply ramp", "startup_slow_ramp", "startup_slow_ramp", "us", 1),
     ("Recovery after 1 ms of overload", "overload_recovery", "overload_recovery", "us", 1),
     ("State move at a range change", "range_change_state", "range_change_state", "mV", 1),
