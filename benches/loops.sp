@@ -3,7 +3,7 @@ orisrd local loops
 .param servo_step={range_hi ? 40n : 20n}
 .param t_mirror=40u
 .param t_fast=150u t_fast_end={t_fast+(range_hi ? 120u : 150u)}
-.param t_slow={range_hi ? 600u : 800u} t_slow_end={t_slow+110/fc}
+.param t_slow={range_hi ? 350u : 400u} t_slow_end={t_slow+110/fc}
 .param t_alive={t_slow_end}
 
 .include ../netlist/orisrd.spice
