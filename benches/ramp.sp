@@ -18,10 +18,11 @@ cdriver in 0 5p
 
 vtone tone 0 0
 
-* keep the charge tolerance of the earlier configuration
-* With 1e-15, Newton's method failed once in this 10 ms ramp at tt in the low range (design notes,
-* Cause of the timestep failures). The ramp's runs are few, so the tighter tolerance costs little.
-.options chgtol=1e-16
+* keep the tolerances of the earlier configuration
+* With chgtol 1e-15, or with ngspice's default trtol, Newton's method failed in this 10 ms ramp while
+* the path starts at a low supply (design notes, Cause of the timestep failures and Power-up overshoot
+* of the path). The ramp's runs are few, so the tighter tolerances cost little.
+.options chgtol=1e-16 trtol=1
 
 .control
 save in out xdut.xbias.nr alive_unit alive_k

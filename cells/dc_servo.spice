@@ -53,7 +53,7 @@ xmrn3 hold_2 vok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u
 xmdc late ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
 xmdh late hold vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
 xmdo late ovl vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xcdl late vss cap_cmim w=12u l=12u $ 210 fF, was 480 fF before the states were held at in
+xcdl late vss cap_cmim w=10u l=10u $ 150 fF, was 480 fF before the states were held at their levels
 
 * Restart the delay on each range edge
 * rdl follows range through a starved inverter, so range and rdl differ for a few us after each edge.
@@ -116,9 +116,26 @@ xmlb tcb tcb vss vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 * As the fast tail fades, tcd falls and its gate charge is mirrored out of tout, which moved out by
 * about +9 mV. px carries a copy of the load current into a PMOS diode, so it rises by a similar log
 * of the same current, and xccomp returns that charge into tout at the same pace.
-xmlc px tcd tcb vss sg13_hv_nmos w=5u l=5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u $ short, so px follows the slow tail within tens of us
+xmlc px tcb vss vss sg13_hv_nmos w=5u l=5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u $ on tcb, which carries the whole tail, so px follows the tail alone and not the signal; short, so px follows the slow tail within tens of us
 xmpc px px vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ weak inversion at the fast tail
-xccomp px tout cap_cmim w=23.5u l=23.5u $ 0.8 pF, trimmed on the handover at tt and ss_cold
+xccomp px cpx cap_cmim w=23.5u l=23.5u $ 0.8 pF, trimmed on the handover at tt and ss_cold
+
+* Take the return off tout once the fade is over
+* px sits on a diode to vdd, so in the slow mode xccomp referred vint to vdd rather than to inh,
+* fed a tenth of the input into the correction and lifted the gain at 0.1 fc by 0.4 dB. A second
+* timer with twice the capacitance opens the switch well after the fade, at half the supply.
+xmsc cpx cmp_x tout vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xmtc2 tf2 ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ as xmtc
+xmtcl2 tfl2 ib2 vdd vdd sg13_hv_pmos w=0.56u l=10u ng=1 as=0.224p ad=0.224p ps=2.12u pd=2.12u $ as xmtcl
+xmtcs2 tf2 range_b tfl2 vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ as xmtcs
+xmtr2 tf2 frzs vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
+xctf2 tf2 vss cap_cmim w=45u l=45u $ 3.0 pF, four times xctf
+xmcp1 cmp_b tf2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ long, since tf2 crosses slowly
+xmcn1 cmp_b tf2 vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ long, since tf2 crosses slowly
+xmcp2 cmp cmp_b vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
+xmcn2 cmp cmp_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
+xmcp3 cmp_x cmp vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
+xmcn3 cmp_x cmp vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ minimum logic device
 
 * Balance the drain leakage of the pair at 125 C. The tout drain sees less reverse bias than
 * the tcd drain, so it leaks less, and the difference would appear as offset.

@@ -9,7 +9,7 @@ xmbn bgood_b bgood vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.
 * The timer's source is a copy of a bias unit on vp1, so it only charges once the bias lines conduct.
 xmtc ramp vp1 vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ an eighth of a bias unit
 xmtr ramp bgood_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xctm ramp vss cap_cmim w=10u l=10u
+xctm ramp vss cap_cmim w=8u l=8u
 
 * sharpen the enable
 xmrp1 run_b ramp vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
@@ -20,7 +20,7 @@ xmrn2 run run_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u 
 * time the release from the enable, while V3 settles and the loops start
 xmsc settle vp1 vdd vdd sg13_hv_pmos w=0.5u l=32u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u $ as xmtc
 xmsr settle run_b vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
-xcsm settle vss cap_cmim w=17u l=17u
+xcsm settle vss cap_cmim w=14u l=14u
 
 * sharpen the release
 xmlp1 release_b settle vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
