@@ -7,7 +7,7 @@ orisrd mean error with a pulsed input
 * load in with the driver's pin capacitance
 cdriver in 0 5p
 
-.param range_hi=0 vin=1.2 t_main={7.5/fc}
+.param range_hi=0 vin=1.2 t_main={4/fc}
 
 .csparam t_main={t_main}
 

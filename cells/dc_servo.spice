@@ -48,7 +48,7 @@ xmrn3 hold_2 vok vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u
 
 * Freeze for a delay after hold, overload or a range edge
 * The delay lets the path settle from the state release or from the rail before the integrator runs.
-* ib2/33 into 210 fF gives about 15 us in the high range and twice that in the low range, a few
+* ib2/33 into 150 fF gives about 10 us in the high range and twice that in the low range, a few
 * of the path's time constants.
 xmdc late ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ ib2/33
 xmdh late hold vss vss sg13_hv_nmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u

@@ -308,3 +308,130 @@ The lead resistor on each state capacitor changed the architecture, so the resiz
      - offset, startup_seeded, startup_slow_ramp
 
 Checked and found sound in that review: the lead resistor's noise (752.8 uVrms at ff_hot with it, 814.4 uVrms without), its drop at 100 mVpp and 10 kHz (0.43 mV), the parasitic pole it forms (17 MHz to 35 MHz), the keeper and switch charge on the plate node, f-3dB at the three corners, and the CPU time of the offset runs.
+
+Review of the drawn core and the datasheet
+------------------------------------------
+
+The landed filter, with the core drawn and the model and datasheet in, was read as netlists, layout and waveforms and measured on a clean clone, with its CI run timed for CPU. Rows still to be built say so and are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - CI took 59 minutes on 8 cores and 410 core-minutes of CPU, most of it in the offset bench's 192 start-ups at trtol = 1. A 2-core machine would need about 3.4 hours.
+     - blocker
+     - The states are held at the input until the bias lines are up (state_hold), so the path's power-up overshoot is gone and the benches run at ngspice's default tolerance. The pulse, function, startup, ramp and loops runs were shortened. Only the range-change bench keeps trtol = 1, for its range edges.
+     - the CPU time that ``.ci/run`` prints and the per-bench table of ``make bench_minutes``, in the README with their commit
+   * - T2
+     - The offset row read the servo's tail: the low range's mean was +5.1 mV to +9.3 mV at 0.65 ms to 0.75 ms after en and +0.4 mV at 4 ms.
+     - major
+     - A copy of the tail current charges a PMOS diode whose node px rises as the load's gate node falls, and 0.8 pF from px to tout returns that charge at the same pace, until a second timer takes it off tout well after the fade (in the slow mode it would feed a tenth of the input into the correction). The freeze and the fast mode are shorter, the fade ending 216 us to 285 us after en. The mean difference over 30 seeds in the low range is -0.41 mV at tt and -0.61 mV at ss_cold.
+     - the offset row; ``make handover`` (30 seeds, tt and ss_cold, low range), recorded in the design notes
+   * - T3
+     - The stopband rises again to -33.5 dB to -37.7 dB near 2 MHz to 3 MHz, because each state node is its lead resistor above the lead's zero.
+     - major
+     - Not built yet.
+     - a project row ``stopband`` on the ac bench, to be built; listed in ``signoff/pending``
+   * - T4
+     - Supply rejection is 16.4 dB to 18.6 dB at 1 MHz, and 100 mVpp of ripple on vdd at 1 MHz moves the mean of out - in by +5.3 mV and more.
+     - major
+     - Not built yet.
+     - the project rows ``psrr_min`` and ``make ripple``, to be built; listed in ``signoff/pending``
+   * - T5
+     - The core's matched units stand in one-dimensional runs, with 150 fF to 280 fF of wiring on each mirror gate node and 185 fF to 210 fF on each c node, and the section Q spreads from 0.92 to 1.10.
+     - major
+     - Not built yet.
+     - a project row on the model bench's section Q and the wiring table of the design notes, to be built; listed in ``signoff/pending`` (layout_q, section_q)
+   * - T6
+     - The README's table and the datasheet named the CI run of an earlier commit, and the datasheet left the 10 ms ramp as not run.
+     - minor
+     - Both are taken from one clean-clone CI run of the final commit, which they name.
+     - the README and ``doc/datasheet.md``
+   * - T7
+     - out reached about 2.2 V for about 50 us after en, which a comparator or an ADC on out would see.
+     - minor
+     - Fixed with T1. out now rises at most 40 mV to 192 mV above in, and the datasheet gives the bound at the three corners.
+     - the project row ``startup_out_rise`` (at most 600 mV) on the startup bench at three corners, both ranges, en and supply ramp
+   * - T8
+     - ``make model_check RANGE=hi`` ended with a make error because its run was also judged against a low-range row, and ``make sim`` labelled figures of the extracted core "schematic".
+     - minor
+     - ``tools/model_check.py`` reads only the rows of the target's range, and both targets name the core as the run's netlist shows it.
+     - ``tests/model_check_test.py`` and ``tests/sim_test.py`` in both ranges
+
+Review of the repair plan
+-------------------------
+
+The repair plan for T1 to T7 was read once more against the specification, the plan and the landed netlists, hunting conflicts between the targets and the budgets.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - U1
+     - The offset window alone cannot meet the CPU target, since the other benches took about 126 core-minutes. The cost is the time step that trtol = 1 forced on every bench.
+     - major
+     - As T1: the overshoot is removed at its source, the default tolerance is back, and the longest runs are shorter.
+     - the CPU time and per-bench table of a clean-clone CI run
+   * - U2
+     - A handover within 1 mV of the final value is out of reach for every part, because the two modes' nulls differ by mismatch.
+     - major
+     - The handover is judged by the mean over 30 seeds of the reading at its end less the reading at 4 ms, with its sigma recorded. On 30 seeded parts in the low range the difference is -0.41 mV (sigma 0.56 mV) at tt and -0.61 mV (sigma 0.46 mV) at ss_cold, so the offset window stays at 600 us and 650 us after en.
+     - ``make handover`` at tt and ss_cold in the low range, recorded in the design notes
+   * - U3
+     - The stopband and the lead are one quantity, and one resistor sets both ranges' leads.
+     - major
+     - Not built yet.
+     - the stopband, section-Q and bw_ratio rows, to be built; listed in ``signoff/pending``
+   * - U4
+     - A rejection row up to 10 MHz cannot be met while a state node is a resistor.
+     - major
+     - Not built yet. The row will bind from 1 kHz to 4 MHz.
+     - ``psrr_min``, to be built; listed in ``signoff/pending``
+   * - U5
+     - A ripple move read after 300 us catches only part of it, and a ripple trough at 3.05 V can re-arm the servo's hold.
+     - major
+     - Not built yet.
+     - ``make ripple``, to be built; listed in ``signoff/pending``
+
+Review of the state hold
+------------------------
+
+The block that holds the states at the input until the bias lines are up (state_hold) changed the architecture, so its first form (V1 and V2 tied to in by transmission gates and V3 to vss until a delay after bgood, the servo released from the same signal) was reviewed once more by concrete cases, with decks written apart from the project's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - H1
+     - During the hold the path pushed 15.2 uA (ss_cold) to 27.1 uA (ff_hot) through the switches into in, which rose from 1.300 V to 1.452 V to 1.571 V behind 10 kOhm for about 27 us after every en rise, because the square-root cells sourced current into the states before the bias lines had brought up their sinks.
+     - major
+     - The path's cells are enabled (``run``) only once the bias lines are up, and the states are released about 20 us later. in now carries a few uA from the replica of H3 and moves by up to 40 mV for about 30 us, with a pulse of up to 0.19 V for about 1.5 us when the path is enabled in the high range.
+     - the startup bench's waveforms of in at three corners, both ranges (design notes, Power-up overshoot of the path)
+   * - H2
+     - With the supply off and in driven at 1.3 V to 1.5 V, the PMOS switches (gates at 0 V) passed in onto V1 and V2, whose PMOS junctions conducted into vdd: 17.1 uA to 29.8 uA from the driver, against 0.55 uA to 1.03 uA before the change. Two seeded offset runs at tt fell back to a transient operating point for the same reason.
+     - major
+     - NMOS switches alone (4u by 0.5u), whose gate is at 0 V with the supply off.
+     - the offset bench's 180 seeded runs, whose operating point is solved with the supply at zero and must not fall back
+   * - H3
+     - out still rose 119 mV to 479 mV above in after the release, because V3 started from vss. In a 10 ms ramp the release came at 1.98 V (tt) and 2.41 V (ss_cold), before the supply detector's trip, and V1 and V2 reached about 1.7 V.
+     - minor
+     - V3 is held at a replica of the output follower (its size, at eight bias units) until the release, so out rises 40 mV to 192 mV. The release does not wait for the supply detector, whose output a range edge still disturbs (range_change_settle), and the ramp row is met.
+     - startup_out_rise; startup_slow_ramp
+
+Checked and found sound in that review: the switches' on-resistance at ss_cold and 3.0 V (2.35 kOhm and 3.12 kOhm for the transmission gate at 1.2 V and 1.5 V, 2.69 kOhm and 4.24 kOhm for an NMOS alone), their off-leakage at ff_hot (34 pA on V3, 18 uV to 36 uV of offset before the servo), the en-low supply current (5.16 nA at tt, 11.77 nA at ff_hot), the input held at vss or vdd (recovery 82.7 us and 89.1 us against 88.4 us and 90.4 us without the hold), en pulsed low for 100 ns or 1 us (a full restart), and runs at ngspice's default tolerance (no NaN in 6 start-ups, 2 ramps, 2 overloads and 60 pulse and offset runs). Charge injection at the release and a glitch of bgood alone were not checked.

@@ -108,11 +108,13 @@ The project's stretch goal of 40 dB is met at 1 kHz alone. Above a few kHz, ripp
 
 ## Start-up, range change and overload
 
-After `en` rises, or after a supply ramp with `en` tied high, the servo holds for a delay after the bias is good and then runs its fast mode for about 250 us. In a slow supply ramp the servo is also held until vdd has passed about 2.8 V (2.77 V to 2.85 V at the three corners), and it is held again once vdd falls 70 mV to 110 mV below that. In a 10 ms ramp with `en` tied high, out is within 15 mV of `in` by the time vdd reaches 3.0 V at every corner in both ranges (ramp bench, extracted core). From `en`, or from a 1 us supply ramp, out settles within 15 mV of `in` within the times that the table gives (startup bench), and 179 of 180 seeded parts settle within 200 us (offset bench, see Open items).
+After `en` rises, or after a supply ramp with `en` tied high, the bias starts first. Once its bias lines conduct, the path is enabled, and about 15 us later the states are released, having been held at their levels (V1 and V2 at `in`, V3 one follower VSG below it). The servo then holds for a short freeze and runs its fast mode until about 220 us to 290 us after `en`. In a slow supply ramp the servo is also held until vdd has passed about 2.8 V (2.77 V to 2.85 V at the three corners), and it is held again once vdd falls 70 mV to 110 mV below that. In a 10 ms ramp with `en` tied high, out is within 15 mV of `in` by the time vdd reaches 3.0 V at every corner in both ranges (ramp bench, extracted core). From `en`, or from a 1 us supply ramp, out settles within 15 mV of `in` within the times that the table gives (startup bench), and every seeded part does so within 200 us (offset bench).
 
-With `en` low, the supply current is a few nA (standby bench, see the table), and `out` is not driven.
+Until `en` rises out is held at vss. During start-up out rises above `in` by at most the figure that the table gives (startup bench, out_rise_mv) and then settles. You should therefore ignore out, for example in an ADC or a comparator, for 200 us after `en` rises. While the states are held, `in` carries a few uA for about 30 us, which moves it by up to 40 mV behind a 10 kOhm source, and it sees a pulse of up to 0.19 V for about 1.5 us when the path is enabled in the 100 kHz range.
 
-A range change switches I0 by 4:1 and each state capacitor by 2:1. The servo freezes for 40 us (high range) or 80 us (low range) after each edge and then runs its fast mode. With the input moved by 0.2 V while the switched capacitors were idle, the states move by 43 mV to 136 mV at an edge, and out settles in up to 39.5 time constants of the new range at tt and 19.3 at ss_cold. At ff_hot an edge into the low range leaves out about 10 mV from its level at the end of the bench's 200 us window (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot`). The slow cases come from the supply detector, whose bias a range edge disturbs, so that the servo's hold briefly clears its correction (see Open items).
+With `en` low, the supply current is a few nA (standby bench, see the table), and `out` is held at vss.
+
+A range change switches I0 by 4:1 and each state capacitor by 2:1. The servo freezes for a few tens of us after each edge and then runs its fast mode. With the input moved by 0.2 V while the switched capacitors were idle, the states move by more than the project's 50 mV at an edge, and out settles in more than 20 time constants of the new range after an edge into the low range (see Open items). The slow cases come from the supply detector, whose bias a range edge disturbs, so that the servo's hold briefly clears its correction.
 
 After 1 ms of input at vss or at vdd, `out` returns within 15 mV of `in` within the times that the table gives (recovery bench). The servo holds its correction through the overload.
 

@@ -475,25 +475,30 @@ With chgtol at 1e-15 the 10 ms ramp at tt in the low range stopped once more wit
 
 With en rising, the bias core conducted within about 1 us, but the bias lines vp1, vn1 and vn2 took about 30 us to charge the gates of their many 4u by 32u units. In that time the square-root cells sourced current into V1, V2 and V3 while their sinks were still off, so V1 and V2 went to vdd, V3 to about 2.7 V, and out rose to about 2.2 V once the sinks caught up (offset bench, tt, both ranges, nominal, the states and out saved). Newton's method failed at some time point of that swing in seeded runs, and the kit's compiled models then returned NaN (Cause of the timestep failures), which is why the configuration had held every bench at trtol = 1.
 
-Fix: a new block, state_hold, ties V1 and V2 to in through transmission gates and V3 to vss through an NMOS from en low until the bias lines are up. Its timer is a PMOS on vp1 that charges 150 fF, so it only starts once vp1 conducts, and the release comes about 40 us after en at tt. The servo's hold input now takes the same release in place of bgood, so the servo never integrates while the states are held. The PMOS switches sit in wells tied to in. With the wells at vdd, one seeded run of 30 (tt, low range, sample 11) reached its operating point only by ngspice's transient fallback, because the bench solves it with the supply at zero and in at 1.3 V forward-biased the PMOS junctions into vdd, which a part driven before its supply would do as well.
+Fix: a new block, state_hold, starts the path in two steps once the bias lines are up.
 
-With the state hold the runs need no tight tolerance, and the configuration now uses ngspice's default (trtol = 7):
+1. A timer on a copy of a bias unit (vp1) charges 150 fF, so it only starts once vp1 conducts. When it trips, `run` enables the converters, the level-shift mirrors, the square-root cells and the output buffer of both sections (their en and en_b ports), which until then are off with the bias.
+2. A second timer of 430 fF, started by `run`, gives `release` about 20 us later. Until then V1 and V2 are tied to in by NMOS switches (4u by 0.5u), and V3 to a replica of the output follower (the follower's size at eight bias units, its well on in), so that the loops start with every state at its level and out starts near in. The servo's hold input takes `release`, so the servo never integrates while the states are held.
 
-| Run | Before | After |
+The attempts on the way, each run with `signoff sim signoff/orisrd.toml startup --corner tt,ss_cold,ff_hot --at range_hi=0,1` unless said otherwise:
+
+| Attempt | out above in (out_rise_mv) | What went wrong |
 |---|---|---|
-| offset, tt, low range, nominal, trtol 1 then 7 | 36.3 s of CPU, 3912 points | 21.0 s, 2046 points |
-| offset, 30 seeds, tt, low range | | 30 of 30 completed, 20 s to 36 s each with 6 runs at once |
-| offset, 30 seeds, ff_hot, low range | | 30 of 30 completed, 29 s each on average with 4 runs at once |
-| startup, 12 runs at tt, ss_cold and ff_hot | 109.6 us to 163.3 us | 58.1 us to 100.3 us |
-| out above in during start-up (startup, out_rise_mv) | about 0.9 V | 119 mV to 479 mV, the largest at ff_hot in the low range |
+| V1 and V2 tied to in by transmission gates and V3 to vss until a delay after bgood, path enabled with en | 119 mV to 479 mV | With the supply off and in driven, the PMOS gates sat at 0 V and passed in onto V1 and V2, whose PMOS junctions conducted into vdd (17 uA to 30 uA from the driver by the review's decks). Two seeded offset runs at tt reached their operating point, which the bench solves with the supply at zero, only by ngspice's transient fallback. During the hold the path also pushed 15 uA to 27 uA into in, lifting it by 0.15 V to 0.27 V for 20 us to 35 us. |
+| NMOS switches alone, path enabled at `run`, V3 released at `run` | up to about 0.5 V at tt (offset, nominal) | in stayed at 1.3 V, but V3 was pushed up by the loops' own start and out spiked to 1.8 V for about 2 us in the high range. |
+| V3 held at a replica of one bias unit until `release` | 224 mV to 826 mV (supply_ramp=0) | The replica could not take up the loops' start-up current, and V3 rose to 1.77 V at `run`. |
+| Replica at eight bias units, `release` 6 us to 8 us after `run` | 76 mV to 298 mV (supply_ramp=0) | At ff_hot in the low range V1 and V2 moved by 0.2 V after the release, because the loops had not settled. |
+| Second timer of 430 fF, release about 20 us after `run` (kept) | 40 mV to 192 mV | |
 
-The runs were made with `signoff sim signoff/orisrd.toml offset --corner C --at range_hi=0 --at vin=1.3 --samples 30` and `signoff sim signoff/orisrd.toml startup --corner tt,ss_cold,ff_hot`. What is left of the overshoot comes from V3, which is released from vss and reaches its level about 15 us later, with out peaking 0.12 V to 0.48 V above in. During the hold the path pushes 15 uA to 27 uA into in, which lifts in by 0.15 V (ss_cold) to 0.27 V (ff_hot) behind the bench's 10 kOhm for 20 us to 35 us after en, until the bias lines are up (startup, `supply_ramp=0`, v(in) of the run folders' waveforms).
+With the kept circuit in carries the replica's few uA from the bias lines' start to the release, which moves it by up to 40 mV behind the bench's 10 kOhm for about 30 us, and it sees a pulse of up to 0.19 V for about 1.5 us at `run` in the high range (startup, `supply_ramp=0`, v(in) of the run folders' waveforms, with the timers of 100 fF and 300 fF given below). Start-up takes 53.2 us to 101.7 us (12 runs), against 109.6 us to 163.3 us before.
 
-The range-change bench still stopped with NaN at the default tolerance, at a range edge (300 us and 900 us at tt, with trtol 3 and 7), so that deck keeps trtol = 1 for its own run. Three other benches were shortened with the change:
+With the power-up overshoot gone the runs need no tight tolerance, and the configuration now uses ngspice's default (trtol = 7). One nominal offset run at tt in the low range took 36.3 s of CPU and 3912 time points at trtol = 1, and 21.0 s and 2046 points at the default, with the same figures. The range-change bench still stopped with NaN at the default tolerance, at a range edge (300 us and 900 us at tt, with trtol 3 and 7), so that deck keeps trtol = 1 for its own run. Other runs were shortened with the change:
 
-- pulse reads the mean error over 50 periods from 0.4 ms after the train starts, where it read over 100 periods from 0.8 ms. The servo is still taking out the start of the train there, so the figure is larger than the settled one (-5.3 mV against -3.2 mV at tt, from one run's waveform).
+- pulse starts its train at 4/fc instead of 7.5/fc and reads the mean error over 50 periods from 0.4 ms after the train starts, where it read over 100 periods from 0.8 ms (-5.33 mV at tt, `signoff sim signoff/orisrd.toml pulse --corner tt`). The servo is still taking out the start of the train there, so the figure is larger than the settled one (-5.3 mV against -3.2 mV at tt, from one run's waveform).
 - function starts its tones at 4/fc instead of 7.5/fc and runs them for 16/fc instead of 20/fc. Its figures at tt moved by under 0.01 dB (60.006 dB and 49.540 dB).
 - startup and ramp read 250 us after en (or after the ramp) instead of 400 us. A largest time step of 1/fc in place of 0.25/fc would have cut the ramp further, but four of its six runs then stopped with NaN between 5.6 ms and 8.3 ms, so it stays at 0.25/fc.
+- loops steps the servo's slow mode at 350 us (high range) and 400 us (low range) instead of 600 us and 800 us, after the shorter fast mode has ended. Its figures at tt and ss_cold stay below 4.9 % (`signoff sim signoff/orisrd.toml loops --corner tt,ss_cold --at range_hi=0,1`).
+- A time-step cap of 1 us in place of 0.5 us in the offset bench's high range made its seeded runs about 30 % shorter, but it moved start_us of the bench tests' ideal filter from 14.9 us to 16.4 us, outside the test's 1 us, so the cap stays at 0.05/fc.
 
 ## Handover from the fast to the slow mode
 
@@ -562,3 +567,30 @@ A part with 3 sigma of path offset in the low range settles as before (`signoff 
 | ff_hot | 79.7 us, 125.8 us | 74.6 us, 140.1 us |
 
 The loops bench (`signoff sim signoff/orisrd.toml loops --corner tt --at range_hi=0,1`) gives 0.13 %, 0.26 %, 4.76 %, 0 % and 0 % in the low range and 0.14 %, 0.26 %, 4.58 %, 0 % and 0 % in the high range (NMOS mirror, PMOS mirror, square-root cell, servo fast mode, servo slow mode).
+
+### Gain at 0.1 fc with the charge return
+
+The sign-off run of commit baad0c8 (`signoff run signoff/orisrd.toml`) missed the passband_gain row for the first time: +0.39 dB at ss_cold and +0.24 dB and +0.29 dB at tt and ff_hot in the low range, where the circuit before the charge return gave +0.03 dB (ss_cold, low range, ac bench with xccomp shorted on itself). px sits on a diode to vdd whose resistance is tens of MOhm at the slow tail's current, so in the slow mode xccomp tied vint to an AC ground rather than to inh. vint - inh then carried about a tenth of the input, and the steering stage fed it into V1. Taking the copy's gate from tcb (the load's common node, which carries the whole tail and none of the signal) instead of tcd did not change the figure, which showed that the reference, not the signal on px, was the cause.
+
+Fix: an NMOS switch (xmsc) now joins xccomp to tout only until a second timer (tf2, the same current as tf into 3.0 pF, four times xctf) passes half the supply, which is well after the fade and after px has settled at the slow tail's current. With 1.5 pF (twice xctf) the switch opened before px had settled, and the handover went to +5.9 mV (tt, low range) and +9.4 mV (ff_hot, high range). With 3.0 pF the gain at 0.1 fc is -0.05 dB, +0.03 dB and -0.13 dB in the low range and -0.15 dB, -0.13 dB and -0.22 dB in the high range at tt, ss_cold and ff_hot (`signoff sim signoff/orisrd.toml ac --corner tt,ss_cold,ff_hot --at range_hi=0,1 --at vin=1.3`).
+
+### Timing after the state hold's second step
+
+The state hold now enables the path first and releases the states about 20 us later, so the servo's release came later too, and a part with 160 mV of path offset at ss_cold in the low range took 217 us and 208 us (inject +0.16 and -0.16). The state hold's two timers were cut from 150 fF and 430 fF to 100 fF and 300 fF, and the servo's freeze capacitor from 210 fF to 150 fF, since out now starts near in and the release moves it by little. The same runs then give (`signoff sim signoff/orisrd.toml offset --corner ss_cold,tt,ff_hot --at range_hi=0,1 --at vin=1.3 --at inject=0.16,-0.16 --samples 0`, start_us for +160 mV and -160 mV):
+
+| Corner | 100 kHz | 25 kHz |
+|---|---|---|
+| tt | 147.4 us, 148.8 us | 157.8 us, 159.5 us |
+| ss_cold | 183.4 us, 180.5 us | 197.6 us, 190.0 us |
+| ff_hot | 110.5 us, 123.5 us | 110.0 us, 138.1 us |
+
+The handover deck on that circuit (`signoff sim signoff/handover.toml handover --corner tt,ss_cold,ff_hot --at range_hi=0,1 --samples 0`) gives -0.29 mV and -0.59 mV at tt, -0.49 mV and -0.74 mV at ss_cold (low and high range) and +0.35 mV at ff_hot in the high range, with the fade ending 216 us to 285 us after en. The loops bench gives at most 4.6 % at tt and ss_cold in both ranges.
+
+The handover of 30 seeded parts in the low range on this circuit (`make handover JOBS=6`):
+
+| Corner | Parts with a figure | Fade ends (mean) | Fast | Late | Difference, mean | Difference, sigma |
+|---|---|---|---|---|---|---|
+| tt | 30 of 30 | 267 us | -0.23 mV | +0.18 mV | -0.41 mV | 0.56 mV |
+| ss_cold | 30 of 30 | 284 us | -0.59 mV | +0.02 mV | -0.61 mV | 0.46 mV |
+
+Every run now has its operating point from Newton's method, since the hold's switches are NMOS alone (the two fallbacks at ss_cold above came from the transmission gates). The mean is within 1 mV at both corners. The offset window stays at 600 us (high range) and 650 us (low range) after en, because sigma at tt (0.56 mV) and the mean at ss_cold (-0.61 mV) are above 0.5 mV.
