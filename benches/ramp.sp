@@ -28,7 +28,9 @@ vtone tone 0 0
 save in out xdut.xbias.nr alive_unit alive_k
 setplot const
 let t_stop = t_check+0.1/fc
-let t_max = 0.25/fc
+* cap the time step at 2.5 us in both ranges
+* With 10 us in the low range (0.25/fc) Newton's method failed once near the supply detector's trip.
+let t_max = 2.5u
 
 tran 10n $&t_stop 0 $&t_max
 source $ROOT/benches/alive.ctl

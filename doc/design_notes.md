@@ -594,3 +594,8 @@ The handover of 30 seeded parts in the low range on this circuit (`make handover
 | ss_cold | 30 of 30 | 284 us | -0.59 mV | +0.02 mV | -0.61 mV | 0.46 mV |
 
 Every run now has its operating point from Newton's method, since the hold's switches are NMOS alone (the two fallbacks at ss_cold above came from the transmission gates). The mean is within 1 mV at both corners. The offset window stays at 600 us (high range) and 650 us (low range) after en, because sigma at tt (0.56 mV) and the mean at ss_cold (-0.61 mV) are above 0.5 mV.
+
+## Time step of the 10 ms ramp
+
+In the clean-clone CI run of commit 1829ed5 one of the six ramp runs (tt, low range) stopped with NaN at 8.50 ms, with vdd at 2.80 V, near the supply detector's trip, although the deck kept trtol 1 and chgtol 1e-16. In the low range the deck's largest step was 0.25/fc, that is 10 us, so the first attempt past a sharp event could land far from the solution. The same run completed with the largest step at 5 us (81 s of CPU) and at 2.5 us (92 s). The deck now caps the step at 2.5 us in both ranges, which is what the high range already used, and its six runs give 0 us at tt, ss_cold and ff_hot (`signoff sim signoff/orisrd.toml ramp --corner tt,ss_cold,ff_hot`, 8.5 core-minutes for the six).
+
