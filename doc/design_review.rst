@@ -326,7 +326,7 @@ The landed filter, with the core drawn and the model and datasheet in, was read 
    * - T1
      - CI took 59 minutes on 8 cores and 410 core-minutes of CPU, most of it in the offset bench's 192 start-ups at trtol = 1. A 2-core machine would need about 3.4 hours.
      - blocker
-     - The states are held at the input until the bias lines are up (state_hold), so the path's power-up overshoot is gone and the benches run at ngspice's default tolerance. The pulse, function, startup, ramp and loops runs were shortened. Only the range-change bench keeps trtol = 1, for its range edges.
+     - The states are held at the input until the bias lines are up (state_hold), so the path's power-up overshoot is gone and the benches run at ngspice's default tolerance. The pulse, function, startup and loops runs were shortened. The range-change and ramp benches keep trtol = 1. The clean-clone CI run of commit 19ba71c took 163.4 core-minutes, still 2 % over, which is listed in ``signoff/pending``.
      - the CPU time that ``.ci/run`` prints and the per-bench table of ``make bench_minutes``, in the README with their commit
    * - T2
      - The offset row read the servo's tail: the low range's mean was +5.1 mV to +9.3 mV at 0.65 ms to 0.75 ms after en and +0.4 mV at 4 ms.

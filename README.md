@@ -19,21 +19,23 @@ bgood, vp1 --> state_hold --> run (path enable), release (states and servo)
 
 ## Results
 
-The figures below come from the sign-off run of the clean-clone CI run of commit c126201 (`bash .ci/run`, 29 minutes on 8 cores) with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The rows still unmet are in `signoff/pending`.
+The figures below come from the sign-off run of the clean-clone CI run of commit 19ba71c (`bash .ci/run` with an empty HOME, 23.9 minutes on 8 cores), with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The rows still unmet are in `signoff/pending`.
 
 | Figure | Limit | 100 kHz range, tt (ss_cold to ff_hot) | 25 kHz range, tt (ss_cold to ff_hot) | Bench |
 |---|---|---|---|---|
-| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 94.8 kHz (78.6 to 116.9 kHz) | 24.4 kHz (20.5 to 29.2 kHz) | ac |
-| Bandwidth ratio | 3.6 to 4.4 | 3.88 (3.83 to 4.00) | | ratio |
-| DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.006 dB) | +0.003 dB (up to +0.016 dB) | ac |
+| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 94.6 kHz (78.4 to 116.7 kHz) | 24.3 kHz (20.5 to 29.1 kHz) | ac |
+| Bandwidth ratio | 3.6 to 4.4 | 3.89 (3.84 to 4.01) | | ratio |
+| DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.009 dB) | +0.004 dB (up to +0.026 dB) | ac |
 | THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -62.3 dBc (-57.7 dBc worst) | | thd |
-| Output noise, 1 Hz to 1 MHz | 1 mVrms | 597 uVrms (743 uVrms worst) | | noise |
+| Output noise, 1 Hz to 1 MHz | 1 mVrms | 594 uVrms (739 uVrms worst) | | noise |
 | Supply current | 55 uA / 30 uA | 39.7 uA | 28.5 uA | supply |
-| Selectivity, 0.1 fc against 10 fc | 40 dB | 49.8 dB (49.8 dB worst) | 59.5 dB (57.1 dB worst) | function |
-| Step overshoot, 50 mV | 15 % | 9.7 % (11.6 % worst) | 9.6 % (9.4 % worst elsewhere) | step |
-| Offset, mean +-3 sigma of 30 samples | +-15 mV | all 180 runs valued; -1.4 mV to +13.3 mV over both ranges and the three corners | | offset |
-| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.15 dB (-0.22 dB worst) | -0.05 dB (-0.14 dB worst) | ac |
-| Supply current with en low (project row) | 100 nA | 5.1 nA (11.4 nA at ff_hot) | | standby |
+| Selectivity, 0.1 fc against 10 fc | 40 dB | 48.2 dB (48.2 dB worst) | 67.5 dB (63.8 dB worst) | function |
+| Step overshoot, 50 mV | 15 % | 9.7 % (11.6 % worst) | 9.8 % (9.8 % worst) | step |
+| Offset, mean +-3 sigma of 30 samples | +-15 mV | all 180 runs valued from a transient start-up; -4.0 mV to +5.4 mV over both ranges and the three corners | | offset |
+| Start-up of every seeded part (project row) | 200 us | 48.4 us to 132.5 us | 71.5 us to 166.0 us | offset |
+| Rise of out above in during start-up (project row) | 600 mV | 138 mV (271 mV worst) | 114 mV (256 mV worst) | startup |
+| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.15 dB (-0.22 dB worst) | -0.05 dB (+0.03 dB to -0.13 dB) | ac |
+| Supply current with en low (project row) | 100 nA | 6.3 nA (14.6 nA at ff_hot) | | standby |
 
 The core alone signs off (`signoff run signoff/srd_biquad.toml`: DRC, LVS, extraction, its section row and its layout fault all pass). The uncorrected path offset, with the servo taken out, is 28 mV to 29 mV sigma in the 100 kHz range and 43 mV to 48 mV in the 25 kHz range (`make path_offset`, recorded in `doc/design_notes.md`), against a budget of 20 mV. `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 
@@ -51,6 +53,25 @@ make sim RANGE=lo CORNER=ss_cold
 The first command installs what is missing and runs `make check`, the project's test command: the project's own tests, the drawing of the core, the whole sign-off run of both configurations and the list of open items. At its end it prints the core-minutes of each sign-off bench (`make bench_minutes`), then the wall time of the run and the CPU time of all its processes in core-minutes. The second simulates one range at one corner and prints f-3dB, DC gain, THD and supply current, each with its corner, range and source. The source is core extracted when the run's netlist of `srd_biquad` came from Magic, as it does in every run of `make sim`, and schematic otherwise. It exits with 0 once every run has completed and given its figure, and with 1 when a run fails or a figure is missing. Its runs are left in `build/sim/RANGE-CORNER`.
 
 The project needs `signoff`, the sign-off tool of this workplace, which runs every bench at every corner and holds each figure to the specification. Only a run whose last line is SIGNOFF PASS is signed off. A last line of SIGNOFF OPEN means that everything that failed is listed in `signoff/pending`.
+
+## CI run time
+
+A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 19ba71c took 23.9 minutes on 8 cores and 163.4 core-minutes, so it is 2 % over, and the item stands in `signoff/pending`. Its sign-off benches took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
+
+| Bench | Runs | Core-minutes |
+|---|---:|---:|
+| offset | 192 | 110.1 |
+| loops | 6 | 7.3 |
+| ramp | 6 | 7.3 |
+| pulse | 3 | 6.1 |
+| model | 6 | 5.1 |
+| rangechange | 3 | 4.5 |
+| startup | 12 | 4.1 |
+| function | 6 | 3.6 |
+| recovery | 6 | 3.1 |
+| thd | 9 | 1.8 |
+| step, ac, standby, ratio, psrr, supply, noise | 40 | 3.3 |
+| Total of the benches | 289 | 156.4 |
 
 ## Targets
 
@@ -86,7 +107,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 | `tools/` | the nodeset generator, the supply detector's trip points (`tools/vdd_detect_trip.py`), and the scripts behind `make sim`, `make crossings`, `make path_offset`, `make handover`, `make model_check`, `make model_sweep`, `make plots`, `make datasheet` and `make bench_minutes` |
 | `doc/` | the datasheet, design review findings and design notes |
 
-The operating point of the whole filter is hard for Newton's method to find from zero, so every bench that starts from an operating point includes `benches/nodeset.inc`, generated by `tools/nodesets.py` from power-up transients at each corner, and the configuration raises ngspice's iteration limit and adds a 1 TOhm shunt at every node. The benches run at ngspice's default truncation-error tolerance. Where Newton's method fails at a time point, the kit's compiled models restart from the failed iterate and give NaN, which ngspice reports as timestep too small at node in (design notes, Cause of the timestep failures). The path's power-up overshoot, which caused that in start-ups, is gone with the state hold. The range-change bench keeps trtol = 1 in its own deck, because its range edges still did it at the default.
+The operating point of the whole filter is hard for Newton's method to find from zero, so every bench that starts from an operating point includes `benches/nodeset.inc`, generated by `tools/nodesets.py` from power-up transients at each corner, and the configuration raises ngspice's iteration limit and adds a 1 TOhm shunt at every node. The benches run at ngspice's default truncation-error tolerance. Where Newton's method fails at a time point, the kit's compiled models restart from the failed iterate and give NaN, which ngspice reports as timestep too small at node in (design notes, Cause of the timestep failures). The path's power-up overshoot, which caused that in start-ups, is gone with the state hold. The range-change and ramp benches keep trtol = 1 in their own decks, because range edges and the 10 ms ramp still did it at the default.
 
 ## Testbenches
 
