@@ -603,5 +603,5 @@ In the clean-clone CI run of commit 1829ed5 one of the six ramp runs (tt, low ra
 
 The first clean-clone CI run with the state hold and the reworked servo (commit 1829ed5, `CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`) took 25.7 minutes on 8 cores and 174.2 core-minutes, where the run of commit be5b907 had taken 59 minutes and 410 core-minutes. One ramp run stopped there (see Time step of the 10 ms ramp). The run of commit 19ba71c took 23.9 minutes and 163.4 core-minutes, with every offset run valued from a transient start-up (no "Transient op started" in any of the 192 logs). Its benches took 156.4 core-minutes by their run folders (`make bench_minutes`), of which the offset bench's 192 start-ups took 110.1, about 34 s each against 89 s before. The rest went to the tests, the core's sign-off and the planted faults.
 
-The offset runs are the lever that is left. In the high range about half of each run is spent at the time-step cap of 0.05/fc after the servo has settled, and the window cannot move earlier under the handover's rule (Handover from the fast to the slow mode). Three ways were tried on one nominal run and left out: a slower supply ramp before en (10 us in place of 1 us, 2219 time points against 2217), a slower en edge (5 us, 2326 points) and KLU in place of ngspice's sparse solver (no gain). A cap of 1 us in the high range would cut about a third of those runs, but moves the bench tests' start time of the ideal filter by 1.5 us, outside that test's 1 us (Power-up overshoot of the path).
+The offset runs are the lever that is left. In the high range about half of each run is spent at the time-step cap of 0.05/fc after the servo has settled, and the window cannot move earlier under the handover's rule (Handover from the fast to the slow mode). Three ways were tried on one nominal run and left out: a slower supply ramp before en (10 us in place of 1 us, 2219 time points against 2217), a slower en edge (5 us, 2326 points) and KLU in place of ngspice's sparse solver (35.8 s and 41.2 s of CPU for the two solvers, no gain). A cap of 1 us in the high range would cut about a third of those runs, but moves the bench tests' start time of the ideal filter by 1.5 us, outside that test's 1 us (Power-up overshoot of the path).
 
