@@ -114,7 +114,7 @@ xmlb tcb tcb vss vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u
 
 * Return the charge of the load's gate node
 * As the fast tail fades, tcd falls and its gate charge is mirrored out of tout, which moved out by
-* about +9 mV. px carries a copy of the load current into a PMOS diode, so it rises by a similar log
+* about +9 mV. px carries a copy of the tail current into a PMOS diode, so it rises by a similar log
 * of the same current, and xccomp returns that charge into tout at the same pace.
 xmlc px tcb vss vss sg13_hv_nmos w=5u l=5u ng=1 as=2p ad=2p ps=10.8u pd=10.8u $ on tcb, which carries the whole tail, so px follows the tail alone and not the signal; short, so px follows the slow tail within tens of us
 xmpc px px vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ weak inversion at the fast tail
@@ -123,7 +123,7 @@ xccomp px cpx cap_cmim w=23.5u l=23.5u $ 0.8 pF, trimmed on the handover at tt a
 * Take the return off tout once the fade is over
 * px sits on a diode to vdd, so in the slow mode xccomp referred vint to vdd rather than to inh,
 * fed a tenth of the input into the correction and lifted the gain at 0.1 fc by 0.4 dB. A second
-* timer with twice the capacitance opens the switch well after the fade, at half the supply.
+* timer with four times the capacitance opens the switch well after the fade, at half the supply.
 xmsc cpx cmp_x tout vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmtc2 tf2 ib2 vdd vdd sg13_hv_pmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ as xmtc
 xmtcl2 tfl2 ib2 vdd vdd sg13_hv_pmos w=0.56u l=10u ng=1 as=0.224p ad=0.224p ps=2.12u pd=2.12u $ as xmtcl

@@ -17,7 +17,7 @@ xpole vdd vss v3 out run run_b range range_b vn1 vn2 vp1 vp2 vlim i0vo n3 srd_po
 * path enabled once the bias lines are up, its states tied to in a little longer
 xhold vdd vss in v1 v2 v3 bgood vp1 vn1 run run_b release state_hold
 
-* DC servo into node V1, released once the supply clears the path's headroom
+* DC servo into node V1, released with the states once the supply clears the path's headroom
 xvdet vdd vss ib_i0 vok vdd_detect
 xservo vdd vss in out v1 en release range range_b isrv4 isrv2 vok dc_servo
 
