@@ -122,7 +122,7 @@ After 1 ms of input at vss or at vdd, `out` returns within 15 mV of `in` within 
 
 ## Crossings
 
-The sign-off corners do not cover every combination of process, temperature, supply and passives. The design notes (section Crossings with the present servo) record `make crossings JOBS=8` at four crossings with the core extracted. f-3dB spans 74.1 kHz to 120.8 kHz and 18.8 kHz to 30.8 kHz, so the high range misses 75 kHz at ff, 125 C, 3.0 V with wcs passives. Start-up from `en` lies between 87.6 us and 160.0 us, and every local loop overshoots by less than 3.5 %. The supply detector trips at the 3.0 V supply itself at ss, -40 C with bcs passives, and at 2.53 V at ff, 125 C, 3.0 V with wcs passives (`python3 tools/vdd_detect_trip.py`), so a slow supply ramp there may release the servo late or early.
+The sign-off corners do not cover every combination of process, temperature, supply and passives. The design notes (section Crossings with the state hold) record `make crossings JOBS=8` at four crossings with the core extracted. f-3dB spans 74.0 kHz to 120.6 kHz and 18.8 kHz to 30.7 kHz, so the high range misses 75 kHz at ff, 125 C, 3.0 V with wcs passives. Start-up from `en` lies between 56.1 us and 124.1 us, and every local loop overshoots by less than 5.2 %. The supply detector trips at the 3.0 V supply itself at ss, -40 C with bcs passives, and at 2.53 V at ff, 125 C, 3.0 V with wcs passives (`python3 tools/vdd_detect_trip.py`), so a slow supply ramp there may release the servo late or early.
 
 ## Model sweep
 
@@ -158,7 +158,7 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 |---|---|
 | State move at a range change | 42.2 mV to 136.0 mV against the project's 50 mV |
 | Settling after a range change | up to 27.9, 15.9 and 42.4 time constants at tt, ss_cold and ff_hot against 20, because a range edge disturbs the supply detector's bias and the servo's hold then clears its correction |
-| Crossings | 74.1 kHz against 75 kHz at ff, 125 C, 3.0 V, wcs passives; supply detector at 3.0 V and 2.53 V at two crossings; not run again with the state hold |
+| Crossings | 74.0 kHz against 75 kHz at ff, 125 C, 3.0 V, wcs passives; supply detector at 3.0 V and 2.53 V at two crossings |
 | Path offset budget | 29 mV (high range) and 48 mV (low range) sigma at tt with the servo removed, against 20 mV |
 | Layout | one-dimensional runs of matched units with 150 fF to 280 fF of wiring on the mirror gate nodes, where two-dimensional quads with at most 60 fF are asked for |
 | Stopband, section Q, supply rejection and ripple | the project rows are not built yet; the stopband rises again to -33.5 dB to -37.7 dB near 2 MHz to 3.2 MHz, and the rejection is 16.4 dB to 18.6 dB at 1 MHz |

@@ -177,6 +177,23 @@ The third record comes from one run of `make crossings JOBS=8` (10 minutes) on t
 
 Every run printed its figures. Start-up now lies within 200 us at every crossing, and every loop within 10 %. The core was not changed, so f-3dB is as before, and the high range at ff_hot_3v0_wcs still misses 75 kHz by 1.2 % (74.1 kHz). The supply detector trips at the 3.0 V supply itself at ss_cold_bcs and at 2.53 V at ff_hot_3v0_wcs (see Servo released below the path's supply), which the start-up bench, starting from en with the supply already up, does not show.
 
+### Crossings with the state hold
+
+The fourth record comes from one run of `make crossings JOBS=8` (9.5 minutes, 17 core-minutes) on commit 7c87eca: the state hold, the reworked servo, ngspice's default trtol. The loop overshoot lists ls_mirror_n, ls_mirror_p, sqrt_cell and the servo in its fast and slow modes.
+
+| Corner | Range | f-3dB | THD | Step overshoot | Start-up | Loop overshoot |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | 100 kHz | 120.6 kHz | -57.8 dBc | 9.0 %, 10.8 % | 67.8 us | 0.14 %, 0.27 %, 4.1 %, 0 %, 0 % |
+| ss_cold_bcs | 25 kHz | 30.7 kHz | -45.1 dBc | 9.8 %, 10.4 % | 76.8 us | 0.16 %, 0.26 %, 3.8 %, 0 %, 0 % |
+| ss_cold_wcs | 100 kHz | 78.4 kHz | -57.7 dBc | 6.9 %, 8.7 % | 82.2 us | 0.17 %, 0.25 %, 4.0 %, 0 %, 0 % |
+| ss_cold_wcs | 25 kHz | 20.5 kHz | -43.3 dBc | 8.9 %, 9.5 % | 100.4 us | 0.15 %, 0.24 %, 4.1 %, 0.07 %, 0 % |
+| ff_hot_3v0_wcs | 100 kHz | 74.0 kHz | -71.4 dBc | 6.5 %, 9.2 % | 64.9 us | 0 %, 0.05 %, 3.6 %, 0 %, 0 % |
+| ff_hot_3v0_wcs | 25 kHz | 18.8 kHz | -54.2 dBc | 6.5 %, 8.8 % | 124.1 us | 0 %, 0.01 %, 2.5 %, 0 %, 0 % |
+| ff_hot_3v0_bcs | 100 kHz | 115.5 kHz | -71.2 dBc | 8.9 %, 11.5 % | 56.1 us | 0.12 %, 0.25 %, 5.2 %, 0 %, 0 % |
+| ff_hot_3v0_bcs | 25 kHz | 28.8 kHz | -52.0 dBc | 7.6 %, 9.3 % | 121.6 us | 0 %, 0.03 %, 3.7 %, 0 %, 0 % |
+
+Every run printed its figures, and start-up is 56 us to 124 us at every crossing. f-3dB is as before, so the high range at ff_hot_3v0_wcs still misses 75 kHz (74.0 kHz), and the low range there sits 0.2 % above 18.75 kHz.
+
 ## Servo rework
 
 The servo now judges overload from the filtered input alone, holds its correction through an overload on a held copy of the input (inh), runs a degenerated fast mode for a fixed time after each release, range edge and overload, and waits for a supply detector (vdd_detect) as well as bgood. The entries below are the failures met on the way. Every run named was made with `signoff sim signoff/orisrd.toml BENCH --corner CORNER --at range_hi=R`, with the options given.
