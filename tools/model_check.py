@@ -1,16 +1,12 @@
 #!/usr/bin/env python3
 """Model against the transistors at one corner and range"""
 
-import argparse
 import csv
 import math
 import re
-import shutil
-import subprocess
 import sys
-from pathlib import Path
 
-from sim import CONFIG, RANGES, ROOT, Missing, source_of, specs_of
+from sim import CONFIG, RANGES, Missing, arguments, run_signoff, source_of, specs_of
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
@@ -115,27 +111,14 @@ def table(figures, verdicts, corner, range_name, source):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--range", choices=RANGES, default="hi")
-    parser.add_argument("--corner", default="tt")
-    parser.add_argument("--jobs", type=int, default=2)
-    parser.add_argument("--out", type=Path)
-    parser.add_argument("--read-only", action="store_true", help="read the run already in --out")
-    args = parser.parse_args()
-    out = args.out or ROOT / "build/model_check" / f"{args.range}-{args.corner}"
+    args, out = arguments(__doc__, "build/model_check", "read the run already in --out")
 
     # run the model bench
     if not args.read_only:
-        shutil.rmtree(out, ignore_errors=True)
-        out.mkdir(parents=True)
         command = ["signoff", "sim", CONFIG, "model", "--corner", args.corner, "--at",
                    f"range_hi={RANGES[args.range][0]}", "-j", str(args.jobs), "--out", str(out)]
         print(f"running the model bench at {args.corner} in the {RANGES[args.range][1]} range", flush=True)
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (out / "signoff.txt").write_text(done.stdout + done.stderr)
-        for line in (done.stdout + done.stderr).splitlines():
-            if line.startswith("model ") or "error" in line.lower():
-                print(line, flush=True)
+        run_signoff(command, out, lambda line: line.startswith("model ") or "error" in line.lower())
 
     # read what the run left
     try:

@@ -112,30 +112,40 @@ def fallbacks(out):
     return [log for log in sorted((out / "spec").glob("*/*/run.log")) if "transient op" in log.read_text().lower()]
 
 
-def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+def arguments(description, folder, read_help):
+    """Parse the options that make sim and make model_check share, and return them with the run folder."""
+    parser = argparse.ArgumentParser(description=description)
     parser.add_argument("--range", choices=RANGES, default="hi")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--out", type=Path)
-    parser.add_argument("--read-only", action="store_true", help="read the runs already in --out")
+    parser.add_argument("--read-only", action="store_true", help=read_help)
     args = parser.parse_args()
-    out = args.out or ROOT / "build/sim" / f"{args.range}-{args.corner}"
+    return args, args.out or ROOT / folder / f"{args.range}-{args.corner}"
+
+
+def run_signoff(command, out, shown):
+    """Run signoff sim into an empty folder, keep its output there and echo the lines that shown picks."""
+    shutil.rmtree(out, ignore_errors=True)
+    out.mkdir(parents=True)
+    done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    (out / "signoff.txt").write_text(done.stdout + done.stderr)
+    for line in (done.stdout + done.stderr).splitlines():
+        if shown(line):
+            print(line, flush=True)
+
+
+def main():
+    args, out = arguments(__doc__, "build/sim", "read the runs already in --out")
     range_hi = RANGES[args.range][0]
     params = {"range_hi": float(range_hi), "vin": 1.3}
 
     # run the three benches
     if not args.read_only:
-        shutil.rmtree(out, ignore_errors=True)
-        out.mkdir(parents=True)
         command = ["signoff", "sim", CONFIG, "ac", "thd", "supply", "--corner", args.corner,
                    "--at", f"range_hi={range_hi}", "--at", "vin=1.3", "-j", str(args.jobs), "--out", str(out)]
         print(f"running ac, thd and supply at {args.corner} in the {RANGES[args.range][1]} range", flush=True)
-        done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
-        (out / "signoff.txt").write_text(done.stdout + done.stderr)
-        for line in (done.stdout + done.stderr).splitlines():
-            if "ngspice:" in line or "error" in line.lower():
-                print(line, flush=True)
+        run_signoff(command, out, lambda line: "ngspice:" in line or "error" in line.lower())
 
     # read what the runs left
     try:
