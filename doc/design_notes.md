@@ -622,3 +622,22 @@ The first clean-clone CI run with the state hold and the reworked servo (commit 
 
 The offset runs are the lever that is left. In the high range about half of each run is spent at the time-step cap of 0.05/fc after the servo has settled, and the window cannot move earlier under the handover's rule (Handover from the fast to the slow mode). Three ways were tried on one nominal run and left out: a slower supply ramp before en (10 us in place of 1 us, 2219 time points against 2217), a slower en edge (5 us, 2326 points) and KLU in place of ngspice's sparse solver (35.8 s and 41.2 s of CPU for the two solvers, no gain). A cap of 1 us in the high range would cut about a third of those runs, but moves the bench tests' start time of the ideal filter by 1.5 us, outside that test's 1 us (Power-up overshoot of the path).
 
+
+Looser tolerances were tried next on the offset bench, each on the two nominal tt runs first (high and low range) and then on the bench's 192 run folders of a local sign-off run, re-run with one option changed in the deck (ngspice iterations of the two nominal runs in brackets, against 11225 and 9148):
+
+| Option | Nominal runs | 192 run folders |
+|---|---|---|
+| reltol 1e-3 (ngspice's default) | 6887 and 5295 iterations, offset within 2 uV, start within 0.14 us | 15 of the first 70 stopped with "timestep too small" (10 at ff_hot) |
+| reltol 3e-4 | 9013 and 7162 | 4 of the 15 above still stopped |
+| chgtol 1e-14 (ngspice's default) | 8662 and 6715, offset within 0.2 uV | 6 of 192 stopped, one at 0.46 us during the supply ramp |
+| trtol 15 | low range stopped at 62.6 us | not run |
+| method trap | low range stopped at 62.7 us | not run |
+| maxord 3, itl4 100, bypass, newtrunc | no change | not run |
+
+Every stop was the loss described in Cause of the timestep failures: one Newton failure whose wandered iterate the compiled models turn into NaN. The failures are chaotic, since a 1 fF change on an unrelated net (vok) lets the run that stopped at 0.46 us complete. signoff voids a run whose log holds "Timestep too small", so a second attempt inside the deck cannot recover it either. The configuration keeps reltol 1e-4 and chgtol 1e-15. The cap on the time step cannot rise either: the bench tests' ideal filter reads a start of 15.16 us, 15.57 us, 16.06 us and 16.38 us with caps of 0.025/fc, 0.05/fc, 0.075/fc and 0.1/fc against 14.9 +- 1.0 us, and 58.9 us, 60.6 us, 62.6 us and 63.9 us in the low range against 58.0 +- 3.0 us.
+
+## Range edge and the I0 gate line
+
+At a range edge into the high range, the switch of the I0 mirror joined the gate line of the twelve switched units (about 2 pF) to the diode node ib at once. ib fell from 0.78 V to 0.17 V and took about 5 us to return, so every I0 collapsed, the supply detector's ok fell for about 2 us, and the servo's hold cleared its correction. With the switch 60 um long in place of 1 um, it draws well under Ib from the diode, ib dips to 0.68 V at most and the gate line is charged in about 8 us (20 um long gave a dip to 0.59 V). ok stays high through every edge. `signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot -j 3` then gives settle_tau of 16.5, 19.3 and 14.7 time constants at most (tt, ss_cold, ff_hot) against 20, where the run of commit 19ba71c gave 27.9, 15.9 and 42.4.
+
+The states still move by 42.1 mV to 140.3 mV at the edges (same run), against 50 mV. The move is a transient of the whole path, not the servo: with the servo's output taken off V1 (a copy of the tt run), V1 dips by 56 mV and V3 by 87 mV at the edge into the high range, as with it. It is not the wiring either: the same bench on the core drawn in two-dimensional quads, whose shared nodes carry at most 51 fF, gives 48.7 mV to 123.5 mV at tt. V3 moves most, because the output buffer's current steps from ten units to seven with the range, so its VSG and V3 also shift by about 23 mV for good. At default trtol the run at ff_hot still stopped at the edge at 900 us, so the deck keeps trtol 1, and the ramp's low range stopped at 5.5 ms without its own tolerances, so that deck keeps them.
