@@ -8,11 +8,13 @@ xmd3 ib ib vss vss sg13_hv_nmos w=2u l=30u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u 
 xmd4 ib ib vss vss sg13_hv_nmos w=2u l=30u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u $ unit, overdrive 0.2 V at Ib/4
 
 * switch the gate line of units 2 to 4 with the range
-* The gate line of the twelve switched units holds about 2 pF. A short switch shared it with ib at
+* The gate line of the fifteen switched units holds about 2 pF. A short switch shared it with ib at
 * once, ib fell from 0.78 V to 0.17 V, every I0 and the supply detector's bias with it, and the servo
 * lost its correction. The long switch draws well under Ib from the diode, so ib dips by about 13 %.
 xms1 gate_hi range ib vss sg13_hv_nmos w=0.3u l=60u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ about 2 Mohm, gate line charged in about 8 us
-xms2 gate_hi range_b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
+* The units also turn off over about 8 us, because a step of I0 from four units to one moved every
+* state by 60 mV to 90 mV, where the ramp moves them by 15 mV.
+xms2 gate_hi range_b vss vss sg13_hv_nmos w=0.3u l=60u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ as xms1
 xms3 ib en_b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
 
 * sink i0u, four units high and one low

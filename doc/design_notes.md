@@ -640,4 +640,6 @@ Every stop was the loss described in Cause of the timestep failures: one Newton 
 
 At a range edge into the high range, the switch of the I0 mirror joined the gate line of the twelve switched units (about 2 pF) to the diode node ib at once. ib fell from 0.78 V to 0.17 V and took about 5 us to return, so every I0 collapsed, the supply detector's ok fell for about 2 us, and the servo's hold cleared its correction. With the switch 60 um long in place of 1 um, it draws well under Ib from the diode, ib dips to 0.68 V at most and the gate line is charged in about 8 us (20 um long gave a dip to 0.59 V). ok stays high through every edge. `signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot -j 3` then gives settle_tau of 16.5, 19.3 and 14.7 time constants at most (tt, ss_cold, ff_hot) against 20, where the run of commit 19ba71c gave 27.9, 15.9 and 42.4.
 
-The states still move by 42.1 mV to 140.3 mV at the edges (same run), against 50 mV. The move is a transient of the whole path, not the servo: with the servo's output taken off V1 (a copy of the tt run), V1 dips by 56 mV and V3 by 87 mV at the edge into the high range, as with it. It is not the wiring either: the same bench on the core drawn in two-dimensional quads, whose shared nodes carry at most 51 fF, gives 48.7 mV to 123.5 mV at tt. V3 moves most, because the output buffer's current steps from ten units to seven with the range, so its VSG and V3 also shift by about 23 mV for good. At default trtol the run at ff_hot still stopped at the edge at 900 us, so the deck keeps trtol 1, and the ramp's low range stopped at 5.5 ms without its own tolerances, so that deck keeps them.
+The units also turned off at once, through a switch 1 um long. Taken alone (a copy at tt in which only the I0 mirror follows the range), that step of I0 from four units to one moved the states by 62 mV to 92 mV, and the slow charge at the other edge by 6 mV to 8 mV. With the discharge switch 60 um long as well, both edges move them by 6 mV to 16 mV. The whole filter then gives 42.9 mV to 142.0 mV and settle_tau of 16.5, 19.3 and 14.7 at most (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot -j 3`).
+
+The states still move by more than 50 mV at the edges (same run). The move is a transient of the whole path, not the servo: with the servo's output taken off V1 (a copy of the tt run), V1 dips by 56 mV and V3 by 87 mV at the edge into the high range, as with it. It is not the wiring either: the same bench on the core drawn in two-dimensional quads, whose shared nodes carry at most 51 fF, gives 48.7 mV to 123.5 mV at tt. The other parts of the range switch were taken apart in copies at tt, each with the range held low everywhere else: the state capacitors' switches alone move the states by 37 mV to 52 mV, and the output buffer's current step alone (ten units to seven) moves V3 by 50 mV, V2 by 23 mV and V1 by 13 mV, since its VSG and so V3 shift by about 23 mV for good. The row stays open with these three attempts (a slow gate line at the edge into the high range, the quads' shorter wiring, and a slow gate line at both edges). At default trtol the run at ff_hot still stopped at the edge at 900 us, so the deck keeps trtol 1, and the ramp's low range stopped at 5.5 ms without its own tolerances, so that deck keeps them.
