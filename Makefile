@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN ?= orisrd
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check model_sweep sim crossings path_offset handover check signoff test pending nodesets gds layout picture datasheet plots bench_minutes
+.PHONY: all model_check model_sweep sim crossings path_offset handover check signoff test pending nodesets gds layout wiring picture datasheet plots bench_minutes
 
 all: check
 
@@ -46,6 +46,11 @@ gds:
 layout: gds
 	signoff run signoff/srd_biquad.toml --only drc,lvs -j 1
 	signoff extract signoff/srd_biquad.toml
+
+# wiring capacitance of the matched groups' shared nodes in the extracted core, largest first with NETS=all
+NETS ?= xpu_g xp1_g xp2_g xn1_g xn2_g xsu_c xs1_c xs2_c
+wiring: layout
+	python3 tools/wiring.py $(if $(filter all,$(NETS)),,$(NETS))
 
 # redraw the picture of the core in doc/
 picture: gds

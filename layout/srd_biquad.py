@@ -29,7 +29,7 @@ WIRE = 0.2
 STUB = 0.16
 WELL_GAP = 3.0       # different-net wells: NW.b1 and the ntap's nBuLay (NBL.c, NBL.d)
 ROW_GAP = 3.2        # device outline to the next row's outline
-TAP_EVERY = 12.0     # well and substrate ties at least this often, inside LU.b's 20 um
+TAP_REACH = 19.0     # far end of a device to the last tie before it, inside LU.a's 20 um
 CAP_GAP = 1.0        # Metal5 plate to plate (Mn.f)
 RES_PITCH = 2.0      # segment pitch of the lead resistors, the PCell's own segment spacing
 
@@ -118,36 +118,71 @@ def dummy(name):
     return ("dummy", name)
 
 
+def flip(name):
+    return ("flip", name)
+
+
+def widened(name, wider):
+    return ("widened", name, wider)
+
+
+def align(name):
+    return ("align", name)
+
+
+def capacitors(*names):
+    return ("caps", list(names))
+
+
+def copies(cell):
+    """The twelve units on a square-root cell's c node in two rows of six between dummies.
+
+    The 2 Iy copies form a quad ABBA over BAAB around a smaller quad of the Iy diode and the Iy copy.
+    """
+    lower = [f"{cell}.{unit}" for unit in ("xyb1", "xyc1", "xmc1", "xya1", "xyc2", "xyb2")]
+    upper = [f"{cell}.{unit}" for unit in ("xyc3", "xyb3", "xya2", "xmc2", "xyb4", "xyc4")]
+    end = dummy(f"{cell}.xmc1")
+    return [[end, *lower, end], [end, *upper, end]]
+
+
 def floorplan():
-    """Rows of devices (bottom first). A dummy takes the size of the device that it names."""
+    """Rows of devices and of capacitors (bottom first). A dummy takes the size of the device that it names."""
     converters = [dummy("xcu.xmc"), *each(CONVERTERS, "xmc"), dummy("xc2.xmc"), *each(CONVERTERS, "xms")]
-    # Devices on the mirrors' gate nodes stand first in their rows, next to the spine
-    mirror_p_n = [*each(MIRRORS_P, "xm7"), *each(MIRRORS_P, "xcl"),
-                  dummy("xpu.xm6a"), *centroid(MIRRORS_P, ["xm6a", "xm6b"]), dummy("xpu.xm6a")]
-    sink_pairs = [dummy("xn1.xm1"), "xn1.xm1", "xn2.xm1", "xn2.xm2", "xn1.xm2", dummy("xn1.xm1"),
-                  *each(SINKS, "xm3")]
-    sink_bias = [*centroid(SINKS, ["xm5a", "xm5b"]), *each(SINKS, "xm4"), *each(SINKS, "xoff"),
-                 *each(STATES, "xsn"), *centroid(STATES, ["xk3", "xk4"]), *each(STATES, "xkz")]
-    mirror_p = [dummy("xpu.xm1"), *centroid(MIRRORS_P, ["xm1", "xo1", "xo2", "xo3"]), dummy("xpu.xm1"),
-                *each(MIRRORS_P, "xm4")]
-    mirror_p_bias = [*centroid(MIRRORS_P, ["xm5a", "xm5b"]), *each(STATES, "xkb")]
-    switches = [*each(MIRRORS_P, "xoff"), *each(STATES, "xsp"), *each(STATES, "xkt"),
-                *centroid(SINKS, ["xm6a", "xm6b"])]
-    loop = [dummy("xsu.xmc1"), *centroid(CELLS, ["xmc1", "xmc2", "xya1", "xya2"]), dummy("xsu.xmc1")]
-    copies = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyb1", "xyb2", "xyb3", "xyb4"]), dummy("xsu.xmc1")]
-    copies_c = [dummy("xsu.xmc1"), *centroid(CELLS, ["xyc1", "xyc2", "xyc3", "xyc4"]), dummy("xsu.xmc1")]
-    # Every device on a da node sits in its cell's own group, to keep the node's wiring short
-    followers = [f"{cell}.{unit}" for cell in CELLS for unit in ("xmb", "xmd1", "xmd2", "xma", "xoff")]
-    followers += centroid(STATES, ["xk1", "xk2"])
+
+    # Level-shift mirrors: bias units in 2 by 3 common-centroid arrays, then one quad per mirror
+    mirror_sources = [each(MIRRORS_P, "xm5a"), each(MIRRORS_P[::-1], "xm5b")]
+    mirror_sinks = [each(MIRRORS_P, "xm6a"), each(MIRRORS_P[::-1], "xm6b")]
+    quads = [[dummy("xpu.xm1")], [dummy("xpu.xm1")]]
+    for mirror in MIRRORS_P:
+        quads[0] += [f"{mirror}.xm1", f"{mirror}.xo2", f"{mirror}.xm4"]
+        quads[1] += [f"{mirror}.xo3", f"{mirror}.xo1", widened(f"{mirror}.xoff", f"{mirror}.xm4")]
+    quads[0].append(dummy("xpu.xm1"))
+    quads[1].append(dummy("xpu.xm1"))
+    mirror_cascodes = [entry for mirror in MIRRORS_P for entry in (align(f"{mirror}.xm1"), f"{mirror}.xm7", f"{mirror}.xcl")]
+    mirrors = [*mirror_sources, *mirror_sinks, *quads, mirror_cascodes, capacitors(*each(MIRRORS_P, "xcc"))]
+
+    # Square-root cells, one above the other
+    cells = []
+    for cell in CELLS:
+        followers = [f"{cell}.{unit}" for unit in ("xmd1", "xmd2", "xmb", "xma", "xoff")]
+        cells += [*copies(cell), followers, capacitors(f"{cell}.xcc")]
+
+    # Node sinks: the mirror pairs in one quad, their 2 Ib sources drain to drain in the middle
+    sink_bias = [["xn1.xm5a", "xn2.xm5a"], ["xn2.xm5b", "xn1.xm5b"]]
+    pairs = [[dummy("xn1.xm1"), "xn1.xm1", "xn2.xm1", dummy("xn1.xm1")],
+             [dummy("xn1.xm1"), "xn2.xm2", "xn1.xm2", dummy("xn1.xm1")]]
+    sink_cascodes = each(SINKS, "xm3")
+    sink_feedback = [align("xn2.xm1"), "xn1.xm4", "xn1.xoff", "xn2.xm4", "xn2.xoff"]
+    sink_sources = [["xn1.xm6a", flip("xn2.xm6a")], ["xn1.xm6b", flip("xn2.xm6b")]]
+    sinks = [*sink_bias, sink_cascodes, *pairs, sink_feedback, *sink_sources, capacitors(*each(SINKS, "xcc"))]
+
+    # State capacitors: switches and keepers, lead resistors, then the capacitors
+    keeper_n = [*each(STATES, "xsn"), *centroid(STATES, ["xk3", "xk4"]), *each(STATES, "xkz")]
+    keeper_p = [*each(STATES, "xsp"), *each(STATES, "xkt"), *each(STATES, "xkb"), *centroid(STATES, ["xk1", "xk2"])]
     leads = [("chain", state) for state in STATES]
-    return [leads, converters, mirror_p_n, sink_pairs, sink_bias, mirror_p, mirror_p_bias, copies, copies_c,
-            switches, loop, followers]
+    states = [keeper_n, keeper_p, leads, capacitors("xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs")]
 
-
-def capacitor_rows():
-    """Rows of MIM capacitors above the devices (bottom first)."""
-    return [[*each(CELLS, "xcc"), *each(MIRRORS_P, "xcc"), *each(SINKS, "xcc")],
-            ["xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs"]]
+    return [converters, *mirrors, *cells, *sinks, *states]
 
 
 # Drawing
@@ -161,9 +196,14 @@ class Drawing:
         self.top = self.layout.create_cell(TOP)
         self.library = db.Library.library_by_name("SG13_dev")
         self.variants = {}
-        self.tracks = {}      # net: [(y, layer of the track, x of its near end, x of its far end)]
-        self.stubs = {}       # net: x of every stub in the channel of its last track
+        self.tracks = {}      # net: [[y, layer, x of the near end, x of the far end, channel]]
+        self.channels = []    # x of every terminal in each channel
+        self.placed = {}      # device: x of its slot
+        self.drops = []       # (x, y) of every via stack that takes a top plate down
+        self.columns = []     # (x, bottom, top) of every Metal3 strap inside the rows
+        self.dropped = set()  # nets whose capacitor is taken straight down to a Metal2 track
         self.local = set()    # nets joined in their own channel and kept off the spine
+        self.quiet = set()    # nets that keep a free track on either side
 
     def layer(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -178,8 +218,8 @@ class Drawing:
             self.variants[key] = self.layout.add_pcell_variant(self.library, declaration, params)
         return self.variants[key]
 
-    def place(self, index, x, y, rotation=0):
-        self.top.insert(db.DCellInstArray(index, db.DCplxTrans(1, rotation, False, x, y)))
+    def place(self, index, x, y, rotation=0, mirror=False):
+        self.top.insert(db.DCellInstArray(index, db.DCplxTrans(1, rotation, mirror, x, y)))
 
     def bbox(self, index):
         return self.layout.cell(index).dbbox()
@@ -190,11 +230,12 @@ class Drawing:
     def via(self, bottom, top, x, y, rotation=0):
         self.place(self.pcell("via_stack", b_layer=bottom, t_layer=top, vn_columns=1, vn_rows=1), x, y, rotation)
 
-    # one device or tie in a row: its cell, outline and terminals [(x, net, kind)]
+    # one device or tie in a row: its cell, outline and terminals [(x, net, kind)] from the cell's origin
     def slot(self, entry):
-        if isinstance(entry, tuple) and entry[0] == "chain":
+        kind = entry[0] if isinstance(entry, tuple) else "device"
+        if kind == "chain":
             return self.chain(entry[1])
-        if isinstance(entry, tuple) and entry[0] == "tap":
+        if kind == "tap":
             _, kind, net = entry
             if kind == "n":
                 index = self.pcell("ntap1", w="1u", l="1u")
@@ -206,19 +247,23 @@ class Drawing:
                 width, height = 0.78, 0.78
             return {"cell": index, "left": margin, "width": width + 2 * margin, "height": height,
                     "terminals": [(width / 2, net, "tap")], "bulk": net}
-        if isinstance(entry, tuple):
-            model, nets, w, l = self.devices[entry[1]]
+        if kind == "widened":
+            slot = self.slot(entry[1])
+            slot["width"] = max(slot["width"], self.slot(entry[2])["width"])
+            return slot
+        name = entry if kind == "device" else entry[1]
+        model, nets, w, l = self.devices[name]
+        if kind == "dummy":
             rail = "vdd" if model == "sg13_hv_pmos" else "vss"
             nets = [rail, rail, rail, rail]
-        else:
-            model, nets, w, l = self.devices[entry]
         drain, gate, source, bulk = nets
         pcell = "pmosHV" if model == "sg13_hv_pmos" else "nmosHV"
         index = self.pcell(pcell, w=f"{w:.3f}u", l=f"{l:.3f}u", ng=1)
         outline = self.bbox(index)
         terminals = [(0.15, source, "sd"), (0.34 + l / 2, gate, "gate"), (l + 0.53, drain, "sd")]
-        return {"cell": index, "left": -outline.left, "width": outline.width(), "height": w,
-                "terminals": terminals, "bulk": bulk, "length": l}
+        return {"cell": index, "left": -outline.left, "right": outline.right, "width": outline.width(),
+                "height": w, "terminals": terminals, "bulk": bulk, "length": l, "flip": kind == "flip",
+                "name": None if kind == "dummy" else name}
 
     def chain(self, state):
         """The series rppd segments of one state capacitor, side by side, joined at alternate ends in Metal1."""
@@ -266,37 +311,62 @@ class Drawing:
 
     def row(self, entries, y, x0):
         """Place one row with its ties and return (terminals, top of the devices, top of the outlines)."""
-        kind = {"sg13_hv_pmos": "p", "rppd": "r"}.get(self.model(entries[0]), "n")
+        devices = [entry for entry in entries if not (isinstance(entry, tuple) and entry[0] == "align")]
+        kind = {"sg13_hv_pmos": "p", "rppd": "r"}.get(self.model(devices[0]), "n")
         slots = []
         for entry in entries:
-            slot = self.slot(entry)
-            if kind != "p":
-                if not slots or slots[-1]["x_end"] - slots[-1]["tap_x"] > TAP_EVERY:
+            if isinstance(entry, tuple) and entry[0] == "align":
+                # Stand under a device placed before, so that the nets of both rows meet in a short strap
+                if not slots:
                     self.append(slots, self.slot(("tap", "p", "vss")), 0.0, True)
-                self.append(slots, slot, 0.0, False)
+                start = slots[-1]["x_end"]
+                target = self.placed[entry[1]] - x0
+                if target > start:
+                    self.append(slots, {"cell": None, "width": target - start, "terminals": [], "height": 0.0,
+                                        "bulk": slots[-1]["bulk"]}, 0.0, False)
+                continue
+            slot = self.slot(entry)
+            far = bool(slots) and not slots[-1]["tap"] and \
+                slots[-1]["x_end"] + slot["width"] - slots[-1]["tap_x"] > TAP_REACH
+            if kind != "p":
+                if not slots or far:
+                    self.append(slots, self.slot(("tap", "p", "vss")), 0.0, True)
             else:
                 new_well = not slots or slots[-1]["bulk"] != slot["bulk"]
-                if new_well or slots[-1]["x_end"] - slots[-1]["tap_x"] > TAP_EVERY:
+                if new_well or far:
                     gap = WELL_GAP if slots and new_well else 0.0
                     self.append(slots, self.slot(("tap", "n", slot["bulk"])), gap, True, new_well)
-                self.append(slots, slot, 0.0, False)
-        # Close every row with a tie, because a bias unit is longer than half of LU.a's 20 um
-        if kind != "p":
-            self.append(slots, self.slot(("tap", "p", "vss")), 0.0, True)
-        else:
-            self.append(slots, self.slot(("tap", "n", slots[-1]["bulk"])), 0.0, True)
+            self.append(slots, slot, 0.0, False)
+            # Tie a long device at its far end too
+            if slot["x_end"] - slot["tap_x"] > TAP_REACH:
+                self.append(slots, self.slot(("tap", "n" if kind == "p" else "p", slot["bulk"])), 0.0, True)
+        if not slots[-1]["tap"]:
+            self.append(slots, self.slot(("tap", "n" if kind == "p" else "p", slots[-1]["bulk"])), 0.0, True)
 
         terminals = []
         device_top = y
         wells = {}
         for slot in slots:
             x = x0 + slot["x"]
-            self.place(slot["cell"], x + slot["left"], y)
+            if slot["cell"] is None:
+                continue
+            if slot.get("name"):
+                self.placed[slot["name"]] = x
+            if slot.get("flip"):
+                origin = x + slot["right"]
+                self.place(slot["cell"], origin, y, 180, True)
+                poly = origin - 0.68 - slot["length"]
+                points = [(origin - dx, net, use) for dx, net, use in slot["terminals"]]
+            else:
+                origin = x + slot["left"]
+                self.place(slot["cell"], origin, y)
+                poly = origin
+                points = [(origin + dx, net, use) for dx, net, use in slot["terminals"]]
             device_top = max(device_top, y + slot["height"] + 0.37)
-            for dx, net, use in slot["terminals"]:
-                terminals.append((x + slot["left"] + dx, net, use, y + slot["height"] - 0.1))
+            for point, net, use in points:
+                terminals.append((point, net, use, y + slot["height"] - 0.1))
                 if use == "gate":
-                    self.gate_contact(x + slot["left"], y, slot["height"], slot["length"])
+                    self.gate_contact(poly, y, slot["height"], slot["length"])
             if kind == "p":
                 well = wells.setdefault(slot["well"], [x, x, 0])
                 well[1] = x + slot["width"]
@@ -313,6 +383,7 @@ class Drawing:
         x = (slots[-1]["x_end"] if slots else 0.0) + gap
         slot["x"] = x
         slot["x_end"] = x + slot["width"]
+        slot["tap"] = is_tap
         slot["tap_x"] = x if is_tap else slots[-1]["tap_x"]
         well = (slots[-1]["well"] + 1 if new_well else slots[-1]["well"]) if slots else 0
         slot["well"] = well
@@ -321,7 +392,9 @@ class Drawing:
     def model(self, entry):
         if isinstance(entry, tuple) and entry[0] == "chain":
             return "rppd"
-        return self.devices[entry[1] if isinstance(entry, tuple) else entry][0]
+        if isinstance(entry, tuple):
+            entry = entry[1]
+        return self.devices[entry][0]
 
     def gate_contact(self, x, y, w, l):
         # Contact the poly above the channel, 0.14 um clear of Activ (Cnt.e).
@@ -337,7 +410,15 @@ class Drawing:
         for _, net, _, _ in sorted(terminals):
             if net not in nets:
                 nets.append(net)
-        y_of = {net: bottom + 0.6 + index * PITCH for index, net in enumerate(nets)}
+        # Keep a free track on either side of a quiet net, to cut its coupling to the neighbours
+        y_of = {}
+        index = 0
+        for net in nets:
+            if y_of and (net in self.quiet or previous in self.quiet):
+                index += 1
+            y_of[net] = bottom + 0.6 + index * PITCH
+            previous = net
+            index += 1
         spans = {}
         for x, net, use, y_start in terminals:
             y = y_of[net]
@@ -346,30 +427,40 @@ class Drawing:
             self.via(*via_layers, x, y, rotation)
             span = spans.setdefault(net, [x, x])
             span[0], span[1] = min(span[0], x), max(span[1], x)
+        self.channels.append(sorted(x for x, _, _, _ in terminals))
         for net, (x_start, x_end) in spans.items():
-            self.tracks.setdefault(net, []).append((y_of[net], track_layer, x_start, x_end))
-            self.stubs[net] = sorted(x for x, _, _, _ in terminals)
-        return bottom + 0.6 + len(nets) * PITCH + 0.4
+            self.tracks.setdefault(net, []).append([y_of[net], track_layer, x_start, x_end, len(self.channels) - 1])
+        return bottom + 0.6 + index * PITCH + 0.4
 
     def capacitor_row(self, names, y, x0):
+        """Place one row of MIM capacitors. A dropped net's capacitor stands above a point of its last track."""
+        placed = []
+        for name in names:
+            _, (top_plate, _), _, _ = self.devices[name]
+            track = self.last_track(top_plate, y) if top_plate in self.dropped else None
+            placed.append((track[2] if track else 0.0, name, track))
+        if any(track for _, _, track in placed):
+            placed.sort(key=lambda item: item[0])
+
         terminals = []
         x = x0
         top = y
-        for name in names:
+        for _, name, track in placed:
             _, (top_plate, bottom_plate), w, l = self.devices[name]
             index = self.pcell("cmim", w=f"{w:.3f}u", l=f"{l:.3f}u")
             left = x + 0.6
-            if top_plate in self.local:
-                via_x = self.clear_x(top_plate)
-                left = max(left, via_x - w / 2)
+            if track:
+                via_x = self.drop_point(track, left + w / 2)
+                left = via_x - w / 2
             self.place(index, left, y)
             plate_top = y + l + 0.6
+            top = max(top, plate_top)
 
             # bottom plate: a Metal5 tab at the left edge
             terminals.append((left - 0.3, bottom_plate, "plate", plate_top - 0.01))
             x = left + w + 0.6 + CAP_GAP
-            if top_plate in self.local:
-                self.drop(index, top_plate, left + w / 2, y)
+            if track:
+                self.drop(index, top_plate, track, via_x, y)
                 continue
 
             # top plate: TopMetal1 up to a TopVia1 clear of the Metal5 plate, then Metal5
@@ -382,41 +473,84 @@ class Drawing:
             top = max(top, via_y + 0.82)
         return terminals, top, x
 
-    def clear_x(self, net):
-        """A point on the net's track halfway between two stubs, farthest from either."""
-        (_, _, x_start, x_end), = self.tracks[net]
-        stubs = self.stubs[net]
-        gaps = [(right - left, (left + right) / 2) for left, right in zip(stubs, stubs[1:])
-                if x_start <= (left + right) / 2 <= x_end]
-        return max(gaps)[1]
+    def last_track(self, net, y):
+        """The Metal2 track of the net nearest below y."""
+        below = [track for track in self.tracks.get(net, []) if track[1] == "Metal2" and track[0] < y]
+        if not below:
+            raise SystemExit(f"{net}: no Metal2 track below its capacitor")
+        return max(below, key=lambda track: track[0])
 
-    def drop(self, index, net, via_x, y):
-        """Take a top plate straight down in TopMetal1 to a via stack on the net's own Metal2 track."""
-        (track_y, _, _, _), = self.tracks[net]
+    def drop_point(self, track, least):
+        """A point of the track at or right of least, as near its middle as the capacitors before it allow."""
+        _, _, x_start, x_end, _ = track
+        return max(least, (x_start + x_end) / 2)
+
+    def drop(self, index, net, track, via_x, y):
+        """Take a top plate straight down in TopMetal1 to a via stack on the net's Metal2 track."""
+        track_y = track[0]
+        track[2], track[3] = min(track[2], via_x), max(track[3], via_x)
         plate = self.extent(index, "TopMetal1")
         self.box("TopMetal1", via_x - 0.82, track_y - 0.82, via_x + 0.82, y + plate.bottom + 1.0)
         self.via("Metal2", "TopMetal1", via_x, track_y)
         # Widen the one-cut pads of Metal3 and Metal4 to their least area (M3.d, M4.d).
         self.box("Metal3", via_x - 0.45, track_y - WIRE / 2, via_x + 0.45, track_y + WIRE / 2)
         self.box("Metal4", via_x - 0.45, track_y - WIRE / 2, via_x + 0.45, track_y + WIRE / 2)
+        self.drops.append((via_x, track_y))
         if net in self.ports:
             self.label(net, via_x, track_y)
 
-    def spine(self, x0):
-        """One Metal3 column per net that several channels share or that is a port, leftwards from x0.
+    def strap(self, net):
+        """Join the Metal2 tracks of a net inside the rows with one Metal3 column.
 
-        The spine stands left of the rows, where the narrow rows of the square-root cells begin, so
-        that the tracks of their inner nodes stop at their last terminal.
+        The column stands clear of every terminal of the channels that it takes a via in, of the
+        via stacks of the dropped capacitors and of the other columns, where the tracks need the
+        least lengthening.
+        """
+        tracks = self.tracks[net]
+        bottom = min(track[0] for track in tracks)
+        top = max(track[0] for track in tracks)
+        terminals = [x for track in tracks for x in self.channels[track[4]]]
+        drops = [x for x, y in self.drops if bottom - 1.0 <= y <= top + 1.0]
+        columns = [x for x, low, high in self.columns if low - 1.0 <= top and bottom <= high + 1.0]
+        low = min(track[2] for track in tracks)
+        high = max(track[3] for track in tracks)
+        middle = sorted(x for track in tracks for x in (track[2], track[3]))[len(tracks)]
+        best = None
+        steps = int((high - low + 10.0) / 0.05)
+        for step in range(steps + 1):
+            x = round(low - 5.0 + step * 0.05, 3)
+            if any(abs(x - other) < 0.6 for other in terminals + columns) or any(abs(x - other) < 0.9 for other in drops):
+                continue
+            cost = sum(max(0.0, track[2] - x) + max(0.0, x - track[3]) for track in tracks)
+            key = (round(cost, 3), abs(x - middle))
+            if best is None or key < best[0]:
+                best = (key, x)
+        if best is None:
+            raise SystemExit(f"{net}: no clear place for its strap")
+        x = best[1]
+        for track in tracks:
+            track[2], track[3] = min(track[2], x), max(track[3], x)
+            self.via("Metal2", "Metal3", x, track[0], 90)
+        self.box("Metal3", x - WIRE / 2, bottom - 0.145, x + WIRE / 2, max(top + 0.145, bottom + 0.6))
+        self.columns.append((x, bottom, top))
+
+    def spine(self, x0):
+        """One Metal3 column per port and per net with a Metal4 track, leftwards from x0.
+
+        The spine stands left of the rows. Every other net with several tracks is strapped inside the rows.
         """
         order = [port for port in self.ports if port in self.tracks and port not in self.local]
         order += [net for net in self.tracks if net not in order and net not in self.local and
-                  (len(self.tracks[net]) > 1 or self.tracks[net][0][1] == "Metal4")]
+                  any(track[1] == "Metal4" for track in self.tracks[net])]
+        for net in self.tracks:
+            if net not in order and net not in self.local and len(self.tracks[net]) > 1:
+                self.strap(net)
         columns = {}
         for index, net in enumerate(order):
             x = x0 - index * PITCH
             columns[net] = x
             ys = []
-            for y, layer, _, x_end in self.tracks[net]:
+            for y, layer, _, x_end, _ in self.tracks[net]:
                 self.box(layer, x - 0.145, y - WIRE / 2, x_end + 0.145, y + WIRE / 2)
                 if layer == "Metal2":
                     self.via("Metal2", "Metal3", x, y, 90)
@@ -429,7 +563,7 @@ class Drawing:
                 self.label(net, x, min(ys))
         for net, tracks in self.tracks.items():
             if net not in columns:
-                for y, layer, x_start, x_end in tracks:
+                for y, layer, x_start, x_end, _ in tracks:
                     self.box(layer, x_start - 0.145, y - WIRE / 2, x_end + 0.145, y + WIRE / 2)
         missing = [port for port in self.ports if port not in columns and port not in self.local]
         if missing:
@@ -440,39 +574,51 @@ class Drawing:
         self.top.shapes(self.layer("Metal3.label")).insert(db.DText(net, db.DTrans(x, y)))
 
 
+def names(entries):
+    """The devices that a row or a capacitor row places."""
+    found = []
+    for entry in entries:
+        if isinstance(entry, str):
+            found.append(entry)
+        elif entry[0] in ("flip", "widened"):
+            found.append(entry[1])
+    return found
+
+
 def draw(root, output):
     devices, ports = flatten(root)
     drawing = Drawing(devices, ports)
     drawing.local = {devices[f"{cell}.xcc"][1][0] for cell in CELLS}
-    placed = [entry for row in floorplan() for entry in row if not isinstance(entry, tuple)]
+    drawing.dropped = drawing.local | {devices[f"{group}.xcc"][1][0] for group in MIRRORS_P + SINKS}
+    drawing.quiet = {devices[f"{group}.xcc"][1][0] for group in MIRRORS_P + SINKS}
+    drawing.quiet |= {devices[f"{cell}.xmc1"][1][0] for cell in CELLS}
+    plan = floorplan()
+    placed = [name for item in plan for name in (item[1] if isinstance(item, tuple) else names(item))]
     placed += [name for name, device in devices.items() if device[0] == "rppd"]
-    placed += [name for row in capacitor_rows() for name in row]
     unplaced = sorted(set(devices) - set(placed))
     twice = sorted({name for name in placed if placed.count(name) > 1})
     if unplaced or twice:
         raise SystemExit(f"devices not placed: {unplaced}, placed twice: {twice}")
 
-    # Place the device rows, each with its channel above
+    # Place the rows, each with its channel above
     y = 0.0
     right = 0.0
-    for entries in floorplan():
-        terminals, device_top, outline_top, x_end = drawing.row(entries, y, 0.0)
-        channel_top = drawing.channel(terminals, device_top, "Metal1", "Metal2", ("Metal1", "Metal2"), 90)
+    for item in plan:
+        if isinstance(item, tuple):
+            terminals, top, x_end = drawing.capacitor_row(item[1], y, 0.0)
+            channel_top = drawing.channel(terminals, top, "Metal5", "Metal4", ("Metal4", "Metal5"), 0)
+            y = channel_top + 1.0 + ROW_GAP
+            print(f"row of {len(item[1])} capacitors, {x_end:.1f} um wide, next row at {y:.1f} um")
+        else:
+            terminals, device_top, outline_top, x_end = drawing.row(item, y, 0.0)
+            channel_top = drawing.channel(terminals, device_top, "Metal1", "Metal2", ("Metal1", "Metal2"), 90)
+            y = max(channel_top, outline_top) + ROW_GAP + 0.62
+            print(f"row of {len(names(item))} devices, {x_end:.1f} um wide, next row at {y:.1f} um")
         right = max(right, x_end)
-        y = max(channel_top, outline_top) + ROW_GAP + 0.62
-        print(f"row of {len(entries)} devices, {x_end:.1f} um wide, next row at {y:.1f} um")
 
-    # Place the capacitor rows, each with its channel above
-    for names in capacitor_rows():
-        terminals, top, x_end = drawing.capacitor_row(names, y, 0.0)
-        channel_top = drawing.channel(terminals, top, "Metal5", "Metal4", ("Metal4", "Metal5"), 0)
-        right = max(right, x_end)
-        y = channel_top + 1.0
-        print(f"row of {len(names)} capacitors, {x_end:.1f} um wide, next row at {y:.1f} um")
-
-    # Join the channels on the spine
+    # Join the channels on the spine and by straps
     spine_end = drawing.spine(-1.0)
-    print(f"{TOP}: {right - spine_end:.1f} um by {y:.1f} um, {len(devices)} devices")
+    print(f"{TOP}: {right - spine_end:.1f} um by {y:.1f} um, {len(devices)} devices, {len(drawing.columns)} straps")
 
     output.parent.mkdir(parents=True, exist_ok=True)
     drawing.layout.write(str(output))

@@ -82,6 +82,7 @@ A CI run must stay within 160 core-minutes of user and system time, so that a ma
 | `make check` | the project's own tests, the core's GDS, `signoff run` on `signoff/srd_biquad.toml` and then `signoff/orisrd.toml`, then `signoff/pending` |
 | `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, `make sim` with its reader, the readers of `make model_check` and `make bench_minutes`, the times that CI prints, and the supply detector's trip in a slow ramp |
 | `make layout` | draws the core (`layout/srd_biquad.py`, GDS in `build/gds`), then its DRC, LVS and extraction |
+| `make wiring` | runs `make layout`, then sums the extracted capacitance on each shared node of the matched groups (the mirrors' gate nodes and the square-root cells' c nodes, or every net with `NETS=all`) |
 | `make picture` | redraws `doc/srd_biquad.png` from the GDS |
 | `make model_check RANGE=hi CORNER=tt` | the model bench at one corner and range with the core extracted: the real-number model (`model/orisrd.sv`) with its parameters from the transistors, its f-3dB beside theirs with corner, range and source, and the verdict of signoff on each row of that range, so that the 25 kHz row `model_f3db_lo_window` is left out of a 100 kHz run (runs in `build/model_check/RANGE-CORNER`, exit 1 when the run fails or a figure is missing and 0 otherwise, a missed row included) |
 | `make model_sweep` | the model's magnitude response from 0.01 fc to 100 fc and its step response at tt, ss_cold and ff_hot in both ranges, with parameters from new model bench runs (core extracted), outside CI: a table with every miss of the specification's limits, `build/model_sweep/*.csv` and `doc/model_sweep.png` (exit 1 when a run or a parameter file is missing) |
