@@ -158,8 +158,11 @@ def floorplan():
         quads[1] += [f"{mirror}.xo3", f"{mirror}.xo1", widened(f"{mirror}.xoff", f"{mirror}.xm4")]
     quads[0].append(dummy("xpu.xm1"))
     quads[1].append(dummy("xpu.xm1"))
-    mirror_cascodes = [entry for mirror in MIRRORS_P for entry in (align(f"{mirror}.xm1"), f"{mirror}.xm7", f"{mirror}.xcl")]
-    mirrors = [*mirror_sources, *mirror_sinks, *quads, mirror_cascodes, capacitors(*each(MIRRORS_P, "xcc"))]
+    # each mirror's cascode and clamp under its own quad
+    clamps = []
+    for mirror in MIRRORS_P:
+        clamps += [align(f"{mirror}.xm1"), f"{mirror}.xm7", f"{mirror}.xcl"]
+    mirrors = [*mirror_sources, *mirror_sinks, *quads, clamps, capacitors(*each(MIRRORS_P, "xcc"))]
 
     # Square-root cells, one above the other
     cells = []
@@ -269,8 +272,6 @@ class Drawing:
         """The series rppd segments of one state capacitor, side by side, joined at alternate ends in Metal1."""
         names = sorted(name for name, device in self.devices.items()
                        if name.startswith(f"{state}.") and device[0] == "rppd")
-        if len(names) % 2:
-            raise SystemExit(f"{state}: an even number of lead segments is drawn, not {len(names)}")
         _, _, w, l = self.devices[names[0]]
         if any(self.devices[name][2:] != (w, l) for name in names):
             raise SystemExit(f"{state}: lead segments of different sizes")
@@ -303,11 +304,17 @@ class Drawing:
                 bottom = index % 2 == 0
                 y0, y1 = (-0.43, -0.13) if bottom else (l + 0.13, l + 0.43)
                 cell.shapes(metal).insert(db.DBox(index * RES_PITCH + 0.02, y0, (index + 1) * RES_PITCH + w - 0.02, y1))
+            # Bring the bottom end of an odd chain up beside its last segment
+            last = (len(order) - 1) * RES_PITCH
+            if len(order) % 2:
+                leg = last + w + 0.75
+                cell.shapes(metal).insert(db.DBox(last + 0.02, -0.43, leg + 0.15, -0.13))
+                cell.shapes(metal).insert(db.DBox(leg - 0.15, -0.43, leg + 0.15, l + 0.43))
             self.variants[key] = cell.cell_index()
-        width = (len(order) - 1) * RES_PITCH + w
-        return {"cell": self.variants[key], "left": 1.0, "width": width + 2.0, "height": l + 0.43,
-                "terminals": [(w / 2, first_net, "sd"), ((len(order) - 1) * RES_PITCH + w / 2, last_net, "sd")],
-                "bulk": "vss", "length": l}
+        last = (len(order) - 1) * RES_PITCH
+        end = last + w + 0.75 if len(order) % 2 else last + w / 2
+        return {"cell": self.variants[key], "left": 1.0, "width": last + w + 2.0, "height": l + 0.43,
+                "terminals": [(w / 2, first_net, "sd"), (end, last_net, "sd")], "bulk": "vss", "length": l}
 
     def row(self, entries, y, x0):
         """Place one row with its ties and return (terminals, top of the devices, top of the outlines)."""
