@@ -346,8 +346,8 @@ The landed filter, with the core drawn and the model and datasheet in, was read 
    * - T5
      - The core's matched units stand in one-dimensional runs, with 150 fF to 280 fF of wiring on each mirror gate node and 185 fF to 210 fF on each c node, and the section Q spreads from 0.92 to 1.10.
      - major
-     - Not built yet.
-     - a project row on the model bench's section Q and the wiring table of the design notes, to be built; listed in ``signoff/pending`` (layout_q, section_q)
+     - The matched groups are drawn as two-dimensional common-centroid quads with their shared nodes strapped inside the rows, and every mirror gate node and c node carries at most 51 fF. The lead resistor is not resized yet.
+     - the wiring table of the design notes (Wiring of the shared nodes); a project row on the model bench's section Q, to be built; listed in ``signoff/pending`` (section_q)
    * - T6
      - The README's table and the datasheet named the CI run of an earlier commit, and the datasheet left the 10 ms ramp as not run.
      - minor

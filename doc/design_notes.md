@@ -299,20 +299,25 @@ The alive ratio of the offset bench reads 1.026 with the scaffold's replica, whe
 
 ## Layout of srd_biquad
 
-The core is drawn by `layout/srd_biquad.py` from the kit's PCells (`make gds`, picture in `doc/srd_biquad.png` by `make picture`). Every device is placed in rows, each row with a channel of Metal2 tracks above it, one track per net, and a Metal1 stub from each terminal up to its net's track. Tracks of nets that several channels share run left to a Metal3 column of that net on the spine, which stands left of the rows, and the ports are labelled on those columns. The MIM capacitors sit in two rows above the devices, with Metal5 stubs to Metal4 tracks in the same way. Matched units of the three square-root cells and level-shift mirrors are interleaved in mirrored runs (ABCCBA), with dummies at the ends of the matched rows. The script reads every device's w, l and count from `cells/*.spice` and `netlist/srd_biquad.spice`, and takes its pitches from the PCells' outlines, so a resize redraws without an edit.
+The core is drawn by `layout/srd_biquad.py` from the kit's PCells (`make gds`, picture in `doc/srd_biquad.png` by `make picture`). Every device is placed in rows, each row with a channel of Metal2 tracks above it, one track per net, and a Metal1 stub from each terminal up to its net's track. The groups stand one above the other, from the bottom: the converters, the level-shift mirrors, the three square-root cells, the node sinks, then the state capacitors' switches, keepers and lead resistors, with both state capacitors on top. The compensation capacitors of each group sit in a row directly above it. The script reads every device's w, l and count from `cells/*.spice` and `netlist/srd_biquad.spice`, and takes its pitches from the PCells' outlines, so a resize redraws without an edit.
 
-The four rppd segments of each state capacitor stand side by side in a row of their own, joined at alternate ends in Metal1, so both ends of the chain come out at the top. Each square-root cell keeps every device on its da node (MA, MB, both MD units and the enable switch) in one group of the top device row, with its compensation capacitor directly above. The da node is joined on its own Metal2 track and taken up to the capacitor by a via stack and a TopMetal1 strip, and it never reaches the spine. Its port is labelled on that via stack. The devices on the level-shift mirrors' gate nodes stand first in their rows, next to the spine.
+Matched units stand in two-dimensional common-centroid arrays, with dummies at the ends of the rows.
 
-The wiring capacitance of the extracted core, summed over every capacitor that touches a net, is given below.
+| Group | Arrangement |
+|---|---|
+| Copies of each square-root cell (c node) | two rows of six between dummies, where the 2 Iy copies (YB, YC) form a quad ABBA over BAAB around a 2 by 2 quad of the Iy diode (MC) and the Iy copy (YA) |
+| Units of each PMOS level-shift mirror | a 2 by 2 quad, with the input and the first output on one diagonal and the other two outputs on the other, the three quads side by side in one pair of rows |
+| 2 Ib sources and sinks of the PMOS mirrors | one 2 by 3 array each, ABC over CBA |
+| Mirror pairs of both NMOS sinks | one quad, xn1.xm1 and xn2.xm1 over xn2.xm2 and xn1.xm2 |
+| 2 Ib sinks of the NMOS sinks | one quad, AB over BA |
+| 2 Ib sources of the NMOS sinks | one column per sink, drains facing each other next to the pairs' gates |
+| Converters | one row between dummies |
 
-| Net | Wiring capacitance | Drawn capacitor on the net |
-|---|---|---|
-| i0u, i0v1, i0v2 (da) | 18.0 fF, 19.3 fF, 19.6 fF | 50 fF |
-| gu, g1, g2 | 54 fF to 82 fF | |
-| xsu_c, xs1_c, xs2_c | 185 fF to 212 fF | |
-| xpu_g, xp1_g, xp2_g | 153 fF to 178 fF | 24 fF |
-| xn1_g, xn2_g | about 280 fF | 340 fF |
-| v1, v2 | 138 fF, 140 fF | 2.90 pF behind the lead resistor |
+A single unit cannot share a centroid with another single unit, so the input and each output of a mirror differ by the gradient across one diagonal of its quad, not more.
+
+A net that reaches several rows and is no port is joined by a Metal3 strap inside the rows. The script places each strap where it lengthens the tracks least, at least 0.6 um from every terminal of the channels in which it takes a via, so that its via never faces another net's via on the neighbouring track. Ports and the nets with a Metal4 track (the capacitors' bottom plates and the state capacitors' top plates) run left to a Metal3 column on the spine, where the ports are labelled. The compensation capacitors of the square-root cells and of both kinds of mirror are taken straight down in TopMetal1 to a via stack on their net's nearest track, and each da port is labelled on its via stack. The mirrors' gate nodes and the c nodes keep a free track on either side in every channel.
+
+The four rppd segments of each state capacitor stand side by side in a row of their own, joined at alternate ends in Metal1, so both ends of the chain come out at the top. Each square-root cell keeps every device on its da node (MA, MB, both MD units and the enable switch) in one row above its copies, and its da node never reaches a strap or the spine.
 
 The following failures were met while it was drawn.
 
@@ -322,6 +327,36 @@ The following failures were met while it was drawn.
 - A TopMetal1 strip placed at a fixed 0.11 um inside the MIM failed TM1.a, because the cmim PCell's TopMetal1 plate lies 0.11 um inside the MIM at 4 um, 0.48 um inside at 37.5 um and 0.05 um outside at 44 um. The strip is now aligned with the plate that the placed PCell drew.
 - With the core extracted, every bench stopped with ".nodeset syntax error". ngspice stops on a `.nodeset` whose value is an expression and whose node does not exist, and extraction renames the core's inner nodes (`xbq.xsu.c` becomes `xbq.xsu_c`). The nodeset generator now leaves those nodes out, and writes `benches/nodeset_biquad.inc` for the section bench.
 - The first floorplan raised Q of the section from about 1.07 (schematic, in the filter) to 1.58 at tt in the low range, with f0 down from 22.1 kHz to 19.6 kHz. Removing the wiring capacitance of single node groups from the extracted netlist showed the cause: about 230 fF of wiring on each cell's da node (i0u, i0v1, i0v2) against its own 50 fF compensation capacitor, which slows the MA-MB loop. Moving the square-root cells' rows and their capacitors next to each other cut it to 130 fF to 190 fF. The long Metal2 tracks to the spine still carry most of it.
+- With the groups redrawn as quads, the keepers' PMOS row failed LU.a. A tie was placed only where the last one lay more than 12 um back, so a 34 um bias unit could begin 12 um after a tie and end 46 um after it. A tie now goes in before every device whose far end would lie more than 19 um from the last tie, and after every device longer than that.
+- Two ties side by side, after one bias unit and before the next, failed NBL.b, because their nBuLay shapes left a notch. A tie is no longer placed next to another.
+- The first cut of the quads gave 61 fF on each c node and 58 fF to 62 fF on the sinks' gate nodes. Most of it was coupling to the neighbouring tracks (33 fF to vdd and 16 fF to v1 on xsu_c). A free track on either side of those nets took the c nodes to 39 fF. The sinks' output cascodes, 10 um tall, then moved out of the row of their feedback devices, which shortened the gate straps and took the sinks' gate nodes to 51 fF.
+
+## Wiring of the shared nodes
+
+The table gives the wiring capacitance of each mirror gate node and c node, summed over every extracted capacitor that touches the net (`make wiring`, which runs `make layout` and `tools/wiring.py`), against a limit of 60 fF. The left column comes from the one-dimensional runs of commit 488e35b, the right one from the quads of commit 059d8fa. The da, g and state nodes are given for comparison.
+
+| Net | Drawn capacitor on the net | One-dimensional runs | Quads |
+|---|---|---|---|
+| xpu_g, xp1_g, xp2_g | 24 fF | 153.2 fF, 172.9 fF, 178.4 fF | 17.6 fF, 19.0 fF, 19.4 fF |
+| xn1_g, xn2_g | 340 fF | 279.1 fF, 228.1 fF | 51.0 fF, 50.9 fF |
+| xsu_c, xs1_c, xs2_c | | 184.9 fF, 204.3 fF, 211.7 fF | 39.3 fF, 39.4 fF, 39.7 fF |
+| c1, c2 | | 9.4 fF, 8.9 fF | 10.8 fF, 12.6 fF |
+| i0u, i0v1, i0v2 (da) | 50 fF | 18.0 fF, 19.3 fF, 19.6 fF | 13.7 fF, 13.7 fF, 13.8 fF |
+| gu, g1, g2 | | 53.9 fF, 78.0 fF, 81.6 fF | 11.3 fF, 14.7 fF, 18.7 fF |
+| v1, v2 | 2.90 pF behind the lead resistor | 137.7 fF, 140.4 fF | 135.3 fF, 154.1 fF |
+
+The wiring was the excess phase that the 94 kOhm lead resistors cancelled, so with the quads the leads over-compensate and the section Q falls. The model bench gives the figures below (`signoff sim signoff/orisrd.toml model --corner tt,ss_cold,ff_hot -j 2`, core extracted, with the one-dimensional runs at commit 488e35b and with the quads at commit decf7f1 and its nodesets), together with f-3dB of the transistors.
+
+| Corner | Range | Q, runs | Q, quads | f-3dB, runs | f-3dB, quads |
+|---|---|---|---|---|---|
+| tt | 100 kHz | 0.987 | 0.826 | 95.27 kHz | 89.64 kHz |
+| ss_cold | 100 kHz | 0.914 | 0.783 | 78.97 kHz | 75.02 kHz |
+| ff_hot | 100 kHz | 1.100 | 0.879 | 117.44 kHz | 108.88 kHz |
+| tt | 25 kHz | 0.976 | 0.915 | 24.40 kHz | 24.26 kHz |
+| ss_cold | 25 kHz | 0.957 | 0.905 | 20.53 kHz | 20.44 kHz |
+| ff_hot | 25 kHz | 0.990 | 0.915 | 29.24 kHz | 28.99 kHz |
+
+The spread of Q over the corners fell from 0.19 to 0.10 in the 100 kHz range and from 0.03 to 0.01 in the 25 kHz range, but every corner now lies below 0.95. The ac bench at tt (`signoff sim signoff/orisrd.toml ac --corner tt`) gives f-3dB of 88.93 kHz and 24.16 kHz, against 94.62 kHz and 24.31 kHz with the runs. With the 94 kOhm leads the model's f-3dB misses the transistors' by -6.0 % at ss_cold in the 100 kHz range, against the 5 % of the model_f3db row. The ac bench there (`signoff sim signoff/orisrd.toml ac --corner ss_cold --at range_hi=1`) gives 74.44 kHz at 1.3 V and 73.63 kHz at 1.2 V, below the 75 kHz of f3db_hi and f3db_hi_input_range. The lead resistor must therefore be resized for the quads before they go into the sign-off of the filter.
 
 ## Path offset of the first cut
 
@@ -388,7 +423,7 @@ With the core extracted, f-3dB and the step overshoot of the whole filter move a
 | ss_cold | 79.9 kHz, 81.5 kHz | 20.18 kHz, 19.66 kHz | 9.4 %, 13.9 % | 10.1 %, 12.3 % |
 | ff_hot | 116.1 kHz, 118.2 kHz | 28.87 kHz, 27.93 kHz | 11.1 %, 18.3 % | 9.8 %, 12.5 % |
 
-Extraction lifts f-3dB by 1.7 % to 2.0 % in the 100 kHz range and lowers it by 2.6 % to 3.2 % in the 25 kHz range. The overshoot of the 100 kHz range exceeds its 15 % limit at tt and ff_hot. Removing the wiring capacitance of every net from the extracted netlist takes it back to the schematic's 9.9 % at tt, so it comes from the wiring alone. Removing the c nodes' share alone takes back 2.4 points, and the mirrors' gate nodes' share took back 2.6 points before they were moved next to the spine. The quads of ls_mirror_p and the copies of the square-root cells must be folded into shorter rows to close this.
+Extraction lifts f-3dB by 1.7 % to 2.0 % in the 100 kHz range and lowers it by 2.6 % to 3.2 % in the 25 kHz range. The overshoot of the 100 kHz range exceeds its 15 % limit at tt and ff_hot. Removing the wiring capacitance of every net from the extracted netlist takes it back to the schematic's 9.9 % at tt, so it comes from the wiring alone. Removing the c nodes' share alone takes back 2.4 points, and the mirrors' gate nodes' share took back 2.6 points before they were moved next to the spine. The quads of ls_mirror_p and the copies of the square-root cells must be folded into shorter rows to close this. The two-dimensional quads of the present layout do so (Wiring of the shared nodes).
 
 ## End of the fast mode inside the loops window
 
