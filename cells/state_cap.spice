@@ -1,17 +1,18 @@
 * State capacitor
 .subckt state_cap vdd vss top range range_b vp1
 
-* fixed part, 2.90 pF, so that the node holds 3 pF with its parasitics
-* The 94 kOhm in series puts a zero near 580 kHz (high range) and 290 kHz (low range) whose
-* phase lead cancels the excess phase of the loops' own poles. The zero follows rppd and cmim, as fc does.
-xrz1 top lead1 vss rppd w=0.5u l=45u b=0
-xrz2 lead1 lead2 vss rppd w=0.5u l=45u b=0
-xrz3 lead2 lead3 vss rppd w=0.5u l=45u b=0
-xrz4 lead3 plate vss rppd w=0.5u l=45u b=0
-xcf plate vss cap_cmim w=44u l=44u
+* fixed part with its phase lead
+* The 54 kOhm in series puts a zero near 1 MHz (high range) and 500 kHz (low range), whose phase lead
+* cancels the excess phase of the loops' own poles at fc. The zero follows rppd and cmim, as fc does.
+* The 94 kOhm of the one-dimensional runs over-compensated the quads and left the section Q at 0.78 to 0.92.
+xrz1 top lead1 vss rppd w=0.5u l=26u b=0
+xrz2 lead1 lead2 vss rppd w=0.5u l=26u b=0
+xrz3 lead2 lead3 vss rppd w=0.5u l=26u b=0
+xrz4 lead3 plate vss rppd w=0.5u l=26u b=0
+xcf plate vss cap_cmim w=44.7u l=44.7u  $ 3.0 pF, up from 2.90 pF because the quads took about 0.1 pF of wiring off the plate
 
-* switched part, on in the low range, trimmed so that the bandwidth ratio sits near 4.0
-xcs idle vss cap_cmim w=39u l=39u
+* switched part, on in the low range
+xcs idle vss cap_cmim w=40.5u l=40.5u  $ 2.46 pF, up from 39 um square to put back the idle node's lost wiring and centre f-3dB in the low range
 xsn plate range_b idle vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsp plate range idle vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
