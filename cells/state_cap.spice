@@ -2,7 +2,7 @@
 .subckt state_cap vdd vss top range range_b vp1
 
 * fixed part with its phase lead
-* The 54 kOhm in series puts a zero near 1 MHz (high range) and 500 kHz (low range), whose phase lead
+* The 53 kOhm in series puts a zero near 0.96 MHz (high range) and 0.52 MHz (low range), whose phase lead
 * cancels the excess phase of the loops' own poles at fc. The zero follows rppd and cmim, as fc does.
 * The 94 kOhm of the one-dimensional runs over-compensated the quads and left the section Q at 0.78 to 0.92.
 xrz1 top lead1 vss rppd w=0.5u l=26u b=0
