@@ -346,8 +346,8 @@ The landed filter, with the core drawn and the model and datasheet in, was read 
    * - T5
      - The core's matched units stand in one-dimensional runs, with 150 fF to 280 fF of wiring on each mirror gate node and 185 fF to 210 fF on each c node, and the section Q spreads from 0.92 to 1.10.
      - major
-     - The matched groups are drawn as two-dimensional common-centroid quads with their shared nodes strapped inside the rows, and every mirror gate node and c node carries at most 51 fF. The lead resistor is not resized yet.
-     - the wiring table of the design notes (Wiring of the shared nodes); a project row on the model bench's section Q, to be built; listed in ``signoff/pending`` (section_q)
+     - The matched groups are drawn as two-dimensional common-centroid quads with their shared nodes strapped inside the rows, and every mirror gate node and c node carries at most 51 fF. The lead resistor went from 94 kOhm to 53 kOhm for them, and the section Q lies between 0.956 and 1.046 at three corners in both ranges.
+     - the wiring table and the tries of the lead in the design notes (Wiring of the shared nodes, Lead resistor for the quads); the project row ``section_q`` on the model bench, 0.95 to 1.05 at three corners, both ranges, core extracted
    * - T6
      - The README's table and the datasheet named the CI run of an earlier commit, and the datasheet left the 10 ms ramp as not run.
      - minor
@@ -391,8 +391,8 @@ The repair plan for T1 to T7 was read once more against the specification, the p
    * - U3
      - The stopband and the lead are one quantity, and one resistor sets both ranges' leads.
      - major
-     - Not built yet.
-     - the stopband, section-Q and bw_ratio rows, to be built; listed in ``signoff/pending``
+     - The lead went to 53 kOhm with the quads, and Q is held to 0.95 to 1.05 with the bandwidth ratio at 3.93 to 4.00. The stopband is not built yet.
+     - the ``section_q`` and ``bw_ratio`` rows; the stopband row, to be built and listed in ``signoff/pending``
    * - U4
      - A rejection row up to 10 MHz cannot be met while a state node is a resistor.
      - major

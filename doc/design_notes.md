@@ -356,7 +356,56 @@ The wiring was the excess phase that the 94 kOhm lead resistors cancelled, so wi
 | ss_cold | 25 kHz | 0.957 | 0.905 | 20.53 kHz | 20.44 kHz |
 | ff_hot | 25 kHz | 0.990 | 0.915 | 29.24 kHz | 28.99 kHz |
 
-The spread of Q over the corners fell from 0.19 to 0.10 in the 100 kHz range and from 0.03 to 0.01 in the 25 kHz range, but every corner now lies below 0.95. The ac bench at tt (`signoff sim signoff/orisrd.toml ac --corner tt`) gives f-3dB of 88.93 kHz and 24.16 kHz, against 94.62 kHz and 24.31 kHz with the runs. With the 94 kOhm leads the model's f-3dB misses the transistors' by -6.0 % at ss_cold in the 100 kHz range, against the 5 % of the model_f3db row. The ac bench there (`signoff sim signoff/orisrd.toml ac --corner ss_cold --at range_hi=1`) gives 74.44 kHz at 1.3 V and 73.63 kHz at 1.2 V, below the 75 kHz of f3db_hi and f3db_hi_input_range. The lead resistor must therefore be resized for the quads before they go into the sign-off of the filter.
+The spread of Q over the corners fell from 0.19 to 0.10 in the 100 kHz range and from 0.03 to 0.01 in the 25 kHz range, but every corner now lies below 0.95. The ac bench at tt (`signoff sim signoff/orisrd.toml ac --corner tt`) gives f-3dB of 88.93 kHz and 24.16 kHz, against 94.62 kHz and 24.31 kHz with the runs. With the 94 kOhm leads the model's f-3dB misses the transistors' by -6.0 % at ss_cold in the 100 kHz range, against the 5 % of the model_f3db row. The ac bench there (`signoff sim signoff/orisrd.toml ac --corner ss_cold --at range_hi=1`) gives 74.44 kHz at 1.3 V and 73.63 kHz at 1.2 V, below the 75 kHz of f3db_hi and f3db_hi_input_range. The lead resistor must therefore be resized for the quads before they go into the sign-off of the filter (next entry).
+
+## Lead resistor for the quads
+
+The quads took most of the excess phase out of the section's loops, so the lead resistor of every state capacitor went from four rppd segments of 45 um to four of 26 um. The chain measures 53.4 kOhm at tt and 27 C, against 92.0 kOhm for the 45 um segments (an operating point of the chain alone with the kit's rppd). The state capacitors' plates and idle nodes lost about 0.1 pF of wiring each with the quads (`tools/wiring.py` on the extractions of commits 488e35b and 36db1f2: 214 fF and 247 fF on the plates became 114 fF and 116 fF, 229 fF and 238 fF on the idle nodes became 128 fF and 141 fF). The fixed capacitor went from 44 um to 44.7 um square (2.91 pF to 3.00 pF), which puts that wiring back. The switched capacitor went from 39 um to 40.5 um square (2.47 pF), which puts back the idle node's wiring and centres f-3dB in the low range. Note that a larger switched capacitor lowers f-3dB in the low range only, so it raises the bandwidth ratio. The lead's phase at fc is set by gm R alone, so neither capacitor moves it.
+
+The state_cap cell is shared with V3, so V3's lead and capacitors changed too. Its pole (model bench, `pole_hz`) moved from 98.2 kHz, 82.4 kHz and 120.6 kHz to 101.0 kHz, 84.8 kHz and 124.3 kHz in the high range, and from 25.9 kHz, 21.7 kHz and 31.5 kHz to 25.4 kHz, 21.3 kHz and 30.8 kHz in the low range (tt, ss_cold, ff_hot, the run at commit decf7f1 of the previous entry against the final run below). Every row of the benches below holds with it.
+
+Each value tried is given below. Every run is `signoff sim signoff/orisrd.toml model --corner tt,ss_cold,ff_hot -j 2` for Q and `signoff sim signoff/orisrd.toml ac ratio --corner tt,ss_cold,ff_hot -j 2` for f-3dB (at 1.3 V) and the bandwidth ratio, with the core extracted. The first row's Q is the run at commit decf7f1 of the previous entry, and its f-3dB and ratio come from the ratio bench at commit 36db1f2. Tries 1 to 3 were made on commit 36db1f2 with only `cells/state_cap.spice` changed as listed, and try 4 is commit 7c8ce18.
+
+| Try | Lead | Fixed, switched capacitor | Corner | Q, 100 kHz | Q, 25 kHz | f-3dB, 100 kHz | f-3dB, 25 kHz | Ratio |
+|---|---|---|---|---|---|---|---|---|
+| 0 | 4 x 45 um, 92.0 kOhm | 44 um, 39 um | tt | 0.826 | 0.915 | 88.93 kHz | 24.16 kHz | 3.68 |
+| | | | ss_cold | 0.783 | 0.905 | 74.44 kHz | 20.36 kHz | 3.66 |
+| | | | ff_hot | 0.879 | 0.915 | 108.01 kHz | 28.86 kHz | 3.74 |
+| 1 | 4 x 19.5 um, 40.2 kOhm | 44 um, 39 um | tt | 1.070 | 1.028 | 102.46 kHz | 25.93 kHz | 3.95 |
+| | | | ss_cold | 1.029 | 1.019 | 86.05 kHz | 21.86 kHz | 3.94 |
+| | | | ff_hot | 1.123 | 1.027 | 123.79 kHz | 30.98 kHz | 4.00 |
+| 2 | 4 x 25.3 um, 52.0 kOhm | 44.7 um, 39 um | tt | 1.003 | 0.999 | 95.64 kHz | 25.04 kHz | 3.82 |
+| | | | ss_cold | 0.963 | 0.990 | 80.27 kHz | 21.10 kHz | 3.80 |
+| | | | ff_hot | 1.053 | 0.998 | 115.66 kHz | 29.90 kHz | 3.87 |
+| 3 | 4 x 26 um, 53.4 kOhm | 44.7 um, 39 um | tt | 0.996 | 0.996 | 95.27 kHz | 24.99 kHz | 3.81 |
+| | | | ss_cold | 0.956 | 0.987 | 79.95 kHz | 21.06 kHz | 3.80 |
+| | | | ff_hot | 1.046 | 0.995 | 115.23 kHz | 29.84 kHz | 3.86 |
+| 4 | 4 x 26 um, 53.4 kOhm | 44.7 um, 40.5 um | tt | 0.995 | 0.992 | 95.21 kHz | 24.11 kHz | 3.95 |
+| | | | ss_cold | 0.956 | 0.983 | 79.91 kHz | 20.33 kHz | 3.93 |
+| | | | ff_hot | 1.046 | 0.991 | 115.15 kHz | 28.79 kHz | 4.00 |
+
+Try 1 took the first-order estimate of about 40 kOhm and overshot, with Q up to 1.12 at ff_hot and f-3dB of 123.8 kHz and 31.0 kHz there. Taking 1/Q as linear in the lead between tries 0 and 1 gave a window of about 53 kOhm to 54 kOhm for the 100 kHz range, where ss_cold bounds Q from below and ff_hot from above. The 25 kHz range has a wide window (about 50 kOhm to 70 kOhm), because its lead and its excess phase are both about half as large. Try 2 also took the fixed capacitor to 3.0 pF, which lowers fc and so the excess phase, and left ff_hot at 1.053. Try 3 met the window. Try 4 kept its lead and centred f-3dB of the low range with the switched capacitor.
+
+The lead of try 4 is kept. In the 100 kHz range Q spreads by 0.090 over the corners against the window's 0.10, because the loops' excess phase grows from ss_cold to ff_hot while the lead's phase stays fixed. The lead sits at the middle of that spread, so it cannot be moved by more than about 1 kOhm either way.
+
+The final run with the nodesets regenerated for this netlist (`signoff sim signoff/orisrd.toml ac ratio step thd model --corner tt,ss_cold,ff_hot -j 2`, commit ace18c7) repeats try 4 and gives every row of the ac, ratio, step, thd and model benches as met. The stretch rows f3db_hi_stretch and f3db_lo_stretch are missed at ss_cold and ff_hot, as they were with the 94 kOhm leads.
+
+| Row | Limit | Least | Greatest |
+|---|---|---|---|
+| f3db_hi | 75 kHz to 125 kHz | 79.91 kHz (ss_cold) | 115.15 kHz (ff_hot) |
+| f3db_lo | 18.75 kHz to 31.25 kHz | 20.33 kHz (ss_cold) | 28.79 kHz (ff_hot) |
+| f3db_hi_input_range | 75 kHz to 125 kHz | 78.84 kHz (ss_cold, 1.2 V) | 115.88 kHz |
+| f3db_lo_input_range | 18.75 kHz to 31.25 kHz | 19.82 kHz (ss_cold, 1.2 V) | 29.29 kHz |
+| bw_ratio | 3.6 to 4.4 | 3.93 (ss_cold) | 4.00 (ff_hot) |
+| dc_gain | -1.5 dB to +0.5 dB | +0.002 dB | +0.026 dB (ff_hot, 25 kHz) |
+| passband_gain | -0.3 dB to +0.3 dB | -0.21 dB (ff_hot, 100 kHz) | +0.03 dB |
+| thd, thd_input_range | -30 dBc | -73.3 dBc | -57.7 dBc (ss_cold, 1.2 V) |
+| step_overshoot | 15 % | 8.2 % | 11.6 % (ff_hot, 100 kHz) |
+| section_q | 0.95 to 1.05 | 0.956 (ss_cold, 100 kHz) | 1.046 (ff_hot, 100 kHz) |
+| model_f3db | -5 % to +5 % | -0.22 % (ss_cold, 100 kHz) | +0.18 % |
+| model_f3db_lo_window | 18.75 kHz to 31.25 kHz | 20.40 kHz | 28.92 kHz |
+
+The core's own sign-off (`signoff run signoff/srd_biquad.toml -j 2`, commit 7c8ce18) ends SIGNOFF PASS with its planted fault caught, and its section bench gives f0 of 82.2 kHz, 94.6 kHz and 109.1 kHz at ss_cold, tt and ff_hot. The stopband, supply rejection, noise, offset and start-up benches were not run with the new lead.
 
 ## Path offset of the first cut
 
@@ -387,7 +436,7 @@ The runs without a figure stopped with "timestep too small" at node in, so the f
 
 ## Phase lead on the state capacitors
 
-Each state capacitor now sits behind 94 kOhm of rppd (four segments in state_cap), so that the state node carries the capacitor voltage plus the resistor's drop. The zero, near 580 kHz in the high range and 290 kHz in the low range, adds phase lead at fc that cancels the excess phase of the mirrors and the square-root cells. Without it the resized core lifts f-3dB by up to 20 % (ls_mirror_n pair at 16u by 24u, tt) and the step overshoot to 13 % to 15 %. The zero follows the same rppd and cmim as fc, so it tracks the passives' corners. A resistor of 104 kOhm with square-root units of 2.5u by 15u made the whole filter oscillate, because the node then has only the loops' own capacitance at high frequency.
+Each state capacitor sits behind a lead resistor of rppd (four segments in state_cap), so that the state node carries the capacitor voltage plus the resistor's drop. With the one-dimensional runs it was 94 kOhm, and its zero, near 580 kHz in the high range and 290 kHz in the low range, added phase lead at fc that cancelled the excess phase of the mirrors and the square-root cells and of their wiring. The quads need 53.4 kOhm (Lead resistor for the quads). Without the lead the resized core lifts f-3dB by up to 20 % (ls_mirror_n pair at 16u by 24u, tt) and the step overshoot to 13 % to 15 %. The zero follows the same rppd and cmim as fc, so it tracks the passives' corners. A resistor of 104 kOhm with square-root units of 2.5u by 15u made the whole filter oscillate, because the node then has only the loops' own capacitance at high frequency.
 
 ## Bias resistor, lead resistor and switched capacitor after the resize
 
