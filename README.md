@@ -2,7 +2,7 @@
 
 orisrd is a third-order Butterworth low-pass filter built in the square-root domain on the sg13_hv MOS devices of IHP SG13G2. It is the anti-alias stage of a power-management chip's telemetry channel, between a current-sense amplifier and the ADC. The `range` pin selects a bandwidth of 100 kHz or 25 kHz, and the filter draws tens of microamps from one 3.0 V to 3.6 V supply over -40 C to 125 C.
 
-A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor behind a 94 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, and each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
+A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor behind a 53 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, and each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
 
 ## Block diagram
 
@@ -82,6 +82,7 @@ A CI run must stay within 160 core-minutes of user and system time, so that a ma
 | `make check` | the project's own tests, the core's GDS, `signoff run` on `signoff/srd_biquad.toml` and then `signoff/orisrd.toml`, then `signoff/pending` |
 | `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, `make sim` with its reader, the readers of `make model_check` and `make bench_minutes`, the times that CI prints, and the supply detector's trip in a slow ramp |
 | `make layout` | draws the core (`layout/srd_biquad.py`, GDS in `build/gds`), then its DRC, LVS and extraction |
+| `make wiring` | runs `make layout`, then sums the extracted capacitance on each shared node of the matched groups (the mirrors' gate nodes and the square-root cells' c nodes, or every net with `NETS=all`) |
 | `make picture` | redraws `doc/srd_biquad.png` from the GDS |
 | `make model_check RANGE=hi CORNER=tt` | the model bench at one corner and range with the core extracted: the real-number model (`model/orisrd.sv`) with its parameters from the transistors, its f-3dB beside theirs with corner, range and source, and the verdict of signoff on each row of that range, so that the 25 kHz row `model_f3db_lo_window` is left out of a 100 kHz run (runs in `build/model_check/RANGE-CORNER`, exit 1 when the run fails or a figure is missing and 0 otherwise, a missed row included) |
 | `make model_sweep` | the model's magnitude response from 0.01 fc to 100 fc and its step response at tt, ss_cold and ff_hot in both ranges, with parameters from new model bench runs (core extracted), outside CI: a table with every miss of the specification's limits, `build/model_sweep/*.csv` and `doc/model_sweep.png` (exit 1 when a run or a parameter file is missing) |
