@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN ?= orisrd
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check model_sweep sim crossings path_offset handover check signoff test pending nodesets gds layout picture datasheet plots bench_minutes
+.PHONY: all model_check model_sweep sim crossings path_offset handover excess_phase check signoff test pending nodesets gds layout picture datasheet plots bench_minutes
 
 all: check
 
@@ -26,6 +26,10 @@ path_offset:
 # servo's fast mode against its slow mode, 30 seeded parts at tt and ss_cold in the low range, never in CI
 handover: gds
 	python3 tools/handover.py --jobs $(JOBS)
+
+# excess phase of each integrator with the leads shorted in a copy, never in CI
+excess_phase: gds
+	python3 tools/excess_phase.py --jobs $(JOBS)
 
 # whole sign-off, the project's own tests, then what is still open
 check: test gds signoff pending
