@@ -79,6 +79,25 @@ def ac_corner_low():
 
 
 @check
+def ac_stopband_at_its_low_end():
+    # The ideal response falls steadily above 10 fc, so the worst gain is there, 60 dB down. The
+    # output's pole at 4 MHz and the ideal's own f-3dB move it by about 0.1 dB.
+    near(run("ac", [("range_hi", 1)]), "stopband_db", -60.0, 0.3)
+    near(run("ac", [("range_hi", 0)]), "stopband_db", -60.0, 0.3)
+
+
+@check
+def ac_stopband_at_its_high_end():
+    # 10 fF from in to out rises at 20 dB a decade into the 20 kOhm and 2 pF at out, so the worst
+    # gain is at 10 MHz: 2 pi 10 MHz 10 fF / |50 uS + j 2 pi 10 MHz 2.01 pF| is -46.7 dB.
+    with tempfile.TemporaryDirectory() as folder:
+        ideal = Path(folder) / "ideal.spice"
+        ideal.write_text(IDEAL.read_text().replace(".ends orisrd", "cfeed in out 10f\n.ends orisrd"))
+        near(run("ac", [("range_hi", 1)], ideal=ideal), "stopband_db", -46.7, 1.0)
+        near(run("ac", [("range_hi", 0)], ideal=ideal), "stopband_db", -46.7, 1.0)
+
+
+@check
 def ratio_of_ideal_ranges():
     near(run("ratio"), "bw_ratio", 4.0, 0.08)
 
