@@ -1,21 +1,21 @@
 * Nodesets for the operating point, written by tools/nodesets.py; do not edit by hand
 .nodeset v(xdut.bgood)={range_hi ? -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0003+1.0002*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.en_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.en_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.i0u)={range_hi ? -4.6045+2.3788*vdd-0.2074*vdd*vdd-0.8178*(vin-1.3) : -1.9947+0.6603*vdd+0.0963*vdd*vdd-0.8177*(vin-1.3)}
-.nodeset v(xdut.i0v1)={range_hi ? -4.7284+2.4718*vdd-0.2242*vdd*vdd-0.8318*(vin-1.3) : -2.0573+0.7233*vdd+0.0829*vdd*vdd-0.8346*(vin-1.3)}
-.nodeset v(xdut.i0v2)={range_hi ? -4.6891+2.4469*vdd-0.2202*vdd*vdd-0.8349*(vin-1.3) : -1.9776+0.6731*vdd+0.0908*vdd*vdd-0.8414*(vin-1.3)}
+.nodeset v(xdut.i0v1)={range_hi ? -4.7302+2.4728*vdd-0.2243*vdd*vdd-0.8318*(vin-1.3) : -2.1320+0.7695*vdd+0.0759*vdd*vdd-0.8340*(vin-1.3)}
+.nodeset v(xdut.i0v2)={range_hi ? -4.6909+2.4480*vdd-0.2204*vdd*vdd-0.8349*(vin-1.3) : -2.0535+0.7200*vdd+0.0837*vdd*vdd-0.8407*(vin-1.3)}
 .nodeset v(xdut.ib_i0)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.ib_ls)={range_hi ? 2.9685-0.2968*vdd-0.0339*vdd*vdd-0.0000*(vin-1.3) : 2.9685-0.2968*vdd-0.0339*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.n3)={range_hi ? 0.0449+0.6747*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0136+0.6947*vdd-0.1569*vdd*vdd+0.0059*(vin-1.3)}
-.nodeset v(xdut.range_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.v1)={range_hi ? 1.4439-0.1093*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3661-0.0711*vdd+0.0156*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.v2)={range_hi ? 1.3953-0.0785*vdd+0.0150*vdd*vdd+1.0210*(vin-1.3) : 1.2678-0.0093*vdd+0.0058*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.n3)={range_hi ? 0.0449+0.6747*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0140+0.6945*vdd-0.1569*vdd*vdd+0.0059*(vin-1.3)}
+.nodeset v(xdut.range_b)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0000+1.0000*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.v1)={range_hi ? 1.4461-0.1106*vdd+0.0200*vdd*vdd+1.0171*(vin-1.3) : 1.4557-0.1266*vdd+0.0240*vdd*vdd+1.0199*(vin-1.3)}
+.nodeset v(xdut.v2)={range_hi ? 1.3975-0.0798*vdd+0.0152*vdd*vdd+1.0210*(vin-1.3) : 1.3588-0.0656*vdd+0.0143*vdd*vdd+1.0282*(vin-1.3)}
 .nodeset v(xdut.vlim)={range_hi ? -5.1689+4.3846*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3) : -5.1689+4.3846*vdd-0.5690*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.vn1)={range_hi ? 1.8325-0.4568*vdd+0.0421*vdd*vdd-0.0000*(vin-1.3) : 1.8325-0.4568*vdd+0.0421*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.vn2)={range_hi ? 0.8275+1.0544*vdd-0.2636*vdd*vdd-0.0000*(vin-1.3) : 0.8275+1.0544*vdd-0.2636*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.vn2)={range_hi ? 0.8275+1.0544*vdd-0.2636*vdd*vdd-0.0000*(vin-1.3) : 0.8275+1.0544*vdd-0.2636*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.vp1)={range_hi ? -3.4434+2.4177*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3) : -3.4434+2.4177*vdd-0.2101*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.vp2)={range_hi ? -4.6367+2.0367*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3) : -4.6367+2.0367*vdd-0.0816*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.vp2)={range_hi ? -4.6367+2.0367*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3) : -4.6367+2.0367*vdd-0.0816*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.kick)={range_hi ? 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor1)={range_hi ? -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0001+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nor2)={range_hi ? -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3) : -0.0002+1.0001*vdd-0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.nr)={range_hi ? 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3) : 2.7022-1.7430*vdd+0.3024*vdd*vdd+0.0000*(vin-1.3)}
@@ -38,7 +38,7 @@
 .nodeset v(xdut.xbias.sense2)={range_hi ? -0.7194+0.4437*vdd-0.0645*vdd*vdd+0.0000*(vin-1.3) : -0.7194+0.4437*vdd-0.0645*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.sense3)={range_hi ? -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3) : -0.3378+0.2081*vdd-0.0302*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.start)={range_hi ? -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3) : -1.6636+1.0282*vdd-0.1505*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbias.starved)={range_hi ? 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3) : 0.0182-0.0118*vdd+0.0020*vdd*vdd-0.0000*(vin-1.3)}
+.nodeset v(xdut.xbias.starved)={range_hi ? 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3) : 0.0182-0.0118*vdd+0.0020*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vn)={range_hi ? 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3) : 6.2084-3.2269*vdd+0.5196*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.vp)={range_hi ? -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3) : -5.9435+4.0766*vdd-0.5028*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr1.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
@@ -57,43 +57,43 @@
 .nodeset v(xdut.xbias.xr14.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr15.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xbias.xr16.dt)={range_hi ? 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3) : 0.0000+0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.c1)={range_hi ? 0.5875+0.3164*vdd-0.0956*vdd*vdd-0.1088*(vin-1.3) : 0.8357+0.1577*vdd-0.0683*vdd*vdd-0.1187*(vin-1.3)}
-.nodeset v(xdut.xbq.c2)={range_hi ? 0.5846+0.3190*vdd-0.0962*vdd*vdd-0.1095*(vin-1.3) : 0.8361+0.1590*vdd-0.0688*vdd*vdd-0.1197*(vin-1.3)}
-.nodeset v(xdut.xbq.d1)={range_hi ? -0.0564+0.2218*vdd+0.1609*vdd*vdd-0.1831*(vin-1.3) : -0.0633+0.2286*vdd+0.1594*vdd*vdd-0.1818*(vin-1.3)}
-.nodeset v(xdut.xbq.d2)={range_hi ? -0.0405+0.2117*vdd+0.1625*vdd*vdd-0.1838*(vin-1.3) : -0.0327+0.2092*vdd+0.1625*vdd*vdd-0.1829*(vin-1.3)}
+.nodeset v(xdut.xbq.c1)={range_hi ? 0.5874+0.3165*vdd-0.0956*vdd*vdd-0.1088*(vin-1.3) : 0.8296+0.1615*vdd-0.0689*vdd*vdd-0.1188*(vin-1.3)}
+.nodeset v(xdut.xbq.c2)={range_hi ? 0.5843+0.3192*vdd-0.0962*vdd*vdd-0.1095*(vin-1.3) : 0.8254+0.1657*vdd-0.0698*vdd*vdd-0.1197*(vin-1.3)}
+.nodeset v(xdut.xbq.d1)={range_hi ? -0.0569+0.2221*vdd+0.1608*vdd*vdd-0.1831*(vin-1.3) : -0.0810+0.2393*vdd+0.1578*vdd*vdd-0.1837*(vin-1.3)}
+.nodeset v(xdut.xbq.d2)={range_hi ? -0.0409+0.2119*vdd+0.1624*vdd*vdd-0.1838*(vin-1.3) : -0.0507+0.2201*vdd+0.1609*vdd*vdd-0.1849*(vin-1.3)}
 .nodeset v(xdut.xbq.du)={range_hi ? 0.0313+0.1628*vdd+0.1707*vdd*vdd-0.1804*(vin-1.3) : 0.0313+0.1628*vdd+0.1707*vdd*vdd-0.1804*(vin-1.3)}
-.nodeset v(xdut.xbq.g1)={range_hi ? -4.3670+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7651+1.3283*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
-.nodeset v(xdut.xbq.g2)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7652+1.3284*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
+.nodeset v(xdut.xbq.g1)={range_hi ? -4.3670+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7651+1.3283*vdd-0.0178*vdd*vdd+0.0005*(vin-1.3)}
+.nodeset v(xdut.xbq.g2)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0012*(vin-1.3) : -1.7651+1.3283*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
 .nodeset v(xdut.xbq.gu)={range_hi ? -4.3671+3.0417*vdd-0.3207*vdd*vdd+0.0011*(vin-1.3) : -1.7651+1.3284*vdd-0.0179*vdd*vdd+0.0005*(vin-1.3)}
-.nodeset v(xdut.xbq.n1)={range_hi ? 0.0451+0.6746*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0144+0.6942*vdd-0.1568*vdd*vdd+0.0059*(vin-1.3)}
-.nodeset v(xdut.xbq.n2)={range_hi ? 0.0452+0.6745*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0153+0.6935*vdd-0.1567*vdd*vdd+0.0059*(vin-1.3)}
-.nodeset v(xdut.xbq.xc1_s)={range_hi ? -0.3472+0.4145*vdd+0.1123*vdd*vdd-0.1317*(vin-1.3) : -0.3405+0.4117*vdd+0.1125*vdd*vdd-0.1320*(vin-1.3)}
-.nodeset v(xdut.xbq.xc2_s)={range_hi ? -0.3402+0.4100*vdd+0.1130*vdd*vdd-0.1322*(vin-1.3) : -0.3265+0.4028*vdd+0.1139*vdd*vdd-0.1330*(vin-1.3)}
+.nodeset v(xdut.xbq.n1)={range_hi ? 0.0451+0.6746*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0146+0.6941*vdd-0.1568*vdd*vdd+0.0059*(vin-1.3)}
+.nodeset v(xdut.xbq.n2)={range_hi ? 0.0452+0.6745*vdd-0.1536*vdd*vdd+0.0034*(vin-1.3) : 0.0157+0.6933*vdd-0.1567*vdd*vdd+0.0060*(vin-1.3)}
+.nodeset v(xdut.xbq.xc1_s)={range_hi ? -0.3474+0.4146*vdd+0.1123*vdd*vdd-0.1317*(vin-1.3) : -0.3526+0.4191*vdd+0.1114*vdd*vdd-0.1321*(vin-1.3)}
+.nodeset v(xdut.xbq.xc2_s)={range_hi ? -0.3405+0.4102*vdd+0.1130*vdd*vdd-0.1322*(vin-1.3) : -0.3388+0.4104*vdd+0.1128*vdd*vdd-0.1332*(vin-1.3)}
 .nodeset v(xdut.xbq.xcu_s)={range_hi ? -0.3192+0.3945*vdd+0.1158*vdd*vdd-0.1295*(vin-1.3) : -0.3192+0.3945*vdd+0.1158*vdd*vdd-0.1295*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4227-0.0955*vdd+0.0173*vdd*vdd+1.0132*(vin-1.3) : 1.3663-0.0713*vdd+0.0156*vdd*vdd+1.0205*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_idle)={range_hi ? 1.4249-0.0968*vdd+0.0175*vdd*vdd+1.0132*(vin-1.3) : 1.4560-0.1268*vdd+0.0240*vdd*vdd+1.0199*(vin-1.3)}
 .nodeset v(xdut.xbq.xk1_kd)={range_hi ? 0.5309+0.3732*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4440-0.1093*vdd+0.0198*vdd*vdd+1.0172*(vin-1.3) : 1.3663-0.0713*vdd+0.0156*vdd*vdd+1.0205*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7132-0.1111*vdd-0.0206*vdd*vdd+1.0149*(vin-1.3) : 20.5740-13.2518*vdd+2.2049*vdd*vdd+0.9733*(vin-1.3)}
-.nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8014-0.1695*vdd-0.0107*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3743-0.0649*vdd+0.0125*vdd*vdd+1.0170*(vin-1.3) : 1.2681-0.0094*vdd+0.0059*vdd*vdd+1.0288*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_plate)={range_hi ? 1.4461-0.1106*vdd+0.0200*vdd*vdd+1.0171*(vin-1.3) : 1.4560-0.1268*vdd+0.0240*vdd*vdd+1.0199*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tail)={range_hi ? 2.7153-0.1124*vdd-0.0204*vdd*vdd+1.0149*(vin-1.3) : 20.6769-13.3147*vdd+2.2143*vdd*vdd+0.9724*(vin-1.3)}
+.nodeset v(xdut.xbq.xk1_tsrc)={range_hi ? 2.8036-0.1708*vdd-0.0105*vdd*vdd+1.0117*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_idle)={range_hi ? 1.3765-0.0662*vdd+0.0127*vdd*vdd+1.0170*(vin-1.3) : 1.3591-0.0658*vdd+0.0144*vdd*vdd+1.0282*(vin-1.3)}
 .nodeset v(xdut.xbq.xk2_kd)={range_hi ? 0.5310+0.3731*vdd-0.1010*vdd*vdd-0.0014*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3954-0.0786*vdd+0.0150*vdd*vdd+1.0210*(vin-1.3) : 1.2680-0.0094*vdd+0.0058*vdd*vdd+1.0288*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6647-0.0804*vdd-0.0254*vdd*vdd+1.0187*(vin-1.3) : 20.4791-13.1919*vdd+2.1955*vdd*vdd+0.9812*(vin-1.3)}
-.nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7533-0.1391*vdd-0.0155*vdd*vdd+1.0155*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
-.nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8911+0.1660*vdd-0.0557*vdd*vdd+0.2727*(vin-1.3) : 0.2172+0.5962*vdd-0.1290*vdd*vdd+0.2912*(vin-1.3)}
-.nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8987+0.1593*vdd-0.0544*vdd*vdd+0.2743*(vin-1.3) : 0.2161+0.5932*vdd-0.1280*vdd*vdd+0.2937*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1_g)={range_hi ? 0.2761-0.0074*vdd+0.1917*vdd*vdd-0.5001*(vin-1.3) : 0.3134-0.0256*vdd+0.1937*vdd*vdd-0.5017*(vin-1.3)}
-.nodeset v(xdut.xbq.xp1_s6)={range_hi ? 0.0543+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0545+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2_g)={range_hi ? 0.2999-0.0225*vdd+0.1941*vdd*vdd-0.5020*(vin-1.3) : 0.3616-0.0559*vdd+0.1985*vdd*vdd-0.5058*(vin-1.3)}
-.nodeset v(xdut.xbq.xp2_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0547+0.6692*vdd-0.1522*vdd*vdd-0.0017*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_plate)={range_hi ? 1.3975-0.0799*vdd+0.0152*vdd*vdd+1.0210*(vin-1.3) : 1.3591-0.0658*vdd+0.0144*vdd*vdd+1.0282*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tail)={range_hi ? 2.6668-0.0817*vdd-0.0252*vdd*vdd+1.0187*(vin-1.3) : 20.5820-13.2549*vdd+2.2049*vdd*vdd+0.9803*(vin-1.3)}
+.nodeset v(xdut.xbq.xk2_tsrc)={range_hi ? 2.7555-0.1404*vdd-0.0153*vdd*vdd+1.0155*(vin-1.3) : -0.0024+1.0015*vdd-0.0002*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xbq.xn1_g)={range_hi ? 0.8915+0.1657*vdd-0.0557*vdd*vdd+0.2727*(vin-1.3) : 0.2322+0.5869*vdd-0.1276*vdd*vdd+0.2912*(vin-1.3)}
+.nodeset v(xdut.xbq.xn2_g)={range_hi ? 0.8993+0.1590*vdd-0.0543*vdd*vdd+0.2743*(vin-1.3) : 0.2418+0.5773*vdd-0.1256*vdd*vdd+0.2936*(vin-1.3)}
+.nodeset v(xdut.xbq.xp1_g)={range_hi ? 0.2751-0.0068*vdd+0.1916*vdd*vdd-0.5001*(vin-1.3) : 0.2684+0.0023*vdd+0.1895*vdd*vdd-0.5015*(vin-1.3)}
+.nodeset v(xdut.xbq.xp1_s6)={range_hi ? 0.0543+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6694*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
+.nodeset v(xdut.xbq.xp2_g)={range_hi ? 0.2989-0.0218*vdd+0.1940*vdd*vdd-0.5020*(vin-1.3) : 0.3159-0.0277*vdd+0.1942*vdd*vdd-0.5055*(vin-1.3)}
+.nodeset v(xdut.xbq.xp2_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0545+0.6693*vdd-0.1522*vdd*vdd-0.0017*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_g)={range_hi ? 0.3505-0.0632*vdd+0.2018*vdd*vdd-0.4917*(vin-1.3) : 0.3505-0.0632*vdd+0.2018*vdd*vdd-0.4917*(vin-1.3)}
 .nodeset v(xdut.xbq.xpu_s6)={range_hi ? 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3) : 0.0544+0.6693*vdd-0.1522*vdd*vdd-0.0016*(vin-1.3)}
-.nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3667+1.7377*vdd-0.1124*vdd*vdd-0.4159*(vin-1.3) : -1.0314+0.8636*vdd+0.0411*vdd*vdd-0.4174*(vin-1.3)}
-.nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3454+1.7242*vdd-0.1103*vdd*vdd-0.4170*(vin-1.3) : -0.9906+0.8379*vdd+0.0452*vdd*vdd-0.4204*(vin-1.3)}
+.nodeset v(xdut.xbq.xs1_c)={range_hi ? -2.3676+1.7382*vdd-0.1125*vdd*vdd-0.4159*(vin-1.3) : -1.0687+0.8867*vdd+0.0376*vdd*vdd-0.4170*(vin-1.3)}
+.nodeset v(xdut.xbq.xs2_c)={range_hi ? -2.3463+1.7247*vdd-0.1103*vdd*vdd-0.4170*(vin-1.3) : -1.0285+0.8613*vdd+0.0416*vdd*vdd-0.4201*(vin-1.3)}
 .nodeset v(xdut.xbq.xsu_c)={range_hi ? -2.3047+1.6912*vdd-0.1041*vdd*vdd-0.4089*(vin-1.3) : -1.0001+0.8321*vdd+0.0478*vdd*vdd-0.4089*(vin-1.3)}
 .nodeset v(xdut.xi0.gate_hi)={range_hi ? 1.7851-0.4218*vdd+0.0358*vdd*vdd+0.0000*(vin-1.3) : 0.0000-0.0000*vdd+0.0000*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.c3)={range_hi ? 1.8095-0.4469*vdd+0.0415*vdd*vdd-0.0000*(vin-1.3) : 1.8095-0.4469*vdd+0.0415*vdd*vdd-0.0000*(vin-1.3)}
-.nodeset v(xdut.xls.na)={range_hi ? 0.0615+0.6698*vdd-0.1533*vdd*vdd-0.0000*(vin-1.3) : 0.0615+0.6698*vdd-0.1533*vdd*vdd+0.0000*(vin-1.3)}
+.nodeset v(xdut.xls.na)={range_hi ? 0.0615+0.6698*vdd-0.1533*vdd*vdd-0.0000*(vin-1.3) : 0.0615+0.6698*vdd-0.1533*vdd*vdd-0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.pa)={range_hi ? -2.1220+1.5646*vdd-0.0591*vdd*vdd+0.0000*(vin-1.3) : -2.1220+1.5646*vdd-0.0591*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.ra)={range_hi ? -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3) : -5.4485+3.7752*vdd-0.4602*vdd*vdd+0.0000*(vin-1.3)}
 .nodeset v(xdut.xls.vnc)={range_hi ? 2.7714-0.1811*vdd-0.0510*vdd*vdd-0.0000*(vin-1.3) : 2.7714-0.1811*vdd-0.0510*vdd*vdd-0.0000*(vin-1.3)}
