@@ -336,8 +336,8 @@ The landed filter, with the core drawn and the model and datasheet in, was read 
    * - T3
      - The stopband rises again to -33.5 dB to -37.7 dB near 2 MHz to 3 MHz, because each state node is its lead resistor above the lead's zero.
      - major
-     - Not built yet.
-     - a project row ``stopband`` on the ac bench, to be built; listed in ``signoff/pending``
+     - V3 holds its state on ``pole_cap``, without a lead, so the low range falls to -51.1 dB to -52.4 dB. The 100 kHz range stays at -47.5 dB to -48.0 dB, because V1 and V2 need their whole 94 kOhm lead in the drawn core, and is open until the redrawn core needs about half of it (design notes, Stopband).
+     - the project row ``stopband`` on the ac bench, three corners, both ranges; listed in ``signoff/pending``
    * - T4
      - Supply rejection is 16.4 dB to 18.6 dB at 1 MHz, and 100 mVpp of ripple on vdd at 1 MHz moves the mean of out - in by +5.3 mV and more.
      - major
@@ -391,8 +391,8 @@ The repair plan for T1 to T7 was read once more against the specification, the p
    * - U3
      - The stopband and the lead are one quantity, and one resistor sets both ranges' leads.
      - major
-     - Not built yet.
-     - the stopband, section-Q and bw_ratio rows, to be built; listed in ``signoff/pending``
+     - The uncompensated excess phase is recorded (``make excess_phase``), the low range's floor comes from couplings between nets of the same role in neighbouring cells of the drawn core, and V3 has no lead. The lead of V1 and V2 is set once the core is redrawn, with bw_ratio held in its window (design notes, Stopband).
+     - the stopband row (open) and bw_ratio; the section-Q row, to be built; listed in ``signoff/pending``
    * - U4
      - A rejection row up to 10 MHz cannot be met while a state node is a resistor.
      - major

@@ -622,3 +622,93 @@ The first clean-clone CI run with the state hold and the reworked servo (commit 
 
 The offset runs are the lever that is left. In the high range about half of each run is spent at the time-step cap of 0.05/fc after the servo has settled, and the window cannot move earlier under the handover's rule (Handover from the fast to the slow mode). Three ways were tried on one nominal run and left out: a slower supply ramp before en (10 us in place of 1 us, 2219 time points against 2217), a slower en edge (5 us, 2326 points) and KLU in place of ngspice's sparse solver (35.8 s and 41.2 s of CPU for the two solvers, no gain). A cap of 1 us in the high range would cut about a third of those runs, but moves the bench tests' start time of the ideal filter by 1.5 us, outside that test's 1 us (Power-up overshoot of the path).
 
+
+## Excess phase of the integrators
+
+`make excess_phase` copies the project into `build/excess_phase`, replaces every lead segment of `state_cap` in the copy (schematic and extracted core) with a 0 V source, and runs `benches/excess_phase.sp` there at each corner and range. The deck reads each state against the drive of its own state equation at fc, that is V1 against in - V2, V2 against V1 - V2 and V3 against V2 - out. An ideal integrator lags its drive by exactly 90 degrees, so the lag beyond 90 degrees is the excess phase, and the magnitude times fc is the integrator's unity-gain frequency. The figure for V1 lumps the term of U (straight into the node) with that of V2 (through ls_mirror_n). `--leads kept` runs the same deck on the unchanged copy and gives the phase that is left with the leads. The target takes about 3 minutes on 2 cores.
+
+The uncompensated excess phase at fc, from `make excess_phase JOBS=2` on commit 0df8f89:
+
+| Core | Corner | Range | V1 | V2 | V3 | Unity-gain frequency of V1, V2, V3 |
+|---|---|---|---:|---:|---:|---|
+| extracted | tt | 100 kHz | 14.9 deg | 8.6 deg | 3.1 deg | 0.92, 1.03, 0.97 fc |
+| extracted | tt | 25 kHz | 7.9 deg | 2.3 deg | 0.4 deg | 0.96, 1.04, 1.03 fc |
+| extracted | ss_cold | 100 kHz | 13.8 deg | 8.0 deg | 3.5 deg | 0.79, 0.88, 0.83 fc |
+| extracted | ss_cold | 25 kHz | 7.5 deg | 2.0 deg | 1.1 deg | 0.81, 0.88, 0.88 fc |
+| extracted | ff_hot | 100 kHz | 16.5 deg | 9.7 deg | 2.6 deg | 1.09, 1.22, 1.16 fc |
+| extracted | ff_hot | 25 kHz | 8.2 deg | 2.4 deg | -0.7 deg | 1.15, 1.24, 1.24 fc |
+| schematic | tt | 100 kHz | 7.9 deg | 4.8 deg | 1.7 deg | 1.01, 1.10, 1.05 fc |
+| schematic | tt | 25 kHz | 4.3 deg | 2.6 deg | -0.3 deg | 1.04, 1.09, 1.07 fc |
+| schematic | ss_cold | 100 kHz | 7.5 deg | 4.5 deg | 1.9 deg | 0.86, 0.93, 0.90 fc |
+| schematic | ss_cold | 25 kHz | 4.2 deg | 2.4 deg | 0.4 deg | 0.88, 0.92, 0.90 fc |
+| schematic | ff_hot | 100 kHz | 8.4 deg | 5.2 deg | 1.1 deg | 1.20, 1.30, 1.28 fc |
+| schematic | ff_hot | 25 kHz | 4.3 deg | 2.5 deg | -1.4 deg | 1.25, 1.31, 1.29 fc |
+
+The wiring of the drawn core doubles the excess phase of V1 and V2 in the high range. A 94 kOhm lead on 3 pF gives about 10 degrees of lead at 100 kHz and 5 degrees on 6 pF at 25 kHz, so V3, with at most 3.5 degrees of its own, was overcompensated by about 7 degrees (-6.7 degrees net at tt in the high range, from the same deck on the unchanged project).
+
+## Stopband
+
+Above the zero of its lead (near 580 kHz in the high range and 290 kHz in the low range) a state node is its lead resistor, not its capacitor, so each integrator becomes a flat gain of gm R = fc/fz, about 0.17 in the high range. The ac bench now prints `stopband_db`, the largest gain from 10 fc to 10 MHz less the gain at 1 Hz, and the project row `stopband` holds it to at most -50 dB at the three corners in both ranges. Before the changes below, the ac bench gave (`signoff sim signoff/orisrd.toml ac --corner tt,ss_cold,ff_hot` on commit 16d5b6b, core extracted):
+
+| Corner | 100 kHz range | 25 kHz range |
+|---|---|---|
+| tt | -33.85 dB | -35.13 dB |
+| ss_cold | -33.59 dB | -35.52 dB |
+| ff_hot | -34.93 dB | -37.01 dB |
+
+### Coupling in the drawn core
+
+The schematic core gives -42.0 dB (high range) and -53.8 dB (low range) at tt with the same leads (`--schematic`, schematic nodesets), so in the low range most of the floor came from the drawing. Each coupling capacitor of `build/extracted/srd_biquad.spice` was split into two grounded halves in groups, in copies of the extracted netlist, and the ac bench was run at tt on each copy. Grounding every coupling took the floor to -45.0 dB and -55.9 dB. Grounding v1 to v2 alone, the plates and idle nodes of the two state capacitors alone, or the c nodes to the states alone changed it by under 0.4 dB. The floor comes from the couplings between nets of the same role in neighbouring cells, which let the input past an integrator:
+
+| Nets | Coupling |
+|---|---|
+| du and d1, d1 and d2 (converter drains) | 60.5 fF, 54.5 fF |
+| xpu_g and xp1_g, xp1_g and xp2_g (PMOS mirror gates) | 54.8 fF, 56.7 fF |
+| xsu_c and xs1_c, xs1_c and xs2_c (square-root cells' c nodes) | 52.8 fF, 50.7 fF |
+| gu and g1, g1 and g2 (square-root cells' inputs) | 21.4 fF, 20.9 fF |
+| xn1_g and xn2_g (NMOS mirror gates) | 88.5 fF |
+| n1 and n2, v1 and v2 | 27.4 fF, 48.8 fF |
+
+Grounding these 19 capacitors alone took the low range's floor from -35.1 dB to -51.3 dB at tt, keeping 10 % of each gave -48.7 dB, and keeping 25 % gave -45.3 dB. The first six alone (drains, PMOS mirror gates and cell inputs) gave -45.8 dB. The matched units of the three cells stand in one-dimensional runs, so their tracks of the same role run side by side. The redrawn core must keep these nets of neighbouring cells apart, or shield them with a supply track, to a few fF each. The V3 node (port y2) also takes 42.8 fF from xs2_c and 24.7 fF from xk1_tail, which matters less now that V3 is capacitive.
+
+### V3 without a lead
+
+The first-order section forms no Q and its integrator has at most 3.5 degrees of excess phase, so V3 needs no lead. srd_pole now holds its state on `pole_cap`, which is `state_cap` without the four lead segments, since `state_cap` is also drawn in the core. With the core extracted (commit df6a6f3 with the stopband row, `signoff sim signoff/orisrd.toml ac ratio step --corner tt,ss_cold,ff_hot -j 2`, and `function model` at the three corners):
+
+| Corner | Range | Stopband | f-3dB | Step overshoot | Selectivity | Section Q (model bench) |
+|---|---|---|---|---|---|---|
+| tt | 100 kHz | -47.49 dB | 99.35 kHz (94.62 kHz) | 11.9 % (9.7 %) | 55.1 dB | 0.99 |
+| tt | 25 kHz | -51.12 dB | 24.89 kHz (24.31 kHz) | 10.8 % (9.8 %) | 67.1 dB | 0.98 |
+| ss_cold | 100 kHz | -47.98 dB | 82.60 kHz (78.44 kHz) | 10.8 % (8.7 %) | 56.8 dB | 0.92 |
+| ss_cold | 25 kHz | -52.42 dB | 20.95 kHz (20.45 kHz) | 10.5 % (9.5 %) | 72.4 dB | 0.96 |
+| ff_hot | 100 kHz | -47.91 dB | 122.03 kHz (116.71 kHz) | 14.1 % (11.6 %) | 54.7 dB | 1.10 |
+| ff_hot | 25 kHz | -51.86 dB | 29.80 kHz (29.12 kHz) | 10.8 % (9.7 %) | 63.2 dB | 0.99 |
+
+Figures in parentheses are those of commit 16d5b6b. The bandwidth ratio is 3.99, 3.94 and 4.09 at tt, ss_cold and ff_hot (3.89, 3.83 and 4.01 before). V3 now lags by up to 3.5 degrees where its lead gave it 6.7 degrees of net lead at tt, so f-3dB rises by 2 % to 5 % and the step overshoot by up to 2.5 points. The largest f-3dB is now 123.7 kHz (ff_hot, high range, 1.2 V) against 125 kHz, and the largest overshoot 14.1 % against 15 %. The model agrees within 0.62 % (model bench at the three corners). The nodesets were written again (`make nodesets JOBS=2`), since the lead's inner nodes are gone.
+
+### Lead of V1 and V2
+
+One resistor sets the lead of both ranges (the switched capacitor adds in the low range), so the trade was run with 4, 3, 2, 1 and 0 of the four segments of each V1 and V2 lead kept (94, 70.5, 47, 23.5 and 0 kOhm), in copies of commit df6a6f3 with the segments shorted in `state_cap` and in the extracted netlist. Each copy ran `signoff sim signoff/orisrd.toml ac ratio step --corner tt,ss_cold,ff_hot` and `model --corner tt`, with `--schematic` and schematic nodesets for the schematic rows. Peaking is the largest gain less the gain at 1 Hz, and the ranges of each cell run from ss_cold to ff_hot.
+
+| Core | Lead | f-3dB, 100 kHz | f-3dB, 25 kHz | Peaking, 100 kHz | Q at tt, 100 / 25 kHz | Overshoot, 100 kHz | Ratio | Stopband, 100 kHz | Stopband, 25 kHz |
+|---|---|---|---|---|---|---|---|---|---|
+| extracted | 94 kOhm | 82.6 to 122.0 kHz | 20.95 to 29.80 kHz | 0.15 to 0.51 dB | 0.99 / 0.98 | 10.8 to 14.1 % | 3.94 to 4.09 | -47.5 to -48.0 dB | -51.1 to -52.4 dB |
+| extracted | 70.5 kOhm | 86.7 to 127.1 kHz | 21.45 to 30.50 kHz | 0.33 to 0.89 dB | 1.11 / 1.03 | 12.7 to 16.7 % | 4.04 to 4.17 | -48.2 to -48.7 dB | -52.6 to -54.1 dB |
+| extracted | 47 kOhm | 90.9 to 132.1 kHz | 21.96 to 31.22 kHz | 0.62 to 1.41 dB | 1.25 / 1.08 | 14.9 to 19.6 % | 4.14 to 4.23 | -48.9 to -49.4 dB | -53.8 to -55.7 dB |
+| extracted | 23.5 kOhm | 95.3 to 136.8 kHz | 22.50 to 31.95 kHz | 1.05 to 2.12 dB | 1.41 / 1.14 | 17.6 to 23.0 % | 4.24 to 4.28 | -49.3 to -50.0 dB | -54.8 to -57.3 dB |
+| extracted | none | 99.6 to 141.1 kHz | 23.04 to 32.69 kHz | 1.66 to 3.04 dB | 1.60 / 1.20 | 20.9 to 27.0 % | 4.31 to 4.32 | -49.6 to -50.6 dB | -55.6 to -58.8 dB |
+| schematic | 94 kOhm | 80.1 to 117.2 kHz | 21.43 to 30.62 kHz | 0 dB | 0.78 / 0.91 | 7.4 to 8.5 % | 3.74 to 3.83 | -46.1 to -49.6 dB | -53.4 to -61.0 dB |
+| schematic | 70.5 kOhm | 84.4 to 123.5 kHz | 21.99 to 31.44 kHz | 0 to 0.01 dB | 0.89 / 0.96 | 8.6 to 10.0 % | 3.84 to 3.93 | -49.3 to -53.8 dB | -54.6 to -64.3 dB |
+| schematic | 47 kOhm | 89.3 to 130.2 kHz | 22.59 to 32.29 kHz | 0.07 to 0.21 dB | 1.00 / 1.01 | 10.2 to 11.9 % | 3.95 to 4.03 | -52.6 to -59.0 dB | -55.3 to -66.6 dB |
+| schematic | 23.5 kOhm | 94.6 to 137.3 kHz | 23.20 to 33.18 kHz | 0.24 to 0.51 dB | 1.12 / 1.06 | 12.1 to 14.1 % | 4.07 to 4.14 | -54.8 to -64.7 dB | -55.2 to -65.7 dB |
+| schematic | none | 100.2 to 144.6 kHz | 23.85 to 34.10 kHz | 0.55 to 0.97 dB | 1.26 / 1.12 | 14.5 to 16.9 % | 4.20 to 4.24 | -54.8 to -64.4 dB | -54.3 to -63.2 dB |
+
+The present core needs the whole 94 kOhm for a section Q near 1, and less lead gains at most 2.5 dB of stopband in the high range while f-3dB passes 125 kHz at ff_hot and the overshoot 15 %. The ratio rises by about 0.08 (extracted) to 0.11 (schematic) for each segment taken off and stays within 3.6 to 4.4 at every lead. The schematic reaches Q = 1.00 and 1.01 at about 47 kOhm, where its stopband is -52.6 dB worst, so once the redrawn core has the schematic's excess phase the lead can be halved. f-3dB then spans 89.3 kHz to 130.2 kHz and must be brought down by about 10 % with the bias resistor.
+
+### Attempts at the stopband row
+
+1. V3 without a lead (kept): -47.49 dB to -47.98 dB in the high range and -51.12 dB to -52.42 dB in the low range, against -50 dB.
+2. Shorter leads on V1 and V2 in the extracted core: -48.2 dB to -50.6 dB in the high range from 70.5 kOhm to none, but f-3dB reaches 127.1 kHz to 141.1 kHz at ff_hot and the overshoot 16.7 % to 27.0 %, so none of them can be kept.
+3. The 19 couplings of the table above grounded in a copy of the extracted netlist, with V3 without a lead and the 94 kOhm leads (ac bench at the three corners): -46.8 dB to -48.6 dB in the high range and -52.1 dB to -58.8 dB in the low range. The high range's floor is that of the V1 and V2 leads, as the schematic's -46.1 dB to -49.6 dB at 94 kOhm also shows.
+
+The row is therefore listed in `signoff/pending` with its best figure, -47.49 dB. It can be met once the redrawn core needs about half the lead.
