@@ -26,6 +26,7 @@ ROWS = [
     ("Supply current", "supply_hi", "supply_lo", "uA", 1),
     ("Supply current, en low", "standby_current", "standby_current", "nA", 1),
     ("Selectivity, 0.1 fc against 10 fc", "function", "function", "dB", 1),
+    ("Stopband, 10 fc to 10 MHz", "stopband", "stopband", "dB", 1),
     ("Step overshoot, 50 mV", "step_overshoot", "step_overshoot", "%", 1),
     ("Offset, 3 sigma of 30 samples", "offset", "offset", "mV", 1),
     ("out - in at 1.2 V and 1.5 V input", "dc_transfer", "dc_transfer", "mV", 1),

@@ -2,7 +2,7 @@
 
 orisrd is a third-order Butterworth low-pass filter built in the square-root domain on the sg13_hv MOS devices of IHP SG13G2. It is the anti-alias stage of a power-management chip's telemetry channel, between a current-sense amplifier and the ADC. The `range` pin selects a bandwidth of 100 kHz or 25 kHz, and the filter draws tens of microamps from one 3.0 V to 3.6 V supply over -40 C to 125 C.
 
-A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor behind a 94 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, and each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
+A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor. V1 and V2 sit behind a 94 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, while V3 has none, because the first-order section forms no Q and its node must stay capacitive above 1 MHz. Each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
 
 ## Block diagram
 
@@ -11,7 +11,7 @@ in --10k-- sq_input(U) -> ls_mirror_p -> sqrt_cell(U) --+--> V1 [state_cap] -> s
                                                          |                                                                  |
                           ls_mirror_n <- sqrt_cell(V2) <-+---------------- sq_input(V2) <- V2 ------------------------------+
                                                                                                                             |
-V2 terms --> V3 [state_cap] --> out_buffer --> out (2 pF)      sq_input(out) -> ls_mirror_p -> sqrt_cell(Vo) --> V3 sink
+V2 terms --> V3 [pole_cap]  --> out_buffer --> out (2 pF)      sq_input(out) -> ls_mirror_p -> sqrt_cell(Vo) --> V3 sink
 in, out --> dc_servo --> Is into V1
 range, en --> ctl      cgm_bias --> i0_mirror (I0 to each cell, servo biases)      cgm_bias --> ls_bias (mirror biases, current limit)
 bgood, vp1 --> state_hold --> run (path enable), release (states and servo)
@@ -90,6 +90,7 @@ A CI run must stay within 160 core-minutes of user and system time, so that a ma
 | `make path_offset` | the uncorrected path offset (servo taken out of a copy) on 30 seeded samples at each corner and range, outside CI |
 | `make bench_minutes` | the core-minutes of each bench in the last `signoff run signoff/orisrd.toml`, largest first, from the modification times of each run's deck and log, since a run uses one core (`DESIGN=srd_biquad` for the run of the core, exit 1 when a run has no log or there is no run) |
 | `make handover` | out - in at the end of the servo's fast mode against 3.6 ms to 4 ms after en (`benches/handover.sp` under `signoff/handover.toml`), 30 seeded parts at tt and ss_cold in the 25 kHz range, outside CI (exit 1 when a run gives no figure) |
+| `make excess_phase` | the excess phase and unity-gain frequency of the integrators V1, V2 and V3 at fc, with the lead resistors shorted in a copy (`benches/excess_phase.sp`), schematic and extracted core at tt, ss_cold and ff_hot in both ranges, outside CI (`--leads kept` in `tools/excess_phase.py` gives the net phase with the leads; exit 1 when a run gives no figure) |
 | `make nodesets` | powers the filter up at each corner and range and rewrites `benches/nodeset.inc`, naming the core's inner nodes as its extraction does |
 
 ## Layout of the project
@@ -104,7 +105,7 @@ A CI run must stay within 160 core-minutes of user and system time, so that a ma
 | `tests/` | bench measurement tests, their cases and the planted faults |
 | `layout/` | the klayout.db script that draws the core, and the script of its picture |
 | `model/` | the real-number SystemVerilog model and its testbenches (see `model/README.md`) |
-| `tools/` | the nodeset generator, the supply detector's trip points (`tools/vdd_detect_trip.py`), and the scripts behind `make sim`, `make crossings`, `make path_offset`, `make handover`, `make model_check`, `make model_sweep`, `make plots`, `make datasheet` and `make bench_minutes` |
+| `tools/` | the nodeset generator, the supply detector's trip points (`tools/vdd_detect_trip.py`), and the scripts behind `make sim`, `make crossings`, `make path_offset`, `make handover`, `make excess_phase`, `make model_check`, `make model_sweep`, `make plots`, `make datasheet` and `make bench_minutes` |
 | `doc/` | the datasheet, design review findings and design notes |
 
 The operating point of the whole filter is hard for Newton's method to find from zero, so every bench that starts from an operating point includes `benches/nodeset.inc`, generated by `tools/nodesets.py` from power-up transients at each corner, and the configuration raises ngspice's iteration limit and adds a 1 TOhm shunt at every node. The benches run at ngspice's default truncation-error tolerance. Where Newton's method fails at a time point, the kit's compiled models restart from the failed iterate and give NaN, which ngspice reports as timestep too small at node in (design notes, Cause of the timestep failures). The path's power-up overshoot, which caused that in start-ups, is gone with the state hold. The range-change and ramp benches keep trtol = 1 in their own decks, because range edges and the 10 ms ramp still did it at the default.

@@ -11,7 +11,7 @@ in --10k-- sq_input(U) -> ls_mirror_p -> sqrt_cell(U) --+--> V1 [state_cap] -> s
                                                          |                                                                  |
                           ls_mirror_n <- sqrt_cell(V2) <-+---------------- sq_input(V2) <- V2 ------------------------------+
                                                                                                                             |
-V2 terms --> V3 [state_cap] --> out_buffer --> out (2 pF)      sq_input(out) -> ls_mirror_p -> sqrt_cell(Vo) --> V3 sink
+V2 terms --> V3 [pole_cap]  --> out_buffer --> out (2 pF)      sq_input(out) -> ls_mirror_p -> sqrt_cell(Vo) --> V3 sink
 in, out --> dc_servo --> Is into V1
 range, en --> ctl      cgm_bias --> i0_mirror (I0 to each cell, servo biases)      cgm_bias --> ls_bias (mirror biases, current limit)
 ```
@@ -145,7 +145,7 @@ The picture is drawn by `tools/model_sweep_plot.py` from the sweep's `build/mode
 
 Note what the model leaves out before you use these figures:
 
-- The model holds only the states of the two sections, with no path past them, so its attenuation at 10 fc and 100 fc is that of the third-order response alone. The transistor filter's response rises again to about -35 dB near 2 MHz to 3 MHz (see Plots), so in the high range the transistors give 49.7 dB to 50.9 dB of selectivity (characteristics table) against the model's 57.2 dB to 64.7 dB, and at 100 fc (10 MHz, or 2.5 MHz in the low range) they attenuate far less than the model's 116 dB to 124 dB. Above about 1 MHz, design with the transistors' ac response, not with this table.
+- The model holds only the states of the two sections, with no path past them, so its attenuation at 10 fc and 100 fc is that of the third-order response alone. The transistor filter's response rises again after a notch, to -47.5 dB to -48.0 dB near 2.8 MHz to 3.1 MHz in the high range and -51.1 dB to -52.4 dB near 1.7 MHz to 1.9 MHz in the low range (ac bench, `signoff sim signoff/orisrd.toml ac --corner tt,ss_cold,ff_hot` on commit df6a6f3, see Plots). In the high range the transistors then give 54.7 dB to 56.8 dB of selectivity (function bench, same commit) against the model's 57.2 dB to 64.7 dB, and at 100 fc (10 MHz, or 2.5 MHz in the low range) they attenuate 70 dB to 72 dB (high range) and 55 dB to 58 dB (low range) against the model's 116 dB to 124 dB. Above about 1 MHz, design with the transistors' ac response, not with this table.
 - The model's passband is flat: it gives -0.02 dB to +0.03 dB at 0.1 fc, where the transistors' ac bench gives -0.31 dB to -0.20 dB in the high range (characteristics table).
 - The model's step overshoot is lower than the transistors': 7.6 % against 9.8 % at tt in the high range and 8.1 % against 9.5 % in the low range (step bench, characteristics table). The model is fitted to match the transistors' f-3dB, which it does within 1.52 %, not their step, so take the transistors' overshoot as the figure to design with.
 - The model integrates at a fixed 10 ns step. On the ideal Butterworth set the sweep gives -60.00 dB at 10 fc and -119.6 dB at 100 fc against -60.0 dB and -120.0 dB, so read the 100 fc column within about 1 dB.
@@ -161,7 +161,8 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 | Crossings | 74.0 kHz against 75 kHz at ff, 125 C, 3.0 V, wcs passives; supply detector at 3.0 V and 2.53 V at two crossings |
 | Path offset budget | 29 mV (high range) and 48 mV (low range) sigma at tt with the servo removed, against 20 mV |
 | Layout | one-dimensional runs of matched units with 150 fF to 280 fF of wiring on the mirror gate nodes, where two-dimensional quads with at most 60 fF are asked for |
-| Stopband, section Q, supply rejection and ripple | the project rows are not built yet; the stopband rises again to -33.5 dB to -37.7 dB near 2 MHz to 3.2 MHz, and the rejection is 16.4 dB to 18.6 dB at 1 MHz |
+| Stopband | -47.5 dB to -48.0 dB in the 100 kHz range against the project's -50 dB, because V1 and V2 are their lead resistors above about 0.6 MHz; the 25 kHz range gives -51.1 dB to -52.4 dB |
+| Section Q, supply rejection and ripple | the project rows are not built yet; the rejection is 16.4 dB to 18.6 dB at 1 MHz |
 | CPU time of CI | 163.4 core-minutes against 160 |
 
 ## Plots
@@ -170,7 +171,7 @@ The plots are drawn by `tools/plots.py` (`make plots`), which runs `signoff sim 
 
 ![Magnitude response of both ranges at tt, ss_cold and ff_hot](response.png)
 
-The magnitude response (ac bench) falls at 60 dB a decade past f-3dB in both ranges and at every corner, and rises again to about -35 dB near 2 MHz to 3 MHz, where signal reaches out past the filter's states.
+The magnitude response (ac bench) falls at 60 dB a decade past f-3dB in both ranges and at every corner. After a notch it rises again to about -48 dB near 3 MHz (100 kHz range) and about -52 dB near 1.8 MHz (25 kHz range), because V1 and V2 are their lead resistors above the leads' zero and the drawn core couples signal past the states, and it falls again above.
 
 ![Step response at tt](step.png)
 
