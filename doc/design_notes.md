@@ -684,7 +684,7 @@ The first-order section forms no Q and its integrator has at most 3.5 degrees of
 | ff_hot | 100 kHz | -47.91 dB | 122.03 kHz (116.71 kHz) | 14.1 % (11.6 %) | 54.7 dB | 1.10 |
 | ff_hot | 25 kHz | -51.86 dB | 29.80 kHz (29.12 kHz) | 10.8 % (9.7 %) | 63.2 dB | 0.99 |
 
-Figures in parentheses are those of commit 16d5b6b. The bandwidth ratio is 3.99, 3.94 and 4.09 at tt, ss_cold and ff_hot (3.89, 3.83 and 4.01 before). V3 now lags by up to 3.5 degrees where its lead gave it 6.7 degrees of net lead at tt, so f-3dB rises by 2 % to 5 % and the step overshoot by up to 2.5 points. The largest f-3dB is now 123.7 kHz (ff_hot, high range, 1.2 V) against 125 kHz, and the largest overshoot 14.1 % against 15 %. The model agrees within 0.62 % (model bench at the three corners). The nodesets were written again (`make nodesets JOBS=2`), since the lead's inner nodes are gone.
+Figures in parentheses are those of commit 16d5b6b. The bandwidth ratio is 3.99, 3.94 and 4.09 at tt, ss_cold and ff_hot (3.89, 3.83 and 4.01 before). V3 now lags by up to 3.5 degrees where its lead gave it 6.7 degrees of net lead at tt, so f-3dB rises by 2 % to 5 % and the step overshoot by up to 2.5 points. The largest f-3dB is now 123.7 kHz (ff_hot, high range, 1.2 V) against 125 kHz, and the largest overshoot 14.1 % against 15 %. The model agrees within 0.62 % (model bench at the three corners). The nodesets were written again (`make nodesets JOBS=2`), since the lead's inner nodes are gone. At tt (`signoff sim signoff/orisrd.toml thd noise supply psrr standby startup loops --corner tt`, same commit) every row of those benches is met: THD -62.3 dBc, noise 607.9 uVrms, supply current 39.7 uA and 28.5 uA, start-up 64.7 us to 85.1 us, out rising at most 146.6 mV above in, loop overshoot at most 4.6 %. Supply rejection at 1 MHz rose from 17.0 dB and 17.8 dB to 21.0 dB and 21.5 dB. The offset, range-change, recovery, pulse and ramp benches were not run on this change, nor these benches at ss_cold and ff_hot.
 
 ### Lead of V1 and V2
 
