@@ -1,12 +1,5 @@
 #!/usr/bin/env python3
-"""Excess phase of the integrators
-
-Copies the project into build/excess_phase, shorts the lead resistors of every state
-capacitor in the copy (schematic and extracted core), and runs benches/excess_phase.sp
-there at each corner and range. Prints the excess phase and the unity-gain frequency of
-the integrators V1, V2 and V3 at fc. With --leads kept the copy keeps its leads, so the
-figures are the net phase that remains with them. Outside CI: make excess_phase.
-"""
+"""Excess phase of the integrators"""
 
 import argparse
 import math
