@@ -336,8 +336,8 @@ The landed filter, with the core drawn and the model and datasheet in, was read 
    * - T3
      - The stopband rises again to -33.5 dB to -37.7 dB near 2 MHz to 3 MHz, because each state node is its lead resistor above the lead's zero.
      - major
-     - V3 holds its state on ``pole_cap``, without a lead, so the low range falls to -51.1 dB to -52.4 dB. The 100 kHz range stays at -47.5 dB to -48.0 dB, because V1 and V2 need their whole 94 kOhm lead in the drawn core, and is open until the redrawn core needs about half of it (design notes, Stopband).
-     - the project row ``stopband`` on the ac bench, three corners, both ranges; listed in ``signoff/pending``
+     - V3 holds its state on ``pole_cap``, without a lead, and the core drawn in quads needs only a 53 kOhm lead on V1 and V2. The response falls to -54.3 dB at worst from 10 fc to 10 MHz (design notes, Stopband with the quads and the 53 kOhm lead).
+     - the project row ``stopband`` on the ac bench, three corners, both ranges
    * - T4
      - Supply rejection is 16.4 dB to 18.6 dB at 1 MHz, and 100 mVpp of ripple on vdd at 1 MHz moves the mean of out - in by +5.3 mV and more.
      - major

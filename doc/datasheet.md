@@ -160,7 +160,6 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 | Settling after a range change | up to 27.9, 15.9 and 42.4 time constants at tt, ss_cold and ff_hot against 20, because a range edge disturbs the supply detector's bias and the servo's hold then clears its correction |
 | Crossings | 74.0 kHz against 75 kHz at ff, 125 C, 3.0 V, wcs passives; supply detector at 3.0 V and 2.53 V at two crossings |
 | Path offset budget | 29 mV (high range) and 48 mV (low range) sigma at tt with the servo removed, against 20 mV |
-| Stopband | STOPBAND_TBD |
 | Supply rejection and ripple | the project rows are not built yet; the rejection is 16.4 dB to 18.6 dB at 1 MHz |
 | CPU time of CI | 163.4 core-minutes against 160 |
 

@@ -817,3 +817,15 @@ The present core needs the whole 94 kOhm for a section Q near 1, and less lead g
 3. The 19 couplings of the table above grounded in a copy of the extracted netlist, with V3 without a lead and the 94 kOhm leads (ac bench at the three corners): -46.8 dB to -48.6 dB in the high range and -52.1 dB to -58.8 dB in the low range. The high range's floor is that of the V1 and V2 leads, as the schematic's -46.1 dB to -49.6 dB at 94 kOhm also shows.
 
 The row is therefore listed in `signoff/pending` with its best figure, -47.49 dB. It can be met once the redrawn core needs about half the lead.
+
+### Stopband with the quads and the 53 kOhm lead
+
+With the core drawn in quads, the 53 kOhm lead on V1 and V2 and V3 on `pole_cap`, the row is met at every corner in both ranges (`signoff sim signoff/orisrd.toml ac ratio step model function --corner tt,ss_cold,ff_hot -j 6` on commit ce7e10d, core extracted, vin = 1.3 V):
+
+| Corner | Stopband, 100 kHz | Stopband, 25 kHz | f-3dB, 100 kHz | f-3dB, 25 kHz | Section Q, 100 / 25 kHz |
+|---|---|---|---|---|---|
+| tt | -57.5 dB | -61.7 dB | 99.1 kHz | 24.84 kHz | 0.995 / 0.992 |
+| ss_cold | -59.8 dB | -67.0 dB | 83.3 kHz | 20.95 kHz | 0.956 / 0.984 |
+| ff_hot | -54.3 dB | -56.7 dB | 119.7 kHz | 29.66 kHz | 1.046 / 0.991 |
+
+The same run gives a bandwidth ratio of 3.98 to 4.04, a step overshoot of 9.4 % to 13.5 %, selectivity of 54.6 dB at least, and the model within 0.37 % of the transistors. With V3 free of its lead, f-3dB in the high range sits about 4 % above the figures with the lead on every state (Lead resistor for the quads), so ff_hot keeps 5.3 kHz to the 125 kHz limit (120.4 kHz at vin = 1.2 V).
