@@ -43,12 +43,18 @@ xmn3 vn en_b vss vss sg13_hv_nmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=
 * quarter-unit stack, so it falls once Ib passes about half its nominal value.
 * The pull-up is one long device rather than a stack of short ones. The inner nodes of such a
 * stack float while it is off in a supply ramp, and Newton's method diverged on them.
-xmp6 start vn vdd vdd sg13_hv_pmos w=0.3u l=200u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um long, about 50 nA at tt
+xmp6 start vn_copy vdd vdd sg13_hv_pmos w=0.3u l=200u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 200 um long, about 50 nA at tt
 xmn4 start vn sense1 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
 xmn5 sense1 vn sense2 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
 xmn6 sense2 vn sense3 vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
 xmn7 sense3 vn vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ 4 in series, unit current / 4
 xmp26 start en vdd vdd sg13_hv_pmos w=0.3u l=1u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ switch only, minimum width
+
+* copy vn for the pull-up
+* The pull-up's 60 um2 gate lies over a channel at vdd. Hung on vn it coupled supply ripple into the
+* reference loop and moved Ib by 45 %/V at 100 kHz, so its gate follows a copy of vn outside the loop.
+xmp7 vn_copy vp vdd vdd sg13_hv_pmos w=1u l=40u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ a quarter of xmp1's current
+xmn14 vn_copy vn_copy vss vss sg13_hv_nmos w=0.3u l=40u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ the unit's VGS at a quarter of its current
 
 * kick the mirror while start is high
 xmn8 vp start kick vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ long, limits the kick to a few uA
