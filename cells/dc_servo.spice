@@ -98,14 +98,16 @@ xmtf2 tct tf tcf vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xmtov tcs ovl tct vdd sg13_hv_pmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ opens through overload
 xmra sa vss tcs tcs sg13_hv_pmos w=1u l=30u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ degeneration in triode, sets the fast-mode gm for a time constant near 25 us
 xmrb sb vss tcs tcs sg13_hv_pmos w=1u l=30u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ as xmra
-xmpa11 mpa1_1 inf sa vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair, 400 um2 per side
-xmpa12 tout inf mpa1_1 vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
-xmpa21 mpa2_1 inf sa vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
-xmpa22 tout inf mpa2_1 vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
-xmpb11 mpb1_1 outf sb vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
-xmpb12 tcd outf mpb1_1 vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
-xmpb21 mpb2_1 outf sb vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
-xmpb22 tcd outf mpb2_1 vdd sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
+* Each side's wells sit on its own source. With the wells at vdd the channels carried supply
+* ripple through about 1 pF of gate onto outf, and through xrout into out (-25 dB at 1 MHz).
+xmpa11 mpa1_1 inf sa sa sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair, 400 um2 per side
+xmpa12 tout inf mpa1_1 sa sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
+xmpa21 mpa2_1 inf sa sa sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
+xmpa22 tout inf mpa2_1 sa sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
+xmpb11 mpb1_1 outf sb sb sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
+xmpb12 tcd outf mpb1_1 sb sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
+xmpb21 mpb2_1 outf sb sb sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
+xmpb22 tcd outf mpb2_1 sb sg13_hv_pmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ matched pair
 xmld11 mld1_1 tcd tcb vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ 200 um2 keeps the load near 0.7 mV sigma
 xmld12 tcd tcd mld1_1 vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ long, for low drain sensitivity
 xmlo11 mlo1_1 tcd tcb vss sg13_hv_nmos w=10u l=10u ng=1 as=4p ad=4p ps=20.8u pd=20.8u $ as xmld11
