@@ -23,11 +23,13 @@ meas ac psrr_1k find rejection at=1k
 meas ac psrr_10k find rejection at=10k
 meas ac psrr_100k find rejection at=100k
 meas ac psrr_1m find rejection at=1meg
+meas ac psrr_min min rejection from=1k to=4meg
 setplot const
 let psrr_1k_db = ac1.psrr_1k
 let psrr_10k_db = ac1.psrr_10k
 let psrr_100k_db = ac1.psrr_100k
 let psrr_1m_db = ac1.psrr_1m
+let psrr_min_db = ac1.psrr_min
 
 * check that the filter is alive
 tran $&t_max $&t_stop 0 $&t_max
@@ -38,6 +40,7 @@ if alive
   print psrr_10k_db
   print psrr_100k_db
   print psrr_1m_db
+  print psrr_min_db
 else
   echo "orisrd is not alive, so no figure is printed"
 end
