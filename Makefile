@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN ?= orisrd
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check model_sweep sim crossings path_offset handover check signoff test pending nodesets gds layout picture datasheet plots bench_minutes
+.PHONY: all model_check model_sweep sim crossings path_offset handover ripple check signoff test pending nodesets gds layout picture datasheet plots bench_minutes
 
 all: check
 
@@ -26,6 +26,10 @@ path_offset:
 # servo's fast mode against its slow mode, 30 seeded parts at tt and ss_cold in the low range, never in CI
 handover: gds
 	python3 tools/handover.py --jobs $(JOBS)
+
+# 100 mVpp at 1 MHz and 2.5 MHz on vdd and on in, settled move of out - in, never in CI
+ripple: gds
+	python3 tools/ripple.py --jobs $(JOBS)
 
 # whole sign-off, the project's own tests, then what is still open
 check: test gds signoff pending
