@@ -622,3 +622,66 @@ The first clean-clone CI run with the state hold and the reworked servo (commit 
 
 The offset runs are the lever that is left. In the high range about half of each run is spent at the time-step cap of 0.05/fc after the servo has settled, and the window cannot move earlier under the handover's rule (Handover from the fast to the slow mode). Three ways were tried on one nominal run and left out: a slower supply ramp before en (10 us in place of 1 us, 2219 time points against 2217), a slower en edge (5 us, 2326 points) and KLU in place of ngspice's sparse solver (35.8 s and 41.2 s of CPU for the two solvers, no gain). A cap of 1 us in the high range would cut about a third of those runs, but moves the bench tests' start time of the ideal filter by 1.5 us, outside that test's 1 us (Power-up overshoot of the path).
 
+
+## Supply rejection
+
+The psrr bench puts 1 V of ac on vdd while `in` is held through its 10 kOhm drive, and prints out against vdd at four frequencies and, as `psrr_min_db`, the least rejection from 1 kHz to 4 MHz. Before the changes below it gave, with the core extracted (`signoff sim signoff/orisrd.toml psrr --corner C --at range_hi=0,1` on commit 8fdec76 with the cells of 488e35b):
+
+| Corner, range | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Least, 1 kHz to 4 MHz |
+|---|---|---|---|---|---|
+| tt, 100 kHz | 56.1 dB | 37.7 dB | 24.7 dB | 17.0 dB | 15.1 dB |
+| tt, 25 kHz | 56.8 dB | 29.7 dB | 28.7 dB | 17.8 dB | 15.2 dB |
+| ss_cold, 100 kHz | 56.3 dB | 37.4 dB | 28.4 dB | 16.4 dB | 14.5 dB |
+| ss_cold, 25 kHz | 56.9 dB | 29.6 dB | 31.1 dB | 17.2 dB | 15.4 dB |
+| ff_hot, 100 kHz | 52.3 dB | 38.4 dB | 21.0 dB | 17.7 dB | 15.7 dB |
+| ff_hot, 25 kHz | 48.9 dB | 30.3 dB | 26.1 dB | 18.6 dB | 14.7 dB |
+
+### Where vdd enters
+
+The paths were found with small ac runs at tt in the high range, made from the psrr bench's own deck: the transfer from vdd to out, to each state and to the inner nodes, once as built and once with one mechanism taken out in a copy (for example a gate held at its operating point through a 1 GOhm and 1 F low-pass, a capacitor moved to the other rail, or a block's supply held still by a source of -1 V of ac in series with its supply pin). `python3 tools/supply_paths.py --corner tt --range hi [--schematic]` repeats the last kind for the blocks whose ports carry only currents or logic (cgm_bias, dc_servo, state_hold and vdd_detect), and tables out and each state against vdd. On the schematic of the core, as built:
+
+| Node against vdd, tt, 100 kHz range, schematic | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 2.5 MHz | 4 MHz |
+|---|---|---|---|---|---|---|
+| out | -56.9 dB | -37.3 dB | -19.3 dB | -23.7 dB | -17.4 dB | -17.5 dB |
+| V1 | -59.8 dB | -63.9 dB | -23.4 dB | -34.4 dB | -18.3 dB | -15.4 dB |
+| V3 | -63.7 dB | -37.4 dB | -19.2 dB | -28.4 dB | -18.8 dB | -16.6 dB |
+| vn of cgm_bias | -45.9 dB | -33.0 dB | -14.0 dB | -5.9 dB | -4.6 dB | -4.0 dB |
+| ib_i0 | -54.0 dB | -43.9 dB | -27.0 dB | -35.6 dB | -44.4 dB | -48.2 dB |
+
+The paths, largest first:
+
+- The start pull-up of cgm_bias (xmp6, 0.3 um by 200 um) had its gate on vn and its channel at vdd. Its 60 um2 of gate coupled the supply into the reference loop, which amplified it, so vn took vdd at -14 dB and Ib moved by 45 %/V at 100 kHz. Every I0 and bias unit followed, and although the two terms of each node share I0, they reach the node through paths of different speed, so the difference stayed. With that gate held at its operating point, out against vdd fell from -37.3 dB to -48.9 dB at 10 kHz and from -19.3 dB to -41.4 dB at 100 kHz. This was the path near fc.
+- The servo's input pair (four 10 um by 10 um devices a side) had its wells at vdd. Their channels coupled the supply through about 1 pF of gate onto outf, and through the 250 kOhm of xrout into out. With the pair's wells on their sources, out fell from -23.7 dB to -32.8 dB at 1 MHz and from -17.4 dB to -21.2 dB at 2.5 MHz.
+- The state nodes take vdd above 1 MHz through the square-root cells, whose c and da nodes lag vdd (c at 0.89 and da at 0.87 of vdd at 2.5 MHz), so the Iy copies carry a current that the 94 kOhm lead turns into voltage. Most of the lag of da comes from the cells' compensation capacitor xcc, which returns to vss. On the schematic with the supply of cgm_bias and dc_servo held still, out took vdd at -21.7 dB at 2.5 MHz and -20.8 dB at 4 MHz, and with xcc returned to vdd as well at -28.1 dB and -28.5 dB.
+- In the drawn core the wiring couples vdd-following nets onto the states: each square-root cell's c net carries 19 fF to 21 fF to V1 or V2 and up to 20 fF to n1, n2 and the V3 sink's input, vp1 carries 28 fF to the gate net of the V1 sink mirror, vp2 14 fF and en 18 fF to V2 (extracted netlist of the core). About 50 fF into a state node gives 30 nA/V at 100 kHz and -35 dB at out, and above the lead's zero the states take vdd at -9 dB to -14 dB from 1 MHz to 4 MHz.
+- The output buffer does not pass the supply on its own. Its current source's gate vp1 follows vdd within 0.9 % up to 4 MHz. With the lead resistors shorted in a copy, out took vdd at -23.1 dB, -22.1 dB and -23.2 dB at 1 MHz, 2.5 MHz and 4 MHz while the states took it at -31 dB to -41 dB. With the servo's pair wells on their sources as well, out fell to -38.0 dB, -33.9 dB and -34.5 dB and followed V3. The path that looked like the buffer's was the servo's.
+- Holding the supply of state_hold still changes out against vdd by at most 2.7 dB at any frequency, and holding that of vdd_detect by less than 0.1 dB (schematic, tt, high range, before the changes). i0_mirror is NMOS on vss, the PMOS level-shift mirrors already return their compensation to vdd, and the NMOS ones to vss, as their devices sit.
+
+### Changes
+
+- cgm_bias: xmp6's gate hangs on a copy of vn (xmp7 at a quarter of xmp1's current into xmn14, the unit device at a quarter of its current and four times its length). The copy is outside the reference loop and gives xmp6 the same gate level, so start-up is unchanged. It adds a quarter of Ib (about 0.13 uA) to the supply current and is off with en low.
+- dc_servo: each side of the input pair has its wells on its own source (sa and sb).
+- sqrt_cell's xcc was not moved. The cell belongs to the drawn core, and with its schematic no longer matching the layout the extraction loses the schematic's net names, so every bench stopped on its nodesets (`.nodeset syntax error` at the first node of the core). The move belongs with the core's next drawing, together with the wiring above.
+
+After the changes, with the core extracted (`signoff sim signoff/orisrd.toml psrr --corner C --at range_hi=0,1`, commit 8fdec76):
+
+| Corner, range | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Least, 1 kHz to 4 MHz |
+|---|---|---|---|---|---|
+| tt, 100 kHz | 61.5 dB | 41.6 dB | 24.6 dB | 20.8 dB | 18.7 dB |
+| tt, 25 kHz | 56.3 dB | 40.0 dB | 38.0 dB | 24.4 dB | 18.3 dB |
+| ss_cold, 100 kHz | 60.7 dB | 40.5 dB | 25.9 dB | 20.0 dB | 18.1 dB |
+| ss_cold, 25 kHz | 56.3 dB | 38.4 dB | 38.9 dB | 23.1 dB | 18.2 dB |
+| ff_hot, 100 kHz | 56.8 dB | 41.9 dB | 23.3 dB | 21.0 dB | 18.1 dB |
+| ff_hot, 25 kHz | 48.4 dB | 40.3 dB | 36.6 dB | 25.3 dB | 17.9 dB |
+
+The project row psrr_min (at least 30 dB at the three corners in both ranges) is not met, and its best figure is 17.9 dB (ff_hot, 25 kHz range). In the high range the extracted core stays near 24 dB at 100 kHz because of the wiring couplings above, which the schematic does not have.
+
+### Attempts on psrr_min
+
+1. The start pull-up of cgm_bias on a copy of vn. On the schematic at tt in the high range, out against vdd went to -48.8 dB at 10 kHz and -40.1 dB at 100 kHz, but stayed at -22.2 dB at 1 MHz and -17.3 dB at 2.5 MHz, so the least rejection stayed at 17.3 dB (17.4 dB before).
+2. The servo pair's wells on their sources, with attempt 1. With the core extracted, the least rejection rose from 14.5 dB to 15.7 dB before, to 17.9 dB to 18.7 dB (table above), set by the states between 2 MHz and 4 MHz.
+3. sqrt_cell's xcc returned to vdd in a copy, with attempts 1 and 2 as built, on the schematic at tt in the high range: out took vdd at -27.8 dB at 2.5 MHz and -28.5 dB at 4 MHz, so the least rejection was 27.8 dB, still under 30 dB. With the core extracted the cell change does not apply, and the extraction's net names are lost (see Changes).
+
+Attempts 1 and 3 on the schematic came from ac runs of copies of the psrr deck at tt in the high range, made as described in Where vdd enters. Attempt 2 is the table above.
+
+The remaining paths are in the drawn core: the lead resistors that make each state node resistive above 600 kHz, the c nets' wiring onto the states, and xcc. Shorting the leads in a copy of the schematic took the states to -31 dB to -42 dB above 1 MHz, so psrr_min needs the core's next drawing with its new lead, and it stays listed in `signoff/pending`.
