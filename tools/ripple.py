@@ -3,6 +3,7 @@
 
 import argparse
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -23,10 +24,18 @@ def run(corner, range_hi, jobs):
     command = ["signoff", "sim", CONFIG, "ripple", "--corner", corner, "--at", f"range_hi={range_hi}",
                "--at", "ripple_vdd=1,0", "--at", "ripple_f=1meg,2.5meg", "-j", str(jobs)]
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+
+    # keep the logs, since the next corner's run empties signoff's folder
+    kept = ROOT / "build/ripple" / f"{corner}_range_hi_{range_hi}"
+    if kept.exists():
+        shutil.rmtree(kept)
+    runs = ROOT / "build/signoff/orisrd.sim.ripple/spec/ripple"
+    if runs.exists():
+        shutil.copytree(runs, kept, ignore=shutil.ignore_patterns("*.raw", "cells.spice"))
     results = []
     for target, frequency in TONES:
         case = (corner, range_hi, target, frequency)
-        folder = (ROOT / "build/signoff/orisrd.sim.ripple/spec/ripple" /
+        folder = (kept /
                   f"{corner}_range_hi_{range_hi}.0_ripple_f_{frequency}_ripple_vdd_{1 if target == 'vdd' else 0}.0")
         log = folder / "run.log"
         if not log.exists():
@@ -55,8 +64,10 @@ def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--jobs", type=int, default=2)
     parser.add_argument("--corner", action="append", choices=sorted({corner for corner, _ in SETS}), help="one corner only (repeatable)")
+    parser.add_argument("--range", choices=["hi", "lo"], help="one range only")
     args = parser.parse_args()
-    sets = [item for item in SETS if not args.corner or item[0] in args.corner]
+    sets = [(corner, range_hi) for corner, range_hi in SETS if (not args.corner or corner in args.corner)
+            and (not args.range or range_hi == (args.range == "hi"))]
 
     # run each corner and range in turn, since signoff empties the bench's run folder every time
     results = []
