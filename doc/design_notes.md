@@ -676,6 +676,23 @@ After the changes, with the core extracted (`signoff sim signoff/orisrd.toml psr
 
 The project row psrr_min (at least 30 dB at the three corners in both ranges) is not met, and its best figure is 17.9 dB (ff_hot, 25 kHz range). In the high range the extracted core stays near 24 dB at 100 kHz because of the wiring couplings above, which the schematic does not have.
 
+### Other rows at tt after the changes
+
+The benches that the changes bear on were run at tt with the core extracted (`signoff sim signoff/orisrd.toml BENCH --corner tt`, commit 8fdec76), and every row they judge is met:
+
+| Bench | Figure | 100 kHz range | 25 kHz range | Clean-clone CI run of 19ba71c |
+|---|---|---|---|---|
+| ac | f-3dB | 94.5 kHz | 24.3 kHz | 94.6 kHz, 24.3 kHz |
+| ac | gain at 0.1 fc | -0.14 dB | -0.05 dB | -0.15 dB, -0.05 dB |
+| thd | THD, 100 mVpp at 10 kHz | -66.3 dBc | | -62.3 dBc |
+| noise | 1 Hz to 1 MHz | 595 uVrms | | 594 uVrms |
+| supply | supply current | 39.8 uA | 28.6 uA | 39.7 uA, 28.5 uA |
+| step | overshoot | 9.4 % | 9.3 % | 9.7 %, 9.8 % |
+| function | selectivity | 47.3 dB | 62.5 dB | 48.2 dB, 67.5 dB |
+| loops | overshoot of the local loops | 4.5 % | 4.6 % | |
+
+The copy of vn adds 0.1 uA of supply current. The selectivity of the 25 kHz range fell by 5 dB (at 250 kHz, out is 62.6 dB below its passband), which the run does not explain yet. It stays well above the specification's 40 dB. The offset, startup, ramp, recovery, rangechange, pulse and model benches were not run, and neither were the crossings. The servo pair's wells now sit on sa and sb, so the leakage that xmdum balances at 125 C runs into the pair's sources rather than into vdd, and its size should be checked on the offset bench at ff_hot.
+
 ### Attempts on psrr_min
 
 1. The start pull-up of cgm_bias on a copy of vn. On the schematic at tt in the high range, out against vdd went to -48.8 dB at 10 kHz and -40.1 dB at 100 kHz, but stayed at -22.2 dB at 1 MHz and -17.3 dB at 2.5 MHz, so the least rejection stayed at 17.3 dB (17.4 dB before).
@@ -685,3 +702,28 @@ The project row psrr_min (at least 30 dB at the three corners in both ranges) is
 Attempts 1 and 3 on the schematic came from ac runs of copies of the psrr deck at tt in the high range, made as described in Where vdd enters. Attempt 2 is the table above.
 
 The remaining paths are in the drawn core: the lead resistors that make each state node resistive above 600 kHz, the c nets' wiring onto the states, and xcc. Shorting the leads in a copy of the schematic took the states to -31 dB to -42 dB above 1 MHz, so psrr_min needs the core's next drawing with its new lead, and it stays listed in `signoff/pending`.
+
+## Ripple on the supply and on the input
+
+`make ripple` (`tools/ripple.py` running `benches/ripple.sp` under `ripple/orisrd.toml`) starts the filter from its operating point, lets out settle from the alive step, and then puts 100 mVpp at 1 MHz or 2.5 MHz on vdd, or on the drive of in, for one run each. It prints the move of the mean of out - in from before the tone to the end of the run (each mean over 10 us), the same move at four fifths of the run, the ripple at out and at in, the lowest supply and whether the servo's hold was re-armed. A move within 2 mV, a change of less than 0.2 mV over the last fifth and no re-armed hold are required.
+
+The run lasts five of the servo's slow time constants after the tone starts, 1 ms in the 100 kHz range and 4.3 ms in the 25 kHz range (about 200 us and 860 us). A move that follows one time constant then changes by about 1.2 % of its size over the last fifth, so a move of up to 17 mV reads as settled by the rule. The time step is capped at a twelfth of the tone's period. A run at 1 MHz in the 100 kHz range takes about 5 minutes of CPU and one at 2.5 MHz about 10, and the low range four times as long. Note that the 10 kOhm drive and the 5 pF pin load attenuate a tone on in to about 94 mVpp at 1 MHz and 76 mVpp at 2.5 MHz, which the table gives.
+
+On commit 2c39e2e with the core extracted, where the cells are those of 8fdec76 (`make ripple JOBS=1`, and the same deck by `signoff sim` on a copy of `ripple/orisrd.toml` under another name for the runs that were cut short):
+
+| Corner, range | Tone | Move of out - in | At four fifths | Ripple at out | Ripple at in | Lowest vdd | Hold re-armed |
+|---|---|---|---|---|---|---|---|
+| tt, 100 kHz | 1 MHz on vdd | -0.07 mV | -0.06 mV | 9.3 mVpp | | 3.25 V | no |
+| tt, 100 kHz | 2.5 MHz on vdd | -0.05 mV | -0.04 mV | 5.8 mVpp | | 3.25 V | no |
+| tt, 100 kHz | 1 MHz on in | +0.01 mV | -0.03 mV | 0.42 mVpp | 94.0 mVpp | 3.30 V | no |
+| tt, 100 kHz | 2.5 MHz on in | -0.04 mV | -0.09 mV | 1.36 mVpp | 76.3 mVpp | 3.30 V | no |
+| tt, 25 kHz | 1 MHz on vdd | -0.02 mV | -0.03 mV | 6.2 mVpp | | 3.25 V | no |
+| tt, 25 kHz | 1 MHz on in | -0.01 mV | -0.05 mV | 0.28 mVpp | 93.9 mVpp | 3.30 V | no |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on vdd | -0.08 mV | -0.07 mV | 10.3 mVpp | | 3.00 V | no |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on vdd | -0.06 mV | -0.05 mV | 6.6 mVpp | | 3.00 V | no |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on in | +0.01 mV | -0.03 mV | 0.43 mVpp | 93.6 mVpp | 3.05 V | no |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on in | -0.06 mV | -0.07 mV | 1.49 mVpp | 76.3 mVpp | 3.05 V | no |
+
+The two 2.5 MHz tones of the 25 kHz range at tt were not run with this table, because each takes about 25 minutes of CPU.
+
+No run re-armed the hold. At ss_cold with a 3.05 V supply the ripple's troughs reach 3.00 V, and the supply detector's ok stayed high throughout. Every move settled and stayed within 0.1 mV, where the same deck on the cells before the changes of Supply rejection gave +7.68 mV (+7.54 mV at four fifths) and 14.5 mVpp at out for 1 MHz on vdd at tt in the 100 kHz range (`signoff sim ripple/orisrd.toml ripple --corner tt --at range_hi=1 --at ripple_vdd=1 --at ripple_f=1meg` on commit 8fdec76 with the cells of 488e35b). The ripple at out, 9.3 mVpp and 5.8 mVpp at tt for 1 MHz and 2.5 MHz on vdd, is what the rejection above gives.
