@@ -111,14 +111,14 @@ The project's stretch goal of 40 dB is met at 1 kHz, and at 10 kHz in the 100 kH
 
 ## Ripple
 
-With 100 mVpp of ripple on vdd at 1 MHz or 2.5 MHz, or on the drive of `in`, the mean of out - in moves by at most 0.1 mV once settled, and no ripple trough re-arms the servo's hold, also at ss_cold with a 3.05 V supply, whose troughs reach 3.0 V (`make ripple`, extracted core, commit 2c39e2e). The ripple that reaches out is given below. The 2.5 MHz tones of the 25 kHz range were not run.
+With 100 mVpp of ripple on vdd at 1 MHz or 2.5 MHz, or on the drive of `in`, the mean of out - in moves by at most 0.1 mV once settled, and no ripple trough re-arms the servo's hold, also at ss_cold with a 3.05 V supply, whose troughs reach 3.0 V (`make ripple`, extracted core, commit 2c39e2e). The ripple that reaches out is given below.
 
 | Tone | 100 kHz range, tt (ss_cold at 3.05 V) | 25 kHz range, tt |
 |---|---|---|
 | 100 mVpp at 1 MHz on vdd | 9.3 mVpp (10.3 mVpp) | 6.2 mVpp |
-| 100 mVpp at 2.5 MHz on vdd | 5.8 mVpp (6.6 mVpp) | not run |
+| 100 mVpp at 2.5 MHz on vdd | 5.8 mVpp (6.6 mVpp) | 11.2 mVpp |
 | 1 MHz on in, 94 mVpp at the pin | 0.42 mVpp (0.43 mVpp) | 0.28 mVpp |
-| 2.5 MHz on in, 76 mVpp at the pin | 1.36 mVpp (1.49 mVpp) | not run |
+| 2.5 MHz on in, 76 mVpp at the pin | 1.36 mVpp (1.49 mVpp) | 0.98 mVpp |
 
 ## Start-up, range change and overload
 
@@ -175,7 +175,6 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 | Layout | one-dimensional runs of matched units with 150 fF to 280 fF of wiring on the mirror gate nodes, where two-dimensional quads with at most 60 fF are asked for |
 | Stopband and section Q | the project rows are not built yet; the stopband rises again to -33.5 dB to -37.7 dB near 2 MHz to 3.2 MHz |
 | Supply rejection, 1 kHz to 4 MHz | 17.9 dB to 18.7 dB against the project's 30 dB |
-| Ripple | every tone run moves out - in by at most 0.1 mV against 2 mV; the two 2.5 MHz tones of the 25 kHz range are not run yet |
 | CPU time of CI | 163.4 core-minutes against 160 |
 
 ## Plots

@@ -719,11 +719,11 @@ On commit 2c39e2e with the core extracted, where the cells are those of 8fdec76 
 | tt, 100 kHz | 2.5 MHz on in | -0.04 mV | -0.09 mV | 1.36 mVpp | 76.3 mVpp | 3.30 V | no |
 | tt, 25 kHz | 1 MHz on vdd | -0.02 mV | -0.03 mV | 6.2 mVpp | | 3.25 V | no |
 | tt, 25 kHz | 1 MHz on in | -0.01 mV | -0.05 mV | 0.28 mVpp | 93.9 mVpp | 3.30 V | no |
+| tt, 25 kHz | 2.5 MHz on vdd | -0.01 mV | -0.01 mV | 11.2 mVpp | | 3.25 V | no |
+| tt, 25 kHz | 2.5 MHz on in | -0.01 mV | -0.06 mV | 0.98 mVpp | 75.6 mVpp | 3.30 V | no |
 | ss_cold at 3.05 V, 100 kHz | 1 MHz on vdd | -0.08 mV | -0.07 mV | 10.3 mVpp | | 3.00 V | no |
 | ss_cold at 3.05 V, 100 kHz | 2.5 MHz on vdd | -0.06 mV | -0.05 mV | 6.6 mVpp | | 3.00 V | no |
 | ss_cold at 3.05 V, 100 kHz | 1 MHz on in | +0.01 mV | -0.03 mV | 0.43 mVpp | 93.6 mVpp | 3.05 V | no |
 | ss_cold at 3.05 V, 100 kHz | 2.5 MHz on in | -0.06 mV | -0.07 mV | 1.49 mVpp | 76.3 mVpp | 3.05 V | no |
 
-The two 2.5 MHz tones of the 25 kHz range at tt were not run with this table, because each takes about 25 minutes of CPU.
-
-No run re-armed the hold. At ss_cold with a 3.05 V supply the ripple's troughs reach 3.00 V, and the supply detector's ok stayed high throughout. Every move settled and stayed within 0.1 mV, where the same deck on the cells before the changes of Supply rejection gave +7.68 mV (+7.54 mV at four fifths) and 14.5 mVpp at out for 1 MHz on vdd at tt in the 100 kHz range (`signoff sim ripple/orisrd.toml ripple --corner tt --at range_hi=1 --at ripple_vdd=1 --at ripple_f=1meg` on commit 8fdec76 with the cells of 488e35b). The ripple at out, 9.3 mVpp and 5.8 mVpp at tt for 1 MHz and 2.5 MHz on vdd, is what the rejection above gives.
+No run re-armed the hold. At ss_cold with a 3.05 V supply the ripple's troughs reach 3.00 V, and the supply detector's ok stayed high throughout. Every move settled and stayed within 0.1 mV, where the same deck on the cells before the changes of Supply rejection gave +7.68 mV (+7.54 mV at four fifths) and 14.5 mVpp at out for 1 MHz on vdd at tt in the 100 kHz range (`signoff sim ripple/orisrd.toml ripple --corner tt --at range_hi=1 --at ripple_vdd=1 --at ripple_f=1meg` on commit 8fdec76 with the cells of 488e35b). The ripple at out for a tone on vdd, 5.8 mVpp to 11.2 mVpp at tt, is what the rejection above gives. The 2.5 MHz runs of the 25 kHz range took 28 minutes of CPU each.
