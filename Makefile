@@ -7,7 +7,7 @@ JOBS   ?= $(shell nproc)
 DESIGN ?= orisrd
 PYTHON_EXE ?= python3
 
-.PHONY: all model_check model_sweep sim crossings path_offset handover excess_phase check signoff test pending nodesets gds layout wiring picture datasheet plots bench_minutes
+.PHONY: all model_check model_sweep sim crossings path_offset handover excess_phase ripple check signoff test pending nodesets gds layout wiring picture datasheet plots bench_minutes
 
 all: check
 
@@ -30,6 +30,10 @@ handover: gds
 # excess phase of each integrator with the leads shorted in a copy, never in CI
 excess_phase: gds
 	python3 tools/excess_phase.py --jobs $(JOBS)
+
+# 100 mVpp at 1 MHz and 2.5 MHz on vdd and on in, settled move of out - in, never in CI
+ripple: gds
+	python3 tools/ripple.py --jobs $(JOBS)
 
 # whole sign-off, the project's own tests, then what is still open
 check: test gds signoff pending

@@ -829,3 +829,108 @@ With the core drawn in quads, the 53 kOhm lead on V1 and V2 and V3 on `pole_cap`
 | ff_hot | -54.3 dB | -56.7 dB | 119.7 kHz | 29.66 kHz | 1.046 / 0.991 |
 
 The same run gives a bandwidth ratio of 3.98 to 4.04, a step overshoot of 9.4 % to 13.5 %, selectivity of 54.6 dB at least, and the model within 0.37 % of the transistors. With V3 free of its lead, f-3dB in the high range sits about 4 % above the figures with the lead on every state (Lead resistor for the quads), so ff_hot keeps 5.3 kHz to the 125 kHz limit (120.4 kHz at vin = 1.2 V).
+
+## Supply rejection
+
+The psrr bench puts 1 V of ac on vdd while `in` is held through its 10 kOhm drive, and prints out against vdd at four frequencies and, as `psrr_min_db`, the least rejection from 1 kHz to 4 MHz. Before the changes below it gave, with the core extracted (`signoff sim signoff/orisrd.toml psrr --corner C --at range_hi=0,1` on commit 8fdec76 with the cells of 488e35b):
+
+| Corner, range | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Least, 1 kHz to 4 MHz |
+|---|---|---|---|---|---|
+| tt, 100 kHz | 56.1 dB | 37.7 dB | 24.7 dB | 17.0 dB | 15.1 dB |
+| tt, 25 kHz | 56.8 dB | 29.7 dB | 28.7 dB | 17.8 dB | 15.2 dB |
+| ss_cold, 100 kHz | 56.3 dB | 37.4 dB | 28.4 dB | 16.4 dB | 14.5 dB |
+| ss_cold, 25 kHz | 56.9 dB | 29.6 dB | 31.1 dB | 17.2 dB | 15.4 dB |
+| ff_hot, 100 kHz | 52.3 dB | 38.4 dB | 21.0 dB | 17.7 dB | 15.7 dB |
+| ff_hot, 25 kHz | 48.9 dB | 30.3 dB | 26.1 dB | 18.6 dB | 14.7 dB |
+
+### Where vdd enters
+
+The paths were found with small ac runs at tt in the high range, made from the psrr bench's own deck: the transfer from vdd to out, to each state and to the inner nodes, once as built and once with one mechanism taken out in a copy (for example a gate held at its operating point through a 1 GOhm and 1 F low-pass, a capacitor moved to the other rail, or a block's supply held still by a source of -1 V of ac in series with its supply pin). `python3 tools/supply_paths.py --corner tt --range hi [--schematic]` repeats the last kind for the blocks whose ports carry only currents or logic (cgm_bias, dc_servo, state_hold and vdd_detect), and tables out and each state against vdd. On the schematic of the core, as built:
+
+| Node against vdd, tt, 100 kHz range, schematic | 1 kHz | 10 kHz | 100 kHz | 1 MHz | 2.5 MHz | 4 MHz |
+|---|---|---|---|---|---|---|
+| out | -56.9 dB | -37.3 dB | -19.3 dB | -23.7 dB | -17.4 dB | -17.5 dB |
+| V1 | -59.8 dB | -63.9 dB | -23.4 dB | -34.4 dB | -18.3 dB | -15.4 dB |
+| V3 | -63.7 dB | -37.4 dB | -19.2 dB | -28.4 dB | -18.8 dB | -16.6 dB |
+| vn of cgm_bias | -45.9 dB | -33.0 dB | -14.0 dB | -5.9 dB | -4.6 dB | -4.0 dB |
+| ib_i0 | -54.0 dB | -43.9 dB | -27.0 dB | -35.6 dB | -44.4 dB | -48.2 dB |
+
+The paths, largest first:
+
+- The start pull-up of cgm_bias (xmp6, 0.3 um by 200 um) had its gate on vn and its channel at vdd. Its 60 um2 of gate coupled the supply into the reference loop, which amplified it, so vn took vdd at -14 dB and Ib moved by 45 %/V at 100 kHz. Every I0 and bias unit followed, and although the two terms of each node share I0, they reach the node through paths of different speed, so the difference stayed. With that gate held at its operating point, out against vdd fell from -37.3 dB to -48.9 dB at 10 kHz and from -19.3 dB to -41.4 dB at 100 kHz. This was the path near fc.
+- The servo's input pair (four 10 um by 10 um devices a side) had its wells at vdd. Their channels coupled the supply through about 1 pF of gate onto outf, and through the 250 kOhm of xrout into out. With the pair's wells on their sources, out fell from -23.7 dB to -32.8 dB at 1 MHz and from -17.4 dB to -21.2 dB at 2.5 MHz.
+- The state nodes take vdd above 1 MHz through the square-root cells, whose c and da nodes lag vdd (c at 0.89 and da at 0.87 of vdd at 2.5 MHz), so the Iy copies carry a current that the 94 kOhm lead turns into voltage. Most of the lag of da comes from the cells' compensation capacitor xcc, which returns to vss. On the schematic with the supply of cgm_bias and dc_servo held still, out took vdd at -21.7 dB at 2.5 MHz and -20.8 dB at 4 MHz, and with xcc returned to vdd as well at -28.1 dB and -28.5 dB.
+- In the drawn core the wiring couples vdd-following nets onto the states: each square-root cell's c net carries 19 fF to 21 fF to V1 or V2 and up to 20 fF to n1, n2 and the V3 sink's input, vp1 carries 28 fF to the gate net of the V1 sink mirror, vp2 14 fF and en 18 fF to V2 (extracted netlist of the core). About 50 fF into a state node gives 30 nA/V at 100 kHz and -35 dB at out, and above the lead's zero the states take vdd at -9 dB to -14 dB from 1 MHz to 4 MHz.
+- The output buffer does not pass the supply on its own. Its current source's gate vp1 follows vdd within 0.9 % up to 4 MHz. With the lead resistors shorted in a copy, out took vdd at -23.1 dB, -22.1 dB and -23.2 dB at 1 MHz, 2.5 MHz and 4 MHz while the states took it at -31 dB to -41 dB. With the servo's pair wells on their sources as well, out fell to -38.0 dB, -33.9 dB and -34.5 dB and followed V3. The path that looked like the buffer's was the servo's.
+- Holding the supply of state_hold still changes out against vdd by at most 2.7 dB at any frequency, and holding that of vdd_detect by less than 0.1 dB (schematic, tt, high range, before the changes). i0_mirror is NMOS on vss, the PMOS level-shift mirrors already return their compensation to vdd, and the NMOS ones to vss, as their devices sit.
+
+### Changes
+
+- cgm_bias: xmp6's gate hangs on a copy of vn (xmp7 at a quarter of xmp1's current into xmn14, the unit device at a quarter of its current and four times its length). The copy is outside the reference loop and gives xmp6 the same gate level, so start-up is unchanged. It adds a quarter of Ib (about 0.13 uA) to the supply current and is off with en low.
+- dc_servo: each side of the input pair has its wells on its own source (sa and sb).
+- sqrt_cell's xcc was not moved. The cell belongs to the drawn core, and with its schematic no longer matching the layout the extraction loses the schematic's net names, so every bench stopped on its nodesets (`.nodeset syntax error` at the first node of the core). The move belongs with the core's next drawing, together with the wiring above.
+
+After the changes, with the core extracted (`signoff sim signoff/orisrd.toml psrr --corner C --at range_hi=0,1`, commit 8fdec76):
+
+| Corner, range | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Least, 1 kHz to 4 MHz |
+|---|---|---|---|---|---|
+| tt, 100 kHz | 61.5 dB | 41.6 dB | 24.6 dB | 20.8 dB | 18.7 dB |
+| tt, 25 kHz | 56.3 dB | 40.0 dB | 38.0 dB | 24.4 dB | 18.3 dB |
+| ss_cold, 100 kHz | 60.7 dB | 40.5 dB | 25.9 dB | 20.0 dB | 18.1 dB |
+| ss_cold, 25 kHz | 56.3 dB | 38.4 dB | 38.9 dB | 23.1 dB | 18.2 dB |
+| ff_hot, 100 kHz | 56.8 dB | 41.9 dB | 23.3 dB | 21.0 dB | 18.1 dB |
+| ff_hot, 25 kHz | 48.4 dB | 40.3 dB | 36.6 dB | 25.3 dB | 17.9 dB |
+
+The project row psrr_min (at least 30 dB at the three corners in both ranges) is not met, and its best figure is 17.9 dB (ff_hot, 25 kHz range). In the high range the extracted core stays near 24 dB at 100 kHz because of the wiring couplings above, which the schematic does not have.
+
+### Other rows at tt after the changes
+
+The benches that the changes bear on were run at tt with the core extracted (`signoff sim signoff/orisrd.toml BENCH --corner tt`, commit 8fdec76), and every row they judge is met:
+
+| Bench | Figure | 100 kHz range | 25 kHz range | Clean-clone CI run of 19ba71c |
+|---|---|---|---|---|
+| ac | f-3dB | 94.5 kHz | 24.3 kHz | 94.6 kHz, 24.3 kHz |
+| ac | gain at 0.1 fc | -0.14 dB | -0.05 dB | -0.15 dB, -0.05 dB |
+| thd | THD, 100 mVpp at 10 kHz | -66.3 dBc | | -62.3 dBc |
+| noise | 1 Hz to 1 MHz | 595 uVrms | | 594 uVrms |
+| supply | supply current | 39.8 uA | 28.6 uA | 39.7 uA, 28.5 uA |
+| step | overshoot | 9.4 % | 9.3 % | 9.7 %, 9.8 % |
+| function | selectivity | 47.3 dB | 62.5 dB | 48.2 dB, 67.5 dB |
+| loops | overshoot of the local loops | 4.5 % | 4.6 % | |
+
+The copy of vn adds 0.1 uA of supply current. The selectivity of the 25 kHz range fell by 5 dB (at 250 kHz, out is 62.6 dB below its passband), which the run does not explain yet. It stays well above the specification's 40 dB. The offset, startup, ramp, recovery, rangechange, pulse and model benches were not run, and neither were the crossings. The servo pair's wells now sit on sa and sb, so the leakage that xmdum balances at 125 C runs into the pair's sources rather than into vdd, and its size should be checked on the offset bench at ff_hot.
+
+### Attempts on psrr_min
+
+1. The start pull-up of cgm_bias on a copy of vn. On the schematic at tt in the high range, out against vdd went to -48.8 dB at 10 kHz and -40.1 dB at 100 kHz, but stayed at -22.2 dB at 1 MHz and -17.3 dB at 2.5 MHz, so the least rejection stayed at 17.3 dB (17.4 dB before).
+2. The servo pair's wells on their sources, with attempt 1. With the core extracted, the least rejection rose from 14.5 dB to 15.7 dB before, to 17.9 dB to 18.7 dB (table above), set by the states between 2 MHz and 4 MHz.
+3. sqrt_cell's xcc returned to vdd in a copy, with attempts 1 and 2 as built, on the schematic at tt in the high range: out took vdd at -27.8 dB at 2.5 MHz and -28.5 dB at 4 MHz, so the least rejection was 27.8 dB, still under 30 dB. With the core extracted the cell change does not apply, and the extraction's net names are lost (see Changes).
+
+Attempts 1 and 3 on the schematic came from ac runs of copies of the psrr deck at tt in the high range, made as described in Where vdd enters. Attempt 2 is the table above.
+
+The remaining paths are in the drawn core: the lead resistors that make each state node resistive above 600 kHz, the c nets' wiring onto the states, and xcc. Shorting the leads in a copy of the schematic took the states to -31 dB to -42 dB above 1 MHz, so psrr_min needs the core's next drawing with its new lead, and it stays listed in `signoff/pending`.
+
+## Ripple on the supply and on the input
+
+`make ripple` (`tools/ripple.py` running `benches/ripple.sp` under `ripple/orisrd.toml`) starts the filter from its operating point, lets out settle from the alive step, and then puts 100 mVpp at 1 MHz or 2.5 MHz on vdd, or on the drive of in, for one run each. It prints the move of the mean of out - in from before the tone to the end of the run (each mean over 10 us), the same move at four fifths of the run, the ripple at out and at in, the lowest supply and whether the servo's hold was re-armed. A move within 2 mV, a change of less than 0.2 mV over the last fifth and no re-armed hold are required.
+
+The run lasts five of the servo's slow time constants after the tone starts, 1 ms in the 100 kHz range and 4.3 ms in the 25 kHz range (about 200 us and 860 us). A move that follows one time constant then changes by about 1.2 % of its size over the last fifth, so a move of up to 17 mV reads as settled by the rule. The time step is capped at a twelfth of the tone's period. A run at 1 MHz in the 100 kHz range takes about 5 minutes of CPU and one at 2.5 MHz about 10, and the low range four times as long. Note that the 10 kOhm drive and the 5 pF pin load attenuate a tone on in to about 94 mVpp at 1 MHz and 76 mVpp at 2.5 MHz, which the table gives.
+
+On commit 2c39e2e with the core extracted, where the cells are those of 8fdec76 (`make ripple JOBS=1`, and the same deck by `signoff sim` on a copy of `ripple/orisrd.toml` under another name for the runs that were cut short):
+
+| Corner, range | Tone | Move of out - in | At four fifths | Ripple at out | Ripple at in | Lowest vdd | Hold re-armed |
+|---|---|---|---|---|---|---|---|
+| tt, 100 kHz | 1 MHz on vdd | -0.07 mV | -0.06 mV | 9.3 mVpp | | 3.25 V | no |
+| tt, 100 kHz | 2.5 MHz on vdd | -0.05 mV | -0.04 mV | 5.8 mVpp | | 3.25 V | no |
+| tt, 100 kHz | 1 MHz on in | +0.01 mV | -0.03 mV | 0.42 mVpp | 94.0 mVpp | 3.30 V | no |
+| tt, 100 kHz | 2.5 MHz on in | -0.04 mV | -0.09 mV | 1.36 mVpp | 76.3 mVpp | 3.30 V | no |
+| tt, 25 kHz | 1 MHz on vdd | -0.02 mV | -0.03 mV | 6.2 mVpp | | 3.25 V | no |
+| tt, 25 kHz | 1 MHz on in | -0.01 mV | -0.05 mV | 0.28 mVpp | 93.9 mVpp | 3.30 V | no |
+| tt, 25 kHz | 2.5 MHz on vdd | -0.01 mV | -0.01 mV | 11.2 mVpp | | 3.25 V | no |
+| tt, 25 kHz | 2.5 MHz on in | -0.01 mV | -0.06 mV | 0.98 mVpp | 75.6 mVpp | 3.30 V | no |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on vdd | -0.08 mV | -0.07 mV | 10.3 mVpp | | 3.00 V | no |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on vdd | -0.06 mV | -0.05 mV | 6.6 mVpp | | 3.00 V | no |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on in | +0.01 mV | -0.03 mV | 0.43 mVpp | 93.6 mVpp | 3.05 V | no |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on in | -0.06 mV | -0.07 mV | 1.49 mVpp | 76.3 mVpp | 3.05 V | no |
+
+No run re-armed the hold. At ss_cold with a 3.05 V supply the ripple's troughs reach 3.00 V, and the supply detector's ok stayed high throughout. Every move settled and stayed within 0.1 mV, where the same deck on the cells before the changes of Supply rejection gave +7.68 mV (+7.54 mV at four fifths) and 14.5 mVpp at out for 1 MHz on vdd at tt in the 100 kHz range (`signoff sim ripple/orisrd.toml ripple --corner tt --at range_hi=1 --at ripple_vdd=1 --at ripple_f=1meg` on commit 8fdec76 with the cells of 488e35b). The ripple at out for a tone on vdd, 5.8 mVpp to 11.2 mVpp at tt, is what the rejection above gives. The 2.5 MHz runs of the 25 kHz range took 28 minutes of CPU each.
