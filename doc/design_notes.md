@@ -194,6 +194,23 @@ The fourth record comes from one run of `make crossings JOBS=8` (9.5 minutes, 17
 
 Every run printed its figures, and start-up is 56 us to 124 us at every crossing. f-3dB is as before, so the high range at ff_hot_3v0_wcs still misses 75 kHz (74.0 kHz), and the low range there sits 0.2 % above 18.75 kHz.
 
+### Crossings with the quads
+
+The fifth record comes from one run of `make crossings JOBS=3` on commit f68c8ba: the core drawn in quads with the 53 kOhm lead, V3 on `pole_cap` without a lead, and the I0 gate line switched slowly. It was made before the supply-rejection changes of the bias start and the servo pair, which do not touch the signal path.
+
+| Corner | Range | f-3dB | THD | Step overshoot | Start-up | Loop overshoot |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | 100 kHz | 124.4 kHz | -58.8 dBc | 11.4 %, 12.9 % | 68.4 us | 0.14 %, 0.23 %, 3.9 %, 0 %, 0 % |
+| ss_cold_bcs | 25 kHz | 31.36 kHz | -45.2 dBc | 10.9 %, 11.4 % | 76.9 us | 0.15 %, 0.26 %, 3.8 %, 0 %, 0 % |
+| ss_cold_wcs | 100 kHz | 83.3 kHz | -58.8 dBc | 9.9 %, 11.6 % | 82.2 us | 0.17 %, 0.25 %, 4.0 %, 0 %, 0 % |
+| ss_cold_wcs | 25 kHz | 20.95 kHz | -43.4 dBc | 10.3 %, 10.9 % | 100.9 us | 0.17 %, 0.25 %, 4.0 %, 0.08 %, 0 % |
+| ff_hot_3v0_wcs | 100 kHz | 77.9 kHz | -71.9 dBc | 9.1 %, 11.7 % | 65.0 us | 0.05 %, 0.25 %, 5.0 %, 0 %, 0 % |
+| ff_hot_3v0_wcs | 25 kHz | 19.15 kHz | -56.0 dBc | 7.3 %, 9.9 % | 126.8 us | 0.16 %, 0.22 %, 4.9 %, 0 %, 0 % |
+| ff_hot_3v0_bcs | 100 kHz | 118.2 kHz | -71.2 dBc | 10.7 %, 13.1 % | 56.4 us | 0.15 %, 0.23 %, 5.0 %, 0 %, 0 % |
+| ff_hot_3v0_bcs | 25 kHz | 29.29 kHz | -56.2 dBc | 8.1 %, 10.0 % | 122.3 us | 0.15 %, 0.23 %, 5.0 %, 0 %, 0 % |
+
+Every run printed its figures. V3 without its lead lifted f-3dB by about 5 %, so the high range at ff_hot_3v0_wcs now passes (77.9 kHz), while ss_cold_bcs comes within 0.5 % of 125 kHz in the high range and passes 31.25 kHz in the low range by 0.4 % (31.36 kHz). The spread over the four crossings is still 1.6, because f-3dB follows the rppd and MIM product and the temperature drift at fixed passives was not cut.
+
 ## Servo rework
 
 The servo now judges overload from the filtered input alone, holds its correction through an overload on a held copy of the input (inh), runs a degenerated fast mode for a fixed time after each release, range edge and overload, and waits for a supply detector (vdd_detect) as well as bgood. The entries below are the failures met on the way. Every run named was made with `signoff sim signoff/orisrd.toml BENCH --corner CORNER --at range_hi=R`, with the options given.
