@@ -12,23 +12,23 @@ xmn2b vp vn nr vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1
 xmn2c vp vn nr vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ converter geometry, one of four
 xmn2d vp vn nr vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u $ converter geometry, one of four
 
-* set Ib with the resistor, 16 x 56.5 um segments, 1808 squares in all, which centres f-3dB between ss_cold and ff_hot
-xr1 nr r1 vss rppd w=0.5u l=56.5u b=0
-xr2 r1 r2 vss rppd w=0.5u l=56.5u b=0
-xr3 r2 r3 vss rppd w=0.5u l=56.5u b=0
-xr4 r3 r4 vss rppd w=0.5u l=56.5u b=0
-xr5 r4 r5 vss rppd w=0.5u l=56.5u b=0
-xr6 r5 r6 vss rppd w=0.5u l=56.5u b=0
-xr7 r6 r7 vss rppd w=0.5u l=56.5u b=0
-xr8 r7 r8 vss rppd w=0.5u l=56.5u b=0
-xr9 r8 r9 vss rppd w=0.5u l=56.5u b=0
-xr10 r9 r10 vss rppd w=0.5u l=56.5u b=0
-xr11 r10 r11 vss rppd w=0.5u l=56.5u b=0
-xr12 r11 r12 vss rppd w=0.5u l=56.5u b=0
-xr13 r12 r13 vss rppd w=0.5u l=56.5u b=0
-xr14 r13 r14 vss rppd w=0.5u l=56.5u b=0
-xr15 r14 r15 vss rppd w=0.5u l=56.5u b=0
-xr16 r15 vss vss rppd w=0.5u l=56.5u b=0
+* set Ib with the resistor, 16 x 57.2 um segments, 1830 squares in all, which centres f-3dB in the window over the crossings of process, temperature and passives
+xr1 nr r1 vss rppd w=0.5u l=57.2u b=0
+xr2 r1 r2 vss rppd w=0.5u l=57.2u b=0
+xr3 r2 r3 vss rppd w=0.5u l=57.2u b=0
+xr4 r3 r4 vss rppd w=0.5u l=57.2u b=0
+xr5 r4 r5 vss rppd w=0.5u l=57.2u b=0
+xr6 r5 r6 vss rppd w=0.5u l=57.2u b=0
+xr7 r6 r7 vss rppd w=0.5u l=57.2u b=0
+xr8 r7 r8 vss rppd w=0.5u l=57.2u b=0
+xr9 r8 r9 vss rppd w=0.5u l=57.2u b=0
+xr10 r9 r10 vss rppd w=0.5u l=57.2u b=0
+xr11 r10 r11 vss rppd w=0.5u l=57.2u b=0
+xr12 r11 r12 vss rppd w=0.5u l=57.2u b=0
+xr13 r12 r13 vss rppd w=0.5u l=57.2u b=0
+xr14 r13 r14 vss rppd w=0.5u l=57.2u b=0
+xr15 r14 r15 vss rppd w=0.5u l=57.2u b=0
+xr16 r15 vss vss rppd w=0.5u l=57.2u b=0
 
 * source Ib to i0_mirror and ls_bias
 xmp3 ib_i0 vp vdd vdd sg13_hv_pmos w=1u l=10u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ matches xmp1

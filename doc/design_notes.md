@@ -211,6 +211,8 @@ The fifth record comes from one run of `make crossings JOBS=3` on commit f68c8ba
 
 Every run printed its figures. V3 without its lead lifted f-3dB by about 5 %, so the high range at ff_hot_3v0_wcs now passes (77.9 kHz), while ss_cold_bcs comes within 0.5 % of 125 kHz in the high range and passes 31.25 kHz in the low range by 0.4 % (31.36 kHz). The spread over the four crossings is still 1.6, because f-3dB follows the rppd and MIM product and the temperature drift at fixed passives was not cut.
 
+The band therefore sat about 1.2 % high against the window's geometric middle in both ranges. The bias resistor went from 1808 to 1830 squares (16 segments of 57.2 um), which lowers every gm, and so f-3dB, by that much in both ranges and leaves the ratio and Q alone. The extreme crossings then give 123.1 kHz and 31.01 kHz at ss_cold_bcs and 77.1 kHz and 18.90 kHz at ff_hot_3v0_wcs (`signoff sim crossings/orisrd.toml ac --corner ss_cold_bcs,ff_hot_3v0_wcs --at range_hi=0,1 --at vin=1.3`), inside the window, and the sign-off corners 82.4 kHz to 118.2 kHz and 20.70 kHz to 29.27 kHz (`signoff sim signoff/orisrd.toml ac --corner tt,ss_cold,ff_hot`, nodesets of the earlier resistor). The margins are under 1 % at both ends, so the drift itself is what is left to cut.
+
 ## Servo rework
 
 The servo now judges overload from the filtered input alone, holds its correction through an overload on a held copy of the input (inh), runs a degenerated fast mode for a fixed time after each release, range edge and overload, and waits for a supply detector (vdd_detect) as well as bgood. The entries below are the failures met on the way. Every run named was made with `signoff sim signoff/orisrd.toml BENCH --corner CORNER --at range_hi=R`, with the options given.
