@@ -20,6 +20,7 @@ RUNS = {
         "values": """row,where,value,unit,netlist
 model_f3db,tt range_hi=1.0,-0.1686,%,schematic
 model_f3db_lo_window,tt range_hi=1.0,95274.9,Hz,schematic
+section_q,tt range_hi=1.0,0.988911,,schematic
 """,
         "log": """model bench: running filter
 model bench: running standby
@@ -33,6 +34,7 @@ f3db_error_pct = -0.1686
         "signoff": """model tt range_hi=1.0: f0_hz=96756, transistor_f3db_hz=95436, f3db_hz=95275, f3db_error_pct=-0.1686
 row model_f3db, met on the schematic: -0.1686 % (at least -5, at most 5) at tt range_hi=1.0
 row model_f3db_lo_window, missed on the schematic: 95274.9 Hz (at least 18750, at most 31250) at tt range_hi=1.0
+row section_q, met on the schematic: 0.988911 (at least 0.95, at most 1.05) at tt range_hi=1.0
 Not a sign-off. Schematic of ctl, cgm_bias, i0_mirror, ls_bias, ls_mirror_n and 7 more; runs in build/model_check/hi-tt/spec
 """,
     },
@@ -41,6 +43,7 @@ Not a sign-off. Schematic of ctl, cgm_bias, i0_mirror, ls_bias, ls_mirror_n and 
         "values": """row,where,value,unit,netlist
 model_f3db,tt range_hi=0.0,-0.004662,%,schematic
 model_f3db_lo_window,tt range_hi=0.0,24450.5,Hz,schematic
+section_q,tt range_hi=0.0,0.992314,,schematic
 """,
         "log": """transistor_f3db_hz = 24451.6
 f3db_hz = 24450.5
@@ -48,6 +51,7 @@ f3db_error_pct = -0.004662
 """,
         "signoff": """row model_f3db, met on the schematic: -0.004662 % (at least -5, at most 5) at tt range_hi=0.0
 row model_f3db_lo_window, met on the schematic: 24450.5 Hz (at least 18750, at most 31250) at tt range_hi=0.0
+row section_q, met on the schematic: 0.992314 (at least 0.95, at most 1.05) at tt range_hi=0.0
 """,
     },
 }
@@ -89,7 +93,7 @@ def figure(output, label):
 
 def verdicts(output):
     """Rows listed under the table, each with its verdict."""
-    return dict(re.findall(r"(?m)^(model_\w+)\s{2,}(.+)$", output))
+    return dict(re.findall(r"(?m)^((?:model|section)_\w+)\s{2,}(.+)$", output))
 
 
 CHECKS = []
@@ -108,7 +112,7 @@ def high_range_shows_its_own_row():
     assert figure(output, "f-3dB, transistors") == (95.44, "kHz", "tt", "100 kHz", "core extracted")
     assert figure(output, "Model against transistors")[:2] == (-0.169, "%")
     rows = verdicts(output)
-    assert list(rows) == ["model_f3db"], output
+    assert list(rows) == ["model_f3db", "section_q"], output
     assert rows["model_f3db"].startswith("met on the schematic: -0.1686 %"), output
 
 
@@ -118,7 +122,7 @@ def low_range_shows_both_rows():
     assert code == 0, output
     assert figure(output, "f-3dB, model") == (24.45, "kHz", "tt", "25 kHz", "core extracted")
     rows = verdicts(output)
-    assert sorted(rows) == ["model_f3db", "model_f3db_lo_window"], output
+    assert sorted(rows) == ["model_f3db", "model_f3db_lo_window", "section_q"], output
     assert rows["model_f3db_lo_window"].startswith("met on the schematic: 24450.5 Hz"), output
 
 
