@@ -13,8 +13,9 @@ xmd2 yd da c c sg13_hv_pmos w=1u l=6u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * compensate the MA-MB loop
 * Without a capacitor at da the loop oscillates. 25 fF is enough next to the unit's own gate
-* capacitance, and more lifts the section's Q.
-xcc da vss cap_cmim w=4u l=4u
+* capacitance, and more lifts the section's Q. It returns to vdd, where MA and the Iy diode sit, because
+* on vss it held da still while vdd moved, so the Iy copies passed supply ripple into the states.
+xcc da vdd cap_cmim w=4u l=4u
 
 * hold da at vdd while en is low, so that no loop current flows
 xoff da en vdd vdd sg13_hv_pmos w=0.5u l=0.5u ng=1 as=0.2p ad=0.2p ps=1.8u pd=1.8u
