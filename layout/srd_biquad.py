@@ -33,6 +33,10 @@ TAP_REACH = 19.0     # far end of a device to the last tie before it, inside LU.
 CAP_GAP = 1.0        # Metal5 plate to plate (Mn.f)
 RES_PITCH = 2.0      # segment pitch of the lead resistors, the PCell's own segment spacing
 
+# Spine columns that end it on the left: the states, with vss between them and quiet nets on their right.
+# Every other column follows vdd in part, so each of these stays at least two pitches from them.
+SPINE_END = ["in", "vn1", "v1", "vss", "v2"]
+
 
 # Netlist
 
@@ -549,6 +553,7 @@ class Drawing:
         order = [port for port in self.ports if port in self.tracks and port not in self.local]
         order += [net for net in self.tracks if net not in order and net not in self.local and
                   any(track[1] == "Metal4" for track in self.tracks[net])]
+        order = [net for net in order if net not in SPINE_END] + [net for net in SPINE_END if net in order]
         for net in self.tracks:
             if net not in order and net not in self.local and len(self.tracks[net]) > 1:
                 self.strap(net)
