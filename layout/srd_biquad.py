@@ -604,6 +604,7 @@ def draw(root, output):
     drawing.dropped = drawing.local | {devices[f"{group}.xcc"][1][0] for group in MIRRORS_P + SINKS}
     drawing.quiet = {devices[f"{group}.xcc"][1][0] for group in MIRRORS_P + SINKS}
     drawing.quiet |= {devices[f"{cell}.xmc1"][1][0] for cell in CELLS}
+    drawing.quiet |= {"v1", "v2"} | {devices[f"{state}.{part}"][1][0] for state in STATES for part in ("xcf", "xcs")}
     plan = floorplan()
     placed = [name for item in plan for name in (item[1] if isinstance(item, tuple) else names(item))]
     placed += [name for name, device in devices.items() if device[0] == "rppd"]
