@@ -2,13 +2,15 @@
 .subckt state_cap vdd vss top range range_b vp1
 
 * fixed part with its phase lead
-* The 53 kOhm in series puts a zero near 0.96 MHz (high range) and 0.52 MHz (low range), whose phase lead
+* The 55.4 kOhm in series puts a zero near 0.92 MHz (high range) and 0.50 MHz (low range), whose phase lead
 * cancels the excess phase of the loops' own poles at fc. The zero follows rppd and cmim, as fc does.
 * The 94 kOhm of the one-dimensional runs over-compensated the quads and left the section Q at 0.78 to 0.92.
-xrz1 top lead1 vss rppd w=0.5u l=26u b=0
-xrz2 lead1 lead2 vss rppd w=0.5u l=26u b=0
-xrz3 lead2 lead3 vss rppd w=0.5u l=26u b=0
-xrz4 lead3 plate vss rppd w=0.5u l=26u b=0
+* Segments of 27 um rather than 26 um take the section Q back down by about 0.01 at every corner, because
+* the V1 column no longer runs beside V2 on the spine and its 73 fF of coupling had been lowering Q.
+xrz1 top lead1 vss rppd w=0.5u l=27u b=0
+xrz2 lead1 lead2 vss rppd w=0.5u l=27u b=0
+xrz3 lead2 lead3 vss rppd w=0.5u l=27u b=0
+xrz4 lead3 plate vss rppd w=0.5u l=27u b=0
 xcf plate vss cap_cmim w=44.7u l=44.7u  $ 3.0 pF, up from 2.90 pF because the quads took about 0.1 pF of wiring off the plate
 
 * switched part, on in the low range
