@@ -315,7 +315,7 @@ Matched units stand in two-dimensional common-centroid arrays, with dummies at t
 
 A single unit cannot share a centroid with another single unit, so the input and each output of a mirror differ by the gradient across one diagonal of its quad, not more.
 
-A net that reaches several rows and is no port is joined by a Metal3 strap inside the rows. The script places each strap where it lengthens the tracks least, at least 0.6 um from every terminal of the channels in which it takes a via, so that its via never faces another net's via on the neighbouring track. Ports and the nets with a Metal4 track (the capacitors' bottom plates and the state capacitors' top plates) run left to a Metal3 column on the spine, where the ports are labelled. The compensation capacitors of the square-root cells and of both kinds of mirror are taken straight down in TopMetal1 to a via stack on their net's nearest track, and each da port is labelled on its via stack. The mirrors' gate nodes and the c nodes keep a free track on either side in every channel.
+A net that reaches several rows and is no port is joined by a Metal3 strap inside the rows. The script places each strap where it lengthens the tracks least, at least 0.6 um from every terminal of the channels in which it takes a via, so that its via never faces another net's via on the neighbouring track. Ports and the nets with a Metal4 track (the capacitors' bottom plates and the state capacitors' top plates) run left to a Metal3 column on the spine, where the ports are labelled. The compensation capacitors of the square-root cells and of both kinds of mirror are taken straight down in TopMetal1 to a via stack on their net's nearest track, and each da port is labelled on its via stack. The mirrors' gate nodes and the c nodes keep a free track on either side in every channel, and so do V1, V2 and the state capacitors' plates and idle nodes. The spine ends on the left with in, vn1, V1, vss and V2, so that vss stands between the two states and no column that follows vdd runs beside either of them.
 
 The four rppd segments of each state capacitor stand side by side in a row of their own, joined at alternate ends in Metal1, so both ends of the chain come out at the top. Each square-root cell keeps every device on its da node (MA, MB, both MD units and the enable switch) in one row above its copies, and its da node never reaches a strap or the spine.
 
@@ -386,7 +386,7 @@ Each value tried is given below. Every run is `signoff sim signoff/orisrd.toml m
 
 Try 1 took the first-order estimate of about 40 kOhm and overshot, with Q up to 1.12 at ff_hot and f-3dB of 123.8 kHz and 31.0 kHz there. Taking 1/Q as linear in the lead between tries 0 and 1 gave a window of about 53 kOhm to 54 kOhm for the 100 kHz range, where ss_cold bounds Q from below and ff_hot from above. The 25 kHz range has a wide window (about 50 kOhm to 70 kOhm), because its lead and its excess phase are both about half as large. Try 2 also took the fixed capacitor to 3.0 pF, which lowers fc and so the excess phase, and left ff_hot at 1.053. Try 3 met the window. Try 4 kept its lead and centred f-3dB of the low range with the switched capacitor.
 
-The lead of try 4 is kept. In the 100 kHz range Q spreads by 0.090 over the corners against the window's 0.10, because the loops' excess phase grows from ss_cold to ff_hot while the lead's phase stays fixed. The lead sits at the middle of that spread, so it cannot be moved by more than about 1 kOhm either way.
+The lead of try 4 was kept until the spine was redrawn for supply rejection, which raised Q by about 0.01 at every corner and took the lead to 27 um segments (Supply rejection of the drawn core). In the 100 kHz range Q spreads by 0.090 over the corners against the window's 0.10, because the loops' excess phase grows from ss_cold to ff_hot while the lead's phase stays fixed. The lead sits at the middle of that spread, so it cannot be moved by more than about 1 kOhm either way.
 
 The final run with the nodesets regenerated for this netlist (`signoff sim signoff/orisrd.toml ac ratio step thd model --corner tt,ss_cold,ff_hot -j 2`, commit ace18c7) repeats try 4 and gives every row of the ac, ratio, step, thd and model benches as met. The stretch rows f3db_hi_stretch and f3db_lo_stretch are missed at ss_cold and ff_hot, as they were with the 94 kOhm leads.
 
@@ -868,7 +868,7 @@ The paths, largest first:
 
 - cgm_bias: xmp6's gate hangs on a copy of vn (xmp7 at a quarter of xmp1's current into xmn14, the unit device at a quarter of its current and four times its length). The copy is outside the reference loop and gives xmp6 the same gate level, so start-up is unchanged. It adds a quarter of Ib (about 0.13 uA) to the supply current and is off with en low.
 - dc_servo: each side of the input pair has its wells on its own source (sa and sb).
-- sqrt_cell's xcc was not moved. The cell belongs to the drawn core, and with its schematic no longer matching the layout the extraction loses the schematic's net names, so every bench stopped on its nodesets (`.nodeset syntax error` at the first node of the core). The move belongs with the core's next drawing, together with the wiring above.
+- sqrt_cell's xcc was not moved at first. The cell belongs to the drawn core, and with its schematic no longer matching the layout the extraction loses the schematic's net names, so every bench stopped on its nodesets (`.nodeset syntax error` at the first node of the core). It was moved with the core's next drawing (Supply rejection of the drawn core).
 
 After the changes, with the core extracted (`signoff sim signoff/orisrd.toml psrr --corner C --at range_hi=0,1`, commit 8fdec76):
 
@@ -908,7 +908,76 @@ The copy of vn adds 0.1 uA of supply current. The selectivity of the 25 kHz rang
 
 Attempts 1 and 3 on the schematic came from ac runs of copies of the psrr deck at tt in the high range, made as described in Where vdd enters. Attempt 2 is the table above.
 
-The remaining paths are in the drawn core: the lead resistors that make each state node resistive above 600 kHz, the c nets' wiring onto the states, and xcc. Shorting the leads in a copy of the schematic took the states to -31 dB to -42 dB above 1 MHz, so psrr_min needs the core's next drawing with its new lead, and it stays listed in `signoff/pending`.
+The remaining paths were in the drawn core: the lead resistors that make each state node resistive above 600 kHz, the wiring onto the states, and xcc. Shorting the leads in a copy of the schematic took the states to -31 dB to -42 dB above 1 MHz.
+
+4. The core drawn in quads with the 53 kOhm lead, then xcc on vdd and the states kept clear of the nets that follow vdd in the drawing (next entry). The row is met at the three corners in both ranges, with 34.4 dB at least.
+
+### Supply rejection of the drawn core
+
+The figures of the attempts above came from the one-dimensional runs. Commit 908a8df joins those changes with the quads, the 53 kOhm lead and V3 on `pole_cap`, and there the row is already met, with 31.4 dB at least (before, in the table below). In the 100 kHz range the least rejection lies near fc (32.3 dB at 80 kHz, tt) and again near 2 MHz (32.5 dB), where V1 and V2 take vdd at -15 dB to -21 dB and out follows V3.
+
+The couplings onto the states were read from `build/extracted/srd_biquad.spice` after `make layout`, as the sum of the coupling capacitors between a state net (V1, V2, the plates, idle nodes and lead segments of both state capacitors) and each other net except vss. The largest came from the spine, where the columns of V1, V2 and en stood side by side over about 200 um to 410 um:
+
+| Net onto the states | 908a8df | Final |
+|---|---|---|
+| en (follows vdd) | 38.7 fF, 38.5 fF of it onto V2 | 2.3 fF |
+| vdd | 21.5 fF, 15.8 fF of it onto xk1's idle node | 11.1 fF |
+| range_b, range | 10.8 fF, 6.5 fF | 4.9 fF, 4.1 fF |
+| tsrc and tail of the keepers | 14.2 fF | 9.0 fF |
+| c of xsu and xs1 | 5.8 fF each | 5.8 fF each |
+| V1 onto V2 | 73.5 fF | 1.6 fF |
+| vn1 (quiet bias line) | 0.8 fF | 34.9 fF |
+
+Each change was first tried on a copy of the psrr deck at tt with the extracted netlist edited. Returning xcc of the three square-root cells (and of the one in `srd_pole`) to vdd took out against vdd at 2.5 MHz from -32.9 dB to -36.3 dB in the 100 kHz range and from -35.3 dB to -39.3 dB in the 25 kHz range, with V1 from -18.5 dB to -21.2 dB, but left the least rejection near fc at 32.6 dB. Grounding the en coupling as well raised it to 35.0 dB in the 100 kHz range and 35.1 dB in the 25 kHz range. Grounding every coupling onto the states raised neither, so above 1 MHz out follows V3 and near fc in the 25 kHz range it follows paths outside the core.
+
+The changes kept, in this order:
+
+1. sqrt_cell's xcc returns to vdd, where MA and the Iy diode sit (commit 7005337). In the ac bench (ff_hot, 100 kHz range) it gives the same f-3dB to seven digits, because both rails are ac ground there.
+2. The spine ends with in, vn1, V1, vss and V2 (commit 8df388b). vn1 takes vdd at -51 dB to -54 dB, and in is held by its drive.
+3. V1, V2 and the state capacitors' plates and idle nodes keep a free track on either side in every channel (commit d34a06f).
+4. The lead segments go from 26 um to 27 um, 53.4 kOhm to 55.4 kOhm (commit 000d306), as the next paragraph explains.
+
+After the second change the model bench gave a section Q of 1.058 at ff_hot in the 100 kHz range, against 1.05, and 0.966 and 1.007 at ss_cold and tt. The 73.5 fF between the V1 and V2 columns had been lowering Q, and putting it back in a copy of the extracted netlist took f-3dB at ff_hot from 120.8 kHz back to 118.5 kHz. Q falls by about 0.005 for each kOhm of lead (Lead resistor for the quads), so the 2 kOhm of 27 um segments put it back in the middle of its window. The chain measures 55.4 kOhm at tt and 27 C (operating point of the chain alone).
+
+Supply rejection with the core extracted, before at commit 908a8df and after at commit cc10d3d (`signoff sim signoff/orisrd.toml psrr --corner tt,ss_cold,ff_hot -j 2`):
+
+| Corner, range | 1 kHz | 10 kHz | 100 kHz | 1 MHz | Least, 1 kHz to 4 MHz |
+|---|---|---|---|---|---|
+| tt, 100 kHz, before | 60.6 dB | 40.8 dB | 32.6 dB | 33.3 dB | 32.3 dB |
+| tt, 100 kHz, after | 61.0 dB | 41.3 dB | 36.3 dB | 35.3 dB | 34.9 dB |
+| tt, 25 kHz, before | 54.4 dB | 37.3 dB | 44.9 dB | 35.7 dB | 34.0 dB |
+| tt, 25 kHz, after | 54.4 dB | 37.7 dB | 44.7 dB | 38.7 dB | 35.1 dB |
+| ss_cold, 100 kHz, before | 59.7 dB | 39.7 dB | 33.9 dB | 33.0 dB | 32.3 dB |
+| ss_cold, 100 kHz, after | 60.1 dB | 40.3 dB | 36.3 dB | 35.3 dB | 35.0 dB |
+| ss_cold, 25 kHz, before | 53.8 dB | 36.1 dB | 44.5 dB | 35.4 dB | 33.9 dB |
+| ss_cold, 25 kHz, after | 53.9 dB | 36.4 dB | 44.3 dB | 38.6 dB | 34.4 dB |
+| ff_hot, 100 kHz, before | 56.7 dB | 41.4 dB | 31.4 dB | 33.6 dB | 31.4 dB |
+| ff_hot, 100 kHz, after | 56.7 dB | 41.8 dB | 35.5 dB | 35.5 dB | 35.2 dB |
+| ff_hot, 25 kHz, before | 48.1 dB | 37.9 dB | 44.6 dB | 36.0 dB | 33.7 dB |
+| ff_hot, 25 kHz, after | 48.1 dB | 38.1 dB | 44.5 dB | 38.9 dB | 34.9 dB |
+
+The row psrr_min is met at the three corners in both ranges, with 34.4 dB at least (ss_cold, 25 kHz range). After the first two changes alone it was 35.0 dB to 36.2 dB. The free tracks of the third cost up to 1.1 dB near fc in the 25 kHz range, because the couplings they removed partly cancelled the path from outside the core there. They are kept, because grounding every coupling gives 33.8 dB at tt in that range, so the figure no longer rests on an accident of the drawing. The stretch rows at 40 dB are still missed at 10 kHz in the 25 kHz range (36.4 dB to 38.1 dB), at 100 kHz in the 100 kHz range (35.5 dB to 36.3 dB) and at 1 MHz (35.3 dB to 38.9 dB). They need the paths outside the core near fc and a quieter V3 above 1 MHz.
+
+The wiring of the shared nodes is unchanged (`make wiring` at commit 000d306): 17.6 fF to 19.4 fF on the PMOS mirrors' gate nodes, 50.9 fF and 51.0 fF on the NMOS ones and 39.3 fF to 39.7 fF on the c nodes. V1 and V2 carry 147.6 fF and 121.6 fF. The core's own sign-off (`signoff run signoff/srd_biquad.toml -j 2`, commit 000d306) ends SIGNOFF PASS, with DRC and LVS clean, the planted fault caught and f0 of 82.6 kHz, 95.0 kHz and 109.6 kHz at ss_cold, tt and ff_hot.
+
+The other rows, with the core extracted and the nodesets regenerated (`signoff sim signoff/orisrd.toml ac ratio step thd function model psrr --corner tt,ss_cold,ff_hot -j 2`, commit cc10d3d), are all met. The stretch rows f3db_hi_stretch and f3db_lo_stretch are missed at ss_cold and ff_hot, as before.
+
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| f3db_hi | 75 kHz to 125 kHz | 99.40 kHz | 83.41 kHz | 120.28 kHz |
+| f3db_lo | 18.75 kHz to 31.25 kHz | 24.85 kHz | 20.93 kHz | 29.69 kHz |
+| f3db_hi_input_range, 1.2 V and 1.5 V | 75 kHz to 125 kHz | 99.10 kHz, 100.97 kHz | 82.20 kHz, 85.76 kHz | 120.97 kHz, 119.59 kHz |
+| f3db_lo_input_range, 1.2 V and 1.5 V | 18.75 kHz to 31.25 kHz | 24.47 kHz, 26.06 kHz | 20.41 kHz, 22.38 kHz | 29.55 kHz, 30.23 kHz |
+| bw_ratio | 3.6 to 4.4 | 4.00 | 3.98 | 4.05 |
+| section_q, 100 kHz / 25 kHz | 0.95 to 1.05 | 0.997 / 0.991 | 0.956 / 0.981 | 1.048 / 0.988 |
+| stopband, 100 kHz / 25 kHz | -50 dB | -57.3 dB / -60.3 dB | -60.1 dB / -60.7 dB | -53.5 dB / -60.3 dB |
+| step_overshoot, largest | 15 % | 11.4 % | 10.7 % | 12.7 % |
+| thd | -30 dBc | -68.4 dBc | -61.9 dBc | -78.1 dBc |
+| function, least | 40 dB | 57.7 dB | 60.5 dB | 53.8 dB |
+| passband_gain, both ranges | -0.3 dB to +0.3 dB | -0.12 dB, -0.04 dB | -0.09 dB, +0.04 dB | -0.19 dB, -0.14 dB |
+| model_f3db, 100 kHz / 25 kHz | -5 % to +5 % | +0.19 % / +0.05 % | +0.13 % / +0.06 % | -0.15 % / +0.02 % |
+
+Against the stopband entry (Stopband with the quads and the 53 kOhm lead, commit ce7e10d), f-3dB in the 100 kHz range is 0.3 % to 0.5 % higher, and the stopband at ff_hot in that range is 0.8 dB higher (-53.5 dB against -54.3 dB), because the longer lead leaves a larger flat gain above its zero. The noise, supply, standby, offset, startup, loops, ramp, recovery, rangechange and pulse benches were not run on these changes, nor `make ripple`, the crossings or the full sign-off of the filter.
 
 ## Ripple on the supply and on the input
 
