@@ -341,8 +341,8 @@ The landed filter, with the core drawn and the model and datasheet in, was read 
    * - T4
      - Supply rejection is 16.4 dB to 18.6 dB at 1 MHz, and 100 mVpp of ripple on vdd at 1 MHz moves the mean of out - in by +5.3 mV and more.
      - major
-     - Not built yet.
-     - the project rows ``psrr_min`` and ``make ripple``, to be built; listed in ``signoff/pending``
+     - The start pull-up of cgm_bias hangs on a copy of vn, the servo pair's wells sit on their sources, the square-root cells' compensation capacitor returns to vdd, and the drawn core keeps V1 and V2 clear of the nets that follow vdd. The least rejection from 1 kHz to 4 MHz is 34.4 dB at worst (design notes, Supply rejection of the drawn core). On the core before its last drawing, 100 mVpp of ripple moved out - in by at most 0.1 mV (design notes, Ripple on the supply and on the input).
+     - the project row ``psrr_min``, met at three corners in both ranges, core extracted; ``make ripple``
    * - T5
      - The core's matched units stand in one-dimensional runs, with 150 fF to 280 fF of wiring on each mirror gate node and 185 fF to 210 fF on each c node, and the section Q spreads from 0.92 to 1.10.
      - major
@@ -396,8 +396,8 @@ The repair plan for T1 to T7 was read once more against the specification, the p
    * - U4
      - A rejection row up to 10 MHz cannot be met while a state node is a resistor.
      - major
-     - Not built yet. The row will bind from 1 kHz to 4 MHz.
-     - ``psrr_min``, to be built; listed in ``signoff/pending``
+     - The row binds from 1 kHz to 4 MHz, and V3 has no lead. It is met with 34.4 dB at worst.
+     - ``psrr_min``
    * - U5
      - A ripple move read after 300 us catches only part of it, and a ripple trough at 3.05 V can re-arm the servo's hold.
      - major

@@ -2,7 +2,7 @@
 
 orisrd is a third-order Butterworth low-pass filter built in the square-root domain on the sg13_hv MOS devices of IHP SG13G2. It is the anti-alias stage of a power-management chip's telemetry channel, between a current-sense amplifier and the ADC. The `range` pin selects a bandwidth of 100 kHz or 25 kHz, and the filter draws tens of microamps from one 3.0 V to 3.6 V supply over -40 C to 125 C.
 
-A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor. V1 and V2 sit behind a 53 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, while V3 has none, because the first-order section forms no Q and its node must stay capacitive above 1 MHz. Each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
+A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor. V1 and V2 sit behind a 55 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, while V3 has none, because the first-order section forms no Q and its node must stay capacitive above 1 MHz. Each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
 
 ## Block diagram
 
