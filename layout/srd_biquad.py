@@ -34,7 +34,7 @@ CAP_GAP = 1.0        # Metal5 plate to plate (Mn.f)
 RES_PITCH = 2.0      # segment pitch of the lead resistors, the PCell's own segment spacing
 
 # Spine columns that end it on the left: the states, with vss between them and quiet nets on their right.
-# Every other column follows vdd in part, so each of these stays at least two pitches from them.
+# This keeps en, range, the PMOS bias lines and vdd, which follow the supply, two pitches or more from V1 and V2.
 SPINE_END = ["in", "vn1", "v1", "vss", "v2"]
 
 
