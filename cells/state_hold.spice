@@ -36,8 +36,8 @@ xm1 v1 release_b in vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd
 xm2 v2 release_b in vss sg13_hv_nmos w=4u l=0.5u ng=1 as=1.6p ad=1.6p ps=8.8u pd=8.8u
 
 * hold V3 one follower VSG below in until released
-* The replica is a copy of the output buffer's follower at eight bias units, against its seven
-* or ten, so out starts near in, and its current is large enough to take up the path's start-up
+* The replica is a copy of the output buffer's follower at eight bias units, against its
+* ten, so out starts near in, and its current is large enough to take up the path's start-up
 * currents into V3. Its sink conducts from the bias lines' start to the release, so in carries
 * a few uA for about 30 us and none while the filter runs or sleeps.
 xmr r3 r3 in in sg13_hv_pmos w=20u l=1u ng=1 as=8p ad=8p ps=40.8u pd=40.8u $ the follower's size, well on in

@@ -435,3 +435,48 @@ The block that holds the states at the input until the bias lines are up (state_
      - startup_out_rise; startup_slow_ramp
 
 Checked and found sound in that review: the switches' on-resistance at ss_cold and 3.0 V (2.35 kOhm and 3.12 kOhm for the transmission gate at 1.2 V and 1.5 V, 2.69 kOhm and 4.24 kOhm for an NMOS alone), their off-leakage at ff_hot (34 pA on V3, 18 uV to 36 uV of offset before the servo), the en-low supply current (5.16 nA at tt, 11.77 nA at ff_hot), the input held at vss or vdd (recovery 82.7 us and 89.1 us against 88.4 us and 90.4 us without the hold), en pulsed low for 100 ns or 1 us (a full restart), and runs at ngspice's default tolerance (no NaN in 6 start-ups, 2 ramps, 2 overloads and 60 pulse and offset runs). Charge injection at the release and a glitch of bgood alone were not checked.
+
+Review of the buffer's range switch
+-----------------------------------
+
+The output buffer's current changed with the range, which moved V3 at every edge. Two forms of a constant current were reviewed before one was built, with runs on copies of the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - B1
+     - Seven units in both ranges put the buffer's pole in the high range at 1.93 MHz (tt) and 1.68 MHz (ss_cold), below 20 fc.
+     - major
+     - Ten units in both ranges, so the high range keeps its pole (2.75 MHz at tt, 2.37 MHz at ss_cold).
+     - the reviewer's pole deck, a recorded run
+   * - B2
+     - Removing the three switched units also took their gates off vp1 (48.2 mV at ff_hot).
+     - major
+     - The three units stay, drained onto out.
+     - range_change_state
+   * - C1
+     - supply_lo at tt rises to 29.08 uA against 30 uA.
+     - major
+     - Recorded as the whole reserve of the low range (design notes, Constant current in the output buffer).
+     - supply_lo
+   * - C2
+     - range_change_state keeps 6.4 mV of margin at ff_hot (43.6 mV).
+     - minor
+     - Re-run rangechange after any change to the range switch.
+     - range_change_state
+   * - C3
+     - At the crossing ff_hot_3v0_wcs settle_tau reads 27.5, the servo's tail grazing the 5 mV band (5.09 mV).
+     - minor
+     - Listed in the crossings item of ``signoff/pending``.
+     - ``make crossings``
+   * - C4, C5, C6
+     - Comments and documents that assumed seven units in the low range, and out_buffer's unused range port.
+     - minor
+     - Edited with the change, and the port removed.
+     - the netlists and the design notes

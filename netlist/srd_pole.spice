@@ -11,7 +11,7 @@ xn3 vdd vss n3 v3 v3 vn1 vn2 vp1 en_b ls_mirror_n
 
 * state capacitor and buffer
 xk3 vdd vss v3 range range_b vp1 pole_cap
-xbuf vdd vss v3 out en_b range vp1 out_buffer
+xbuf vdd vss v3 out en_b vp1 out_buffer
 
 * estimated wire loads
 xw1 v3 vss cparasitic c=40f

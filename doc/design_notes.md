@@ -1022,3 +1022,7 @@ On commit 2c39e2e with the core extracted, where the cells are those of 8fdec76 
 | ss_cold at 3.05 V, 100 kHz | 2.5 MHz on in | -0.06 mV | -0.07 mV | 1.49 mVpp | 76.3 mVpp | 3.05 V | no |
 
 No run re-armed the hold. At ss_cold with a 3.05 V supply the ripple's troughs reach 3.00 V, and the supply detector's ok stayed high throughout. Every move settled and stayed within 0.1 mV, where the same deck on the cells before the changes of Supply rejection gave +7.68 mV (+7.54 mV at four fifths) and 14.5 mVpp at out for 1 MHz on vdd at tt in the 100 kHz range (`signoff sim ripple/orisrd.toml ripple --corner tt --at range_hi=1 --at ripple_vdd=1 --at ripple_f=1meg` on commit 8fdec76 with the cells of 488e35b). The ripple at out for a tone on vdd, 5.8 mVpp to 11.2 mVpp at tt, is what the rejection above gives. The 2.5 MHz runs of the 25 kHz range took 28 minutes of CPU each.
+
+## Constant current in the output buffer
+
+The output buffer's current used to step from ten bias units (high range) to seven (low range) at every range edge, which moved the follower's VSG and with it V3 by about 23 mV for good and by 50 mV on the way. Seven units in both ranges met range_change_state but put the buffer's pole in the high range at 1.93 MHz at tt and 1.68 MHz at ss_cold, below 20 fc, and taking the three units off vp1 also changed the bias line's load (48.2 mV at ff_hot). The buffer now carries ten units in both ranges, with the range switch and the out_buffer's range port removed. Both forms were reviewed before the change was built (design review, Review of the buffer's range switch). The reviewed runs on commit 6a0ad22 with the change give a largest state move of 30.1 mV, 27.2 mV and 43.6 mV and settle_tau of 13.3, 16.7 and 11.3 at tt, ss_cold and ff_hot (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot -j 2`), against 85.5 mV, 67.5 mV and 126.5 mV before, and the low range's supply at tt rises from 28.32 uA to 29.08 uA, which leaves 0.9 uA to the 30 uA row. That reserve must cover any later change, so f-3dB is better trimmed by the capacitors than by the bias resistor, whose current goes as 1/R squared.
