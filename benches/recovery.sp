@@ -15,6 +15,11 @@ cdriver in 0 5p
 vtone tone 0 dc 0 pwl(0 0 {t_main} 0 {t_main+1u} {-vin} {t_main+1m} {-vin} {t_main+1m+1u} 0
 + {t_main+1.3m} 0 {t_main+1.3m+1u} {vdd-vin} {t_main+2.3m} {vdd-vin} {t_main+2.3m+1u} 0)
 
+* keep the time steps short through the overload edges
+* At ngspice's default tolerance one run at ss_cold in the low range stopped with a timestep failure at
+* node in (design notes, Cause of the timestep failures), as the range-change deck did.
+.options trtol=1
+
 .control
 save in out xdut.xbias.nr alive_unit alive_k
 setplot const

@@ -1026,3 +1026,7 @@ No run re-armed the hold. At ss_cold with a 3.05 V supply the ripple's troughs r
 ## Constant current in the output buffer
 
 The output buffer's current used to step from ten bias units (high range) to seven (low range) at every range edge, which moved the follower's VSG and with it V3 by about 23 mV for good and by 50 mV on the way. Seven units in both ranges met range_change_state but put the buffer's pole in the high range at 1.93 MHz at tt and 1.68 MHz at ss_cold, below 20 fc, and taking the three units off vp1 also changed the bias line's load (48.2 mV at ff_hot). The buffer now carries ten units in both ranges, with the range switch and the out_buffer's range port removed. Both forms were reviewed before the change was built (design review, Review of the buffer's range switch). The reviewed runs on commit 6a0ad22 with the change give a largest state move of 30.1 mV, 27.2 mV and 43.6 mV and settle_tau of 13.3, 16.7 and 11.3 at tt, ss_cold and ff_hot (`signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot -j 2`), against 85.5 mV, 67.5 mV and 126.5 mV before, and the low range's supply at tt rises from 28.32 uA to 29.08 uA, which leaves 0.9 uA to the 30 uA row. That reserve must cover any later change, so f-3dB is better trimmed by the capacitors than by the bias resistor, whose current goes as 1/R squared.
+
+## Overload recovery at ss_cold
+
+The clean-clone CI run of commit 40541a6 (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`) took 18.9 minutes and 130.3 core-minutes, with SIGNOFF PASS for srd_biquad, but SIGNOFF FAIL for orisrd: 31 of 33 spec items passed, and two recovery runs at ss_cold in the low range stopped with "timestep too small" at node in (the loss of Cause of the timestep failures). The recovery deck now keeps trtol 1 for its own runs, as the range-change deck does, and `signoff sim signoff/orisrd.toml recovery --corner ss_cold -j 2` then gives all four figures, 35.4 us to 101.8 us. The whole CI was not run again after this change.
