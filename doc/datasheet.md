@@ -170,7 +170,6 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 |---|---|
 | Crossings | f-3dB within 1 % of the window's ends at ss, -40 C, bcs passives and at ff, 125 C, 3.0 V, wcs passives; settling after a range change 27.5 time constants at the latter; supply detector at 3.0 V and 2.53 V at those two crossings |
 | Path offset budget | 29 mV (high range) and 48 mV (low range) sigma at tt with the servo removed, against 20 mV |
-| CPU time of CI | 163.4 core-minutes against 160 |
 
 ## Plots
 
