@@ -2,15 +2,15 @@
 """Ripple on the supply and on the input of orisrd"""
 
 import argparse
-import re
 import shutil
 import subprocess
 import sys
 from pathlib import Path
 
+from crossings import figures_of
+
 ROOT = Path(__file__).resolve().parent.parent
 CONFIG = "ripple/orisrd.toml"
-NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 FIGURES = ["move_mv", "prior_move_mv", "settled", "out_ripple_mvpp", "in_ripple_mvpp", "supply_min_v", "hold_rearmed"]
 LIMIT_MV = 2.0
 
@@ -38,20 +38,13 @@ def run(corner, range_hi, jobs):
         folder = (kept /
                   f"{corner}_range_hi_{range_hi}.0_ripple_f_{frequency}_ripple_vdd_{1 if target == 'vdd' else 0}.0")
         log = folder / "run.log"
-        if not log.exists():
-            results.append((case, None, f"no log ({done.stdout[-300:]}{done.stderr[-300:]})"))
+        printed, problem = figures_of(log, FIGURES)
+        if problem == "no log":
+            problem = f"no log ({done.stdout[-300:]}{done.stderr[-300:]})"
+        if problem:
+            results.append((case, None, problem))
             continue
-        text = log.read_text(errors="replace")
-        if "transient op" in text.lower():
-            results.append((case, None, "operating point from the transient fallback"))
-            continue
-        if "not alive" in text:
-            results.append((case, None, "not alive"))
-            continue
-        values = {}
-        for match in re.finditer(rf"(?m)^(\w+)\s*=\s*({NUMBER})\s*$", text):
-            if match[1] in FIGURES:
-                values[match[1]] = float(match[2])
+        values = {name: float(found[-1]) for name, found in printed.items() if found and found[-1] not in ("nan", "none")}
         missing = [name for name in FIGURES if name not in values]
         if missing:
             results.append((case, None, f"{', '.join(missing)} missing, see {log.relative_to(ROOT)}"))
