@@ -11,8 +11,10 @@ orisrd DC offset
 cdriver in 0 5p
 
 * power up with en low, then raise en
-* The operating point is solved with the supply at zero, where every node of the filter sits at ground,
-* so Newton's method needs no seed and the integrator starts empty.
+* The operating point is solved with the supply and the input at zero, where every node of the filter
+* sits at ground, so Newton's method needs no seed and the integrator starts empty. The input rises
+* with the supply (vtone below), since with in at 1.3 V and no supply 14 of 180 seeded operating
+* points went to ngspice's transient fallback.
 .param vdd_from=0 t_power=0 power_rise=1u
 .param en_from=0 t_en={t_en_main} en_rise=1u
 .param t_step={t_en_main+t_read+t_window} t_check={t_en_main+t_read+t_window+2/fc}
@@ -21,7 +23,8 @@ cdriver in 0 5p
 .csparam t_step={t_step}
 .csparam t_check={t_check}
 
-vtone tone 0 0
+* take in from 0 V to vin together with the supply, then hold it
+vtone tone 0 pwl(0 {-vin} {power_rise} 0)
 
 * add a path offset of inject volts as a current into V1, for checks of the servo's range
 .param gm_typical={range_hi ? 1.88u : 0.94u}

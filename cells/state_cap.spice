@@ -4,17 +4,45 @@
 * fixed part with its phase lead
 * The 55.4 kOhm in series puts a zero near 0.92 MHz (high range) and 0.50 MHz (low range), whose phase lead
 * cancels the excess phase of the loops' own poles at fc. The zero follows rppd and cmim, as fc does.
-* The 94 kOhm of the one-dimensional runs over-compensated the quads and left the section Q at 0.78 to 0.92.
-* Segments of 27 um rather than 26 um take the section Q back down by about 0.01 at every corner, because
-* the V1 column no longer runs beside V2 on the spine and its 73 fF of coupling had been lowering Q.
-xrz1 top lead1 vss rppd w=0.5u l=27u b=0
-xrz2 lead1 lead2 vss rppd w=0.5u l=27u b=0
-xrz3 lead2 lead3 vss rppd w=0.5u l=27u b=0
-xrz4 lead3 plate vss rppd w=0.5u l=27u b=0
-xcf plate vss cap_cmim w=44.7u l=44.7u  $ 3.0 pF, up from 2.90 pF because the quads took about 0.1 pF of wiring off the plate
+* The loops' excess phase grows with temperature while a lead of rppd alone keeps its phase (rppd also sets
+* fc), so the section Q rose by 0.031 from -40 C to 125 C at tt. A sixth of the lead is rsil, whose
+* +3100 ppm/K gives the lead about 4.7 % more phase at 125 C than at 27 C and takes that rise to 0.010.
+xrz1 top lead1 vss rppd w=0.5u l=22.6u b=0  $ four rppd segments, 46.5 kOhm at tt and 27 C
+xrz2 lead1 lead2 vss rppd w=0.5u l=22.6u b=0
+xrz3 lead2 lead3 vss rppd w=0.5u l=22.6u b=0
+xrz4 lead3 tc0 vss rppd w=0.5u l=22.6u b=0
+xrt1 tc0 tc1 vss rsil w=0.5u l=22.4u b=0  $ 28 rsil segments, 8.9 kOhm at tt and 27 C
+xrt2 tc1 tc2 vss rsil w=0.5u l=22.4u b=0
+xrt3 tc2 tc3 vss rsil w=0.5u l=22.4u b=0
+xrt4 tc3 tc4 vss rsil w=0.5u l=22.4u b=0
+xrt5 tc4 tc5 vss rsil w=0.5u l=22.4u b=0
+xrt6 tc5 tc6 vss rsil w=0.5u l=22.4u b=0
+xrt7 tc6 tc7 vss rsil w=0.5u l=22.4u b=0
+xrt8 tc7 tc8 vss rsil w=0.5u l=22.4u b=0
+xrt9 tc8 tc9 vss rsil w=0.5u l=22.4u b=0
+xrt10 tc9 tc10 vss rsil w=0.5u l=22.4u b=0
+xrt11 tc10 tc11 vss rsil w=0.5u l=22.4u b=0
+xrt12 tc11 tc12 vss rsil w=0.5u l=22.4u b=0
+xrt13 tc12 tc13 vss rsil w=0.5u l=22.4u b=0
+xrt14 tc13 tc14 vss rsil w=0.5u l=22.4u b=0
+xrt15 tc14 tc15 vss rsil w=0.5u l=22.4u b=0
+xrt16 tc15 tc16 vss rsil w=0.5u l=22.4u b=0
+xrt17 tc16 tc17 vss rsil w=0.5u l=22.4u b=0
+xrt18 tc17 tc18 vss rsil w=0.5u l=22.4u b=0
+xrt19 tc18 tc19 vss rsil w=0.5u l=22.4u b=0
+xrt20 tc19 tc20 vss rsil w=0.5u l=22.4u b=0
+xrt21 tc20 tc21 vss rsil w=0.5u l=22.4u b=0
+xrt22 tc21 tc22 vss rsil w=0.5u l=22.4u b=0
+xrt23 tc22 tc23 vss rsil w=0.5u l=22.4u b=0
+xrt24 tc23 tc24 vss rsil w=0.5u l=22.4u b=0
+xrt25 tc24 tc25 vss rsil w=0.5u l=22.4u b=0
+xrt26 tc25 tc26 vss rsil w=0.5u l=22.4u b=0
+xrt27 tc26 tc27 vss rsil w=0.5u l=22.4u b=0
+xrt28 tc27 plate vss rsil w=0.5u l=22.4u b=0
+xcf plate vss cap_cmim w=44.3u l=44.3u  $ 2.94 pF: 3 pF with the wiring, less the 2 % that the rsil segments add to the plate
 
 * switched part, on in the low range
-xcs idle vss cap_cmim w=40.5u l=40.5u  $ 2.46 pF, up from 39 um square to put back the idle node's lost wiring and centre f-3dB in the low range
+xcs idle vss cap_cmim w=40.15u l=40.15u  $ 2.42 pF, 40.5 um square less the same 2 %, so the bandwidth ratio stays
 xsn plate range_b idle vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsp plate range idle vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 

@@ -84,7 +84,7 @@ def flatten(root):
                 if int(params.get("ng", "1")) != 1:
                     raise SystemExit(f"{prefix}{name}: only single-finger devices are drawn")
                 devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
-            elif model == "rppd":
+            elif model in ("rppd", "rsil"):
                 if int(params.get("b", "0")) != 0:
                     raise SystemExit(f"{prefix}{name}: only straight resistors are drawn")
                 devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
@@ -186,7 +186,7 @@ def floorplan():
     # State capacitors: switches and keepers, lead resistors, then the capacitors
     keeper_n = [*each(STATES, "xsn"), *centroid(STATES, ["xk3", "xk4"]), *each(STATES, "xkz")]
     keeper_p = [*each(STATES, "xsp"), *each(STATES, "xkt"), *each(STATES, "xkb"), *centroid(STATES, ["xk1", "xk2"])]
-    leads = [("chain", state) for state in STATES]
+    leads = [("chain", state, model) for state in STATES for model in ("rppd", "rsil")]
     states = [keeper_n, keeper_p, leads, capacitors("xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs")]
 
     return [converters, *mirrors, *cells, *sinks, *states]
@@ -241,7 +241,7 @@ class Drawing:
     def slot(self, entry):
         kind = entry[0] if isinstance(entry, tuple) else "device"
         if kind == "chain":
-            return self.chain(entry[1])
+            return self.chain(entry[1], entry[2])
         if kind == "tap":
             _, kind, net = entry
             if kind == "n":
@@ -272,10 +272,10 @@ class Drawing:
                 "height": w, "terminals": terminals, "bulk": bulk, "length": l, "flip": kind == "flip",
                 "name": None if kind == "dummy" else name}
 
-    def chain(self, state):
-        """The series rppd segments of one state capacitor, side by side, joined at alternate ends in Metal1."""
+    def chain(self, state, model):
+        """The series segments of one kind in a state capacitor's lead, side by side, joined at alternate ends in Metal1."""
         names = sorted(name for name, device in self.devices.items()
-                       if name.startswith(f"{state}.") and device[0] == "rppd")
+                       if name.startswith(f"{state}.") and device[0] == model)
         _, _, w, l = self.devices[names[0]]
         if any(self.devices[name][2:] != (w, l) for name in names):
             raise SystemExit(f"{state}: lead segments of different sizes")
@@ -296,10 +296,13 @@ class Drawing:
         first_net = next(n for n in self.devices[order[0]][1][:2] if n in ends)
         last_net = next(n for n in self.devices[order[-1]][1][:2] if n in ends)
 
-        key = ("chain", len(order), w, l)
+        key = ("chain", model, len(order), w, l)
         if key not in self.variants:
-            cell = self.layout.create_cell(f"lead_chain_{len(order)}")
-            segment = self.pcell("rppd", w=f"{w:.3f}u", l=f"{l:.3f}u", b=0)
+            cell = self.layout.create_cell(f"lead_{model}_{len(order)}")
+            if model == "rppd":
+                segment = self.pcell(model, w=f"{w:.3f}u", l=f"{l:.3f}u", b=0)
+            else:
+                segment = self.pcell(model, w=f"{w:.3f}u", l=f"{l:.3f}u")
             metal = self.layer("Metal1")
             for index in range(len(order)):
                 cell.insert(db.DCellInstArray(segment, db.DTrans(index * RES_PITCH, 0)))
@@ -323,7 +326,7 @@ class Drawing:
     def row(self, entries, y, x0):
         """Place one row with its ties and return (terminals, top of the devices, top of the outlines)."""
         devices = [entry for entry in entries if not (isinstance(entry, tuple) and entry[0] == "align")]
-        kind = {"sg13_hv_pmos": "p", "rppd": "r"}.get(self.model(devices[0]), "n")
+        kind = {"sg13_hv_pmos": "p", "rppd": "r", "rsil": "r"}.get(self.model(devices[0]), "n")
         slots = []
         for entry in entries:
             if isinstance(entry, tuple) and entry[0] == "align":
@@ -402,7 +405,7 @@ class Drawing:
 
     def model(self, entry):
         if isinstance(entry, tuple) and entry[0] == "chain":
-            return "rppd"
+            return entry[2]
         if isinstance(entry, tuple):
             entry = entry[1]
         return self.devices[entry][0]
@@ -607,7 +610,7 @@ def draw(root, output):
     drawing.quiet |= {"v1", "v2"} | {devices[f"{state}.{part}"][1][0] for state in STATES for part in ("xcf", "xcs")}
     plan = floorplan()
     placed = [name for item in plan for name in (item[1] if isinstance(item, tuple) else names(item))]
-    placed += [name for name, device in devices.items() if device[0] == "rppd"]
+    placed += [name for name, device in devices.items() if device[0] in ("rppd", "rsil")]
     unplaced = sorted(set(devices) - set(placed))
     twice = sorted({name for name in placed if placed.count(name) > 1})
     if unplaced or twice:
