@@ -346,8 +346,8 @@ The landed filter, with the core drawn and the model and datasheet in, was read 
    * - T5
      - The core's matched units stand in one-dimensional runs, with 150 fF to 280 fF of wiring on each mirror gate node and 185 fF to 210 fF on each c node, and the section Q spreads from 0.92 to 1.10.
      - major
-     - The matched groups are drawn as two-dimensional common-centroid quads with their shared nodes strapped inside the rows, and every mirror gate node and c node carries at most 51 fF. The lead resistor went from 94 kOhm to 53 kOhm for them, and the section Q lies between 0.956 and 1.046 at three corners in both ranges.
-     - the wiring table and the tries of the lead in the design notes (Wiring of the shared nodes, Lead resistor for the quads); the project row ``section_q`` on the model bench, 0.95 to 1.05 at three corners, both ranges, core extracted
+     - The matched groups are drawn as two-dimensional common-centroid quads with their shared nodes strapped inside the rows, and every mirror gate node and c node carries at most 51 fF. The lead resistor went from 94 kOhm to 53 kOhm for them. That left the section Q between 0.958 and 1.050 at three corners in both ranges, at the limit, because the capacitors' corner and the temperature both raise the loops' excess phase while the lead stays fixed; a sixth of the lead is now rsil, whose rise with temperature takes the temperature's part from 0.031 to 0.011, and Q lies between 0.965 and 1.038 (design notes, Section Q over the passives and temperature, commit 918e79b).
+     - the wiring table and the tries of the lead in the design notes (Wiring of the shared nodes, Lead resistor for the quads, Section Q over the passives and temperature); the project row ``section_q`` on the model bench, 0.95 to 1.05 at three corners, both ranges, core extracted
    * - T6
      - The README's table and the datasheet named the CI run of an earlier commit, and the datasheet left the 10 ms ramp as not run.
      - minor

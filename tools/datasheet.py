@@ -27,6 +27,7 @@ ROWS = [
     ("Supply current, en low", "standby_current", "standby_current", "nA", 1),
     ("Selectivity, 0.1 fc against 10 fc", "function", "function", "dB", 1),
     ("Stopband, 10 fc to 10 MHz", "stopband", "stopband", "dB", 1),
+    ("Section Q of the second-order section", "section_q", "section_q", "", 1),
     ("Step overshoot, 50 mV", "step_overshoot", "step_overshoot", "%", 1),
     ("Offset, 3 sigma of 30 samples", "offset", "offset", "mV", 1),
     ("out - in at 1.2 V and 1.5 V input", "dc_transfer", "dc_transfer", "mV", 1),
@@ -40,6 +41,7 @@ ROWS = [
     ("Supply rejection at 10 kHz", "psrr_10k", "psrr_10k", "dB", 1),
     ("Supply rejection at 100 kHz", "psrr_100k", "psrr_100k", "dB", 1),
     ("Supply rejection at 1 MHz", "psrr_1m", "psrr_1m", "dB", 1),
+    ("Least supply rejection, 1 kHz to 4 MHz", "psrr_min", "psrr_min", "dB", 1),
     ("Model f-3dB against the transistors", "model_f3db", "model_f3db", "%", 1),
 ]
 MODEL_ROWS = {"model_f3db"}

@@ -2,7 +2,7 @@
 
 orisrd is a third-order Butterworth low-pass filter built in the square-root domain on the sg13_hv MOS devices of IHP SG13G2. It is the anti-alias stage of a power-management chip's telemetry channel, between a current-sense amplifier and the ADC. The `range` pin selects a bandwidth of 100 kHz or 25 kHz, and the filter draws tens of microamps from one 3.0 V to 3.6 V supply over -40 C to 125 C.
 
-A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor. V1 and V2 sit behind a 55 kOhm rppd lead resistor, whose zero cancels the excess phase of the loops, while V3 has none, because the first-order section forms no Q and its node must stay capacitive above 1 MHz. Each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
+A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor. V1 and V2 sit behind a 55 kOhm lead resistor (46.5 kOhm of rppd and 8.9 kOhm of rsil), whose zero cancels the excess phase of the loops and whose rsil part follows that excess phase as it grows with temperature, while V3 has none, because the first-order section forms no Q and its node must stay capacitive above 1 MHz. Each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
 
 ## Block diagram
 
@@ -19,23 +19,30 @@ bgood, vp1 --> state_hold --> run (path enable), release (states and servo)
 
 ## Results
 
-The figures below come from the sign-off run of the clean-clone CI run of commit 19ba71c (`bash .ci/run` with an empty HOME, 23.9 minutes on 8 cores), with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The rows still unmet are in `signoff/pending`.
+The figures below come from the sign-off run of the clean-clone CI run of commit 918e79b (`CI=true HOME=$(mktemp -d) bash .ci/run`, 19.7 minutes on 8 cores, SIGNOFF PASS for both configurations), with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The items still open are in `signoff/pending`.
 
 | Figure | Limit | 100 kHz range, tt (ss_cold to ff_hot) | 25 kHz range, tt (ss_cold to ff_hot) | Bench |
 |---|---|---|---|---|
-| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 94.6 kHz (78.4 to 116.7 kHz) | 24.3 kHz (20.5 to 29.1 kHz) | ac |
-| Bandwidth ratio | 3.6 to 4.4 | 3.89 (3.84 to 4.01) | | ratio |
-| DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.009 dB) | +0.004 dB (up to +0.026 dB) | ac |
-| THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -62.3 dBc (-57.7 dBc worst) | | thd |
-| Output noise, 1 Hz to 1 MHz | 1 mVrms | 594 uVrms (739 uVrms worst) | | noise |
-| Supply current | 55 uA / 30 uA | 39.7 uA | 28.5 uA | supply |
-| Selectivity, 0.1 fc against 10 fc | 40 dB | 48.2 dB (48.2 dB worst) | 67.5 dB (63.8 dB worst) | function |
-| Step overshoot, 50 mV | 15 % | 9.7 % (11.6 % worst) | 9.8 % (9.8 % worst) | step |
-| Offset, mean +-3 sigma of 30 samples | +-15 mV | all 180 runs valued from a transient start-up; -4.0 mV to +5.4 mV over both ranges and the three corners | | offset |
-| Start-up of every seeded part (project row) | 200 us | 48.4 us to 132.5 us | 71.5 us to 166.0 us | offset |
-| Rise of out above in during start-up (project row) | 600 mV | 138 mV (271 mV worst) | 114 mV (256 mV worst) | startup |
-| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.15 dB (-0.22 dB worst) | -0.05 dB (+0.03 dB to -0.13 dB) | ac |
-| Supply current with en low (project row) | 100 nA | 6.3 nA (14.6 nA at ff_hot) | | standby |
+| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 97.8 kHz (82.5 to 117.4 kHz) | 24.6 kHz (20.8 to 29.3 kHz) | ac |
+| f-3dB at 1.2 V and 1.5 V input | as f-3dB | 97.4 and 99.3 kHz (81.3 to 118.1 kHz) | 24.2 and 25.8 kHz (20.3 to 29.9 kHz) | ac |
+| Bandwidth ratio | 3.6 to 4.4 | 3.97 (3.97 to 4.01) | | ratio |
+| DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.012 dB) | +0.004 dB (up to +0.042 dB) | ac |
+| THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -67.9 dBc (-61.8 dBc worst) | | thd |
+| Output noise, 1 Hz to 1 MHz | 1 mVrms | 606 uVrms (751 uVrms worst) | | noise |
+| Supply current | 55 uA / 30 uA | 39.3 uA | 29.1 uA | supply |
+| Selectivity, 0.1 fc against 10 fc | 40 dB | 58.2 dB (54.0 dB worst) | 62.0 dB (61.1 dB worst) | function |
+| Step overshoot, 50 mV | 15 % | 11.5 % (12.6 % worst) | 10.0 % (10.0 % worst) | step |
+| Offset, mean +-3 sigma of 30 samples | +-15 mV | all 180 runs valued from a transient start-up; -3.3 mV to +2.7 mV | -3.8 mV to +6.7 mV | offset |
+| Start-up of every seeded part (project row) | 200 us | 49.1 us to 131.1 us | 72.2 us to 159.5 us | offset |
+| Rise of out above in during start-up (project row) | 600 mV | 199 mV (271 mV worst) | 115 mV (250 mV worst) | startup |
+| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.12 dB (-0.18 dB worst) | -0.04 dB (-0.14 dB to +0.05 dB) | ac |
+| Stopband, 10 fc to 10 MHz (project row) | -50 dB | -57.9 dB (-53.7 dB worst) | -61.9 dB (-60.7 dB worst) | ac |
+| Section Q (project row) | 0.95 to 1.05 | 0.998 (0.965 to 1.038) | 0.994 (0.987 to 0.994) | model |
+| Least supply rejection, 1 kHz to 4 MHz (project row) | 30 dB | 35.0 dB (35.0 dB worst) | 34.3 dB (33.7 dB worst) | psrr |
+| State move at a range change (project row) | 50 mV | 30.1 mV at tt, 43.3 mV worst, both edges | | rangechange |
+| Settling after a range change (project row) | 20 time constants | 13.3 at tt, 16.5 worst | | rangechange |
+| Recovery after 1 ms of overload (project row) | 200 us | 15.2 us to 52.5 us | 64.0 us to 101.2 us | recovery |
+| Supply current with en low (project row) | 100 nA | 8.7 nA (48.5 nA at ff_hot) | | standby |
 
 The core alone signs off (`signoff run signoff/srd_biquad.toml`: DRC, LVS, extraction, its section row and its layout fault all pass). The uncorrected path offset, with the servo taken out, is 28 mV to 29 mV sigma in the 100 kHz range and 43 mV to 48 mV in the 25 kHz range (`make path_offset`, recorded in `doc/design_notes.md`), against a budget of 20 mV. `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 
@@ -56,22 +63,22 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 
 ## CI run time
 
-A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 19ba71c took 23.9 minutes on 8 cores and 163.4 core-minutes, so it is 2 % over, and the item stands in `signoff/pending`. Its sign-off benches took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
+A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 918e79b took 19.7 minutes on 8 cores and 133.6 core-minutes (user 7982 s, system 31 s, `/usr/bin/time -v`). Its sign-off benches took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
 
 | Bench | Runs | Core-minutes |
 |---|---:|---:|
-| offset | 192 | 110.1 |
-| loops | 6 | 7.3 |
-| ramp | 6 | 7.3 |
-| pulse | 3 | 6.1 |
-| model | 6 | 5.1 |
-| rangechange | 3 | 4.5 |
-| startup | 12 | 4.1 |
-| function | 6 | 3.6 |
-| recovery | 6 | 3.1 |
-| thd | 9 | 1.8 |
-| step, ac, standby, ratio, psrr, supply, noise | 40 | 3.3 |
-| Total of the benches | 289 | 156.4 |
+| offset | 192 | 82.2 |
+| ramp | 6 | 8.6 |
+| loops | 6 | 7.2 |
+| model | 6 | 4.8 |
+| pulse | 3 | 4.6 |
+| startup | 12 | 4.5 |
+| recovery | 6 | 4.4 |
+| function | 6 | 3.9 |
+| rangechange | 3 | 3.5 |
+| thd | 9 | 1.7 |
+| ac, step, ratio, standby, psrr, noise, supply | 40 | 3.1 |
+| Total of the benches | 289 | 128.9 |
 
 ## Targets
 

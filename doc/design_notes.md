@@ -1030,3 +1030,45 @@ The output buffer's current used to step from ten bias units (high range) to sev
 ## Overload recovery at ss_cold
 
 The clean-clone CI run of commit 40541a6 (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`) took 18.9 minutes and 130.3 core-minutes, with SIGNOFF PASS for srd_biquad, but SIGNOFF FAIL for orisrd: 31 of 33 spec items passed, and two recovery runs at ss_cold in the low range stopped with "timestep too small" at node in (the loss of Cause of the timestep failures). The recovery deck now keeps trtol 1 for its own runs, as the range-change deck does, and `signoff sim signoff/orisrd.toml recovery --corner ss_cold -j 2` then gives all four figures, 35.4 us to 101.8 us. The whole CI was not run again after this change.
+
+## Section Q over the passives and temperature
+
+The clean-clone CI run of commit 5389ba1 (`CI=true HOME=$(mktemp -d) /usr/bin/time -v bash .ci/run`) gave a section Q of 1.05006 at ff_hot in the 100 kHz range, against at most 1.05, and 0.95834 at ss_cold: the row was met only by the rounding of earlier runs. The drift was split with the model bench at extra corners in a scratch configuration that includes `signoff/orisrd.toml` (`signoff sim build/qsplit.toml model --corner C --at range_hi=1`, core extracted, 100 kHz range), each changing one factor from tt at 3.3 V and 27 C:
+
+| Factor | Low end | Q | High end | Q |
+|---|---|---|---|---|
+| temperature | -40 C | 0.982 | 125 C | 1.013 |
+| process | ss | 1.006 | ff | 0.995 |
+| resistors | wcs | 0.991 | bcs | 1.010 |
+| MIM capacitors | wcs | 0.976 | bcs | 1.028 |
+| both passives | wcs | 0.969 | bcs | 1.039 |
+
+The sign-off corners pair ss, -40 C and wcs passives (ss_cold) and ff, 125 C and bcs passives (ff_hot), so the capacitors' and the temperature's parts add. A loop's excess phase at fc goes as fc over its parasitic pole, that is as the ratio of the parasitic capacitance to the state capacitor, while the lead's phase at fc is gm R, which the constant-gm bias holds at the ratio of the lead to the bias resistor. A smaller MIM capacitor therefore raises the excess phase and leaves the lead as it was, and no passive in the kit can make the lead follow 1/C of the MIM. The temperature part can be cut, by a lead whose resistance rises with temperature faster than the bias resistor's. Two ways were weighed:
+
+- rhigh in the bias resistor (-2300 ppm/K) would give the lead the same relative rise and also cut the fall of f-3dB with temperature, but its corners of +-25 % against rppd's +-10 % widen the spread of f-3dB over the passives: with about a fifth of the bias resistor in rhigh, the estimate puts ff_hot near 126 kHz. Not tried in a circuit.
+- rsil in the lead (+3100 ppm/K, corners +-14 %) changes nothing but the lead. Kept.
+
+The tries, each on the extracted core with the model bench at the corners named:
+
+1. In a copy of the extracted netlist, the four 27 um rppd segments of each lead shortened to 22.6 um (46.5 kOhm) and 650 um of rsil added before the plate (8.8 kOhm at 27 C): Q of 0.994 at tt, 0.986 at -40 C and 0.996 at 125 C, and 0.961 at ss_cold and 1.033 at ff_hot. The temperature part fell from 0.031 to 0.010. f-3dB fell by about 2.3 % at every corner, because the rsil's own capacitance (about 30 fF for each lead) and its wiring add to the plate.
+2. Drawn: 28 rsil segments of 22.6 um in a chain of their own beside the rppd chain of each state (`layout/srd_biquad.py`, DRC and LVS clean): 0.993, 0.961 and 1.032 at tt, ss_cold and ff_hot, 0.985 and 0.995 at -40 C and 125 C.
+3. The state capacitors 2 % smaller (fixed 44.3 um, switched 40.15 um square), to put back f-3dB, and every segment at 22.4 um: 1.000, 0.967 and 1.040. Q rose by about 0.007, more than the 0.5 kOhm of lead alone gives, because the smaller capacitor also raises the excess phase.
+4. Kept (commit 918e79b): the rppd segments back at 22.6 um (46.5 kOhm), the rsil segments at 22.4 um (8.9 kOhm), the smaller capacitors.
+
+The kept form, with the nodesets regenerated (`signoff sim signoff/orisrd.toml model ac --corner tt,ss_cold,ff_hot -j 4` and `ratio step thd function psrr` at the same corners, commit 918e79b):
+
+| Row | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| section_q, 100 kHz / 25 kHz | 0.998 / 0.994 | 0.965 / 0.988 | 1.038 / 0.987 |
+| f3db_hi | 97.8 kHz | 82.5 kHz | 117.4 kHz |
+| f3db_lo | 24.62 kHz | 20.80 kHz | 29.30 kHz |
+| stopband, worst | | | -53.7 dB (100 kHz range) |
+| bw_ratio | | 3.97 | 4.01 |
+| step_overshoot, largest | | | 12.6 % |
+| psrr_min, least | | 33.7 dB (25 kHz range) | |
+
+Every row of those benches is met. At the split corners (same scratch configuration, commit 918e79b) Q is 0.990 at -40 C and 1.001 at 125 C, 1.005 at ss and 0.994 at ff, 0.989 and 1.010 at the resistors' corners and 0.976 and 1.026 at the capacitors'. The window keeps 0.015 below ss_cold and 0.012 above ff_hot.
+
+The cost is in f-3dB's own drift: the lead now takes Q down as the part warms, so f-3dB falls a little faster with temperature (103.8 kHz at -40 C against 93.0 kHz at 125 C at tt, a ratio of 1.116 against 1.106 before). The crossings (`signoff sim crossings/orisrd.toml ac --corner ss_cold_bcs,ss_cold_wcs,ff_hot_3v0_wcs,ff_hot_3v0_bcs -j 4`, commit 918e79b) give 123.1 kHz and 31.16 kHz at ss_cold_bcs and 76.5 kHz and 18.91 kHz at ff_hot_3v0_wcs at 1.3 V, against 123.1 kHz and 31.01 kHz, 77.1 kHz and 18.90 kHz before. With the input at 1.5 V, ss_cold_bcs gives 126.4 kHz and 33.34 kHz, outside the window (the crossings' input range had not been run before, so whether it missed before is not known).
+
+The offset bench solved its operating point with the supply at zero but the input already at 1.3 V. In the CI run of commit 5389ba1, 14 of its 180 seeded runs reached that point only by ngspice's transient fallback (each then gave its figure from the transient start-up that follows, but a figure after a fallback is not one). The input now rises from 0 V with the supply, through the deck's own tone source, and three of those runs (tt, samples 16 and 8 in the high range and 25 in the low range), repeated with only the operating point, converged by Newton's method where the unchanged deck fell back.
