@@ -32,6 +32,7 @@ ROW_GAP = 3.2        # device outline to the next row's outline
 TAP_REACH = 19.0     # far end of a device to the last tie before it, inside LU.a's 20 um
 CAP_GAP = 1.0        # Metal5 plate to plate (Mn.f)
 RES_PITCH = 2.0      # segment pitch of the lead resistors, the PCell's own segment spacing
+LEAD_MODELS = ("rppd", "rsil")   # the lead's resistor kinds, each drawn as a chain of its own
 
 # Spine columns that end it on the left: the states, with vss between them and quiet nets on their right.
 # This keeps en, range, the PMOS bias lines and vdd, which follow the supply, two pitches or more from V1 and V2.
@@ -84,7 +85,7 @@ def flatten(root):
                 if int(params.get("ng", "1")) != 1:
                     raise SystemExit(f"{prefix}{name}: only single-finger devices are drawn")
                 devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
-            elif model in ("rppd", "rsil"):
+            elif model in LEAD_MODELS:
                 if int(params.get("b", "0")) != 0:
                     raise SystemExit(f"{prefix}{name}: only straight resistors are drawn")
                 devices[prefix + name] = (model, nets, microns(params["w"]), microns(params["l"]))
@@ -186,7 +187,7 @@ def floorplan():
     # State capacitors: switches and keepers, lead resistors, then the capacitors
     keeper_n = [*each(STATES, "xsn"), *centroid(STATES, ["xk3", "xk4"]), *each(STATES, "xkz")]
     keeper_p = [*each(STATES, "xsp"), *each(STATES, "xkt"), *each(STATES, "xkb"), *centroid(STATES, ["xk1", "xk2"])]
-    leads = [("chain", state, model) for state in STATES for model in ("rppd", "rsil")]
+    leads = [("chain", state, model) for state in STATES for model in LEAD_MODELS]
     states = [keeper_n, keeper_p, leads, capacitors("xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs")]
 
     return [converters, *mirrors, *cells, *sinks, *states]
@@ -326,7 +327,7 @@ class Drawing:
     def row(self, entries, y, x0):
         """Place one row with its ties and return (terminals, top of the devices, top of the outlines)."""
         devices = [entry for entry in entries if not (isinstance(entry, tuple) and entry[0] == "align")]
-        kind = {"sg13_hv_pmos": "p", "rppd": "r", "rsil": "r"}.get(self.model(devices[0]), "n")
+        kind = "p" if self.model(devices[0]) == "sg13_hv_pmos" else "r" if self.model(devices[0]) in LEAD_MODELS else "n"
         slots = []
         for entry in entries:
             if isinstance(entry, tuple) and entry[0] == "align":
@@ -610,7 +611,7 @@ def draw(root, output):
     drawing.quiet |= {"v1", "v2"} | {devices[f"{state}.{part}"][1][0] for state in STATES for part in ("xcf", "xcs")}
     plan = floorplan()
     placed = [name for item in plan for name in (item[1] if isinstance(item, tuple) else names(item))]
-    placed += [name for name, device in devices.items() if device[0] in ("rppd", "rsil")]
+    placed += [name for name, device in devices.items() if device[0] in LEAD_MODELS]
     unplaced = sorted(set(devices) - set(placed))
     twice = sorted({name for name in placed if placed.count(name) > 1})
     if unplaced or twice:
