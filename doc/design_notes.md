@@ -1072,3 +1072,24 @@ Every row of those benches is met. At the split corners (same scratch configurat
 The cost is in f-3dB's own drift: the lead now takes Q down as the part warms, so f-3dB falls a little faster with temperature (103.8 kHz at -40 C against 93.0 kHz at 125 C at tt, a ratio of 1.116 against 1.106 before). The crossings (`signoff sim crossings/orisrd.toml ac --corner ss_cold_bcs,ss_cold_wcs,ff_hot_3v0_wcs,ff_hot_3v0_bcs -j 4`, commit 918e79b) give 123.1 kHz and 31.16 kHz at ss_cold_bcs and 76.5 kHz and 18.91 kHz at ff_hot_3v0_wcs at 1.3 V, against 123.1 kHz and 31.01 kHz, 77.1 kHz and 18.90 kHz before. With the input at 1.5 V, ss_cold_bcs gives 126.4 kHz and 33.34 kHz, outside the window (the crossings' input range had not been run before, so whether it missed before is not known).
 
 The offset bench solved its operating point with the supply at zero but the input already at 1.3 V. In the CI run of commit 5389ba1, 14 of its 180 seeded runs reached that point only by ngspice's transient fallback (each then gave its figure from the transient start-up that follows, but a figure after a fallback is not one). The input now rises from 0 V with the supply, through the deck's own tone source, and three of those runs (tt, samples 16 and 8 in the high range and 25 in the low range), repeated with only the operating point, converged by Newton's method where the unchanged deck fell back.
+
+### Ripple on the final core
+
+`make ripple` was repeated on commit e453063, whose circuits are those of 918e79b (`python3 tools/ripple.py --jobs 4 --corner tt`, and `--corner ss_cold_3v05 --range hi --jobs 2` in a clean clone of the same commit, core extracted):
+
+| Corner, range | Tone | Move of out - in | At four fifths | Ripple at out | Ripple at in | Lowest vdd | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt, 100 kHz | 1 MHz on vdd | -0.04 mV | -0.04 mV | 1.70 mVpp | | 3.25 V | met |
+| tt, 100 kHz | 2.5 MHz on vdd | -0.04 mV | -0.04 mV | 1.51 mVpp | | 3.25 V | met |
+| tt, 100 kHz | 1 MHz on in | -0.02 mV | -0.01 mV | 0.10 mVpp | 92.8 mVpp | 3.30 V | met |
+| tt, 100 kHz | 2.5 MHz on in | -0.08 mV | -0.13 mV | 0.02 mVpp | 73.7 mVpp | 3.30 V | met |
+| tt, 25 kHz | 1 MHz on vdd | 0.00 mV | 0.00 mV | 1.26 mVpp | | 3.25 V | met |
+| tt, 25 kHz | 2.5 MHz on vdd | -0.00 mV | -0.00 mV | 1.22 mVpp | | 3.25 V | met |
+| tt, 25 kHz | 1 MHz on in | -0.02 mV | -0.11 mV | 0.04 mVpp | 92.8 mVpp | 3.30 V | met |
+| tt, 25 kHz | 2.5 MHz on in | -0.13 mV | -0.23 mV | 0.01 mVpp | 74.2 mVpp | 3.30 V | met |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on vdd | -0.04 mV | -0.04 mV | 1.70 mVpp | | 3.00 V | met |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on vdd | -0.04 mV | -0.04 mV | 1.44 mVpp | | 3.00 V | met |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on in | -0.03 mV | -0.23 mV | 0.07 mVpp | 92.9 mVpp | 3.05 V | not settled |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on in | -0.09 mV | -0.14 mV | 0.02 mVpp | 73.7 mVpp | 3.05 V | met |
+
+No run re-armed the hold. The one case the rule calls not settled moved by 0.20 mV over its last fifth, within 0.25 mV of zero. The same case run for 2 ms instead of 1 ms (`signoff sim ripple/orisrd.toml ripple --corner ss_cold_3v05 --at range_hi=1 --at ripple_vdd=0 --at ripple_f=1meg --at t_run=2m`, same clone) gives a move of -0.04 mV, -0.09 mV at four fifths, and reads as settled. The ripple at out for a tone on vdd fell from 5.8 mVpp to 11.2 mVpp (entry above, cells of 8fdec76) to 1.2 mVpp to 1.7 mVpp, as the supply rejection near 35 dB at 1 MHz gives. The 25 kHz range at ss_cold was not run, as before.
