@@ -401,7 +401,7 @@ The repair plan for T1 to T7 was read once more against the specification, the p
    * - U5
      - A ripple move read after 300 us catches only part of it, and a ripple trough at 3.05 V can re-arm the servo's hold.
      - major
-     - ``make ripple`` runs each tone for five of the servo's slow time constants (1 ms in the high range, 4.3 ms in the low range) and requires a change of less than 0.2 mV over the last fifth. At tt in both ranges and at ss_cold with a 3.05 V supply in the high range every settled move lies between -0.08 mV and +0.01 mV, and no ripple trough re-armed the hold (design notes, Ripple on the supply and on the input).
+     - ``make ripple`` runs each tone for five of the servo's slow time constants (1 ms in the high range, 4.3 ms in the low range) and requires a change of less than 0.2 mV over the last fifth. At tt in both ranges and at ss_cold with a 3.05 V supply in the high range every settled move lay between -0.08 mV and +0.01 mV, and no ripple trough re-armed the hold (design notes, Ripple on the supply and on the input). On the final core (commit e453063) the moves lie between -0.13 mV and 0.00 mV, one case at ss_cold settles only in a run twice as long, and no trough re-arms the hold (design notes, Ripple on the final core).
      - ``make ripple``, recorded with its figures
 
 Review of the state hold
