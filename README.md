@@ -19,7 +19,7 @@ bgood, vp1 --> state_hold --> run (path enable), release (states and servo)
 
 ## Results
 
-The figures below come from the sign-off run of the clean-clone CI run of commit 918e79b (`CI=true HOME=$(mktemp -d) bash .ci/run`, 19.7 minutes on 8 cores, SIGNOFF PASS for both configurations), with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The items still open are in `signoff/pending`.
+The figures below come from the sign-off run of the clean-clone CI run of commit 0ef25da (`CI=true HOME=$(mktemp -d) bash .ci/run`, 21.9 minutes on 8 cores, SIGNOFF PASS for both configurations; the run of commit 918e79b, with the same circuits, gave the same values), with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The items still open are in `signoff/pending`.
 
 | Figure | Limit | 100 kHz range, tt (ss_cold to ff_hot) | 25 kHz range, tt (ss_cold to ff_hot) | Bench |
 |---|---|---|---|---|
@@ -63,22 +63,22 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 
 ## CI run time
 
-A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 918e79b took 19.7 minutes on 8 cores and 133.6 core-minutes (user 7982 s, system 31 s, `/usr/bin/time -v`). Its sign-off benches took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
+A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 0ef25da took 21.9 minutes on 8 cores and 150.8 core-minutes (user 9013 s, system 36 s, `/usr/bin/time -v`). The run of commit 918e79b, with the same circuits and the same values, took 19.7 minutes and 133.6 core-minutes, so the same work varies by about 12 % from run to run on this machine, and the margin to 160 core-minutes is about 6 % at the slower figure. The sign-off benches of the 0ef25da run took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
 
 | Bench | Runs | Core-minutes |
 |---|---:|---:|
-| offset | 192 | 82.2 |
-| ramp | 6 | 8.6 |
-| loops | 6 | 7.2 |
-| model | 6 | 4.8 |
-| pulse | 3 | 4.6 |
-| startup | 12 | 4.5 |
-| recovery | 6 | 4.4 |
-| function | 6 | 3.9 |
-| rangechange | 3 | 3.5 |
+| offset | 192 | 93.0 |
+| ramp | 6 | 9.9 |
+| loops | 6 | 8.1 |
+| startup | 12 | 5.1 |
+| model | 6 | 5.0 |
+| pulse | 3 | 4.8 |
+| recovery | 6 | 4.6 |
+| function | 6 | 4.2 |
+| rangechange | 3 | 4.0 |
 | thd | 9 | 1.7 |
-| ac, step, ratio, standby, psrr, noise, supply | 40 | 3.1 |
-| Total of the benches | 289 | 128.9 |
+| step, ac, standby, ratio, psrr, noise, supply | 40 | 3.4 |
+| Total of the benches | 289 | 143.8 |
 
 ## Targets
 

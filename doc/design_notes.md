@@ -1093,3 +1093,7 @@ The offset bench solved its operating point with the supply at zero but the inpu
 | ss_cold at 3.05 V, 100 kHz | 2.5 MHz on in | -0.09 mV | -0.14 mV | 0.02 mVpp | 73.7 mVpp | 3.05 V | met |
 
 No run re-armed the hold. The one case the rule calls not settled moved by 0.20 mV over its last fifth, within 0.25 mV of zero. The same case run for 2 ms instead of 1 ms (`signoff sim ripple/orisrd.toml ripple --corner ss_cold_3v05 --at range_hi=1 --at ripple_vdd=0 --at ripple_f=1meg --at t_run=2m`, same clone) gives a move of -0.04 mV, -0.09 mV at four fifths, and reads as settled. The ripple at out for a tone on vdd fell from 5.8 mVpp to 11.2 mVpp (entry above, cells of 8fdec76) to 1.2 mVpp to 1.7 mVpp, as the supply rejection near 35 dB at 1 MHz gives. The 25 kHz range at ss_cold was not run, as before.
+
+### Clean-clone CI of the rsil lead
+
+The clean-clone CI run of commit 918e79b ended SIGNOFF PASS for both configurations in 19.7 minutes and 133.6 core-minutes, with the section Q at 0.965 to 1.038 and no offset run reaching its operating point by the transient fallback. The run of commit 0ef25da, whose circuits are the same, gave the same values in 21.9 minutes and 150.8 core-minutes. Every bench took about 12 % more CPU in the second run, so the CI's CPU time varies by that much on this machine for the same work.
