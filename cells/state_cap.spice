@@ -3,7 +3,8 @@
 
 * fixed part with its phase lead
 * The 55.4 kOhm in series puts a zero near 0.92 MHz (high range) and 0.50 MHz (low range), whose phase lead
-* cancels the excess phase of the loops' own poles at fc. The zero follows rppd and cmim, as fc does.
+* cancels the excess phase of the loops' own poles at fc. The zero follows cmim and, through five sixths of
+* the lead, rppd, as fc does; the rsil sixth below adds its own corner and temperature.
 * The loops' excess phase grows with temperature while a lead of rppd alone keeps its phase (rppd also sets
 * fc), so the section Q rose by 0.031 from -40 C to 125 C at tt. A sixth of the lead is rsil, whose
 * +3100 ppm/K gives the lead about 4.7 % more phase at 125 C than at 27 C and takes that rise to 0.010.

@@ -327,7 +327,8 @@ class Drawing:
     def row(self, entries, y, x0):
         """Place one row with its ties and return (terminals, top of the devices, top of the outlines)."""
         devices = [entry for entry in entries if not (isinstance(entry, tuple) and entry[0] == "align")]
-        kind = "p" if self.model(devices[0]) == "sg13_hv_pmos" else "r" if self.model(devices[0]) in LEAD_MODELS else "n"
+        first = self.model(devices[0])
+        kind = "p" if first == "sg13_hv_pmos" else "r" if first in LEAD_MODELS else "n"
         slots = []
         for entry in entries:
             if isinstance(entry, tuple) and entry[0] == "align":
