@@ -5,7 +5,12 @@ Newton's method rarely finds the operating point of the whole filter from zero,
 so every bench seeds it with .nodeset lines. This script powers the filter up
 with a transient run at each corner and range, and at two more input levels at
 the typical corner, then fits each node as a quadratic in vdd (one point per
-corner) for each range, plus a slope in vin. It writes benches/nodeset.inc,
+corner) for each range, plus a slope in vin, a slope in temperature from two
+more runs at 3.3 V (typical at -40 C and 125 C) and a slope in process from two
+more (slow and fast at 27 C, each with its passives). A corner that pairs its
+supply with another temperature or process than the sign-off corners do sets the
+parameters corner_temp and corner_process (-1 slow, 0 typical, 1 fast). It writes
+benches/nodeset.inc,
 and benches/nodeset_biquad.inc for the section bench, which holds only the
 section and its bias. Run it again (make nodesets) after a change to the netlist.
 """
@@ -20,7 +25,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6)}
+CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6),
+           "tt_cold": ("tt", "typ", -40, 3.3), "tt_hot": ("tt", "typ", 125, 3.3),
+           "ss_mid": ("ss", "wcs", 27, 3.3), "ff_mid": ("ff", "bcs", 27, 3.3)}
+SIGNOFF = ("ss_cold", "tt", "ff_hot")
+PROCESS = {"ss": -1, "tt": 0, "ff": 1}
 SETTLE, KEEP = "1500u", "1495u"
 # nodes that the section bench shares with orisrd: the section, its bias and the nets between them
 SECTION_BLOCKS = ("xdut.xbq.", "xdut.xctl.", "xdut.xbias.", "xdut.xi0.", "xdut.xls.")
@@ -142,12 +151,20 @@ def drawn(node):
 
 def write(runs, nodes, name):
     lines = ["* Nodesets for the operating point, written by tools/nodesets.py; do not edit by hand"]
+    # the temperature that the sign-off corners pair with each supply, unless the corner sets its own
+    corner_temp = polynomial(quadratic([(CORNERS[corner][3], CORNERS[corner][2]) for corner in SIGNOFF]))
+    corner_process = polynomial(quadratic([(CORNERS[corner][3], PROCESS[CORNERS[corner][0]]) for corner in SIGNOFF]))
+    lines.append(f".param corner_temp={{{corner_temp}}} corner_process={{{corner_process}}}")
+    lines.append(f".param nodeset_dt={{corner_temp-({corner_temp})}} nodeset_dp={{corner_process-({corner_process})}}")
+    span = CORNERS["tt_hot"][2] - CORNERS["tt_cold"][2]
     for node in nodes:
         terms = []
         for range_hi in (1, 0):
-            fit = quadratic([(CORNERS[corner][3], runs[(corner, range_hi, 1.3)][node]) for corner in CORNERS])
+            fit = quadratic([(CORNERS[corner][3], runs[(corner, range_hi, 1.3)][node]) for corner in SIGNOFF])
             slope = (runs[("tt", range_hi, 1.5)][node] - runs[("tt", range_hi, 1.2)][node]) / 0.3
-            terms.append(f"{polynomial(fit)}{slope:+.4f}*(vin-1.3)")
+            drift = (runs[("tt_hot", range_hi, 1.3)][node] - runs[("tt_cold", range_hi, 1.3)][node]) / span
+            spread = (runs[("ff_mid", range_hi, 1.3)][node] - runs[("ss_mid", range_hi, 1.3)][node]) / 2
+            terms.append(f"{polynomial(fit)}{slope:+.4f}*(vin-1.3){drift:+.6f}*nodeset_dt{spread:+.4f}*nodeset_dp")
         lines.append(f".nodeset v({drawn(node)})={{range_hi ? {terms[0]} : {terms[1]}}}")
     target = ROOT / "benches" / name
     target.write_text("\n".join(lines) + "\n")

@@ -85,7 +85,7 @@ A CI run must stay within 160 core-minutes of user and system time, so that a ma
 | Command | What it does |
 |---|---|
 | `make sim RANGE=hi CORNER=tt` | ac, thd and supply benches at one corner and range (`RANGE=lo`, `CORNER=ss_cold` or `ff_hot` too), with the core extracted, in a table of figures with their corner, range and source (exit 1 when a run fails, a figure is missing or the run's netlist of the core is missing) |
-| `make crossings` | ac, thd, step, startup and loops in both ranges at the four crossings of `crossings/orisrd.toml`, outside CI, with a table of every figure (exit 1 while one is missing) |
+| `make crossings` | ac (at 1.2 V, 1.3 V and 1.5 V input), thd, step, startup and loops in both ranges at the thirteen crossings of `crossings/orisrd.toml`, outside CI, with a table of every figure (exit 1 while one is missing) |
 | `make check` | the project's own tests, the core's GDS, `signoff run` on `signoff/srd_biquad.toml` and then `signoff/orisrd.toml`, then `signoff/pending` |
 | `make test` | the project's own tests alone (`tests/run`): bench measurements on an ideal filter, `make sim` with its reader, the readers of `make model_check` and `make bench_minutes`, the times that CI prints, and the supply detector's trip in a slow ramp |
 | `make layout` | draws the core (`layout/srd_biquad.py`, GDS in `build/gds`), then its DRC, LVS and extraction |
@@ -110,7 +110,7 @@ A CI run must stay within 160 core-minutes of user and system time, so that a ma
 | `netlist/` | the sections `srd_biquad`, `srd_pole` and the top `orisrd` |
 | `benches/` | plain ngspice testbenches, one per sign-off bench, with their shared scaffold and alive check |
 | `ripple/` | the configuration of the ripple runs, which adds the ss_cold corner at 3.05 V and the ripple bench to `signoff/orisrd.toml` |
-| `crossings/` | the configuration of the crossing runs, which adds four corners to `signoff/orisrd.toml` |
+| `crossings/` | the configuration of the crossing runs, which adds to `signoff/orisrd.toml` the corners of the specification's supply and temperature ranges that the sign-off corners leave out (typical, slow with wcs and fast with bcs passives) and four with the passives crossed |
 | `signoff/` | the configurations of the filter (kind models) and of the core (kind analog), the locked limits and the pending list |
 | `tests/` | bench measurement tests, their cases and the planted faults |
 | `layout/` | the klayout.db script that draws the core, and the script of its picture |
