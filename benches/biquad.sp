@@ -2,7 +2,7 @@ srd_biquad AC response with its bias blocks and its next stage's load
 
 .param range_hi=1 vdd=3.3 vin=1.3
 .param fc={range_hi ? 100k : 25k}
-.param bias_squares=1808
+.param bias_squares=2917
 .csparam fc={fc}
 .csparam r_bias={rsh_rppd*bias_squares}
 
@@ -52,8 +52,8 @@ xdut vdd 0 in range en biquad_bench
 * replicate the unit device
 ib1 0 nb1 0.3u
 ib2 0 nb2 1.2u
-xb1 nb1 nb1 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xb2 nb2 nb2 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xb1 nb1 nb1 0 0 sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xb2 nb2 nb2 0 0 sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 .options method=gear reltol=1e-4
 

@@ -16,7 +16,10 @@ cdriver in 0 5p
 .csparam t_step={t_step}
 .csparam t_check={t_check}
 
-vtone tone 0 0
+* take in from 0 V as the supply starts, so that the operating point is solved with every node at
+* ground; with in already at 1.3 V and no supply, Newton's method failed and ngspice fell back on a
+* transient for it
+vtone tone 0 pwl(0 {-vin} {t_start} {-vin} {t_start+1u} 0)
 
 * keep the tolerances of the earlier configuration
 * With chgtol 1e-15, or with ngspice's default trtol, Newton's method failed in this 10 ms ramp while

@@ -59,30 +59,30 @@ xload out 0 cap_cmim w=36.5u l=36.5u
 * seeded sample draws it in the filter alone.
 ealive_r alive_r 0 xdut.xbias.nr 0 1
 valive_sense alive_r alive_r0 0
-xalive_r1 alive_r0 alive_r1 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r2 alive_r1 alive_r2 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r3 alive_r2 alive_r3 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r4 alive_r3 alive_r4 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r5 alive_r4 alive_r5 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r6 alive_r5 alive_r6 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r7 alive_r6 alive_r7 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r8 alive_r7 alive_r8 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r9 alive_r8 alive_r9 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r10 alive_r9 alive_r10 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r11 alive_r10 alive_r11 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r12 alive_r11 alive_r12 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r13 alive_r12 alive_r13 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r14 alive_r13 alive_r14 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r15 alive_r14 alive_r15 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
-xalive_r16 alive_r15 0 0 rppd w=0.5u l=56.5u b=0 mm_ok=0
+xalive_r1 alive_r0 alive_r1 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r2 alive_r1 alive_r2 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r3 alive_r2 alive_r3 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r4 alive_r3 alive_r4 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r5 alive_r4 alive_r5 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r6 alive_r5 alive_r6 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r7 alive_r6 alive_r7 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r8 alive_r7 alive_r8 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r9 alive_r8 alive_r9 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r10 alive_r9 alive_r10 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r11 alive_r10 alive_r11 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r12 alive_r11 alive_r12 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r13 alive_r12 alive_r13 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r14 alive_r13 alive_r14 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r15 alive_r14 alive_r15 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
+xalive_r16 alive_r15 0 0 rppd w=0.5u l=91.15u b=0 mm_ok=0
 falive_unit 0 alive_unit valive_sense 1
-xalive_unit alive_unit alive_unit 0 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u mm_ok=0
+xalive_unit alive_unit alive_unit 0 0 sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u mm_ok=0
 falive_k 0 alive_k valive_sense 0.25
 ealive_source alive_source 0 xdut.xbias.nr 0 1
-xalive_k alive_k alive_k alive_source 0 sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u mm_ok=0
+xalive_k alive_k alive_k alive_source 0 sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u mm_ok=0
 
 * seed the replica diodes, without which Newton fails at ss_cold once the filter is seeded
-.nodeset v(alive_unit)=1.1 v(alive_k)=1.1
+.nodeset v(alive_unit)=1.6 v(alive_k)=1.6
 
 .save in out xdut.xbias.nr alive_unit alive_k
 .options method=gear reltol=1e-4

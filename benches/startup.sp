@@ -18,7 +18,10 @@ cdriver in 0 5p
 .csparam t_step={t_step}
 .csparam t_check={t_check}
 
-vtone tone 0 0
+* take in from 0 V with a ramping supply, so that the operating point is solved with every node at
+* ground; with in already at 1.3 V and no supply, Newton's method failed and ngspice fell back on a
+* transient for it
+vtone tone 0 pwl(0 {-vin*supply_ramp} {t_start} {-vin*supply_ramp} {t_start+power_rise} 0)
 
 .control
 setplot const

@@ -1,11 +1,13 @@
 * Level-shift mirror, PMOS
 .subckt ls_mirror_p vdd vss in o1 o2 o3 vp1 vp2 vn1 vn2 vlim en
 
-* mirror, overdrive 0.3 V at 0.7 uA, 8 um2 each, since a larger mirror lifts f-3dB at ff_hot more than at ss_cold; an unused output is tied to vdd and carries nothing
-xm1 in g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xo1 o1 g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xo2 o2 g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
-xo3 o3 g vdd vdd sg13_hv_pmos w=2u l=4u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u
+* mirror, 2 um2 each, so that the gate node stays fast at the converter's current of 0.15 uA to 0.5 uA
+* Its phase lag falls as the input level raises that current, and the section Q falls with it. Devices of
+* 2u by 4u doubled that fall. An unused output is tied to vdd and carries nothing.
+xm1 in g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xo1 o1 g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xo2 o2 g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xo3 o3 g vdd vdd sg13_hv_pmos w=1u l=2u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * shunt feedback holding in one diode drop above vp2
 xm4 g vp2 in vdd sg13_hv_pmos w=2u l=2u ng=1 as=0.8p ad=0.8p ps=4.8u pd=4.8u     $ common gate at 2 Ib, well at vdd so that g never forward-biases it in overload

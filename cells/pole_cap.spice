@@ -7,7 +7,7 @@
 xcf top vss cap_cmim w=44u l=44u
 
 * switched part, on in the low range
-xcs idle vss cap_cmim w=39u l=39u
+xcs idle vss cap_cmim w=40.65u l=40.65u  $ 2.48 pF
 xsn top range_b idle vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 xsp top range idle vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 

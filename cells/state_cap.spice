@@ -2,16 +2,14 @@
 .subckt state_cap vdd vss top range range_b vp1
 
 * fixed part with its phase lead
-* The 55.4 kOhm in series puts a zero near 0.92 MHz (high range) and 0.50 MHz (low range), whose phase lead
-* cancels the excess phase of the loops' own poles at fc. The zero follows cmim and, through five sixths of
-* the lead, rppd, as fc does; the rsil sixth below adds its own corner and temperature.
-* The loops' excess phase grows with temperature while a lead of rppd alone keeps its phase (rppd also sets
-* fc), so the section Q rose by 0.031 from -40 C to 125 C at tt. A sixth of the lead is rsil, whose
-* +3100 ppm/K gives the lead about 4.7 % more phase at 125 C than at 27 C and takes that rise to 0.010.
-xrz1 top lead1 vss rppd w=0.5u l=22.6u b=0  $ four rppd segments, 46.5 kOhm at tt and 27 C
-xrz2 lead1 lead2 vss rppd w=0.5u l=22.6u b=0
-xrz3 lead2 lead3 vss rppd w=0.5u l=22.6u b=0
-xrz4 lead3 tc0 vss rppd w=0.5u l=22.6u b=0
+* The 46.3 kOhm in series puts a zero near 1.15 MHz in the high range, whose phase lead cancels the
+* excess phase of the loops' own poles at fc. The zero follows cmim and, through four fifths of the lead,
+* rppd, as fc does. The loops' excess phase grows with temperature while a lead of rppd alone keeps its
+* phase, so the last fifth is rsil, whose +3100 ppm/K holds the section Q over temperature.
+xrz1 top lead1 vss rppd w=0.5u l=18u b=0  $ four rppd segments, 37.4 kOhm at tt and 27 C, three above the tap
+xrz2 lead1 lead2 vss rppd w=0.5u l=18u b=0
+xrz3 lead2 lead3 vss rppd w=0.5u l=18u b=0
+xrw1 lead3 tc0 vss rppd w=0.5u l=18u b=0  $ below the tap of the switched part
 xrt1 tc0 tc1 vss rsil w=0.5u l=22.4u b=0  $ 28 rsil segments, 8.9 kOhm at tt and 27 C
 xrt2 tc1 tc2 vss rsil w=0.5u l=22.4u b=0
 xrt3 tc2 tc3 vss rsil w=0.5u l=22.4u b=0
@@ -40,12 +38,14 @@ xrt25 tc24 tc25 vss rsil w=0.5u l=22.4u b=0
 xrt26 tc25 tc26 vss rsil w=0.5u l=22.4u b=0
 xrt27 tc26 tc27 vss rsil w=0.5u l=22.4u b=0
 xrt28 tc27 plate vss rsil w=0.5u l=22.4u b=0
-xcf plate vss cap_cmim w=44.3u l=44.3u  $ 2.94 pF: 3 pF with the wiring, less the 2 % that the rsil segments add to the plate
+xcf plate vss cap_cmim w=44.3u l=44.3u  $ 2.95 pF: 3 pF with the wiring, less the 2 % that the rsil segments add to the plate
 
 * switched part, on in the low range
-xcs idle vss cap_cmim w=40.15u l=40.15u  $ 2.42 pF, 40.5 um square less the same 2 %, so the bandwidth ratio stays
-xsn plate range_b idle vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
-xsp plate range idle vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+* It joins the lead three segments down, so that the low range sees about two thirds of the lead's phase
+* and its section Q stays near that of the high range.
+xcs idle vss cap_cmim w=41.8u l=41.8u  $ 2.63 pF, which centres the 25 kHz range in its window with the 100 kHz range in its own
+xsn lead3 range_b idle vss sg13_hv_nmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xsp lead3 range idle vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 
 * keeper: a follower that holds the idle part at the state level in the high range
 xkt tail range_b tsrc vdd sg13_hv_pmos w=1u l=0.5u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u  $ tail switch

@@ -480,3 +480,55 @@ The output buffer's current changed with the range, which moved V3 at every edge
      - minor
      - Edited with the change, and the port removed.
      - the netlists and the design notes
+
+Review of the bias and converter resize
+---------------------------------------
+
+f-3dB left its window at the crossings of fast transistors and -40 C and of slow transistors and 125 C, and the 25 kHz range drew 39 uA at a 1.5 V input. The resize that fixes both (design notes, f-3dB over every crossing, and the supply current over the input range) was reviewed on copies of the project before it was committed; G3 to G7 are that review's findings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - G1
+     - f-3dB spanned 73.1 kHz to 139.5 kHz and 18.48 kHz to 37.74 kHz over the crossings, because the bias's gm was 12.7 % higher at -40 C than at 125 C and the converters' beta rose with the input level.
+     - blocker
+     - Bias units 1u by 90u, degenerated 0.3u by 20u converters, resized cells, mirrors and leads: 75.21 kHz to 124.1 kHz, 18.86 kHz to 30.66 kHz.
+     - ``make crossings`` (ac at 1.2 V, 1.3 V, 1.5 V, thirteen corners); f3db_hi, f3db_lo and their input-range rows
+   * - G2
+     - The 25 kHz range drew 39.03 uA at a 1.5 V input at tt, because the converters' current, copied five times over, follows the input and not the range.
+     - major
+     - Converters at half the current with twice I0, and degenerated: 28.76 uA at 1.5 V, 44.70 uA in the 100 kHz range.
+     - supply_lo, supply_hi and their input-range rows at 1.2 V and 1.5 V
+   * - G3
+     - The supply detector tripped above 3.0 V hot, since its reference follows V(nr), which the bias change moved.
+     - blocker
+     - Its resistor resized: 2.70 V to 2.93 V at the sign-off and hot corners; ss_hot_3v0_wcs trips at 2.987 V.
+     - tests/vdd_detect_test.py, with ss_hot_3v0_wcs a listed miss in ``signoff/pending``
+   * - G4
+     - range_change_state read 54.9 mV at ff_hot, because the wider I0 units doubled the gate line's capacitance.
+     - major
+     - Gate-line switches 30 um long instead of 60 um: 41 mV.
+     - range_change_state
+   * - G5
+     - f-3dB spread 1.662 against the window's 1.667 in the reviewed copy, and the section Q moved from 0.918 to 1.064 over the input range, where the row is held only at 1.3 V.
+     - major
+     - None beyond the committed sizes: the extracted core spreads 1.650 and 1.626. Q over the input range has no row and is not held.
+     - ``make crossings``; section_q at 1.3 V
+   * - G6
+     - Stopband -49.6 dB at ff_hot with a 1.2 V input in the high range.
+     - minor
+     - None: the row is held at 1.3 V, where it reads -50.5 dB.
+     - stopband at 1.3 V
+   * - G7
+     - Comments in the changed cells gave the old sizes and reasons.
+     - minor
+     - Edited with the change.
+     - the netlists
+
+Checked and found sound in that review, on its copies: every local loop within 4.8 %, overload recovery 13.7 us to 108 us with no latch, start-up and the 10 ms ramp, the path offset with the servo removed (25.4 mV and 35.2 mV sigma at tt), output noise at most 863 uVrms, THD -62.8 dBc at worst, the least supply rejection near 31 dB, DRC and LVS of the redrawn core.

@@ -32,7 +32,8 @@ ROW_GAP = 3.2        # device outline to the next row's outline
 TAP_REACH = 19.0     # far end of a device to the last tie before it, inside LU.a's 20 um
 CAP_GAP = 1.0        # Metal5 plate to plate (Mn.f)
 RES_PITCH = 2.0      # segment pitch of the lead resistors, the PCell's own segment spacing
-LEAD_MODELS = ("rppd", "rsil")   # the lead's resistor kinds, each drawn as a chain of its own
+LEAD_MODELS = ("rppd", "rsil")   # the lead's resistor kinds
+LEAD_CHAINS = [("rppd", "xrz"), ("rppd", "xrw"), ("rsil", "xrt")]   # the lead's chains, split at the tap of the switched part
 
 # Spine columns that end it on the left: the states, with vss between them and quiet nets on their right.
 # This keeps en, range, the PMOS bias lines and vdd, which follow the supply, two pitches or more from V1 and V2.
@@ -153,6 +154,7 @@ def copies(cell):
 def floorplan():
     """Rows of devices and of capacitors (bottom first). A dummy takes the size of the device that it names."""
     converters = [dummy("xcu.xmc"), *each(CONVERTERS, "xmc"), dummy("xc2.xmc"), *each(CONVERTERS, "xms")]
+    degeneration = [("chain", converter, "rppd") for converter in CONVERTERS]
 
     # Level-shift mirrors: bias units in 2 by 3 common-centroid arrays, then one quad per mirror
     mirror_sources = [each(MIRRORS_P, "xm5a"), each(MIRRORS_P[::-1], "xm5b")]
@@ -187,10 +189,10 @@ def floorplan():
     # State capacitors: switches and keepers, lead resistors, then the capacitors
     keeper_n = [*each(STATES, "xsn"), *centroid(STATES, ["xk3", "xk4"]), *each(STATES, "xkz")]
     keeper_p = [*each(STATES, "xsp"), *each(STATES, "xkt"), *each(STATES, "xkb"), *centroid(STATES, ["xk1", "xk2"])]
-    leads = [("chain", state, model) for state in STATES for model in LEAD_MODELS]
+    leads = [("chain", state, model, prefix) for state in STATES for model, prefix in LEAD_CHAINS]
     states = [keeper_n, keeper_p, leads, capacitors("xk1.xcf", "xk2.xcf", "xk1.xcs", "xk2.xcs")]
 
-    return [converters, *mirrors, *cells, *sinks, *states]
+    return [converters, degeneration, *mirrors, *cells, *sinks, *states]
 
 
 # Drawing
@@ -242,7 +244,7 @@ class Drawing:
     def slot(self, entry):
         kind = entry[0] if isinstance(entry, tuple) else "device"
         if kind == "chain":
-            return self.chain(entry[1], entry[2])
+            return self.chain(*entry[1:])
         if kind == "tap":
             _, kind, net = entry
             if kind == "n":
@@ -273,13 +275,16 @@ class Drawing:
                 "height": w, "terminals": terminals, "bulk": bulk, "length": l, "flip": kind == "flip",
                 "name": None if kind == "dummy" else name}
 
-    def chain(self, state, model):
-        """The series segments of one kind in a state capacitor's lead, side by side, joined at alternate ends in Metal1."""
+    def chain(self, group, model, prefix="x"):
+        """The series segments of one kind in a group, side by side, joined at alternate ends in Metal1.
+
+        Only segments whose names start with the prefix are taken, so that a tap splits a lead into two chains.
+        """
         names = sorted(name for name, device in self.devices.items()
-                       if name.startswith(f"{state}.") and device[0] == model)
+                       if name.startswith(f"{group}.{prefix}") and device[0] == model)
         _, _, w, l = self.devices[names[0]]
         if any(self.devices[name][2:] != (w, l) for name in names):
-            raise SystemExit(f"{state}: lead segments of different sizes")
+            raise SystemExit(f"{group}: segments of different sizes")
 
         # Order the segments from one end of the chain to the other
         count = {}
@@ -295,7 +300,7 @@ class Drawing:
             first, second = self.devices[name][1][:2]
             net = second if net == first else first
         first_net = next(n for n in self.devices[order[0]][1][:2] if n in ends)
-        last_net = next(n for n in self.devices[order[-1]][1][:2] if n in ends)
+        last_net = next(n for n in self.devices[order[-1]][1][:2] if n in ends and n != first_net)
 
         key = ("chain", model, len(order), w, l)
         if key not in self.variants:

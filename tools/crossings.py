@@ -78,7 +78,7 @@ def main():
             # read each range's log at each input level
             for range_hi, label in ((1, "100 kHz"), (0, "25 kHz")):
                 for level in levels:
-                    logs = sorted((out / "spec" / bench).glob(f"{corner}_range_hi_{range_hi}.0_vin_{level}*/run.log"))
+                    logs = sorted((out / "spec" / bench).glob(f"{corner}_range_hi_{range_hi}.0_*vin_{level}*/run.log"))
                     values, problem = figures_of(logs[0], names) if logs else ({name: [] for name in names}, "no run")
                     for name in names:
                         shown = ", ".join(shorten(value) for value in values[name]) or "none"

@@ -24,6 +24,7 @@ ROWS = [
     ("THD at 1.2 V and 1.5 V input", "thd_input_range", None, "dBc", 1),
     ("Output noise, 1 Hz to 1 MHz", "noise", None, "uVrms", 1),
     ("Supply current", "supply_hi", "supply_lo", "uA", 1),
+    ("Supply current at 1.2 V and 1.5 V input", "supply_hi_input_range", "supply_lo_input_range", "uA", 1),
     ("Supply current, en low", "standby_current", "standby_current", "nA", 1),
     ("Selectivity, 0.1 fc against 10 fc", "function", "function", "dB", 1),
     ("Stopband, 10 fc to 10 MHz", "stopband", "stopband", "dB", 1),

@@ -5,14 +5,12 @@ Newton's method rarely finds the operating point of the whole filter from zero,
 so every bench seeds it with .nodeset lines. This script powers the filter up
 with a transient run at each corner and range, and at two more input levels at
 the typical corner, then fits each node as a quadratic in vdd (one point per
-corner) for each range, plus a slope in vin, a slope in temperature from two
-more runs at 3.3 V (typical at -40 C and 125 C) and a slope in process from two
-more (slow and fast at 27 C, each with its passives). A corner that pairs its
-supply with another temperature or process than the sign-off corners do sets the
-parameters corner_temp and corner_process (-1 slow, 0 typical, 1 fast). It writes
-benches/nodeset.inc,
-and benches/nodeset_biquad.inc for the section bench, which holds only the
-section and its bias. Run it again (make nodesets) after a change to the netlist.
+corner) for each range, plus a slope in vin. The corners of crossings/orisrd.toml
+pair process, temperature and supply otherwise, so each is powered up too and
+takes its own values where its parameter corner_id is set. It writes
+benches/nodeset.inc, and benches/nodeset_biquad.inc for the section bench, which
+holds only the section and its bias. Run it again (make nodesets) after a change
+to the netlist.
 """
 
 import concurrent.futures
@@ -25,12 +23,11 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6),
-           "tt_cold": ("tt", "typ", -40, 3.3), "tt_hot": ("tt", "typ", 125, 3.3),
-           "ss_mid": ("ss", "wcs", 27, 3.3), "ff_mid": ("ff", "bcs", 27, 3.3)}
-SIGNOFF = ("ss_cold", "tt", "ff_hot")
-PROCESS = {"ss": -1, "tt": 0, "ff": 1}
+CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6)}
+CROSSINGS = {corner["name"]: (corner["process"], corner.get("res", "typ"), corner["temp"], corner["vdd"], corner["params"]["corner_id"])
+             for corner in tomllib.loads((ROOT / "crossings/orisrd.toml").read_text())["corner"]}
 SETTLE, KEEP = "1500u", "1495u"
+STEPS = ["0.5u", "0.2u", "0.1u"]
 # nodes that the section bench shares with orisrd: the section, its bias and the nets between them
 SECTION_BLOCKS = ("xdut.xbq.", "xdut.xctl.", "xdut.xbias.", "xdut.xi0.", "xdut.xls.")
 SECTION_NETS = {f"xdut.{net}" for net in ("bgood", "en_b", "range_b", "ib_i0", "ib_ls", "i0u", "i0v1", "i0v2",
@@ -57,12 +54,13 @@ rdrive drive in 10k
 cdriver in 0 50p
 xdut vdd 0 in out range en orisrd
 xload out 0 cap_cmim w=36.5u l=36.5u
-.options {options}
+* a tight truncation tolerance, without which the power-up at ss_cold stopped with NaN
+.options {options} trtol=1
 .control
 set wr_singlescale
 set wr_vecnames
 save all
-tran 0.1u {settle} {keep} 0.5u uic
+tran 0.1u {settle} {keep} {step} uic
 wrdata {out} all
 .endc
 .end
@@ -71,15 +69,21 @@ wrdata {out} all
 
 def power_up(folder, corner, range_hi, vin):
     """Power the filter up once and return {node: final voltage}."""
-    process, passives, temp, vdd = CORNERS[corner]
+    process, passives, temp, vdd = (CORNERS.get(corner) or CROSSINGS[corner])[:4]
     tag = f"{corner}_{range_hi}_{vin}"
     out = folder / f"{tag}.txt"
     cells = "\n".join(f".include {path}" for path in sorted((ROOT / "cells").glob("*.spice")))
-    (folder / f"{tag}.sp").write_text(DECK.format(
-        models=MODELS, process=process, passives=passives, temp=temp, cells=cells, root=ROOT,
-        vdd=vdd, range_level=vdd * range_hi, vin=vin, settle=SETTLE, keep=KEEP, out=out, options=OPTIONS))
-    done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, capture_output=True, text=True)
-    if done.returncode or not out.exists():
+    # Retry a run that stops with shorter time steps. Newton's method fails now and then in the power-up
+    # at ss_cold, and the kit's compiled models then return NaN (design notes, Cause of the timestep failures).
+    for step in STEPS:
+        (folder / f"{tag}.sp").write_text(DECK.format(
+            models=MODELS, process=process, passives=passives, temp=temp, cells=cells, root=ROOT, step=step,
+            vdd=vdd, range_level=vdd * range_hi, vin=vin, settle=SETTLE, keep=KEEP, out=out, options=OPTIONS))
+        done = subprocess.run(["ngspice", "-b", f"{tag}.sp"], cwd=folder, capture_output=True, text=True)
+        if not done.returncode and out.exists():
+            break
+        print(f"  {tag} stopped with a largest step of {step}", flush=True)
+    else:
         raise RuntimeError(f"ngspice failed at {tag}:\n{done.stdout[-1500:]}{done.stderr[-1500:]}")
     lines = [line.split() for line in out.read_text().split("\n") if line.strip()]
     print(f"  {tag} done, out = {dict(zip(lines[0], lines[-1]))['out']} V", flush=True)
@@ -117,7 +121,7 @@ def extracted_nets():
 
 def main():
     nets = extracted_nets()
-    jobs = [(corner, range_hi, 1.3) for corner in CORNERS for range_hi in (1, 0)]
+    jobs = [(corner, range_hi, 1.3) for corner in [*CORNERS, *CROSSINGS] for range_hi in (1, 0)]
     jobs += [("tt", range_hi, vin) for range_hi in (1, 0) for vin in (1.2, 1.5)]
     init = "set num_threads=1\nset ng_nomodcheck\n" + "".join(f"osdi {path}\n" for path in sorted((MODELS / "osdi").glob("*.osdi")))
     with tempfile.TemporaryDirectory() as name:
@@ -151,21 +155,19 @@ def drawn(node):
 
 def write(runs, nodes, name):
     lines = ["* Nodesets for the operating point, written by tools/nodesets.py; do not edit by hand"]
-    # the temperature that the sign-off corners pair with each supply, unless the corner sets its own
-    corner_temp = polynomial(quadratic([(CORNERS[corner][3], CORNERS[corner][2]) for corner in SIGNOFF]))
-    corner_process = polynomial(quadratic([(CORNERS[corner][3], PROCESS[CORNERS[corner][0]]) for corner in SIGNOFF]))
-    lines.append(f".param corner_temp={{{corner_temp}}} corner_process={{{corner_process}}}")
-    lines.append(f".param nodeset_dt={{corner_temp-({corner_temp})}} nodeset_dp={{corner_process-({corner_process})}}")
-    span = CORNERS["tt_hot"][2] - CORNERS["tt_cold"][2]
+    lines.append(".param corner_id=0")
     for node in nodes:
+        slopes = {range_hi: (runs[("tt", range_hi, 1.5)][node] - runs[("tt", range_hi, 1.2)][node]) / 0.3 for range_hi in (1, 0)}
         terms = []
         for range_hi in (1, 0):
-            fit = quadratic([(CORNERS[corner][3], runs[(corner, range_hi, 1.3)][node]) for corner in SIGNOFF])
-            slope = (runs[("tt", range_hi, 1.5)][node] - runs[("tt", range_hi, 1.2)][node]) / 0.3
-            drift = (runs[("tt_hot", range_hi, 1.3)][node] - runs[("tt_cold", range_hi, 1.3)][node]) / span
-            spread = (runs[("ff_mid", range_hi, 1.3)][node] - runs[("ss_mid", range_hi, 1.3)][node]) / 2
-            terms.append(f"{polynomial(fit)}{slope:+.4f}*(vin-1.3){drift:+.6f}*nodeset_dt{spread:+.4f}*nodeset_dp")
-        lines.append(f".nodeset v({drawn(node)})={{range_hi ? {terms[0]} : {terms[1]}}}")
+            fit = quadratic([(CORNERS[corner][3], runs[(corner, range_hi, 1.3)][node]) for corner in CORNERS])
+            terms.append(f"{polynomial(fit)}{slopes[range_hi]:+.4f}*(vin-1.3)")
+        expression = f"range_hi ? {terms[0]} : {terms[1]}"
+        # each crossing at its own operating point
+        for corner, (*_, index) in sorted(CROSSINGS.items(), key=lambda item: -item[1][4]):
+            high, low = (f"{runs[(corner, range_hi, 1.3)][node]:.4f}{slopes[range_hi]:+.4f}*(vin-1.3)" for range_hi in (1, 0))
+            expression = f"corner_id == {index} ? (range_hi ? {high} : {low}) : ({expression})"
+        lines.append(f".nodeset v({drawn(node)})={{{expression}}}")
     target = ROOT / "benches" / name
     target.write_text("\n".join(lines) + "\n")
     print(f"wrote {len(nodes)} nodesets to {target.relative_to(ROOT)}")

@@ -19,7 +19,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
-# process, passives, temperature, supply; the last three are crossings (design notes, Crossings)
+# process, passives, temperature, supply; the last five are crossings (design notes, Crossings)
 CORNERS = {
     "ss_cold": ("ss", "wcs", -40, 3.0),
     "tt": ("tt", "typ", 27, 3.3),
@@ -27,6 +27,8 @@ CORNERS = {
     "ss_cold_bcs": ("ss", "bcs", -40, 3.0),
     "ff_hot_3v0_wcs": ("ff", "wcs", 125, 3.0),
     "ff_hot_3v0_bcs": ("ff", "bcs", 125, 3.0),
+    "tt_hot_3v0": ("tt", "typ", 125, 3.0),
+    "ss_hot_3v0_wcs": ("ss", "wcs", 125, 3.0),
 }
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 

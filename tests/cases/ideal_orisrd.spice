@@ -6,34 +6,34 @@
 * where Ib R = VGS(unit) - VGS(K) and the alive ratio reads 1 at alive_scale=1.
 * Node u is fed twice the resistor current, half of it for the K devices.
 fu vss u vsense 2
-xunit u u vss vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xk1 u u c vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xk2 u u c vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xk3 u u c vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
-xk4 u u c vss sg13_hv_nmos w=0.3u l=10u ng=1 as=0.12p ad=0.12p ps=1.4u pd=1.4u
+xunit u u vss vss sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xk1 u u c vss sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xk2 u u c vss sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xk3 u u c vss sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
+xk4 u u c vss sg13_hv_nmos w=1u l=90u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u
 vsense c r0 0
-xr1 r0 r1 vss rppd w=0.5u l=56.5u b=0
-xr2 r1 r2 vss rppd w=0.5u l=56.5u b=0
-xr3 r2 r3 vss rppd w=0.5u l=56.5u b=0
-xr4 r3 r4 vss rppd w=0.5u l=56.5u b=0
-xr5 r4 r5 vss rppd w=0.5u l=56.5u b=0
-xr6 r5 r6 vss rppd w=0.5u l=56.5u b=0
-xr7 r6 r7 vss rppd w=0.5u l=56.5u b=0
-xr8 r7 r8 vss rppd w=0.5u l=56.5u b=0
-xr9 r8 r9 vss rppd w=0.5u l=56.5u b=0
-xr10 r9 r10 vss rppd w=0.5u l=56.5u b=0
-xr11 r10 r11 vss rppd w=0.5u l=56.5u b=0
-xr12 r11 r12 vss rppd w=0.5u l=56.5u b=0
-xr13 r12 r13 vss rppd w=0.5u l=56.5u b=0
-xr14 r13 r14 vss rppd w=0.5u l=56.5u b=0
-xr15 r14 r15 vss rppd w=0.5u l=56.5u b=0
-xr16 r15 vss vss rppd w=0.5u l=56.5u b=0
+xr1 r0 r1 vss rppd w=0.5u l=91.15u b=0
+xr2 r1 r2 vss rppd w=0.5u l=91.15u b=0
+xr3 r2 r3 vss rppd w=0.5u l=91.15u b=0
+xr4 r3 r4 vss rppd w=0.5u l=91.15u b=0
+xr5 r4 r5 vss rppd w=0.5u l=91.15u b=0
+xr6 r5 r6 vss rppd w=0.5u l=91.15u b=0
+xr7 r6 r7 vss rppd w=0.5u l=91.15u b=0
+xr8 r7 r8 vss rppd w=0.5u l=91.15u b=0
+xr9 r8 r9 vss rppd w=0.5u l=91.15u b=0
+xr10 r9 r10 vss rppd w=0.5u l=91.15u b=0
+xr11 r10 r11 vss rppd w=0.5u l=91.15u b=0
+xr12 r11 r12 vss rppd w=0.5u l=91.15u b=0
+xr13 r12 r13 vss rppd w=0.5u l=91.15u b=0
+xr14 r13 r14 vss rppd w=0.5u l=91.15u b=0
+xr15 r14 r15 vss rppd w=0.5u l=91.15u b=0
+xr16 r15 vss vss rppd w=0.5u l=91.15u b=0
 bnr nr vss v = v(on)*v(c)*alive_scale
 rnr nr vss 1meg
 .ends standin_bias
 
 * seed the stand-in away from its zero-current state
-.nodeset v(xdut.xbias.u)=1.14 v(xdut.xbias.c)=0.21
+.nodeset v(xdut.xbias.u)=1.64 v(xdut.xbias.c)=0.39
 
 .subckt orisrd vdd vss in out range en
 .param cst=3p gmhi={6.283185307*100k*3p} gmlo={6.283185307*25k*3p} vsg=0.8

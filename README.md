@@ -2,7 +2,7 @@
 
 orisrd is a third-order Butterworth low-pass filter built in the square-root domain on the sg13_hv MOS devices of IHP SG13G2. It is the anti-alias stage of a power-management chip's telemetry channel, between a current-sense amplifier and the ADC. The `range` pin selects a bandwidth of 100 kHz or 25 kHz, and the filter draws tens of microamps from one 3.0 V to 3.6 V supply over -40 C to 125 C.
 
-A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor. V1 and V2 sit behind a 55 kOhm lead resistor (46.5 kOhm of rppd and 8.9 kOhm of rsil), whose zero cancels the excess phase of the loops and whose rsil part follows that excess phase as it grows with temperature, while V3 has none, because the first-order section forms no Q and its node must stay capacitive above 1 MHz. Each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
+A Q = 1 second-order section (`srd_biquad`, the drawn core) is cascaded with a first-order section (`srd_pole`) that holds the output buffer inside its loop. Each state is a voltage on a grounded MIM capacitor. V1 and V2 sit behind a 46.3 kOhm lead resistor (37.4 kOhm of rppd and 8.9 kOhm of rsil), whose zero cancels the excess phase of the loops and whose rsil part follows that excess phase as it grows with temperature, while V3 has none, because the first-order section forms no Q and its node must stay capacitive above 1 MHz. Each term of the state equations is a current 2·sqrt(I0·Ix) from a stacked PMOS translinear loop sized 1:1:2:2, where Ix is the square-law current of an NMOS converter whose gate is the state voltage, with 30 kOhm of rppd in its source to flatten its law over the input range. A constant-gm bias makes gm track 1/R of its rppd resistor, so f-3dB tracks the rppd and MIM product, and its long units hold that gm over temperature. The range pin switches I0 by 4:1 and each state capacitor by 2:1. A DC servo compares `out` with `in` and corrects the first state, so that the DC accuracy rests on one matched pair. It runs fast until about 250 us after en, and for a while after each range edge and input overload, and slowly otherwise. At start-up the path is enabled only once the bias lines are up, and its states are held at their levels (V1 and V2 at `in`, V3 one follower VSG below it) for about 15 us more, so that `out` starts near `in`.
 
 ## Block diagram
 
@@ -110,7 +110,7 @@ A CI run must stay within 160 core-minutes of user and system time, so that a ma
 | `netlist/` | the sections `srd_biquad`, `srd_pole` and the top `orisrd` |
 | `benches/` | plain ngspice testbenches, one per sign-off bench, with their shared scaffold and alive check |
 | `ripple/` | the configuration of the ripple runs, which adds the ss_cold corner at 3.05 V and the ripple bench to `signoff/orisrd.toml` |
-| `crossings/` | the configuration of the crossing runs, which adds to `signoff/orisrd.toml` the corners of the specification's supply and temperature ranges that the sign-off corners leave out (typical, slow with wcs and fast with bcs passives) and four with the passives crossed |
+| `crossings/` | the configuration of the crossing runs, which adds to `signoff/orisrd.toml` the corners of the specification's supply and temperature ranges that the sign-off corners leave out (typical, slow with wcs and fast with bcs passives) and four with the passives crossed, each with its own nodesets (`corner_id`) |
 | `signoff/` | the configurations of the filter (kind models) and of the core (kind analog), the locked limits and the pending list |
 | `tests/` | bench measurement tests, their cases and the planted faults |
 | `layout/` | the klayout.db script that draws the core, and the script of its picture |
@@ -133,6 +133,6 @@ Each deck runs its transient, then `source $ROOT/benches/alive.ctl`, and prints 
 | The bias core's reference current Ib against the current that closes the core's own loop | `alive_iref_ratio` | 0.5 to 1.5 |
 | out follows a 20 mV step of in | `alive_step_ratio` | 0.5 to 1.5 |
 
-The replica carries the core's Ib, read from node `xdut.xbias.nr` through a copy of its 1808-square rppd resistor. A unit device at Ib and a K device at Ib/4, with its source at nr and its bulk at ground as in the core, give VGS(unit) - VGS(K), which the core holds equal to Ib R. The ratio is (Ib R / (VGS(unit) - VGS(K)))^2, so it reads 1 where the loop is closed and follows the current at least linearly, with body effect included. It reads 1.028 at tt, 1.025 at ss_cold and 1.026 at ff_hot in both ranges (ac bench, `signoff sim signoff/orisrd.toml ac --corner CORNER --at range_hi=0,1`), and the bench tests show that half and double the current read 0.37 and 2.8 and print no figure.
+The replica carries the core's Ib, read from node `xdut.xbias.nr` through a copy of its 2917-square rppd resistor. A unit device at Ib and a K device at Ib/4, with its source at nr and its bulk at ground as in the core, give VGS(unit) - VGS(K), which the core holds equal to Ib R. The ratio is (Ib R / (VGS(unit) - VGS(K)))^2, so it reads 1 where the loop is closed and follows the current at least linearly, with body effect included. It reads 1.0038 at tt, 1.0027 at ss_cold and 1.0033 at ff_hot in both ranges (startup and ramp benches, `signoff sim signoff/orisrd.toml startup ramp --corner tt,ss_cold,ff_hot --at range_hi=0,1`), and the bench tests show that half and double the current read 0.37 and 2.8 and print no figure.
 
 Note that `source` replaces the deck that `reset` and `alterparam` reload, so a deck that changes a parameter and resets (ratio) keeps its transient plots and checks them after its last reset.

@@ -111,7 +111,7 @@ The ideal stand-in of the bias core settled near zero current at the operating p
 
 ## Crossings
 
-The specification's ranges allow process, temperature, supply and passives to fall together in ways that the three sign-off corners do not cover. `make crossings` runs the shortest bench of each block once in both ranges at four crossings, which `crossings/orisrd.toml` adds to the sign-off configuration. That file lies outside `signoff/`, so CI never runs it.
+The specification's ranges allow process, temperature, supply and passives to fall together in ways that the three sign-off corners do not cover. `make crossings` runs the shortest bench of each block once in both ranges at the corners that `crossings/orisrd.toml` adds to the sign-off configuration. That file lies outside `signoff/`, so CI never runs it. The first four records below were made at the first four corners of the table; the last, Crossings of every process, supply and temperature, at all thirteen.
 
 | Corner | Process | Temperature | Supply | Passives |
 |---|---|---|---|---|
@@ -119,6 +119,13 @@ The specification's ranges allow process, temperature, supply and passives to fa
 | ss_cold_wcs | ss | -40 C | 3.0 V | wcs (the sign-off corner ss_cold) |
 | ff_hot_3v0_wcs | ff | 125 C | 3.0 V | wcs |
 | ff_hot_3v0_bcs | ff | 125 C | 3.0 V | bcs |
+| tt_cold_3v0, tt_cold_3v6 | tt | -40 C | 3.0 V, 3.6 V | typical |
+| tt_hot_3v0, tt_hot_3v6 | tt | 125 C | 3.0 V, 3.6 V | typical |
+| ss_cold_3v6_wcs | ss | -40 C | 3.6 V | wcs |
+| ss_hot_3v0_wcs, ss_hot_3v6_wcs | ss | 125 C | 3.0 V, 3.6 V | wcs |
+| ff_cold_3v0_bcs, ff_cold_3v6_bcs | ff | -40 C | 3.0 V, 3.6 V | bcs |
+
+Each corner has its own nodesets (`corner_id` in the configuration), from a power-up run of the filter at that corner (`make nodesets`), because a corner that pairs its supply with another temperature or process than the sign-off corners do otherwise started Newton's method from the wrong operating point (ff at -40 C and 3.6 V fell back on a transient).
 
 The figures below come from one run of `make crossings JOBS=2`, which calls `signoff sim crossings/orisrd.toml BENCH --corner CORNER --at range_hi=0,1 --at vin=1.3 -j 2` for ac, thd, step, startup (with `--at supply_ramp=0`, en rising) and loops, and reads each run's log. They are from the schematic. The step overshoot is given for the rising and the falling step, and the loop overshoot for ls_mirror_n, ls_mirror_p, sqrt_cell and dc_servo in that order.
 
@@ -212,6 +219,47 @@ The fifth record comes from one run of `make crossings JOBS=3` on commit f68c8ba
 Every run printed its figures. V3 without its lead lifted f-3dB by about 5 %, so the high range at ff_hot_3v0_wcs now passes (77.9 kHz), while ss_cold_bcs comes within 0.5 % of 125 kHz in the high range and passes 31.25 kHz in the low range by 0.4 % (31.36 kHz). The spread over the four crossings is still 1.6, because f-3dB follows the rppd and MIM product and the temperature drift at fixed passives was not cut.
 
 The band therefore sat about 1.2 % high against the window's geometric middle in both ranges. The bias resistor went from 1808 to 1830 squares (16 segments of 57.2 um), which lowers every gm, and so f-3dB, by that much in both ranges and leaves the ratio and Q alone. The extreme crossings then give 123.1 kHz and 31.01 kHz at ss_cold_bcs and 77.1 kHz and 18.90 kHz at ff_hot_3v0_wcs (`signoff sim crossings/orisrd.toml ac --corner ss_cold_bcs,ff_hot_3v0_wcs --at range_hi=0,1 --at vin=1.3`), inside the window, and the sign-off corners 82.4 kHz to 118.2 kHz and 20.70 kHz to 29.27 kHz (`signoff sim signoff/orisrd.toml ac --corner tt,ss_cold,ff_hot`, nodesets of the earlier resistor). The margins are under 1 % at both ends, so the drift itself is what is left to cut.
+
+### Crossings of every process, supply and temperature
+
+The sixth record comes from `make crossings` on the circuits of the f-3dB and supply change (section f-3dB over every crossing, and the supply current over the input range), with the core extracted. It was run in parts, `python3 tools/crossings.py --bench ac --jobs 8`, then thd, step and loops in four calls of four corners or fewer at `--jobs 2`, then startup in three such calls. f-3dB is given at 1.2 V, 1.3 V and 1.5 V input, the other figures at 1.3 V. The step overshoot is given for the rising and the falling step, and the loop overshoot for ls_mirror_n, ls_mirror_p, sqrt_cell and the servo in its fast and slow modes.
+
+| Corner | Range | f-3dB (kHz) | THD (dBc) | Step overshoot (%) | Start-up (us) | Loop overshoot (%) |
+|---|---|---|---|---|---|---|
+| ss_cold_bcs | 100 kHz | 118.7 / 117.1 / 114.9 | -66.4 | 9.8, 11.5 | 60.1 | 0.09, 0.31, 4.6, 0, 0 |
+| ss_cold_bcs | 25 kHz | 29.39 / 29.37 / 29.29 | -55.6 | 9.4, 9.9 | 68.6 | 0.08, 0.30, 4.9, 0, 0 |
+| ss_cold_wcs | 100 kHz | 78.93 / 78.17 / 77.04 | -67.0 | 8.5, 10.3 | 70.7 | 0.09, 0.27, 4.7, 0, 0 |
+| ss_cold_wcs | 25 kHz | 19.74 / 19.69 / 19.57 | -60.0 | 8.8, 9.4 | 87.3 | 0.11, 0.29, 4.5, 0, 0 |
+| ff_hot_3v0_wcs | 100 kHz | 79.97 / 78.17 / 75.21 | -60.4 | 7.8, 10.3 | 52.9 | 0.11, 0.31, 5.4, 0, 0 |
+| ff_hot_3v0_wcs | 25 kHz | 19.87 / 19.53 / 18.86 | -48.4 | 7.2, 9.0 | 110.6 | 0.10, 0.32, 5.6, 0, 0 |
+| ff_hot_3v0_bcs | 100 kHz | 124.1 / 121.1 / 115.7 | -65.0 | 9.3, 11.7 | 46.8 | 0.01, 0.33, 3.2, 0, 0 |
+| ff_hot_3v0_bcs | 25 kHz | 30.66 / 30.17 / 29.13 | -53.4 | 7.8, 9.3 | 115.1 | 0.09, 0.28, 5.9, 0, 0 |
+| tt_cold_3v0 | 100 kHz | 96.17 / 95.33 / 94.52 | -68.7 | 8.9, 10.7 | 58.5 | 0.01, 0.08, 3.0, 0, 0 |
+| tt_cold_3v0 | 25 kHz | 24.02 / 23.99 / 23.98 | -58.1 | 8.8, 9.5 | 74.7 | 0, 0.18, 3.4, 0, 0 |
+| tt_cold_3v6 | 100 kHz | 96.54 / 95.87 / 95.25 | -67.3 | 9.1, 10.8 | 57.2 | none (timestep too small) |
+| tt_cold_3v6 | 25 kHz | 24.14 / 24.14 / 24.20 | -58.7 | 9.3, 9.8 | 71.0 | 0.10, 0.29, 5.1, 0.06, 0 |
+| tt_hot_3v0 | 100 kHz | 99.47 / 97.09 / 92.61 | -63.9 | 8.7, 11.0 | 55.0 | 0.01, 0.28, 5.7, 0, 0 |
+| tt_hot_3v0 | 25 kHz | 24.70 / 24.29 / 23.40 | -51.0 | 7.8, 9.1 | 106.6 | 0.00, 0.30, 5.7, 0, 0 |
+| tt_hot_3v6 | 100 kHz | 99.88 / 97.68 / 93.59 | -64.6 | 9.0, 11.1 | 44.8 | 0.10, 0.30, 5.7, 0, 0 |
+| tt_hot_3v6 | 25 kHz | 24.80 / 24.45 / 23.72 | -51.8 | 8.4, 9.4 | 93.6 | 0.09, 0.29, 5.9, 0, 0 |
+| ss_cold_3v6_wcs | 100 kHz | 79.28 / 78.57 / 77.68 | -66.4 | 8.7, 10.4 | 67.5 | 0.10, 0.28, 4.5, 0, 0 |
+| ss_cold_3v6_wcs | 25 kHz | 19.85 / 19.81 / 19.75 | -61.1 | 9.3, 9.6 | 80.9 | 0.10, 0.28, 4.5, 0, 0 |
+| ss_hot_3v0_wcs | 100 kHz | 81.55 / 79.41 / 75.80 | -61.9 | 8.2, 10.4 | 54.9 | 0.11, 0.30, 5.4, 0, 0 |
+| ss_hot_3v0_wcs | 25 kHz | 20.32 / 19.94 / 19.19 | -48.8 | 7.8, 9.0 | 77.6 | 0.09, 0.28, 5.6, 0, 0 |
+| ss_hot_3v6_wcs | 100 kHz | 81.87 / 79.90 / 76.58 | -62.9 | 8.5, 10.5 | 51.8 | 0.09, 0.27, 5.6, 0, 0 |
+| ss_hot_3v6_wcs | 25 kHz | 20.41 / 20.07 / 19.45 | -49.4 | 8.3, 9.2 | 96.4 | 0.09, 0.28, 5.7, 0, 0 |
+| ff_cold_3v0_bcs | 100 kHz | 119.7 / 118.8 / 118.1 | -68.7 | 9.5, 11.2 | 49.7 | 0.12, 0.29, 5.0, 0, 0 |
+| ff_cold_3v0_bcs | 25 kHz | 29.85 / 29.88 / 30.01 | -55.7 | 8.9, 9.7 | 64.3 | 0.10, 0.28, 5.1, 0, 0 |
+| ff_cold_3v6_bcs | 100 kHz | 120.2 / 119.6 / 119.0 | -66.4 | 9.8, 11.4 | none (transient fallback) | 0.12, 0.30, 5.0, 0, 0 |
+| ff_cold_3v6_bcs | 25 kHz | 30.00 / 30.07 / 30.29 | -56.1 | 9.4, 10.0 | 62.3 | none (timestep too small) |
+
+f-3dB lies in its window at every crossing and input level: 75.21 kHz (ff_hot_3v0_wcs, 1.5 V) to 124.1 kHz (ff_hot_3v0_bcs, 1.2 V) and 18.86 kHz to 30.66 kHz, with 0.3 % of margin at the low end of the high range and 0.6 % at its high end. Three runs gave no figure, and they stand as misses in the crossings item of `signoff/pending`:
+
+- loops at tt_cold_3v6 in the 100 kHz range stopped with timestep too small at node xdut.xbias.vn, 3.06 us into its uic power-up. The bias overshoots there as it starts from zero with a 1 us supply ramp (vn reaches 3.26 V and nr 1.32 V against 1.6 V and 0.38 V settled, and the start node is coupled beyond the rails), and Newton's method failed on the edge with the configuration's chgtol of 1e-15. The same deck ran past 20 us with ngspice's default chgtol, with trtol = 1, or with a 20 ns largest step (copies of the run's deck, 20 us each); none of these is in the bench.
+- loops at ff_cold_3v6_bcs in the 25 kHz range stopped with timestep too small at node in at 291 us, near the end of the servo's fast mode; not investigated further.
+- startup at ff_cold_3v6_bcs in the 100 kHz range reached its operating point only by the transient fallback (its figure, 49.1 us, is not counted).
+
+`signoff sim crossings/orisrd.toml rangechange --corner ff_hot_3v0_wcs,ss_cold_bcs,ff_cold_3v0_bcs,ss_hot_3v0_wcs -j 8` on the same circuits gave a settling of 4.5 to 7.8 time constants (7.8 at ff_hot_3v0_wcs, which read 27.5 before) and a largest state move of 47.3 mV at ss_cold_bcs, against 50 mV.
 
 ## Servo rework
 
@@ -1097,3 +1145,49 @@ No run re-armed the hold. The one case the rule calls not settled moved by 0.20 
 ### Clean-clone CI of the rsil lead
 
 The clean-clone CI run of commit 918e79b ended SIGNOFF PASS for both configurations in 19.7 minutes and 133.6 core-minutes, with the section Q at 0.965 to 1.038 and no offset run reaching its operating point by the transient fallback. The run of commit 0ef25da, whose circuits are the same, gave the same values in 21.9 minutes and 150.8 core-minutes. Every bench took about 12 % more CPU in the second run, so the CI's CPU time varies by that much on this machine for the same work.
+
+## f-3dB over every crossing, and the supply current over the input range
+
+### The faults
+
+The crossings configuration gained the corners that pair fast transistors with -40 C and slow ones with 125 C (section Crossings). On the circuits of commit 31c479f, with the core extracted, `python3 tools/crossings.py --bench ac --jobs 8` gave f-3dB from 73.1 kHz (ss_hot_3v0_wcs, 1.5 V input) to 139.5 kHz (ff_cold_3v6_bcs, 1.5 V) in the high range and from 18.48 kHz to 37.74 kHz in the low range, a spread of 1.91 against the window's 1.67, so no re-centring could close it. The same commit's supply rows at tt (`signoff sim signoff/orisrd.toml supply --corner tt --at range_hi=0,1 --at vin=1.2,1.3,1.5`) gave 25.06 uA, 29.08 uA and 39.03 uA in the 25 kHz range at 1.2 V, 1.3 V and 1.5 V input, against 30 uA, and 51.0 uA at 1.5 V in the 100 kHz range.
+
+### Causes
+
+The drift was split in decks of the bias core, the I0 mirror and one converter with its mirror and square-root cell, at fixed passives (copies of the cells, not kept in the project):
+
+- Temperature. The constant-gm bias sets gm = 2(1 - 1/sqrt(K))/R only for devices in strong inversion. Its 0.3u by 10u units ran near moderate inversion, so the gm it gave the converters was 12.7 % higher at -40 C than at 125 C at tt. The rppd bias resistor's own coefficient adds about 3 %, and the body effect of the converters and cells about 3.7 %, in the same direction.
+- Input level. The converter's effective beta, read as its current against (V - VT)^2, rose from 1.2 V to 1.5 V input by 11 % at -40 C, 6 % at 27 C and 2.5 % at 125 C, so f-3dB rose with the input most in the cold, where the fast corner already sat high. In the 25 kHz range the square-root cells' gain at their small current was 0.93 of the high range's, which the switched capacitor's ratio had absorbed, and it moved with the corner.
+- Supply current. In the 25 kHz range at tt and a 1.5 V input the 39.0 uA split into 9.1 uA of fixed current (bias, I0 mirror, ls_bias, output buffer, servo), 15.0 uA in the PMOS level-shift mirrors and 14.9 uA in the square-root cells. The mirrors and cells copy the four converters' current, which follows (beta/2)(V - VT)^2 at the input level and does not switch with the range.
+
+### Changes
+
+- cgm_bias: unit and K devices 1u by 90u, whose overdrive of about 1 V makes Ib rise with temperature as fast as the converters' beta falls; the bias resistor 2917 squares (16 segments of 91.15 um) to re-centre f-3dB; the PMOS mirror 3u by 10u for drain headroom at 125 C and 3.0 V; the start-up sense stack and vn copy lengthened to keep their currents.
+- sq_input: converter 0.3u by 20u with 30 kOhm of rppd in its source. Half the beta with twice the I0 gives the same gm at half the converter current, and the degeneration flattens the law over the input range (about 5 % rise at -40 C instead of 11 %).
+- i0_mirror: each cell output two units wide, so I0 is 2 Ib in the high range and Ib/2 in the low range; the gate-line switches 30 um long (see below).
+- ls_mirror_p: mirror devices 1u by 2u, so the gate node stays fast at the converters' 0.15 uA to 0.5 uA; 2u by 4u doubled the fall of the section Q with input level.
+- sqrt_cell: units 1.4u by 6u, which keep the Iy follower of the V2 cell, draining into V3, saturated at 125 C and 3.0 V with a 1.5 V input.
+- state_cap and pole_cap: lead 46.3 kOhm (four rppd segments of 18 um and the rsil fifth), fixed capacitor 41.8 um square and pole capacitor 40.65 um square, to set the section Q and the bandwidth ratio with the new loop currents.
+- vdd_detect: its resistor follows the new V(nr), and two 4u by 4u MIM capacitors on its output nodes (see below).
+
+### Attempts
+
+Each was run with the ac bench at the sign-off corners and the crossings (schematic, or extracted where named); the figure is the ratio of the highest to the lowest f-3dB in the high and the low range, against the window's 1.667.
+
+1. A first variant, whose netlists were not kept: 1.714 and 1.658 on the schematic.
+2. PMOS mirror devices 2u by 2u: 1.674 and 1.647. Converter degeneration of 50 kOhm, 40 kOhm and 30 kOhm was run; 30 kOhm was kept, and the figures of the other two were not kept.
+3. Square-root cell units 9 um long, for a slower fall of gm: the V2 cell's Iy follower left saturation at ss_hot_3v0_wcs and f-3dB there collapsed. Not kept. A resistor in the bias's gate line was weighed and not built.
+4. Kept: cell units 1.4u by 6u and mirrors 1u by 2u, 1.644 and 1.600 on the schematic, and 1.650 and 1.626 with the core extracted (section Crossings of every process, supply and temperature).
+
+### Follow-on faults, and their fixes
+
+- The supply detector tripped above 3.0 V hot, because its reference follows V(nr), which the new bias moved. Its resistor is now 16 rppd segments of 200 um. `python3 tools/vdd_detect_trip.py` gives 2.701 V at tt, 2.765 V at ss_cold, 2.870 V at ff_hot, 2.927 V at tt_hot_3v0, 2.868 V at ff_hot_3v0_bcs, 2.920 V at ss_cold_bcs, 2.529 V at ff_hot_3v0_wcs and 2.987 V at ss_hot_3v0_wcs, the last above the project's 2.95 V and listed in `signoff/pending`. A divider of four, and the comparator's device at 8u, 16u and 32u or in rhigh, each moved the trips further apart and were not kept. At ss_cold the detector's two high-impedance nodes gave NaN where the ramp crosses the trip; the two MIM capacitors hold them. Changes to the bias's start-up kick were tried first and did not remove the NaN; the kick is unchanged.
+- range_change_state read 54.9 mV at ff_hot against 50 mV: the twice as wide I0 units doubled the gate line's capacitance, and the 60 um switches let it lag the edge. Switches of 30 um give 41 mV.
+- The nodesets from the sign-off corners' power-up runs, with slopes in temperature and process, left ff at -40 C and 3.6 V without an operating point after the bias change. `tools/nodesets.py` now powers the filter up at every crossing as well, and each corner picks its own values by `corner_id`.
+- With in at 1.3 V while the supply was still off, Newton's method failed in the startup bench's 1 us supply ramp and in the 10 ms ramp at tt, and ngspice fell back on a transient for the operating point. Both decks now bring in up from 0 V with the supply; `signoff sim signoff/orisrd.toml startup ramp --corner tt,ss_cold,ff_hot --at range_hi=0,1 -j 8` then ran with no fallback.
+
+### Result
+
+At tt with the core extracted (`signoff sim signoff/orisrd.toml supply --corner tt --at range_hi=0,1 --at vin=1.2,1.3,1.5 -j 6`) the supply current is 21.55 uA, 23.68 uA and 28.76 uA in the 25 kHz range and 35.50 uA, 38.30 uA and 44.70 uA in the 100 kHz range at 1.2 V, 1.3 V and 1.5 V input, within 30 uA and 55 uA. f-3dB lies in its window at every crossing (section Crossings of every process, supply and temperature).
+
+The uncorrected path offset fell with the converters' longer devices and the slower loops: `python3 tools/path_offset.py --corners tt --jobs 2` (as `make path_offset` runs it, servo taken out of a copy, core from its schematic, 30 seeded samples) gives 24.7 mV sigma (mean +7.4 mV) in the 100 kHz range and 34.3 mV (mean +13.5 mV) in the 25 kHz range, every sample valued, against 28.9 mV and 48.4 mV before and the budget of 20 mV. The other corners were not run.

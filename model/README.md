@@ -37,7 +37,7 @@ The parameter file is plain text with one `set name value` line each, and `#` st
 | hi, lo | pole_hz | Hz | pole of `srd_pole` |
 | hi, lo | gain | | DC gain, in to out |
 | hi, lo | offset_v | V | out - in at vin_v |
-| hi, lo | idd_a | A | supply current |
+| hi, lo | idd_a | A | supply current at vin_v; the transistors' supply current rises with the input level (at tt from 21.5 uA to 28.8 uA in the 25 kHz range and from 35.5 uA to 44.7 uA in the 100 kHz range over 1.2 V to 1.5 V, supply bench), and the model does not follow that |
 
 A file may hold one range's set only. The model stops with `$fatal` when the file is missing, when a line does not read as `set name value`, when a name or set is unknown, when a set is partly given, and when `range` selects a set that the file does not hold.
 
