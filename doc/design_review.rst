@@ -532,3 +532,21 @@ f-3dB left its window at the crossings of fast transistors and -40 C and of slow
      - the netlists
 
 Checked and found sound in that review, on its copies: every local loop within 4.8 %, overload recovery 13.7 us to 108 us with no latch, start-up and the 10 ms ramp, the path offset with the servo removed (25.4 mV and 35.2 mV sigma at tt), output noise at most 863 uVrms, THD -62.8 dBc at worst, the least supply rejection near 31 dB, DRC and LVS of the redrawn core.
+
+Reading of the datasheet
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W1
+     - The datasheet read range-change settling as settling to the final level, and a 2 pF load without saying it was static; a switched sampling capacitor and the new range's own level were not covered.
+     - minor
+     - The datasheet and README name the 5 mV-from-before count and the static load, and say that switched-capacitor recovery is not characterized.
+     - range_change_settle; a held-input copy of the rangechange deck (design notes)

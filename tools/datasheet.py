@@ -37,7 +37,7 @@ ROWS = [
     ("Start-up in a 10 ms supply ramp", "startup_slow_ramp", "startup_slow_ramp", "us", 1),
     ("Recovery after 1 ms of overload", "overload_recovery", "overload_recovery", "us", 1),
     ("State move at a range change", "range_change_state", "range_change_state", "mV", 1),
-    ("Settling after a range change", "range_change_settle", "range_change_settle", "tau", 1),
+    ("Settling after a range change, to within 5 mV of the level before the edge", "range_change_settle", "range_change_settle", "tau", 1),
     ("Supply rejection at 1 kHz", "psrr_1k", "psrr_1k", "dB", 1),
     ("Supply rejection at 10 kHz", "psrr_10k", "psrr_10k", "dB", 1),
     ("Supply rejection at 100 kHz", "psrr_100k", "psrr_100k", "dB", 1),

@@ -40,7 +40,7 @@ The figures below come from the sign-off run of the clean-clone CI run of commit
 | Section Q (project row) | 0.95 to 1.05 | 0.998 (0.965 to 1.038) | 0.994 (0.987 to 0.994) | model |
 | Least supply rejection, 1 kHz to 4 MHz (project row) | 30 dB | 35.0 dB (35.0 dB worst) | 34.3 dB (33.7 dB worst) | psrr |
 | State move at a range change (project row) | 50 mV | 30.1 mV at tt, 43.3 mV worst, both edges | | rangechange |
-| Settling after a range change (project row) | 20 time constants | 13.3 at tt, 16.5 worst | | rangechange |
+| Settling after a range change, to within 5 mV of out's level before the edge (project row) | 20 time constants | 13.3 at tt, 16.5 worst; to out's final level, 18.9 at ff_hot in a held-input case (design notes) | | rangechange |
 | Recovery after 1 ms of overload (project row) | 200 us | 15.2 us to 52.5 us | 64.0 us to 101.2 us | recovery |
 | Supply current with en low (project row) | 100 nA | 8.7 nA (48.5 nA at ff_hot) | | standby |
 

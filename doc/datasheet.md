@@ -25,7 +25,7 @@ range, en --> ctl      cgm_bias --> i0_mirror (I0 to each cell, servo biases)   
 | `vdd` | supply | 3.0 V to 3.6 V |
 | `vss` | supply | ground |
 | `in` | input | signal, 1.2 V to 1.5 V, driven through 10 kOhm in every characteristic below |
-| `out` | output | filtered signal, characterized with 2 pF of load |
+| `out` | output | filtered signal, characterized with a static 2 pF load; its recovery after a switched sampling capacitor connects is not characterized |
 | `range` | input | high selects 100 kHz, low selects 25 kHz |
 | `en` | input | high enables the filter, low powers it down |
 
@@ -36,7 +36,9 @@ range, en --> ctl      cgm_bias --> i0_mirror (I0 to each cell, servo biases)   
 | Supply voltage | 3.0 | 3.6 | V |
 | Temperature | -40 | 125 | C |
 | Input voltage | 1.2 | 1.5 | V |
-| Load on `out` | | 2 | pF |
+| Load on `out`, static capacitance | | 2 | pF |
+
+Every characteristic is given with a static 2 pF capacitor on `out`. The recovery of `out` after an ADC's switched sampling capacitor connects to it is not characterized, so you should allow for it in the ADC's acquisition time or buffer `out`.
 
 The characteristics are given at three corners: tt (tt models, 3.3 V, 27 C, typical passives), ss_cold (ss, 3.0 V, -40 C, wcs passives) and ff_hot (ff, 3.6 V, 125 C, bcs passives). Offset rows add 30 seeded mismatch samples at each corner.
 
@@ -134,7 +136,7 @@ Until `en` rises out is held at vss. During start-up out rises above `in` by at 
 
 With `en` low, the supply current is a few nA (standby bench, see the table), and `out` is held at vss.
 
-A range change switches I0 by 4:1 and each state capacitor by 2:1. The servo freezes for a few tens of us after each edge and then runs its fast mode. The I0 mirror's switched units turn on and off over about 8 us, and the output buffer carries the same current in both ranges, so an edge disturbs neither the bias lines nor the level of V3. With the input moved by 0.2 V while the switched capacitors were idle, the states move by less than the project's 50 mV at an edge, and out settles within 20 time constants of the new range (table above).
+A range change switches I0 by 4:1 and each state capacitor by 2:1. The servo freezes for a few tens of us after each edge and then runs its fast mode. The I0 mirror's switched units turn on and off over about 8 us, and the output buffer carries the same current in both ranges, so an edge disturbs neither the bias lines nor the level of V3. With the input moved by 0.2 V while the switched capacitors were idle, the states move by less than the project's 50 mV at an edge. The settling figure of the table is counted until out stays within 5 mV of its level just before the edge (rangechange bench), not to its final level in the new range, whose offset differs. Settling to that final level takes longer: at ff_hot, with in held at 1.5 V since it moved by 0.2 V in the 100 kHz range 650 us before a 25 kHz to 100 kHz edge, out - in was +5.5 mV before the edge, dipped to -32.7 mV and ended near -0.1 mV, and out took 18.9 time constants to stay within 5 mV of its level 200 us after the edge, close to 20 (design notes, Settling to the final level after a range change).
 
 After 1 ms of input at vss or at vdd, `out` returns within 15 mV of `in` within the times that the table gives (recovery bench). The servo holds its correction through the overload.
 

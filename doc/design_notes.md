@@ -1191,3 +1191,7 @@ Each was run with the ac bench at the sign-off corners and the crossings (schema
 At tt with the core extracted (`signoff sim signoff/orisrd.toml supply --corner tt --at range_hi=0,1 --at vin=1.2,1.3,1.5 -j 6`) the supply current is 21.55 uA, 23.68 uA and 28.76 uA in the 25 kHz range and 35.50 uA, 38.30 uA and 44.70 uA in the 100 kHz range at 1.2 V, 1.3 V and 1.5 V input, within 30 uA and 55 uA. f-3dB lies in its window at every crossing (section Crossings of every process, supply and temperature).
 
 The uncorrected path offset fell with the converters' longer devices and the slower loops: `python3 tools/path_offset.py --corners tt --jobs 2` (as `make path_offset` runs it, servo taken out of a copy, core from its schematic, 30 seeded samples) gives 24.7 mV sigma (mean +7.4 mV) in the 100 kHz range and 34.3 mV (mean +13.5 mV) in the 25 kHz range, every sample valued, against 28.9 mV and 48.4 mV before and the budget of 20 mV. The other corners were not run.
+
+## Settling to the final level after a range change
+
+The rangechange bench counts settling until out stays within 5 mV of its level just before the edge. After the edge out moves on to the new range's own level, whose offset differs. That was read from copies of the bench's deck at ff_hot and tt (from `signoff sim signoff/orisrd.toml rangechange --corner ff_hot,tt,ss_cold -j 3`, circuits of commit 25e4d30) with `wrdata` of out, in and range, in held at 1.5 V after its 0.2 V move at 410 us and the range period 760 us, so that the 25 kHz to 100 kHz edge at 1060 us comes 650 us after the move. At ff_hot out - in was +5.5 mV before that edge, dipped to -32.7 mV, and ended at -0.1 mV 200 us after it: out took 18.9 time constants to stay within 5 mV of that final level, and never came within 5 mV of its level before the edge. At tt the same edge took 6.5 time constants. On the bench's own edges the two counts differ by at most 1.0 time constant at tt, ss_cold and ff_hot, within each edge's window (100 us after a rise, 200 us after a fall).
