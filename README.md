@@ -63,7 +63,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 
 ## CI run time
 
-A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 0ef25da took 21.9 minutes on 8 cores and 150.8 core-minutes (user 9013 s, system 36 s, `/usr/bin/time -v`). The run of commit 918e79b, with the same circuits and the same values, took 19.7 minutes and 133.6 core-minutes, and a third run of the same circuits (commit 2a8d156, which changed only a comment and the layout script's code, with the same GDS) took 22.3 minutes and 155.6 core-minutes. The same work therefore varies by about 16 % from run to run on this machine, and the slowest run lies within 3 % of 160 core-minutes, so the benches, above all the offset bench's 192 start-ups, still need shorter runs. The sign-off benches of the 0ef25da run took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
+A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 0ef25da took 21.9 minutes on 8 cores and 150.8 core-minutes (user 9013 s, system 36 s, `/usr/bin/time -v`). The run of commit 918e79b, with the same circuits and the same values, took 19.7 minutes and 133.6 core-minutes, and a third run of the same circuits (commit 2a8d156, which changed only a comment and the layout script's code, with the same GDS) took 22.3 minutes and 155.6 core-minutes. The same work therefore varies by about 16 % from run to run on this machine, and the slowest run lies within 3 % of 160 core-minutes, so the benches, above all the offset bench's 192 start-ups, still need shorter runs. The clean-clone CI run of commit 25e4d30, with the bias and converter resize, ended SIGNOFF PASS but took 47.4 minutes and 327.5 core-minutes, over the limit, with every bench at about twice its CPU time below; it stands in `signoff/pending`, and the Results above are still those of the 0ef25da run. The sign-off benches of the 0ef25da run took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
 
 | Bench | Runs | Core-minutes |
 |---|---:|---:|
