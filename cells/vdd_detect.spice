@@ -36,7 +36,7 @@ xr15 r14 r15 vss rppd w=0.5u l=200u b=0
 xr16 r15 vss vss rppd w=0.5u l=200u b=0
 
 * short the last segment while ok is high, 70 mV to 110 mV of hysteresis
-xmh r15 ok vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ a few kohm against 110 kohm
+xmh r15 ok vss vss sg13_hv_nmos w=1u l=1u ng=1 as=0.4p ad=0.4p ps=2.8u pd=2.8u $ a few kohm against the segment's 104 kohm
 
 * invert under
 * under sits part way between the rails while vdd rests within a few mV below the trip, so the
