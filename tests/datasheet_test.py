@@ -43,6 +43,14 @@ def test_min_typ_max():
     assert "stale table" not in document and "After." in document
 
 
+def test_rows_split_by_input_level():
+    _code, document = generate(CASE.read_text())
+    assert line_of(document, "Supply current, 1.3 V input", "100 kHz")[2:5] == ["38", "38", "38"]
+    assert line_of(document, "Supply current, 1.2 V input", "100 kHz")[2:5] == ["35", "35", "35"]
+    assert line_of(document, "Supply current, 1.5 V input", "100 kHz")[2:5] == ["45", "45", "45"]
+    assert line_of(document, "Supply current, 1.5 V input", "25 kHz")[2:5] == ["not run"] * 3
+
+
 def test_absent_rows_not_run():
     _code, document = generate(CASE.read_text())
     assert line_of(document, "Model f-3dB against the transistors", "100 kHz")[2:5] == ["not run"] * 3
@@ -66,4 +74,4 @@ def test_garbled_file_fails():
 
 
 if __name__ == "__main__":
-    sys.exit(run_all([test_min_typ_max, test_absent_rows_not_run, test_missing_file_fails, test_garbled_file_fails]))
+    sys.exit(run_all([test_min_typ_max, test_rows_split_by_input_level, test_absent_rows_not_run, test_missing_file_fails, test_garbled_file_fails]))

@@ -19,32 +19,35 @@ bgood, vp1 --> state_hold --> run (path enable), release (states and servo)
 
 ## Results
 
-The figures below come from the sign-off run of the clean-clone CI run of commit 0ef25da (`CI=true HOME=$(mktemp -d) bash .ci/run`, 21.9 minutes on 8 cores, SIGNOFF PASS for both configurations; the run of commit 918e79b, with the same circuits, gave the same values), with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. The items still open are in `signoff/pending`.
+The figures below come from the sign-off run of the clean-clone CI run of commit 1785ba4 (`CI=true HOME=$(mktemp -d) bash .ci/run`, 28.6 minutes on 8 cores, SIGNOFF PASS for both configurations), with the core drawn and extracted, that is from `signoff run signoff/orisrd.toml` with the core as extracted by Magic. The characteristics table of `doc/datasheet.md` is generated from the same run by `make datasheet` (`tools/datasheet.py --values` with that run's `values.csv`), so refresh both after each full run. The typical corner is tt models, 3.3 V, 27 C and typical passives. Every figure is at a 1.3 V input unless its row names another level. No run of the sign-off reached its operating point by ngspice's transient fallback. The items still open are in `signoff/pending`.
 
 | Figure | Limit | 100 kHz range, tt (ss_cold to ff_hot) | 25 kHz range, tt (ss_cold to ff_hot) | Bench |
 |---|---|---|---|---|
-| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 97.8 kHz (82.5 to 117.4 kHz) | 24.6 kHz (20.8 to 29.3 kHz) | ac |
-| f-3dB at 1.2 V and 1.5 V input | as f-3dB | 97.4 and 99.3 kHz (81.3 to 118.1 kHz) | 24.2 and 25.8 kHz (20.3 to 29.9 kHz) | ac |
-| Bandwidth ratio | 3.6 to 4.4 | 3.97 (3.97 to 4.01) | | ratio |
-| DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.012 dB) | +0.004 dB (up to +0.042 dB) | ac |
-| THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -67.9 dBc (-61.8 dBc worst) | | thd |
-| Output noise, 1 Hz to 1 MHz | 1 mVrms | 606 uVrms (751 uVrms worst) | | noise |
-| Supply current | 55 uA / 30 uA | 39.3 uA | 29.1 uA | supply |
-| Selectivity, 0.1 fc against 10 fc | 40 dB | 58.2 dB (54.0 dB worst) | 62.0 dB (61.1 dB worst) | function |
-| Step overshoot, 50 mV | 15 % | 11.5 % (12.6 % worst) | 10.0 % (10.0 % worst) | step |
-| Offset, mean +-3 sigma of 30 samples | +-15 mV | all 180 runs valued from a transient start-up; -3.3 mV to +2.7 mV | -3.8 mV to +6.7 mV | offset |
-| Start-up of every seeded part (project row) | 200 us | 49.1 us to 131.1 us | 72.2 us to 159.5 us | offset |
-| Rise of out above in during start-up (project row) | 600 mV | 199 mV (271 mV worst) | 115 mV (250 mV worst) | startup |
-| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.12 dB (-0.18 dB worst) | -0.04 dB (-0.14 dB to +0.05 dB) | ac |
-| Stopband, 10 fc to 10 MHz (project row) | -50 dB | -57.9 dB (-53.7 dB worst) | -61.9 dB (-60.7 dB worst) | ac |
-| Section Q (project row) | 0.95 to 1.05 | 0.998 (0.965 to 1.038) | 0.994 (0.987 to 0.994) | model |
-| Least supply rejection, 1 kHz to 4 MHz (project row) | 30 dB | 35.0 dB (35.0 dB worst) | 34.3 dB (33.7 dB worst) | psrr |
-| State move at a range change (project row) | 50 mV | 30.1 mV at tt, 43.3 mV worst, both edges | | rangechange |
-| Settling after a range change, to within 5 mV of out's level before the edge (project row) | 20 time constants | 13.3 at tt, 16.5 worst; to out's final level, 18.9 at ff_hot in a held-input case (design notes) | | rangechange |
-| Recovery after 1 ms of overload (project row) | 200 us | 15.2 us to 52.5 us | 64.0 us to 101.2 us | recovery |
-| Supply current with en low (project row) | 100 nA | 8.7 nA (48.5 nA at ff_hot) | | standby |
+| f-3dB | 75 to 125 kHz / 18.75 to 31.25 kHz | 95.6 kHz (78.2 to 121.8 kHz) | 24.0 kHz (19.7 to 30.4 kHz) | ac |
+| f-3dB at 1.2 V and 1.5 V input | as f-3dB | 97.4 and 93.1 kHz (77.0 to 124.6 kHz) | 24.3 and 23.6 kHz (19.6 to 30.8 kHz) | ac |
+| Bandwidth ratio | 3.6 to 4.4 | 3.98 (3.97 to 4.01) | | ratio |
+| DC gain | -1.5 to +0.5 dB | +0.002 dB (up to +0.011 dB) | +0.004 dB (up to +0.039 dB) | ac |
+| THD, 100 mVpp at 10 kHz | -30 dBc (stretch -40 dBc) | -66.1 dBc (-66.0 dBc worst; -62.9 dBc worst at 1.2 V and 1.5 V input) | | thd |
+| Output noise, 1 Hz to 1 MHz | 1 mVrms | 666 uVrms (851 uVrms worst) | | noise |
+| Supply current, 1.3 V input | 55 uA / 30 uA | 38.3 uA | 23.7 uA | supply |
+| Supply current, 1.2 V and 1.5 V input | 55 uA / 30 uA | 35.5 uA and 44.7 uA | 21.5 uA and 28.8 uA | supply |
+| Selectivity, 0.1 fc against 10 fc | 40 dB | 55.6 dB (50.5 dB worst) | 59.7 dB (58.7 dB worst) | function |
+| Step overshoot, 50 mV | 15 % | 10.8 % (11.9 % worst) | 9.5 % (9.6 % worst) | step |
+| Offset, mean +-3 sigma of 30 samples | +-15 mV | all 180 runs valued from a transient start-up; -3.6 mV to +2.7 mV | -4.4 mV to +6.8 mV | offset |
+| Start-up of every seeded part (project row) | 200 us | 37.5 us to 126.2 us | 61.9 us to 154.7 us | offset |
+| Rise of out above in during start-up (project row) | 600 mV | 400 mV (400 mV worst) | 105 mV (246 mV worst) | startup |
+| Gain at 0.1 fc (project row) | -0.3 to +0.3 dB | -0.14 dB (-0.20 dB worst) | -0.04 dB (-0.09 dB to +0.01 dB) | ac |
+| Stopband, 10 fc to 10 MHz, 1.3 V input (project row) | -50 dB | -55.6 dB (-50.5 dB worst); with a 1.2 V input -49.1 dB at ff_hot, which misses -50 dB | -59.1 dB (-58.4 dB worst); -57.4 dB at ff_hot with a 1.2 V input | ac |
+| Section Q (project row) | 0.95 to 1.05 | 0.996 (0.973 to 1.031) | 0.985 (0.978 to 0.986) | model |
+| Least supply rejection, 1 kHz to 4 MHz (project row) | 30 dB | 33.6 dB (33.4 dB worst) | 31.6 dB (31.0 dB worst) | psrr |
+| State move at a range change (project row) | 50 mV | 36.2 mV at tt, 44.5 mV worst, both edges | | rangechange |
+| Settling after a range change, to within 5 mV of out's level before the edge (project row) | 20 time constants | 7.0 at tt, 10.6 worst; to out's final level, 18.9 at ff_hot in a held-input case (design notes) | | rangechange |
+| Recovery after 1 ms of overload (project row) | 200 us | 14.7 us to 49.7 us | 61.7 us to 105.8 us | recovery |
+| Supply current with en low (project row) | 100 nA | 8.8 nA (48.9 nA at ff_hot) | | standby |
 
-The core alone signs off (`signoff run signoff/srd_biquad.toml`: DRC, LVS, extraction, its section row and its layout fault all pass). The uncorrected path offset, with the servo taken out, is 28 mV to 29 mV sigma in the 100 kHz range and 43 mV to 48 mV in the 25 kHz range (`make path_offset`, recorded in `doc/design_notes.md`), against a budget of 20 mV. `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
+The stopband row is held at a 1.3 V input; its figures at 1.2 V input come from the ac runs that the same CI run makes for the f-3dB input-range rows.
+
+The core alone signs off (`signoff run signoff/srd_biquad.toml`: DRC, LVS, extraction, its section row and its layout fault all pass). The uncorrected path offset, with the servo taken out, is 24.7 mV sigma in the 100 kHz range and 34.3 mV in the 25 kHz range at tt (`python3 tools/path_offset.py --corners tt`, schematic of the core, recorded in `doc/design_notes.md`; the other corners were not run on the present circuits), against a budget of 20 mV. `make sim RANGE=hi CORNER=tt` repeats the ac, thd and supply figures.
 
 ![The drawn core, srd_biquad](doc/srd_biquad.png)
 
@@ -63,22 +66,22 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 
 ## CI run time
 
-A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The clean-clone CI run of commit 0ef25da took 21.9 minutes on 8 cores and 150.8 core-minutes (user 9013 s, system 36 s, `/usr/bin/time -v`). The run of commit 918e79b, with the same circuits and the same values, took 19.7 minutes and 133.6 core-minutes, and a third run of the same circuits (commit 2a8d156, which changed only a comment and the layout script's code, with the same GDS) took 22.3 minutes and 155.6 core-minutes. The same work therefore varies by about 16 % from run to run on this machine, and the slowest run lies within 3 % of 160 core-minutes, so the benches, above all the offset bench's 192 start-ups, still need shorter runs. The clean-clone CI run of commit 25e4d30, with the bias and converter resize, ended SIGNOFF PASS but took 47.4 minutes and 327.5 core-minutes, over the limit, with every bench at about twice its CPU time below; it stands in `signoff/pending`, and the Results above are still those of the 0ef25da run. The sign-off benches of the 0ef25da run took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
+A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The present circuits do not: the clean-clone CI run of commit 1785ba4 took 28.6 minutes on 8 cores and 198.9 core-minutes (user 11889 s, system 44 s, `/usr/bin/time -v`), and an earlier run of the same circuits (commit 25e4d30) took 47.4 minutes and 327.5 core-minutes, so the same work varies widely from run to run on this machine. This stands in `signoff/pending`. The circuits before the bias and converter resize took 133.6 to 155.6 core-minutes in three runs (commits 918e79b, 0ef25da and 2a8d156), with 93.0 core-minutes in the offset bench in the run of 0ef25da. The sign-off benches of the 1785ba4 run took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
 
 | Bench | Runs | Core-minutes |
 |---|---:|---:|
-| offset | 192 | 93.0 |
-| ramp | 6 | 9.9 |
-| loops | 6 | 8.1 |
-| startup | 12 | 5.1 |
-| model | 6 | 5.0 |
-| pulse | 3 | 4.8 |
-| recovery | 6 | 4.6 |
-| function | 6 | 4.2 |
-| rangechange | 3 | 4.0 |
-| thd | 9 | 1.7 |
-| step, ac, standby, ratio, psrr, noise, supply | 40 | 3.4 |
-| Total of the benches | 289 | 143.8 |
+| offset | 192 | 122.3 |
+| ramp | 6 | 13.3 |
+| loops | 6 | 12.4 |
+| recovery | 6 | 6.6 |
+| startup | 12 | 6.3 |
+| rangechange | 3 | 5.8 |
+| model | 6 | 5.8 |
+| pulse | 3 | 5.6 |
+| function | 6 | 5.0 |
+| thd | 9 | 2.3 |
+| ac, step, supply, standby, ratio, psrr, noise | 44 | 5.1 |
+| Total of the benches | 293 | 190.7 |
 
 ## Targets
 
