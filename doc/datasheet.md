@@ -150,7 +150,7 @@ After 1 ms of input at vss or at vdd, `out` returns within 15 mV of `in` within 
 
 The sign-off corners do not cover every combination of process, temperature, supply and passives. `make crossings` runs ac at 1.2 V, 1.3 V and 1.5 V input and thd, step, startup and loops at 1.3 V in both ranges at thirteen more corners, with the core extracted: tt, ss with wcs passives and ff with bcs passives at each crossing of 3.0 V or 3.6 V with -40 C or 125 C, and ss at -40 C and ff at 125 C with the passives crossed (design notes, Crossings of every process, supply and temperature). f-3dB lies in its window at every one of them and at every input level: 75.21 kHz (ff, 125 C, 3.0 V, wcs passives, 1.5 V input) to 124.1 kHz (ff, 125 C, 3.0 V, bcs passives, 1.2 V input) in the 100 kHz range, and 18.86 kHz to 30.66 kHz in the 25 kHz range. Step overshoot is at most 11.7 %, start-up from `en` takes 44.8 us to 115.1 us, and every local loop overshoots by less than 6 %. Three runs give no figure: loops at tt, -40 C, 3.6 V in the 100 kHz range and at ff, -40 C, 3.6 V, bcs in the 25 kHz range stop with ngspice's timestep too small, and startup at the latter in the 100 kHz range reaches its operating point only by ngspice's transient fallback. After a range change, out settles in 4.5 to 7.8 time constants at the four crossings run (`signoff sim crossings/orisrd.toml rangechange`).
 
-The supply detector trips at 2.70 V to 2.93 V at the sign-off corners and at 125 C and 3.0 V with typical and bcs passives, at 2.99 V at ss, 125 C, 3.0 V with wcs passives, and at 2.53 V at ff, 125 C, 3.0 V with wcs passives (`python3 tools/vdd_detect_trip.py`), so in a slow supply ramp the servo may be released late at the former and early at the latter.
+The supply detector trips at 2.70 V to 2.93 V at the sign-off corners and at most crossings, at 2.99 V at ss, 125 C, wcs passives (3.0 V and 3.6 V), at 2.53 V at ff, 125 C, 3.0 V with wcs passives, at 2.54 V at ff, -40 C with bcs passives and at 2.66 V at tt, -40 C (`python3 tools/vdd_detect_trip.py`, every crossing), so in a slow supply ramp the servo may be released late at the first and early at the others.
 
 ## Model sweep
 
@@ -186,7 +186,7 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 
 | Row | Best figure |
 |---|---|
-| Crossings | f-3dB in its window at every crossing; three crossing runs give no figure (loops twice, startup once); supply detector trips at 2.99 V at ss, 125 C, 3.0 V, wcs passives and at 2.53 V at ff, 125 C, 3.0 V, wcs passives |
+| Crossings | f-3dB in its window at every crossing; three crossing runs give no figure (loops twice, startup once); supply detector trips at 2.99 V at ss, 125 C, wcs passives, and at 2.53 V to 2.66 V at ff, 125 C, 3.0 V, wcs passives, ff, -40 C, bcs passives and tt, -40 C |
 | Path offset budget | 24.7 mV (high range) and 34.3 mV (low range) sigma at tt with the servo removed, against 20 mV |
 
 ## Plots

@@ -787,6 +787,10 @@ Looser tolerances were tried next on the offset bench, each on the two nominal t
 
 Every stop was the loss described in Cause of the timestep failures: one Newton failure whose wandered iterate the compiled models turn into NaN. The failures are chaotic, since a 1 fF change on an unrelated net (vok) lets the run that stopped at 0.46 us complete. signoff voids a run whose log holds "Timestep too small", so a second attempt inside the deck cannot recover it either. The configuration keeps reltol 1e-4 and chgtol 1e-15. The cap on the time step cannot rise either: the bench tests' ideal filter reads a start of 15.16 us, 15.57 us, 16.06 us and 16.38 us with caps of 0.025/fc, 0.05/fc, 0.075/fc and 0.1/fc against 14.9 +- 1.0 us, and 58.9 us, 60.6 us, 62.6 us and 63.9 us in the low range against 58.0 +- 3.0 us.
 
+### CPU time of the resized circuits
+
+The clean-clone CI runs of commits 25e4d30 and 1785ba4, with the same circuits after the bias and converter resize, took 327.5 and 198.9 core-minutes, and their offset benches 207.6 and 122.3, where the run of 0ef25da had taken 150.8 and 93.0. The cause was split on this machine with `signoff sim signoff/orisrd.toml offset --corner tt --samples 2 --at range_hi=1,0 -j 4`, run at the same time in a checkout of 0ef25da and in one of 1785ba4 (eight runs each, four of them at 1.2 V and 1.5 V input): 220.0 s of CPU for the earlier circuits and 234.8 s for the present ones, 7 % more. The present runs take 3048 to 3096 time points in the high range against 2984 to 3002, and 2182 to 2200 in the low range against 2047 to 2069. Four high-range runs alone (`-j 1`) took 119.9 s, the same 30 s a run as beside seven others, so here the load on the other cores did not change a run's CPU time. The resize therefore costs about 7 % at tt. In the CI run of 1785ba4 the tt runs took 34.6 s (low range) and 40.2 s (high range) on average by their run folders, and the whole offset bench of 25e4d30 took 1.7 times that of 1785ba4, so most of the difference between the CI runs is the machine's own spread from run to run. The offset bench is still the lever, and its limits are those above (the window of the handover rule and the time-step cap of the bench tests).
+
 ## Range edge and the I0 gate line
 
 At a range edge into the high range, the switch of the I0 mirror joined the gate line of the twelve switched units (about 2 pF) to the diode node ib at once. ib fell from 0.78 V to 0.17 V and took about 5 us to return, so every I0 collapsed, the supply detector's ok fell for about 2 us, and the servo's hold cleared its correction. With the switch 60 um long in place of 1 um, it draws well under Ib from the diode, ib dips to 0.68 V at most and the gate line is charged in about 8 us (20 um long gave a dip to 0.59 V). ok stays high through every edge. `signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot -j 3` then gives settle_tau of 16.5, 19.3 and 14.7 time constants at most (tt, ss_cold, ff_hot) against 20, where the run of commit 19ba71c gave 27.9, 15.9 and 42.4.
@@ -1181,7 +1185,7 @@ Each was run with the ac bench at the sign-off corners and the crossings (schema
 
 ### Follow-on faults, and their fixes
 
-- The supply detector tripped above 3.0 V hot, because its reference follows V(nr), which the new bias moved. Its resistor is now 16 rppd segments of 200 um. `python3 tools/vdd_detect_trip.py` gives 2.701 V at tt, 2.765 V at ss_cold, 2.870 V at ff_hot, 2.927 V at tt_hot_3v0, 2.868 V at ff_hot_3v0_bcs, 2.920 V at ss_cold_bcs, 2.529 V at ff_hot_3v0_wcs and 2.987 V at ss_hot_3v0_wcs, the last above the project's 2.95 V and listed in `signoff/pending`. A divider of four, and the comparator's device at 8u, 16u and 32u or in rhigh, each moved the trips further apart and were not kept. At ss_cold the detector's two high-impedance nodes gave NaN where the ramp crosses the trip; the two MIM capacitors hold them. Changes to the bias's start-up kick were tried first and did not remove the NaN; the kick is unchanged.
+- The supply detector tripped above 3.0 V hot, because its reference follows V(nr), which the new bias moved. Its resistor is now 16 rppd segments of 200 um. `python3 tools/vdd_detect_trip.py` gives 2.701 V at tt, 2.765 V at ss_cold, 2.870 V at ff_hot, 2.927 V at tt_hot_3v0, 2.868 V at ff_hot_3v0_bcs, 2.920 V at ss_cold_bcs, 2.529 V at ff_hot_3v0_wcs and 2.987 V at ss_hot_3v0_wcs, the last above the project's 2.95 V and listed in `signoff/pending`. Run at every corner of `crossings/orisrd.toml`, which the script now reads, on the circuits of commit 1785ba4 (`python3 tools/vdd_detect_trip.py --jobs 8`), ok also rises at 2.989 V at ss_hot_3v6_wcs, above 2.95 V, at 2.544 V and 2.545 V at ff_cold_3v0_bcs and ff_cold_3v6_bcs and at 2.655 V and 2.657 V at tt_cold_3v0 and tt_cold_3v6, below the 2.7 V that the sign-off corners are held to, and at 2.765 V to 2.929 V at the other crossings, the same in both ranges. The trip follows the supply little (2 mV from 3.0 V to 3.6 V) and V(nr) and the NMOS threshold much. A divider of four, and the comparator's device at 8u, 16u and 32u or in rhigh, each moved the trips further apart and were not kept. At ss_cold the detector's two high-impedance nodes gave NaN where the ramp crosses the trip; the two MIM capacitors hold them. Changes to the bias's start-up kick were tried first and did not remove the NaN; the kick is unchanged.
 - range_change_state read 54.9 mV at ff_hot against 50 mV: the twice as wide I0 units doubled the gate line's capacitance, and the 60 um switches let it lag the edge. Switches of 30 um give 41 mV.
 - The nodesets from the sign-off corners' power-up runs, with slopes in temperature and process, left ff at -40 C and 3.6 V without an operating point after the bias change. `tools/nodesets.py` now powers the filter up at every crossing as well, and each corner picks its own values by `corner_id`.
 - With in at 1.3 V while the supply was still off, Newton's method failed in the startup bench's 1 us supply ramp and in the 10 ms ramp at tt, and ngspice fell back on a transient for the operating point. Both decks now bring in up from 0 V with the supply; `signoff sim signoff/orisrd.toml startup ramp --corner tt,ss_cold,ff_hot --at range_hi=0,1 -j 8` then ran with no fallback.
