@@ -21,7 +21,9 @@ cdriver in 0 5p
 .csparam t_step={t_step}
 .csparam t_check={t_check}
 
-vtone tone 0 0
+* take in from 0 V to vin together with the supply, then hold it, as the offset bench does, since with
+* in at 1.3 V and no supply the operating point went to ngspice's transient fallback
+vtone tone 0 pwl(0 {-vin} {power_rise} 0)
 
 .save xdut.release xdut.xservo.frzs_b @n.xdut.xservo.xmtf2.nsg13_hv_pmos[ids] @n.xdut.xservo.xmtt2.nsg13_hv_pmos[ids]
 
@@ -42,8 +44,9 @@ let run_level = v(xdut.xservo.frzs_b)-half
 meas tran t_release when release_level=0 rise=1 from=$&t_en
 meas tran t_run when run_level=0 rise=last from=$&t_en
 
-* end the fade where the fast tail falls to 1 % of the slow tail
-let fast_share = abs(@n.xdut.xservo.xmtf2.nsg13_hv_pmos[ids])/abs(@n.xdut.xservo.xmtt2.nsg13_hv_pmos[ids])-0.01
+* end the fade where the fast tail falls to 1 % of the slow tail; the 1 fA keeps the ratio finite at the
+* start, where every node sits at ground and the slow tail carries no current
+let fast_share = abs(@n.xdut.xservo.xmtf2.nsg13_hv_pmos[ids])/(abs(@n.xdut.xservo.xmtt2.nsg13_hv_pmos[ids])+1e-15)-0.01
 meas tran t_fade when fast_share=0 fall=last from=$&t_en to=$&t_late_start
 
 * average out - in before the fade ends and late

@@ -791,6 +791,8 @@ Every stop was the loss described in Cause of the timestep failures: one Newton 
 
 The clean-clone CI runs of commits 25e4d30 and 1785ba4, with the same circuits after the bias and converter resize, took 327.5 and 198.9 core-minutes, and their offset benches 207.6 and 122.3, where the run of 0ef25da had taken 150.8 and 93.0. The cause was split on this machine with `signoff sim signoff/orisrd.toml offset --corner tt --samples 2 --at range_hi=1,0 -j 4`, run at the same time in a checkout of 0ef25da and in one of 1785ba4 (eight runs each, four of them at 1.2 V and 1.5 V input): 220.0 s of CPU for the earlier circuits and 234.8 s for the present ones, 7 % more. The present runs take 3048 to 3096 time points in the high range against 2984 to 3002, and 2182 to 2200 in the low range against 2047 to 2069. Four high-range runs alone (`-j 1`) took 119.9 s, the same 30 s a run as beside seven others, so here the load on the other cores did not change a run's CPU time. The resize therefore costs about 7 % at tt. In the CI run of 1785ba4 the tt runs took 34.6 s (low range) and 40.2 s (high range) on average by their run folders, and the whole offset bench of 25e4d30 took 1.7 times that of 1785ba4, so most of the difference between the CI runs is the machine's own spread from run to run. The offset bench is still the lever, and its limits are those above (the window of the handover rule and the time-step cap of the bench tests).
 
+The window could move earlier only if the handover allowed it (Handover from the fast to the slow mode). On the present circuits `python3 tools/handover.py --corners tt --ranges 0 --jobs 8` gives, for 30 seeded parts at tt in the low range, the fade's end at 260 us after en on average, out - in of -1.30 mV before it and -0.11 mV late, and a difference of -1.20 mV (sigma 0.53 mV), against -0.41 mV (0.56 mV) before the resize. The window therefore stays at 600 us and 650 us. The handover deck had kept in at 1.3 V with the supply off, and 13 of the 30 parts reached their operating point only by ngspice's transient fallback. Its input now rises from 0 V with the supply, as in the offset bench. Its fade rule then divided by a slow-tail current of exactly zero at the start, so it now adds 1 fA to that current.
+
 ## Range edge and the I0 gate line
 
 At a range edge into the high range, the switch of the I0 mirror joined the gate line of the twelve switched units (about 2 pF) to the diode node ib at once. ib fell from 0.78 V to 0.17 V and took about 5 us to return, so every I0 collapsed, the supply detector's ok fell for about 2 us, and the servo's hold cleared its correction. With the switch 60 um long in place of 1 um, it draws well under Ib from the diode, ib dips to 0.68 V at most and the gate line is charged in about 8 us (20 um long gave a dip to 0.59 V). ok stays high through every edge. `signoff sim signoff/orisrd.toml rangechange --corner tt,ss_cold,ff_hot -j 3` then gives settle_tau of 16.5, 19.3 and 14.7 time constants at most (tt, ss_cold, ff_hot) against 20, where the run of commit 19ba71c gave 27.9, 15.9 and 42.4.
