@@ -156,18 +156,18 @@ The supply detector trips at 2.70 V to 2.93 V at the sign-off corners and at mos
 
 The real-number model (`model/orisrd.sv`) lets you look at the response over four decades and at the step without a long transistor run. You make the figures below with `make model_sweep`. At each corner it runs the model bench, `signoff sim signoff/orisrd.toml model --corner CORNER --at range_hi=1,0 -j 2`, which fits the model's f0, Q, pole, gain and offset to the whole transistor filter with the core extracted. It then runs the model in Icarus on each of the six parameter files (`model/orisrd_sweep_tb.sv`): a 10 mV tone at 10 points a decade from 0.01 fc to 100 fc, with fc the nominal 100 kHz or 25 kHz, f-3dB by bisection 3 dB under the level at 0.01 fc, and a 50 mV step of `in`. So every figure of this table comes from the model, with its parameters from the extracted-core transistor runs, except the column of the transistors' f-3dB, which is the model bench's own ac run of the transistors. Selectivity is the gain at 0.1 fc minus the gain at 10 fc, overshoot is taken over out's own settled step, and settling is the time from the step until out stays within 1 % of that step.
 
-The figures below come from one run of `make model_sweep JOBS=2` on commit e453063, whose circuits are those of 918e79b, before the resize of the bias, the converters and the square-root cells in 25e4d30. The sweep has not been run on the present circuits, whose transistor figures are those of the characteristics table.
+The figures below come from one run of `make model_sweep JOBS=8` on commit ae555fa, whose circuits are those of 1785ba4.
 
 | Corner | Range | f-3dB (kHz) | Transistors' f-3dB (kHz) | Gain at 0.1 fc (dB) | Attenuation at 10 fc (dB) | Attenuation at 100 fc (dB) | Selectivity (dB) | Step overshoot (%) | Settling to 1 % (us) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 100 kHz | 98.59 | 98.39 | 0.020 | 60.1 | 119.7 | 60.1 | 10.50 | 16.2 |
-| tt | 25 kHz | 24.72 | 24.71 | 0.015 | 60.1 | 120.1 | 60.1 | 9.55 | 63.0 |
-| ss_cold | 100 kHz | 83.17 | 83.02 | 0.018 | 64.1 | 123.6 | 64.1 | 9.20 | 18.4 |
-| ss_cold | 25 kHz | 20.88 | 20.87 | 0.016 | 64.4 | 124.4 | 64.4 | 9.22 | 73.8 |
-| ff_hot | 100 kHz | 118.09 | 118.16 | 0.031 | 55.8 | 115.4 | 55.8 | 12.35 | 14.1 |
-| ff_hot | 25 kHz | 29.43 | 29.42 | 0.050 | 55.4 | 115.3 | 55.4 | 9.59 | 52.9 |
+| tt | 100 kHz | 96.26 | 96.22 | 0.019 | 60.8 | 120.3 | 60.8 | 10.23 | 16.5 |
+| tt | 25 kHz | 24.09 | 24.08 | 0.013 | 60.7 | 120.6 | 60.7 | 9.06 | 63.6 |
+| ss_cold | 100 kHz | 78.72 | 78.66 | 0.019 | 65.7 | 125.2 | 65.7 | 9.25 | 19.5 |
+| ss_cold | 25 kHz | 19.76 | 19.75 | 0.014 | 65.7 | 125.7 | 65.7 | 8.73 | 76.6 |
+| ff_hot | 100 kHz | 122.28 | 122.61 | 0.027 | 54.9 | 114.4 | 54.9 | 11.87 | 13.5 |
+| ff_hot | 25 kHz | 30.47 | 30.47 | 0.045 | 54.5 | 114.5 | 54.5 | 9.35 | 50.7 |
 
-No figure of the six cases misses a limit of the specification: f-3dB lies within 75 kHz to 125 kHz and 18.75 kHz to 31.25 kHz, selectivity is at least 55.4 dB against 40 dB, and step overshoot is at most 12.4 % against 15 %. The gain at 0.1 fc is also within the project's -0.3 dB to +0.3 dB. The specification sets no limit on the attenuation at 100 fc or on settling. The model's f-3dB lies within 0.24 % of the transistors' at every corner and range (+0.20 % at tt in the high range).
+No figure of the six cases misses a limit of the specification: f-3dB lies within 75 kHz to 125 kHz and 18.75 kHz to 31.25 kHz, selectivity is at least 54.5 dB against 40 dB, and step overshoot is at most 11.9 % against 15 %. The gain at 0.1 fc is also within the project's -0.3 dB to +0.3 dB. The specification sets no limit on the attenuation at 100 fc or on settling. The model's f-3dB lies within 0.27 % of the transistors' at every corner and range (-0.27 % at ff_hot in the high range).
 
 ![Magnitude response of the model in both ranges at tt, ss_cold and ff_hot](model_sweep.png)
 
@@ -175,9 +175,9 @@ The picture is drawn by `tools/model_sweep_plot.py` from the sweep's `build/mode
 
 Note what the model leaves out before you use these figures:
 
-- The model holds only the states of the two sections, with no path past them, so its attenuation at 10 fc and 100 fc is that of the third-order response alone. The transistor filter of the present circuits flattens above 10 fc in the high range, where it attenuates 50.5 dB to 58.6 dB at 1 MHz and 54.5 dB to 59.7 dB at 2.3 MHz, and then falls to 84.4 dB to 85.8 dB at 10 MHz. In the low range it stays between -58 dB and -64 dB from 10 fc to about 1 MHz, attenuates 64.5 dB to 68.6 dB at 100 fc (2.5 MHz) and 81.1 dB to 82.7 dB at 10 MHz. At 10 fc the transistors give 50.5 dB to 58.6 dB (high range) and 58.4 dB to 59.8 dB (low range), against the model's 55.8 dB to 64.1 dB and 55.4 dB to 64.4 dB on the earlier circuits (ac bench, `signoff sim signoff/orisrd.toml ac --corner tt,ss_cold,ff_hot --at range_hi=1,0 --at vin=1.3 --out build/acsweep` on commit 1785ba4, see Plots). Above about 1 MHz, design with the transistors' ac response, not with this table.
-- The model's passband is flat: it gave +0.015 dB to +0.050 dB at 0.1 fc on the earlier circuits, where the transistors' ac bench of the present circuits gives -0.20 dB to -0.12 dB in the high range and -0.09 dB to +0.01 dB in the low range (characteristics table).
-- On the earlier circuits the model's step overshoot was lower than the transistors': 10.5 % against 11.5 % at tt in the high range and 9.5 % against 10.0 % in the low range (step bench of the clean-clone CI run of commit 0ef25da). The present transistors give 10.8 % and 9.5 % at tt (characteristics table). The model is fitted to match the transistors' f-3dB, which it does within 0.24 %, not their step, so take the transistors' overshoot as the figure to design with.
+- The model holds only the states of the two sections, with no path past them, so its attenuation at 10 fc and 100 fc is that of the third-order response alone. The transistor filter of the present circuits flattens above 10 fc in the high range, where it attenuates 50.5 dB to 58.6 dB at 1 MHz and 54.5 dB to 59.7 dB at 2.3 MHz, and then falls to 84.4 dB to 85.8 dB at 10 MHz. In the low range it stays between -58 dB and -64 dB from 10 fc to about 1 MHz, attenuates 64.5 dB to 68.6 dB at 100 fc (2.5 MHz) and 81.1 dB to 82.7 dB at 10 MHz. At 10 fc the transistors give 50.5 dB to 58.6 dB (high range) and 58.4 dB to 59.8 dB (low range), against the model's 54.9 dB to 65.7 dB and 54.5 dB to 65.7 dB (ac bench, `signoff sim signoff/orisrd.toml ac --corner tt,ss_cold,ff_hot --at range_hi=1,0 --at vin=1.3 --out build/acsweep` on commit 1785ba4, see Plots). Above about 1 MHz, design with the transistors' ac response, not with this table.
+- The model's passband is flat: it gives +0.013 dB to +0.045 dB at 0.1 fc, where the transistors' ac bench gives -0.20 dB to -0.12 dB in the high range and -0.09 dB to +0.01 dB in the low range (characteristics table).
+- The model's step overshoot is lower than the transistors': 10.2 % against 10.8 % at tt in the high range and 9.1 % against 9.5 % in the low range (step bench, characteristics table). The model is fitted to match the transistors' f-3dB, which it does within 0.27 %, not their step, so take the transistors' overshoot as the figure to design with.
 - The model integrates at a fixed 10 ns step. On the ideal Butterworth set the sweep gives -60.00 dB at 10 fc and -119.6 dB at 100 fc against -60.0 dB and -120.0 dB, so read the 100 fc column within about 1 dB.
 
 ## Open items
