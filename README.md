@@ -66,7 +66,7 @@ The project needs `signoff`, the sign-off tool of this workplace, which runs eve
 
 ## CI run time
 
-A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The present circuits do not: the clean-clone CI run of commit 1785ba4 took 28.6 minutes on 8 cores and 198.9 core-minutes (user 11889 s, system 44 s, `/usr/bin/time -v`), and an earlier run of the same circuits (commit 25e4d30) took 47.4 minutes and 327.5 core-minutes, so the same work varies widely from run to run on this machine. This stands in `signoff/pending`. The circuits before the bias and converter resize took 133.6 to 155.6 core-minutes in three runs (commits 918e79b, 0ef25da and 2a8d156), with 93.0 core-minutes in the offset bench in the run of 0ef25da. The sign-off benches of the 1785ba4 run took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
+A CI run must stay within 160 core-minutes of user and system time, so that a machine of 2 cores finishes within CI's 120 minutes. The present circuits do not: the clean-clone CI run of commit 1785ba4 took 28.6 minutes on 8 cores and 198.9 core-minutes (user 11889 s, system 44 s, `/usr/bin/time -v`), a later run of the same circuits (commit 99dbce8, with the same values) took 25.8 minutes and 172.1 core-minutes (117.6 in the offset bench), and an earlier one (commit 25e4d30) took 47.4 minutes and 327.5 core-minutes, so the same work varies widely from run to run on this machine. This stands in `signoff/pending`. The circuits before the bias and converter resize took 133.6 to 155.6 core-minutes in three runs (commits 918e79b, 0ef25da and 2a8d156), with 93.0 core-minutes in the offset bench in the run of 0ef25da. The sign-off benches of the 1785ba4 run took these core-minutes (`make bench_minutes`), and the tests, the core's sign-off and the two planted faults took the rest:
 
 | Bench | Runs | Core-minutes |
 |---|---:|---:|

@@ -125,14 +125,14 @@ The project's stretch goal of 40 dB is met at 1 kHz in both ranges and at 100 kH
 
 ## Ripple
 
-With 100 mVpp of ripple on vdd at 1 MHz or 2.5 MHz, or on the drive of `in`, the mean of out - in moves by at most 0.13 mV once settled, and no ripple trough re-arms the servo's hold, also at ss_cold with a 3.05 V supply, whose troughs reach 3.0 V (`make ripple`, extracted core, commit e453063, whose circuits came before the resize of the bias, the converters and the square-root cells in 25e4d30; `make ripple` has not been run on the present circuits; one case at ss_cold, 1 MHz on `in`, was settled only by a run twice as long, see the design notes, Ripple on the final core). The ripple that reaches out is given below.
+With 100 mVpp of ripple on vdd at 1 MHz or 2.5 MHz, or on the drive of `in`, the mean of out - in moves by at most 0.08 mV once settled, and no ripple trough re-arms the servo's hold, also at ss_cold with a 3.05 V supply, whose troughs reach 3.0 V (`make ripple`, extracted core, on commit ae555fa, whose circuits are those of 1785ba4; in one case, tt with 1 MHz on `in` in the 100 kHz range, out - in wanders by 0.2 mV between the reading windows, the same in a run twice as long, so that `make ripple` calls it not settled, see the design notes, Ripple on the resized circuits). The ripple that reaches out is given below.
 
 | Tone | 100 kHz range, tt (ss_cold at 3.05 V) | 25 kHz range, tt |
 |---|---|---|
-| 100 mVpp at 1 MHz on vdd | 1.70 mVpp (1.70 mVpp) | 1.26 mVpp |
-| 100 mVpp at 2.5 MHz on vdd | 1.51 mVpp (1.44 mVpp) | 1.22 mVpp |
-| 1 MHz on in, 93 mVpp at the pin | 0.10 mVpp (0.07 mVpp) | 0.04 mVpp |
-| 2.5 MHz on in, 74 mVpp at the pin | 0.02 mVpp (0.02 mVpp) | 0.01 mVpp |
+| 100 mVpp at 1 MHz on vdd | 1.98 mVpp (1.95 mVpp) | 1.37 mVpp |
+| 100 mVpp at 2.5 MHz on vdd | 1.81 mVpp (1.73 mVpp) | 1.37 mVpp |
+| 1 MHz on in, 91 mVpp to 93 mVpp at the pin | 0.14 mVpp (0.11 mVpp) | 0.07 mVpp |
+| 2.5 MHz on in, 74 mVpp at the pin | 0.08 mVpp (0.06 mVpp) | 0.03 mVpp |
 
 ## Start-up, range change and overload
 
@@ -188,6 +188,7 @@ Every row not met is listed in `signoff/pending` with its best figure. In short:
 |---|---|
 | Crossings | f-3dB in its window at every crossing; three crossing runs give no figure (loops twice, startup once); supply detector trips at 2.99 V at ss, 125 C, wcs passives, and at 2.53 V to 2.66 V at ff, 125 C, 3.0 V, wcs passives, ff, -40 C, bcs passives and tt, -40 C |
 | Path offset budget | 24.7 mV (high range) and 34.3 mV (low range) sigma at tt with the servo removed, against 20 mV |
+| Ripple | one tone of `make ripple` (tt, 1 MHz on `in`, 100 kHz range) wanders by 0.2 mV between its reading windows and is called not settled; every move is below 0.1 mV |
 
 ## Plots
 

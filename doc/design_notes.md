@@ -1148,6 +1148,27 @@ The offset bench solved its operating point with the supply at zero but the inpu
 
 No run re-armed the hold. The one case the rule calls not settled moved by 0.20 mV over its last fifth, within 0.25 mV of zero. The same case run for 2 ms instead of 1 ms (`signoff sim ripple/orisrd.toml ripple --corner ss_cold_3v05 --at range_hi=1 --at ripple_vdd=0 --at ripple_f=1meg --at t_run=2m`, same clone) gives a move of -0.04 mV, -0.09 mV at four fifths, and reads as settled. The ripple at out for a tone on vdd fell from 5.8 mVpp to 11.2 mVpp (entry above, cells of 8fdec76) to 1.2 mVpp to 1.7 mVpp, as the supply rejection near 35 dB at 1 MHz gives. The 25 kHz range at ss_cold was not run, as before.
 
+### Ripple on the resized circuits
+
+`make ripple JOBS=8` on commit ae555fa, whose circuits are those of 1785ba4 (core extracted):
+
+| Corner, range | Tone | Move of out - in | At four fifths | Ripple at out | Ripple at in | Lowest vdd | Verdict |
+|---|---|---|---|---|---|---|---|
+| tt, 100 kHz | 1 MHz on vdd | -0.04 mV | -0.04 mV | 1.98 mVpp | | 3.25 V | met |
+| tt, 100 kHz | 2.5 MHz on vdd | -0.04 mV | -0.04 mV | 1.81 mVpp | | 3.25 V | met |
+| tt, 100 kHz | 1 MHz on in | -0.04 mV | -0.25 mV | 0.14 mVpp | 90.7 mVpp | 3.30 V | not settled |
+| tt, 100 kHz | 2.5 MHz on in | -0.07 mV | -0.12 mV | 0.08 mVpp | 73.6 mVpp | 3.30 V | met |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on vdd | -0.05 mV | -0.04 mV | 1.95 mVpp | | 3.00 V | met |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on vdd | -0.05 mV | -0.05 mV | 1.73 mVpp | | 3.00 V | met |
+| ss_cold at 3.05 V, 100 kHz | 1 MHz on in | -0.06 mV | -0.19 mV | 0.11 mVpp | 92.7 mVpp | 3.05 V | met |
+| ss_cold at 3.05 V, 100 kHz | 2.5 MHz on in | -0.08 mV | -0.12 mV | 0.06 mVpp | 73.6 mVpp | 3.05 V | met |
+| tt, 25 kHz | 1 MHz on vdd | 0.00 mV | 0.00 mV | 1.37 mVpp | | 3.25 V | met |
+| tt, 25 kHz | 2.5 MHz on vdd | 0.00 mV | -0.00 mV | 1.37 mVpp | | 3.25 V | met |
+| tt, 25 kHz | 1 MHz on in | -0.04 mV | -0.06 mV | 0.07 mVpp | 92.0 mVpp | 3.30 V | met |
+| tt, 25 kHz | 2.5 MHz on in | -0.04 mV | -0.11 mV | 0.03 mVpp | 73.8 mVpp | 3.30 V | met |
+
+No run re-armed the hold, and no move reaches 0.1 mV. The case that the rule calls not settled was run for 2 ms instead of 1 ms (`signoff sim ripple/orisrd.toml ripple --corner tt --at range_hi=1 --at ripple_vdd=0 --at ripple_f=1meg --at t_run=2m`, and the same deck run again by ngspice with the deck's own t_run set to 2 ms, which gave the same figures). Its 10 us windows read the same in both runs: out - in is -0.13 mV just before four fifths of either run (0.9 ms and 1.7 ms) and +0.08 mV at either end (1.1 ms and 2.1 ms). So it does not drift. It wanders by about 0.2 mV between those windows, and the rule reads that as not settled in both runs. The case stays a listed miss in `signoff/pending`; `make ripple` is not run in CI. The ripple at out for a tone on vdd rose from 1.2 to 1.7 mVpp to 1.4 to 2.0 mVpp, in line with the supply rejection near 34 dB at 1 MHz (characteristics table).
+
 ### Clean-clone CI of the rsil lead
 
 The clean-clone CI run of commit 918e79b ended SIGNOFF PASS for both configurations in 19.7 minutes and 133.6 core-minutes, with the section Q at 0.965 to 1.038 and no offset run reaching its operating point by the transient fallback. The run of commit 0ef25da, whose circuits are the same, gave the same values in 21.9 minutes and 150.8 core-minutes. Every bench took about 12 % more CPU in the second run, so the CI's CPU time varies by that much on this machine for the same work.
