@@ -23,9 +23,22 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+# process, passives, temperature and supply of the sign-off corners, and of each crossing with its corner_id;
+# the decks take one corner for the resistors and the capacitors
 CORNERS = {"ss_cold": ("ss", "wcs", -40, 3.0), "tt": ("tt", "typ", 27, 3.3), "ff_hot": ("ff", "bcs", 125, 3.6)}
-CROSSINGS = {corner["name"]: (corner["process"], corner.get("res", "typ"), corner["temp"], corner["vdd"], corner["params"]["corner_id"])
-             for corner in tomllib.loads((ROOT / "crossings/orisrd.toml").read_text())["corner"]}
+
+
+def read_crossings():
+    crossings = {}
+    for corner in tomllib.loads((ROOT / "crossings/orisrd.toml").read_text())["corner"]:
+        passives = corner.get("res", "typ")
+        if corner.get("cap", passives) != passives:
+            raise ValueError(f"crossing {corner['name']} pairs res {passives} with cap {corner['cap']}, which the decks cannot")
+        crossings[corner["name"]] = (corner["process"], passives, corner["temp"], corner["vdd"], corner["params"]["corner_id"])
+    return crossings
+
+
+CROSSINGS = read_crossings()
 SETTLE, KEEP = "1500u", "1495u"
 STEPS = ["0.5u", "0.2u", "0.1u"]
 # nodes that the section bench shares with orisrd: the section, its bias and the nets between them

@@ -15,31 +15,15 @@ import statistics
 import subprocess
 import sys
 import tempfile
-import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 MODELS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice"
+sys.path.insert(0, str(ROOT / "tools"))
+from nodesets import CORNERS as SIGNOFF_CORNERS, CROSSINGS  # noqa: E402
 # process, passives, temperature, supply: the sign-off corners, then every corner of the crossings
-# configuration (design notes, Crossings), whose resistors and capacitors share one corner
-SIGNOFF = {
-    "ss_cold": ("ss", "wcs", -40, 3.0),
-    "tt": ("tt", "typ", 27, 3.3),
-    "ff_hot": ("ff", "bcs", 125, 3.6),
-}
-
-
-def crossings():
-    corners = {}
-    for corner in tomllib.loads((ROOT / "crossings/orisrd.toml").read_text())["corner"]:
-        passives = corner.get("res", "typ")
-        if corner.get("cap", passives) != passives:
-            raise ValueError(f"crossing {corner['name']} pairs res {passives} with cap {corner['cap']}, which the deck cannot")
-        corners[corner["name"]] = (corner["process"], passives, corner["temp"], corner["vdd"])
-    return corners
-
-
-CORNERS = {**SIGNOFF, **crossings()}
+# configuration (design notes, Crossings), as tools/nodesets.py reads them
+CORNERS = {**SIGNOFF_CORNERS, **{name: corner[:4] for name, corner in CROSSINGS.items()}}
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 
 DECK = """* vdd_detect in a slow supply ramp
